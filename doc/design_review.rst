@@ -1,0 +1,109 @@
+Design review
+=============
+
+The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The level-shifter stage of ``sg13g2_LevelUpInv`` classed by its output supply gets r = 1, while its hv NMOS is gated from the core net and the pad fall delay drops about 0.33 ns from 1.2 to 1.5 V core.
+     - high
+     - Stage map with gate-drive and output domains, generalised Ideff, ratioed-stage current.
+     - Not built yet (``steps:derate``).
+   * - 2
+     - Path decks ramp pad inputs to the stdcell supply with stdcell slew thresholds, so the pad never crosses 1.65 V.
+     - high
+     - Bind step rewrites every stimulus to the driven pin's supply and library thresholds.
+     - Not built yet (``steps:paths``).
+   * - 3
+     - One ``-vdd`` grid either misses the I/O supplies or fits lv devices at 3.6 V.
+     - medium
+     - Per-class ``-vdd``; a bare list is the lv class. The per-class dictionary is parsed today; the I/O supplies in every hv table and the stage supply check are not built yet.
+     - ``sweep-*`` tests of the grid; the rest under ``sweep:cli``.
+   * - 4
+     - ``derate -vdd 0.6`` needs a factor above 2.0 and OpenSTA warns STA-0469.
+     - medium
+     - Refuse a factor above 2.0 with an error that names it.
+     - Not built yet (``steps:derate``).
+   * - 5
+     - Faults in the sweep deck or its reader never act, because signoff copies the built tables.
+     - medium
+     - The two sweep faults have a build step that reruns the CI sample of the sweep and the fit in the copy.
+     - ``faults`` check of the signoff run: ``swap_idhigh_idlow`` and ``currents_in_milliamperes``. The cache part is not built yet (``steps:cache``).
+   * - 6
+     - Vtsat on a 75 or 150 mV grid is up to 8 mV high on hv devices, about 5 percent of Idlow.
+     - medium
+     - Vgs is swept in 5 mV steps and sweep and playback share one constant-current routine with log-linear interpolation.
+     - ``vtsat-*`` tests; playback bench.
+   * - 7
+     - The 5 pF pad load exceeds ``max_capacitance`` with no OpenSTA warning.
+     - low
+     - 4 pF at the typical corners and a violator report that fails the step.
+     - Not built yet (``steps:paths``).
+   * - 8
+     - 1.35 V lies on the lv grid, so the corner meant to be unseen was seen.
+     - low
+     - The unseen corner is 1.40 V. No unseen supply or temperature of the signoff corners lies on a sweep grid.
+     - Corner table of ``signoff/olpadpath.toml``.
+   * - 9
+     - Pure-Tcl SHA-256 makes hashing take minutes.
+     - low
+     - ``sha256sum`` with per-file digests memoised.
+     - Not built yet (``steps:cache``).
+   * - 10
+     - The stdcell Liberty files have no ``voltage_map``, so a strict header reader fails on the kit's own files.
+     - low
+     - Supply from ``operating_conditions`` for stdcells; ``voltage_map`` for the I/O files only.
+     - Not built yet (``steps:paths``).
+   * - 11
+     - A 10 percent gate on the raw correlation fails on the kit's own 8 to 12 percent offset of the pad output arcs.
+     - high
+     - Raw correlation held to 25 percent; derate carries k per path and edge; the doubled-NMOS fault is caught by the pad drive current.
+     - Not built yet (``steps:correlate``, ``faults:output_nmos_length``).
+   * - 12
+     - ``sg13g2_IOPadIn`` pad to p2c rise is -5 ps in ngspice against 83 ps in the kit's table, so a stage factor would be negative.
+     - medium
+     - Correlation factors per path and edge; this arc on its own line.
+     - Not built yet (``steps:correlate``).
+   * - 13
+     - The difference of the N and P Ideff values of the level shifter goes negative at 1.2 V although the stage switches in 365 ps.
+     - high
+     - Pull-down current averaged over the output swing less the pull-up's saturation current.
+     - Not built yet (``steps:derate``); see row 14 for the measured ratio.
+   * - 14
+     - ``derate -vdd 0.9 -temp 25``: the ratioed net current of ``sg13g2_LevelUpInv`` is negative (-36.2 uA with the pull-up's saturation current, -4.7 uA with its swing-averaged current), while the cell still switches, in 20.7 ns from ``i_n`` to ``lvld_n`` and 21.3 to 44.2 ns from ``i`` to ``o``. From 1.2 to 1.5 V the measured stage ratio is 0.376; the saturation rule gives 0.290 and the swing-averaged pull-up 0.412, so the plan's 0.350 was not reproduced.
+     - high
+     - Refuse a target whose ratioed net current is not clearly positive, before weighting, and hold each stage ratio to the 2.0 limit as well. The choice of pull-up current is open until the derate check between the typical corners.
+     - Not built yet (``derate:ratioed_net_current``).
+   * - 15
+     - Held-out hv supplies: at 1.10, 1.25, 1.40 and 1.45 V, 14 of 16 hv points (L = 0.45 and 0.50 um) are flagged as weak inversion, so an hv supply gate could pass on no point. At 1.95, 2.55, 3.15 and 3.45 V none of 32 points is flagged.
+     - medium
+     - hv playback adds off-grid supplies 1.95, 2.55, 3.15 and 3.45 V at the off-grid temperatures. For every device built, a row requires at least one unflagged playback point at the corner's own supply.
+     - ``idlow_corner_supply_points_*`` rows of the playback bench for the lv devices; the hv points are not built yet (``devices:sg13_hv_nmos/tt``, ``devices:sg13_hv_pmos/tt``).
+   * - 16
+     - ``sg13g2_IOPadIn`` pad rise to p2c is -4.7 ps at a 0.5 ns pad transition and -118 ps at 1.0 ns (the case expected about -200 ps), so stage weights by share of the cell delay are unbounded.
+     - medium
+     - An unscaled ramp-crossing term plus CV/Ideff-scaled gate delays, written as one factor for the whole path.
+     - Not built yet (``derate:pad_input_arc``).
+   * - 17
+     - The ``sg13g2_LevelDown`` hv inverter PMOS is driven by the core supply, not iovdd. With a 0.05 ns edge its delay ratio from 1.2 to 1.5 V core is 0.585; the current at |Vgs| = Vcore gives 0.570 and at |Vgs| = 3.3 V gives 1.057. At 0.5 and 1.0 ns pad edges the ratio is 0.769 and 0.830, so the stage also needs a slew term.
+     - high
+     - A stage's gate drive is each transistor's on-state |Vgs|.
+     - Not built yet (``derate:gate_drive``).
+   * - 18
+     - ``sg13g2_LevelDown`` alone, and the whole ``sg13g2_IOPadIn``, stall with "timestep too small" before the pad reaches 1.65 V, as the pad output cells do. With the antenna shim the run completes in 1.4 s; dropping the diode series resistance instead moves the pad delays by at most 1.2 ps.
+     - medium
+     - The antenna shim goes ahead of the corner libraries in every deck that holds a pad cell, inputs included.
+     - Not built yet (``steps:paths``).
+   * - 19
+     - A 5 ps cap on the transient step stops a run at a PWL breakpoint of the input (timestep 6e-24 s); a 10 ps cap or none runs through.
+     - low
+     - The bind step sets the step cap at 10 ps or above.
+     - Not built yet (``steps:paths``).

@@ -1,0 +1,336 @@
+package require math::optimize
+package require math::linearalgebra
+package require json
+
+namespace eval olpadpath::fit {
+    variable ideality 1.5
+    variable thermalMultiple 4
+    variable boltzmannOverCharge 8.617333262e-5
+    variable offCurveMultiple 3.0
+    variable degree 3
+    variable alphaRange {1.0 2.0}
+    variable points {}
+}
+
+# COMPOUND VARIABLE
+
+# X = [1 + A (T - 25)] [1 + B (Vdd - 1)] [1 - 0.5 / (1 - Vtsat/Vdd)]^alpha
+proc olpadpath::fit::xvar {a b alpha temp vdd vtsat} {
+    set base [expr {1.0 - 0.5 / (1.0 - double($vtsat) / $vdd)}]
+    if {$base <= 0} {
+        error "X is undefined at Vdd = $vdd V, Vtsat = $vtsat V (Vdd/2 does not exceed Vtsat)"
+    }
+    return [expr {(1.0 + $a * ($temp - 25.0)) * (1.0 + $b * ($vdd - 1.0)) * pow($base, $alpha)}]
+}
+
+# Weak inversion: Vdd/2 - Vtsat < 4 n kT/q
+proc olpadpath::fit::weak_margin {temp} {
+    variable ideality
+    variable thermalMultiple
+    variable boltzmannOverCharge
+    return [expr {$thermalMultiple * $ideality * $boltzmannOverCharge * ($temp + 273.15)}]
+}
+
+proc olpadpath::fit::is_weak {vdd vtsat temp} {
+    return [expr {$vdd / 2.0 - $vtsat < [weak_margin $temp]}]
+}
+
+# POLYNOMIAL
+
+proc olpadpath::fit::polynomial {coefficients x} {
+    set value 0.0
+    foreach c [lreverse $coefficients] {
+        set value [expr {$value * $x + $c}]
+    }
+    return $value
+}
+
+# Least squares of f(X) on Idlow/Idsat, weighted so that relative errors count alike
+proc olpadpath::fit::solve_polynomial {xs ratios} {
+    variable degree
+    set size [expr {$degree + 1}]
+    if {[llength $xs] < $size} {
+        error "fit: [llength $xs] points cannot fix a polynomial of degree $degree"
+    }
+    set normal [lrepeat $size [lrepeat $size 0.0]]
+    set right [lrepeat $size 0.0]
+    foreach x $xs ratio $ratios {
+        set weight [expr {1.0 / ($ratio * $ratio)}]
+        set powers {}
+        set term 1.0
+        for {set k 0} {$k < $size} {incr k} {
+            lappend powers $term
+            set term [expr {$term * $x}]
+        }
+        for {set i 0} {$i < $size} {incr i} {
+            set pi [lindex $powers $i]
+            lset right $i [expr {[lindex $right $i] + $weight * $pi * $ratio}]
+            for {set j 0} {$j < $size} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + $weight * $pi * [lindex $powers $j]}]
+            }
+        }
+    }
+    return [math::linearalgebra::solveGauss $normal $right]
+}
+
+# Relative Idlow errors f(X) / (Idlow/Idsat) - 1
+proc olpadpath::fit::residuals {coefficients xs ratios} {
+    return [lmap x $xs ratio $ratios {expr {[polynomial $coefficients $x] / $ratio - 1.0}}]
+}
+
+proc olpadpath::fit::worst {values} {
+    set result 0.0
+    foreach value $values {
+        if {abs($value) > abs($result)} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+# OBJECTIVE
+
+proc olpadpath::fit::xs_of {a b alpha} {
+    variable points
+    return [lmap p $points {xvar $a $b $alpha [dict get $p temp_c] [dict get $p vdd_v] [dict get $p vtsat_v]}]
+}
+
+proc olpadpath::fit::objective {a b alpha} {
+    variable points
+    variable alphaRange
+    lassign $alphaRange low high
+    if {$alpha < $low || $alpha > $high} {
+        return [expr {1e3 + abs($alpha - ($low + $high) / 2.0)}]
+    }
+    if {[catch {xs_of $a $b $alpha} xs]} {
+        return 1e3
+    }
+    foreach x $xs {
+        if {$x <= 0} {
+            return 1e3
+        }
+    }
+    set ratios [lmap p $points {expr {[dict get $p idlow_ua_um] / [dict get $p idsat_ua_um]}}]
+    if {[catch {solve_polynomial $xs $ratios} coefficients]} {
+        return 1e3
+    }
+    return [expr {abs([worst [residuals $coefficients $xs $ratios]])}]
+}
+
+# Nelder-Mead on A, B and alpha from fixed starts, minimising the worst relative Idlow error
+proc olpadpath::fit::fit_points {fitPoints} {
+    variable points $fitPoints
+    if {[llength $points] == 0} {
+        error "fit: no unflagged point to fit"
+    }
+    set best ""
+    foreach alpha {1.0 1.5 2.0} {
+        set result [math::optimize::nelderMead olpadpath::fit::objective [list 0.0 0.0 $alpha] \
+            -scale {5e-4 0.1 0.2} -ftol 1e-9 -maxiter 3000]
+        set result [math::optimize::nelderMead olpadpath::fit::objective [dict get $result x] \
+            -scale {1e-4 0.02 0.05} -ftol 1e-10 -maxiter 3000]
+        if {$best eq "" || [dict get $result y] < [dict get $best y]} {
+            set best $result
+        }
+    }
+    lassign [dict get $best x] a b alpha
+    if {[dict get $best y] >= 1e3} {
+        error "fit: no A, B and alpha in range gives a defined X on every point"
+    }
+    set xs [xs_of $a $b $alpha]
+    set ratios [lmap p $points {expr {[dict get $p idlow_ua_um] / [dict get $p idsat_ua_um]}}]
+    set coefficients [solve_polynomial $xs $ratios]
+    set errors [residuals $coefficients $xs $ratios]
+    set sum 0.0
+    foreach e $errors {
+        set sum [expr {$sum + $e * $e}]
+    }
+    return [dict create a $a b $b alpha $alpha coefficients $coefficients \
+        worst [worst $errors] rms [expr {sqrt($sum / [llength $errors])}] residuals $errors]
+}
+
+# Idlow predicted from Idsat and Vtsat through a fits record
+proc olpadpath::fit::predict_idlow {record temp vdd vtsat idsat} {
+    set x [xvar [dict get $record a_per_k] [dict get $record b_per_v] [dict get $record alpha] $temp $vdd $vtsat]
+    return [expr {[polynomial [dict get $record coefficients] $x] * $idsat}]
+}
+
+# FITS RECORDS
+
+proc olpadpath::fit::record_path {folder device corner} {
+    return [file join $folder $device.$corner.json]
+}
+
+proc olpadpath::fit::json_list {values} {
+    return "\[[join $values {, }]\]"
+}
+
+proc olpadpath::fit::write_record {path record} {
+    set lines {}
+    lappend lines "\{\"generated_by\": \"bin/olpadpath fit from [dict get $record table]\","
+    foreach key {device corner class} {
+        lappend lines "  \"$key\": \"[dict get $record $key]\","
+    }
+    foreach key {alpha a_per_k b_per_v fit_worst_pct fit_rms_pct fitted_points flagged_points} {
+        lappend lines "  \"$key\": [dict get $record $key],"
+    }
+    foreach key {coefficients lengths_um heldout_lengths_um supplies_v temperatures_c} {
+        lappend lines "  \"$key\": [json_list [dict get $record $key]],"
+    }
+    lappend lines "  \"weak_inversion\": \"Vdd/2 - Vtsat < [dict get $record weak_rule]\""
+    lappend lines "\}"
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc olpadpath::fit::read_record {path} {
+    if {![file readable $path]} {
+        error "fits record $path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[catch {json::json2dict $text} record]} {
+        error "fits record $path is not valid JSON: $record"
+    }
+    foreach key {device corner alpha a_per_k b_per_v coefficients} {
+        if {![dict exists $record $key]} {
+            error "fits record $path has no '$key'"
+        }
+    }
+    foreach key {alpha a_per_k b_per_v} {
+        if {![string is double -strict [dict get $record $key]]} {
+            error "fits record $path: $key is '[dict get $record $key]', not a number"
+        }
+    }
+    set coefficients [dict get $record coefficients]
+    if {[llength $coefficients] < 2} {
+        error "fits record $path has [llength $coefficients] coefficients"
+    }
+    foreach c $coefficients {
+        if {![string is double -strict $c]} {
+            error "fits record $path: coefficient '$c' is not a number"
+        }
+    }
+    return $record
+}
+
+# SCREENING
+
+# Reasons a table row is kept out of the fit (weak inversion) or listed beside it (order)
+proc olpadpath::fit::screen_row {row} {
+    set reasons {}
+    set vdd [dict get $row vdd_v]
+    set vtsat [dict get $row vtsat_v]
+    set temp [dict get $row temp_c]
+    if {[is_weak $vdd $vtsat $temp]} {
+        lappend reasons [format "weak inversion: Vdd/2 - Vtsat = %.3f V < %.3f V" \
+            [expr {$vdd / 2.0 - $vtsat}] [weak_margin $temp]]
+    }
+    set idsat [dict get $row idsat_ua_um]
+    set idhigh [dict get $row idhigh_ua_um]
+    set idlow [dict get $row idlow_ua_um]
+    if {!($idlow < $idhigh && $idhigh < $idsat)} {
+        lappend reasons [format "order Idlow < Idhigh < Idsat broken: %.4g, %.4g, %.4g uA/um" $idlow $idhigh $idsat]
+    }
+    return $reasons
+}
+
+# RUN
+
+proc olpadpath::fit::fit_table {tablePath} {
+    set rows [olpadpath::sweep::read_table $tablePath]
+    set device [dict get [lindex $rows 0] device]
+    set corner [dict get [lindex $rows 0] corner]
+    set kit [olpadpath::kit::resolve ihp-sg13g2]
+    set class [dict get $kit devices $device class]
+
+    set fitPoints {}
+    set screening {}
+    set flagged 0
+    foreach row $rows {
+        set reasons [screen_row $row]
+        set weak [expr {[llength [lsearch -all -glob $reasons "weak*"]] > 0}]
+        foreach reason $reasons {
+            lappend screening [list $row $reason]
+        }
+        if {$weak} {
+            incr flagged
+            continue
+        }
+        if {[dict get $row length_role] eq "fit"} {
+            lappend fitPoints $row
+        }
+    }
+
+    set result [fit_points $fitPoints]
+    set rms [dict get $result rms]
+    foreach row $fitPoints residual [dict get $result residuals] {
+        if {abs($residual) > $olpadpath::fit::offCurveMultiple * $rms} {
+            lappend screening [list $row [format "off the curve: Idlow residual %+.2f %% > 3 x RMS %.2f %%" \
+                [expr {100 * $residual}] [expr {100 * $rms}]]]
+        }
+    }
+
+    set lengths {}
+    set heldout {}
+    foreach row $rows {
+        if {[dict get $row length_role] eq "fit"} {
+            lappend lengths [dict get $row length_um]
+        } else {
+            lappend heldout [dict get $row length_um]
+        }
+    }
+    set lengths [lsort -real -unique $lengths]
+    set heldout [lsort -real -unique $heldout]
+    set record [dict create table $tablePath device $device corner $corner class $class \
+        alpha [format %.6f [dict get $result alpha]] \
+        a_per_k [format %.6e [dict get $result a]] \
+        b_per_v [format %.6f [dict get $result b]] \
+        fit_worst_pct [format %.3f [expr {100 * abs([dict get $result worst])}]] \
+        fit_rms_pct [format %.3f [expr {100 * $rms}]] \
+        fitted_points [llength $fitPoints] flagged_points $flagged \
+        coefficients [lmap c [dict get $result coefficients] {format %.10g $c}] \
+        lengths_um $lengths heldout_lengths_um $heldout \
+        supplies_v [lsort -real -unique [lmap r $rows {dict get $r vdd_v}]] \
+        temperatures_c [lsort -real -unique [lmap r $rows {dict get $r temp_c}]] \
+        weak_rule "4 n kT/q, n = $olpadpath::fit::ideality"]
+    return [dict create record $record screening $screening residuals [dict get $result residuals] \
+        points $fitPoints rows $rows]
+}
+
+proc olpadpath::fit::run {options} {
+    set out [dict get $options -out]
+    set tables [dict get $options -tables]
+    set devices [dict get $options -devices]
+    set results {}
+    foreach corner [dict get $options -corner] {
+        set paths {}
+        if {$devices eq "all"} {
+            set paths [lsort [glob -nocomplain -directory [file join $tables $corner] *.csv]]
+            if {[llength $paths] == 0} {
+                error "fit: no device table in [file join $tables $corner]; run sweep first"
+            }
+        } else {
+            foreach device $devices {
+                lappend paths [olpadpath::sweep::table_path $tables $corner $device]
+            }
+        }
+        foreach path $paths {
+            set result [fit_table $path]
+            set record [dict get $result record]
+            set recordPath [record_path $out [dict get $record device] $corner]
+            write_record $recordPath $record
+            puts [format "fit: %s %s alpha %.3f A %.3e /K B %.4f /V, worst %.2f %% over %d points, %d flagged -> %s" \
+                [dict get $record device] $corner [dict get $record alpha] [dict get $record a_per_k] \
+                [dict get $record b_per_v] [dict get $record fit_worst_pct] [dict get $record fitted_points] \
+                [dict get $record flagged_points] $recordPath]
+            lappend results $result
+        }
+        olpadpath::report::write_fit_report [file join [dict get $options -report] fit_$corner.txt] $corner $results
+    }
+    olpadpath::report::write_screening [file join $out screening.csv] $results
+    return [llength $results]
+}

@@ -1,0 +1,124 @@
+package require Tcl 8.6
+
+namespace eval olpadpath {
+    variable home [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable commands {
+        sweep {
+            summary "sweep the devices of a kit and write Idsat, Idhigh, Idlow, Ideff and Vtsat tables"
+            options {
+                -kit ihp-sg13g2 "kit name"
+                -devices {sg13_lv_nmos sg13_lv_pmos} "devices to sweep"
+                -corner tt "process corners (tt ss ff sf fs)"
+                -lengths nominal+adjacent "nominal+adjacent, or a list of lengths in um"
+                -vdd "" "supplies: {lv {...} hv {...}}, or a bare list for the lv class"
+                -temp {-40 25 125} "temperatures in C"
+                -workers "" "parallel ngspice runs (default: number of cores)"
+                -out build/devices "folder of the device tables"
+            }
+        }
+        fit {
+            summary "fit Idlow/Idsat = f(X) per device and corner, with the screening list and report"
+            options {
+                -devices all "devices to fit, or all"
+                -corner tt "process corners"
+                -tables build/devices "folder of the device tables"
+                -out fits "folder of the fits"
+                -report reports "folder of the fit report"
+            }
+        }
+        playback {
+            summary "play f(X) back against fresh ngspice runs at held-out points (a signoff bench)"
+            options {
+                -kit ihp-sg13g2 "kit name"
+                -devices {sg13_lv_nmos sg13_lv_pmos} "devices to play back"
+                -fits fits "folder of the fits"
+                -tables build/devices "folder of the device tables"
+                -vdd "" "supply of the point (default: SIGNOFF_VDD)"
+                -temp "" "temperature in C (default: SIGNOFF_TEMP)"
+                -corner "" "process corner (default: SIGNOFF_PROCESS)"
+                -header "" "model header deck (default: SIGNOFF_HEADER)"
+                -dir "" "run folder (default: SIGNOFF_DIR)"
+                -workers "" "parallel ngspice runs (default: number of cores)"
+            }
+        }
+        pending {
+            summary "check the pending list: every row parsed, no accuracy gate on it"
+            options {
+                -file signoff/pending "the pending list"
+            }
+        }
+    }
+}
+
+foreach part {kit pool vtsat sweep fit report playback pending} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
+
+proc olpadpath::usage {{command ""}} {
+    variable commands
+    if {$command eq ""} {
+        set lines [list "usage: olpadpath COMMAND ?options?" ""]
+        dict for {name info} $commands {
+            lappend lines [format "  %-10s %s" $name [dict get $info summary]]
+        }
+        lappend lines "" "olpadpath COMMAND -help lists the options of a command."
+        return [join $lines \n]
+    }
+    set info [dict get $commands $command]
+    set lines [list "usage: olpadpath $command ?options?" "  [dict get $info summary]" ""]
+    foreach {name default text} [dict get $info options] {
+        lappend lines [format "  %-10s %s (default: %s)" $name $text [expr {$default eq "" ? "none" : $default}]]
+    }
+    return [join $lines \n]
+}
+
+proc olpadpath::parse {command arguments} {
+    variable commands
+    set options {}
+    foreach {name default text} [dict get $commands $command options] {
+        dict set options $name $default
+    }
+    if {[llength $arguments] % 2 != 0} {
+        error "olpadpath $command: options come in pairs, got '$arguments'\n[usage $command]"
+    }
+    foreach {name value} $arguments {
+        if {![dict exists $options $name]} {
+            error "olpadpath $command: unknown option '$name'\n[usage $command]"
+        }
+        dict set options $name $value
+    }
+    if {[dict exists $options -workers] && [dict get $options -workers] eq ""} {
+        dict set options -workers [olpadpath::pool::cores]
+    }
+    return $options
+}
+
+proc olpadpath::main {arguments} {
+    variable commands
+    set command [lindex $arguments 0]
+    set rest [lrange $arguments 1 end]
+    if {$command in {"" -help help}} {
+        puts [usage]
+        return
+    }
+    if {![dict exists $commands $command]} {
+        error "olpadpath: unknown command '$command'\n[usage]"
+    }
+    if {"-help" in $rest} {
+        puts [usage $command]
+        return
+    }
+    set options [parse $command $rest]
+    switch -- $command {
+        sweep {return [olpadpath::sweep::run $options]}
+        fit {return [olpadpath::fit::run $options]}
+        playback {return [olpadpath::playback::run $options]}
+        pending {return [olpadpath::pending::run $options]}
+    }
+}
+
+proc olpadpath {args} {
+    return [olpadpath::main $args]
+}
+
+package provide olpadpath 0.1

@@ -1,0 +1,1 @@
+package ifneeded olpadpath 0.1 [list source [file join $dir olpadpath.tcl]]

@@ -1,0 +1,194 @@
+namespace eval olpadpath::playback {}
+
+proc olpadpath::playback::setting {options name variable} {
+    set value [dict get $options $name]
+    if {$value eq ""} {
+        if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+            error "playback: $name is not given and $variable is not set"
+        }
+        set value $::env($variable)
+    }
+    return $value
+}
+
+# Nearest grid value; a tie goes to the lower one
+proc olpadpath::playback::nearest {value grid} {
+    if {[llength $grid] == 0} {
+        error "playback: empty grid"
+    }
+    set best ""
+    foreach point [lsort -real $grid] {
+        if {$best eq "" || abs($point - $value) < abs($best - $value) - 1e-12} {
+            set best $point
+        }
+    }
+    return $best
+}
+
+# Row of a gate curve at one gate voltage magnitude; the point must lie on the sweep grid
+proc olpadpath::playback::current_at {block gate} {
+    foreach row $block {
+        if {abs(abs([lindex $row 0]) - $gate) < 1e-6} {
+            return [expr {abs([lindex $row 2])}]
+        }
+    }
+    error "playback: no sweep point at gate $gate V"
+}
+
+# Held-out lengths at every grid supply, and every length at the corner's own supply
+proc olpadpath::playback::points {record vdd} {
+    set supplies [dict get $record supplies_v]
+    set plan {}
+    foreach length [dict get $record heldout_lengths_um] {
+        dict set plan $length [lsort -real -unique [concat $supplies [list $vdd]]]
+    }
+    foreach length [dict get $record lengths_um] {
+        dict set plan $length [list $vdd]
+    }
+    return $plan
+}
+
+# Relative Idlow error of f(X) at one played-back point, or "flagged"
+proc olpadpath::playback::point_error {record temp vdd block width length} {
+    set last [lindex $block end]
+    if {abs(abs([lindex $last 0]) - $vdd) > 1e-6 || abs(abs([lindex $last 1]) - $vdd) > 1e-6} {
+        error "playback: the curve for $vdd V ends at gate [lindex $last 0] V, drain [lindex $last 1] V"
+    }
+    set idsat [expr {abs([lindex $last 2])}]
+    set idlow [current_at $block [expr {$vdd / 2.0}]]
+    set vtsat [olpadpath::vtsat::constant_current [lmap r $block {lindex $r 0}] [lmap r $block {lindex $r 2}] \
+        [olpadpath::vtsat::target $width $length]]
+    if {[olpadpath::fit::is_weak $vdd $vtsat $temp]} {
+        return [list flagged $vtsat]
+    }
+    set predicted [olpadpath::fit::predict_idlow $record $temp $vdd $vtsat $idsat]
+    return [list [expr {$predicted / $idlow - 1.0}] $vtsat]
+}
+
+# Idsat at one grid point by a plain operating point, against the sweep table
+proc olpadpath::playback::idsat_ratio {kit device corner tables vdd temp dir} {
+    set rows [olpadpath::sweep::read_table [olpadpath::sweep::table_path $tables $corner $device]]
+    set supplies [lsort -real -unique [lmap r $rows {dict get $r vdd_v}]]
+    set temps [lsort -real -unique [lmap r $rows {dict get $r temp_c}]]
+    set lengths [lsort -real -unique [lmap r $rows {expr {[dict get $r length_role] eq "fit" ? [dict get $r length_um] : 1e9}}]]
+    set length [lindex $lengths 0]
+    set gridVdd [nearest $vdd $supplies]
+    set gridTemp [nearest $temp $temps]
+    set tableIdsat ""
+    foreach row $rows {
+        if {[dict get $row length_um] == $length && [dict get $row vdd_v] == $gridVdd && [dict get $row temp_c] == $gridTemp} {
+            set tableIdsat [dict get $row idsat_ua_um]
+        }
+    }
+    if {$tableIdsat eq ""} {
+        error "playback: the table of $device has no point at $length um, $gridVdd V, $gridTemp C"
+    }
+    set width $olpadpath::sweep::width
+    lassign [olpadpath::kit::device_corner $kit $device $corner] library section
+    set sign [expr {[dict get $kit devices $device polarity] eq "p" ? -1 : 1}]
+    set deck [olpadpath::sweep::fill [file join $olpadpath::sweep::templates op.sp] [list \
+        @DEVICE@ $device @WIDTH@ $width @LENGTH@ $length @TEMP@ $gridTemp @LIBRARY@ $library \
+        @SECTION@ $section @DRAIN@ [expr {$sign * $gridVdd}]]]
+    set runDir [file join $dir ${device}_op]
+    olpadpath::pool::prepare $runDir $deck [dict get $kit spiceinit]
+    olpadpath::pool::run [list [dict create name ${device}_op dir $runDir outputs {}]] -workers 1 -label op -quiet 1
+    set channel [open [file join $runDir ngspice.log] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^id\s*=\s*(\S+)\s*$} $text -> current] || ![string is double -strict $current] || $current == 0} {
+        error "playback: no operating-point current in [file join $runDir ngspice.log]"
+    }
+    set opIdsat [expr {abs($current) * 1e6 / $width}]
+    return [list [expr {$tableIdsat / $opIdsat}] $length $gridVdd $gridTemp $tableIdsat $opIdsat]
+}
+
+proc olpadpath::playback::order_breaks {kit device corner tables} {
+    set rows [olpadpath::sweep::read_table [olpadpath::sweep::table_path $tables $corner $device]]
+    set count 0
+    foreach row $rows {
+        if {[llength [lsearch -all -glob [olpadpath::fit::screen_row $row] "order*"]] > 0} {
+            incr count
+        }
+    }
+    return $count
+}
+
+proc olpadpath::playback::run {options} {
+    set vdd [setting $options -vdd SIGNOFF_VDD]
+    set temp [setting $options -temp SIGNOFF_TEMP]
+    set corner [setting $options -corner SIGNOFF_PROCESS]
+    set header [file normalize [setting $options -header SIGNOFF_HEADER]]
+    set dir [file normalize [setting $options -dir SIGNOFF_DIR]]
+    foreach {name value} [list vdd $vdd temperature $temp] {
+        if {![string is double -strict $value]} {
+            error "playback: $name '$value' is not a number"
+        }
+    }
+    if {![file readable $header]} {
+        error "playback: model header $header does not exist"
+    }
+    set kit [olpadpath::kit::resolve [dict get $options -kit]]
+    set width $olpadpath::sweep::width
+    set gateStep $olpadpath::sweep::gateStep
+
+    set jobs {}
+    set records {}
+    foreach device [dict get $options -devices] {
+        set record [olpadpath::fit::read_record [olpadpath::fit::record_path [dict get $options -fits] $device $corner]]
+        dict set records $device $record
+        set sign [expr {[dict get $kit devices $device polarity] eq "p" ? -1 : 1}]
+        dict for {length supplies} [points $record $vdd] {
+            set name ${device}_l$length
+            set runDir [file join $dir $name]
+            set deck [olpadpath::sweep::fill [file join $olpadpath::sweep::templates playback.sp] [list \
+                @DEVICE@ $device @WIDTH@ $width @LENGTH@ $length @HEADER@ $header @SIGN@ $sign \
+                @STEP@ $gateStep @SUPPLIES@ $supplies]]
+            olpadpath::pool::prepare $runDir $deck [dict get $kit spiceinit]
+            lappend jobs [dict create name $name dir $runDir outputs {playback.txt} device $device \
+                length $length supplies $supplies]
+        }
+    }
+    olpadpath::pool::run $jobs -workers [dict get $options -workers] -label playback
+
+    set errors {}
+    set flagged {}
+    foreach job $jobs {
+        set device [dict get $job device]
+        set blocks [olpadpath::sweep::read_curves [file join [dict get $job dir] playback.txt]]
+        if {[llength $blocks] != [llength [dict get $job supplies]]} {
+            error "playback: [dict get $job dir] has [llength $blocks] curves for [llength [dict get $job supplies]] supplies"
+        }
+        foreach supply [dict get $job supplies] block $blocks {
+            lassign [point_error [dict get $records $device] $temp $supply $block $width [dict get $job length]] error vtsat
+            set label [format "%s l=%s um %.3f V %s C" $device [dict get $job length] $supply $temp]
+            if {$error eq "flagged"} {
+                dict lappend flagged $device $label
+                puts [format "  %-40s Vtsat %.4f V  flagged (weak inversion)" $label $vtsat]
+            } else {
+                dict lappend errors $device [list $error $label [expr {abs($supply - $vdd) < 1e-9}]]
+                puts [format "  %-40s Vtsat %.4f V  Idlow error %+.3f %%" $label $vtsat [expr {100 * $error}]]
+            }
+        }
+    }
+
+    foreach device [dict get $options -devices] {
+        set entries [expr {[dict exists $errors $device] ? [dict get $errors $device] : {}}]
+        if {[llength $entries] == 0} {
+            error "playback: $device has no unflagged point at $vdd V, $temp C, so its Idlow error is undecided"
+        }
+        set worst [lindex [lsort -real -decreasing -index 0 [lmap e $entries {list [expr {abs([lindex $e 0])}] [lindex $e 1]}]] 0]
+        set own [llength [lsearch -all -index 2 $entries 1]]
+        puts [format "  %s worst at %s" $device [lindex $worst 1]]
+        puts [olpadpath::report::histogram "$device Idlow error" [lmap e $entries {expr {100 * [lindex $e 0]}}]]
+        puts [format "idlow_heldout_worst_pct_%s = %.4f" $device [expr {100 * [lindex $worst 0]}]]
+        puts [format "idlow_heldout_points_%s = %d" $device [llength $entries]]
+        puts [format "idlow_corner_supply_points_%s = %d" $device $own]
+        puts [format "idlow_flagged_points_%s = %d" $device [expr {[dict exists $flagged $device] ? [llength [dict get $flagged $device]] : 0}]]
+
+        lassign [idsat_ratio $kit $device $corner [dict get $options -tables] $vdd $temp $dir] ratio length gridVdd gridTemp tableIdsat opIdsat
+        puts [format "  %s Idsat at %s um, %s V, %s C: table %.6g, operating point %.6g uA/um" \
+            $device $length $gridVdd $gridTemp $tableIdsat $opIdsat]
+        puts [format "idsat_sweep_ratio_%s = %.6f" $device $ratio]
+        puts [format "sweep_order_breaks_%s = %d" $device [order_breaks $kit $device $corner [dict get $options -tables]]]
+    }
+}

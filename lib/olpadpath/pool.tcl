@@ -1,0 +1,145 @@
+namespace eval olpadpath::pool {
+    variable state
+}
+
+proc olpadpath::pool::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Prepare a run folder: the deck and the kit's own .spiceinit.
+proc olpadpath::pool::prepare {dir deckText spiceinit} {
+    file mkdir $dir
+    foreach stale [glob -nocomplain -directory $dir *] {
+        file delete -force $stale
+    }
+    set channel [open [file join $dir deck.sp] w]
+    puts -nonewline $channel $deckText
+    close $channel
+    file copy -force $spiceinit [file join $dir .spiceinit]
+}
+
+# Scan a finished run's log for the lines that void a run.
+proc olpadpath::pool::log_faults {log} {
+    if {![file readable $log]} {
+        return [list "no log"]
+    }
+    set faults {}
+    set channel [open $log r]
+    while {[gets $channel line] >= 0} {
+        if {[regexp -nocase {^\s*error|timestep too small|simulation\(s\) aborted|no such vector|cannot recover|singular matrix|fatal} $line]} {
+            lappend faults [string trim $line]
+        }
+    }
+    close $channel
+    return $faults
+}
+
+# Run ngspice on every job; a job is a dict with name, dir and outputs (files the run must leave).
+# Workers and attempts are counts; there is no wall-clock limit.
+proc olpadpath::pool::run {jobs args} {
+    variable state
+    set options [dict merge [dict create -workers [cores] -label ngspice -attempts 2 -quiet 0] $args]
+    set workers [dict get $options -workers]
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "pool: -workers must be a whole number of at least 1, not '$workers'"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "pool: ngspice is not on PATH"
+    }
+    set state [dict create queue $jobs running 0 done 0 failed {} total [llength $jobs] \
+        attempts {} options $options finished 0]
+    if {[llength $jobs] == 0} {
+        return {}
+    }
+    for {set i 0} {$i < $workers && [llength [dict get $state queue]] > 0} {incr i} {
+        launch
+    }
+    vwait olpadpath::pool::state
+    while {![dict get $state finished]} {
+        vwait olpadpath::pool::state
+    }
+    set failed [dict get $state failed]
+    if {[llength $failed] > 0} {
+        set lines [lmap f $failed {format "  %s: %s" [lindex $f 0] [lindex $f 1]}]
+        error "[dict get $options -label]: [llength $failed] of [llength $jobs] runs failed\n[join $lines \n]"
+    }
+    return [llength $jobs]
+}
+
+proc olpadpath::pool::launch {} {
+    variable state
+    set queue [dict get $state queue]
+    set job [lindex $queue 0]
+    dict set state queue [lrange $queue 1 end]
+    start $job
+}
+
+proc olpadpath::pool::start {job} {
+    variable state
+    set dir [dict get $job dir]
+    foreach output [dict get $job outputs] {
+        file delete -force [file join $dir $output]
+    }
+    set saved [array get ::env]
+    set ::env(OMP_NUM_THREADS) 1
+    set ::env(PDK) ihp-sg13g2
+    set command [list sh -c {cd "$1" && exec ngspice -b deck.sp >ngspice.log 2>&1} sh $dir]
+    set pipe [open |$command r]
+    array unset ::env
+    array set ::env $saved
+    dict incr state running
+    dict set state attempts [dict get $job name] [expr {[dict exists $state attempts [dict get $job name]] ? [dict get $state attempts [dict get $job name]] + 1 : 1}]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list olpadpath::pool::finish $pipe $job]
+}
+
+proc olpadpath::pool::finish {pipe job} {
+    variable state
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set exitFault ""
+    if {[catch {close $pipe} message]} {
+        set exitFault "ngspice exited with an error"
+    }
+    dict incr state running -1
+
+    set dir [dict get $job dir]
+    set log [file join $dir ngspice.log]
+    set faults [log_faults $log]
+    if {$exitFault ne ""} {
+        set faults [linsert $faults 0 $exitFault]
+    }
+    foreach output [dict get $job outputs] {
+        if {![file exists [file join $dir $output]]} {
+            lappend faults "no output $output"
+        }
+    }
+
+    set name [dict get $job name]
+    set options [dict get $state options]
+    if {[llength $faults] > 0 && [dict get $state attempts $name] < [dict get $options -attempts]} {
+        start $job
+        return
+    }
+    dict incr state done
+    if {[llength $faults] > 0} {
+        dict lappend state failed [list $name "[lindex $faults 0] (log $log)"]
+    }
+    if {![dict get $options -quiet]} {
+        puts stderr [format "%s: %d/%d done, %d failed  %s" [dict get $options -label] \
+            [dict get $state done] [dict get $state total] [llength [dict get $state failed]] $name]
+    }
+    if {[llength [dict get $state queue]] > 0} {
+        launch
+    } elseif {[dict get $state running] == 0} {
+        dict set state finished 1
+    }
+    # wake the waiting caller
+    set state $state
+}

@@ -1,0 +1,326 @@
+namespace eval olpadpath::sweep {
+    # Default grids per device class; held-out lengths are swept but never fitted
+    variable grids {
+        lv {lengths {0.13 0.15 0.17} heldout {0.14 0.16}
+            supplies {0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65}}
+        hv {lengths {0.45 0.55 0.60} heldout {0.50}
+            supplies {0.90 1.20 1.50 1.80 2.10 2.40 2.70 3.00 3.30 3.60}}
+    }
+    variable temperatures {-40 25 125}
+    variable width 1.0
+    variable gateStep 0.005
+    variable columns {device corner length_um length_role temp_c vdd_v idsat_ua_um idhigh_ua_um idlow_ua_um ideff_ua_um vtsat_v}
+}
+
+set olpadpath::sweep::templates [file normalize [file join [file dirname [info script]] .. .. templates]]
+
+# Supply grid of each class from the -vdd option: a per-class dict, or a bare list for lv only
+proc olpadpath::sweep::supply_grid {option} {
+    variable grids
+    set result {}
+    dict for {class grid} $grids {
+        dict set result $class [dict get $grid supplies]
+    }
+    if {$option eq ""} {
+        return $result
+    }
+    set isDict [expr {[llength $option] % 2 == 0 && [llength $option] > 0}]
+    if {$isDict} {
+        foreach key [dict keys $option] {
+            if {![dict exists $grids $key]} {
+                set isDict 0
+            }
+        }
+    }
+    set given [expr {$isDict ? $option : [dict create lv $option]}]
+    dict for {class supplies} $given {
+        if {[llength $supplies] == 0} {
+            error "sweep: -vdd gives no supply for class $class"
+        }
+        set clean {}
+        foreach vdd $supplies {
+            if {![string is double -strict $vdd] || $vdd <= 0} {
+                error "sweep: supply '$vdd' of class $class is not a positive voltage"
+            }
+            lappend clean [format %.3f $vdd]
+        }
+        dict set result $class [lsort -real -unique $clean]
+    }
+    return $result
+}
+
+proc olpadpath::sweep::length_plan {class option} {
+    variable grids
+    if {$option eq "nominal+adjacent"} {
+        set grid [dict get $grids $class]
+        return [list [dict get $grid lengths] [dict get $grid heldout]]
+    }
+    foreach length $option {
+        if {![string is double -strict $length] || $length <= 0} {
+            error "sweep: length '$length' is not a positive number of micrometres"
+        }
+    }
+    return [list $option {}]
+}
+
+proc olpadpath::sweep::fill {template mapping} {
+    set channel [open $template r]
+    set text [read $channel]
+    close $channel
+    set text [string map $mapping $text]
+    if {[regexp {@[A-Z]+@} $text placeholder]} {
+        error "sweep: template [file tail $template] leaves $placeholder unfilled"
+    }
+    return $text
+}
+
+proc olpadpath::sweep::job_name {device length temp} {
+    return [format "%s_l%s_t%s" $device $length $temp]
+}
+
+# One job per device, length, process corner and temperature; all supplies share the job.
+proc olpadpath::sweep::plan {kit devices corners lengthOption vddOption temps out} {
+    variable width
+    variable gateStep
+    set supplyGrid [supply_grid $vddOption]
+    set jobs {}
+    foreach device $devices {
+        foreach corner $corners {
+            lassign [olpadpath::kit::device_corner $kit $device $corner] library section
+            set info [dict get $kit devices $device]
+            set class [dict get $info class]
+            set sign [expr {[dict get $info polarity] eq "p" ? -1 : 1}]
+            lassign [length_plan $class $lengthOption] fitted heldout
+            foreach length [concat $fitted $heldout] {
+                set role [expr {$length in $fitted ? "fit" : "heldout"}]
+                foreach temp $temps {
+                    set name [job_name $device $length $temp]
+                    set dir [file join $out $corner raw $name]
+                    set deck [fill [file join $olpadpath::sweep::templates sweep.sp] [list \
+                        @DEVICE@ $device @WIDTH@ $width @LENGTH@ $length @CORNER@ $corner \
+                        @TEMP@ $temp @LIBRARY@ $library @SECTION@ $section @SIGN@ $sign \
+                        @STEP@ $gateStep @SUPPLIES@ [dict get $supplyGrid $class]]]
+                    lappend jobs [dict create name $name dir $dir deck $deck outputs {curves.txt} \
+                        device $device corner $corner length $length role $role temp $temp \
+                        supplies [dict get $supplyGrid $class]]
+                }
+            }
+        }
+    }
+    return $jobs
+}
+
+# Figures printed by the deck, per supply, in amperes
+proc olpadpath::sweep::read_figures {log supplies} {
+    if {![file readable $log]} {
+        error "sweep reader: no log $log"
+    }
+    set channel [open $log r]
+    set figures {}
+    set supply ""
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^supply\s+(\S+)\s*$} $line -> value]} {
+            set supply [format %.3f $value]
+        } elseif {[regexp {^(idsat|idhigh|idlow)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {$supply eq ""} {
+                close $channel
+                error "sweep reader: $name before any supply in $log"
+            }
+            if {![string is double -strict $value]} {
+                close $channel
+                error "sweep reader: garbled $name '$value' at supply $supply in $log"
+            }
+            dict set figures $supply $name $value
+        }
+    }
+    close $channel
+    foreach vdd $supplies {
+        set key [format %.3f $vdd]
+        foreach name {idsat idhigh idlow} {
+            if {![dict exists $figures $key $name]} {
+                error "sweep reader: no $name at supply $vdd in $log"
+            }
+        }
+    }
+    return $figures
+}
+
+# Gate curves written by wrdata, one block per supply: {gate drain current} rows
+proc olpadpath::sweep::read_curves {path} {
+    if {![file readable $path]} {
+        error "sweep reader: no curve table $path"
+    }
+    set channel [open $path r]
+    set blocks {}
+    set block {}
+    set columns 0
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {![string is double -strict [lindex $fields 0]]} {
+            if {[llength $block] > 0} {
+                lappend blocks $block
+            }
+            set block {}
+            set columns [llength $fields]
+            if {$columns != 3} {
+                close $channel
+                error "sweep reader: $path line $number has columns '$line', expected gate, drain and current"
+            }
+            continue
+        }
+        if {$columns != 3 || [llength $fields] != 3} {
+            close $channel
+            error "sweep reader: $path line $number is not a row of three numbers"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                close $channel
+                error "sweep reader: $path line $number has a garbled number '$field'"
+            }
+        }
+        lappend block $fields
+    }
+    close $channel
+    if {[llength $block] > 0} {
+        lappend blocks $block
+    }
+    return $blocks
+}
+
+# Records of one run: figures in uA/um and Vtsat in V, one per supply
+proc olpadpath::sweep::read_run {dir width length supplies} {
+    set figures [read_figures [file join $dir ngspice.log] $supplies]
+    set blocks [read_curves [file join $dir curves.txt]]
+    if {[llength $blocks] != [llength $supplies]} {
+        error "sweep reader: $dir has [llength $blocks] gate curves for [llength $supplies] supplies"
+    }
+    set scale [expr {1e6 / $width}]
+    set target [olpadpath::vtsat::target $width $length]
+    set records {}
+    foreach vdd $supplies block $blocks {
+        set last [lindex $block end]
+        if {abs(abs([lindex $last 1]) - $vdd) > 1e-6 || abs(abs([lindex $last 0]) - $vdd) > 1e-6} {
+            error "sweep reader: the curve for supply $vdd in $dir ends at gate [lindex $last 0] V, drain [lindex $last 1] V"
+        }
+        set vtsat [olpadpath::vtsat::constant_current \
+            [lmap row $block {lindex $row 0}] [lmap row $block {lindex $row 2}] $target]
+        set key [format %.3f $vdd]
+        set idsat [expr {abs([dict get $figures $key idsat]) * $scale}]
+        set idhigh [expr {abs([dict get $figures $key idhigh]) * $scale}]
+        set idlow [expr {abs([dict get $figures $key idlow]) * $scale}]
+        lappend records [dict create vdd_v $vdd idsat_ua_um $idsat idhigh_ua_um $idhigh \
+            idlow_ua_um $idlow ideff_ua_um [expr {($idhigh + $idlow) / 2.0}] vtsat_v $vtsat]
+    }
+    return $records
+}
+
+proc olpadpath::sweep::table_path {out corner device} {
+    return [file join $out $corner $device.csv]
+}
+
+proc olpadpath::sweep::write_table {path device corner rows} {
+    variable columns
+    variable width
+    file mkdir [file dirname $path]
+    set channel [open $path.tmp w]
+    puts $channel "# generated by bin/olpadpath sweep: $device $corner, W = $width um; currents in uA/um, voltages in V, temperatures in C"
+    puts $channel [join $columns ,]
+    foreach row $rows {
+        set values {}
+        foreach column $columns {
+            set value [dict get $row $column]
+            if {[string match *_ua_um $column] || $column eq "vtsat_v"} {
+                set value [format %.6g $value]
+            }
+            lappend values $value
+        }
+        puts $channel [join $values ,]
+    }
+    close $channel
+    file rename -force $path.tmp $path
+}
+
+# Device table back as a list of row dicts; a missing or garbled table fails.
+proc olpadpath::sweep::read_table {path} {
+    variable columns
+    if {![file readable $path]} {
+        error "device table $path does not exist"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set lines [lsearch -all -inline -not -regexp $lines {^#}]
+    if {[llength $lines] < 2} {
+        error "device table $path has no rows"
+    }
+    if {[lindex $lines 0] ne [join $columns ,]} {
+        error "device table $path has header '[lindex $lines 0]', expected '[join $columns ,]'"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set values [split $line ,]
+        if {[llength $values] != [llength $columns]} {
+            error "device table $path row $number has [llength $values] fields, expected [llength $columns]"
+        }
+        set row {}
+        foreach column $columns value $values {
+            if {$column ni {device corner length_role} && ![string is double -strict $value]} {
+                error "device table $path row $number: $column is '$value', not a number"
+            }
+            dict set row $column $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc olpadpath::sweep::run {options} {
+    set kit [olpadpath::kit::resolve [dict get $options -kit]]
+    puts [olpadpath::kit::describe $kit]
+    set devices [dict get $options -devices]
+    set corners [dict get $options -corner]
+    foreach device $devices {
+        foreach corner $corners {
+            olpadpath::kit::device_corner $kit $device $corner
+        }
+    }
+    foreach temp [dict get $options -temp] {
+        if {![string is double -strict $temp]} {
+            error "sweep: temperature '$temp' is not a number"
+        }
+    }
+    set out [dict get $options -out]
+    set jobs [plan $kit $devices $corners [dict get $options -lengths] [dict get $options -vdd] \
+        [dict get $options -temp] $out]
+    foreach job $jobs {
+        olpadpath::pool::prepare [dict get $job dir] [dict get $job deck] [dict get $kit spiceinit]
+    }
+    puts "sweep: [llength $jobs] jobs on [dict get $options -workers] workers"
+    olpadpath::pool::run $jobs -workers [dict get $options -workers] -label sweep
+
+    variable width
+    set tables {}
+    foreach job $jobs {
+        set records [read_run [dict get $job dir] $width [dict get $job length] [dict get $job supplies]]
+        foreach record $records {
+            dict lappend tables [list [dict get $job device] [dict get $job corner]] \
+                [dict merge [dict create device [dict get $job device] corner [dict get $job corner] \
+                    length_um [dict get $job length] length_role [dict get $job role] \
+                    temp_c [dict get $job temp]] $record]
+        }
+    }
+    dict for {key rows} $tables {
+        lassign $key device corner
+        set path [table_path $out $corner $device]
+        write_table $path $device $corner $rows
+        puts "sweep: wrote $path ([llength $rows] points)"
+    }
+    return [dict keys $tables]
+}

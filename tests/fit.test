@@ -1,0 +1,172 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set fitsRecord [olpadpath::fit::read_record [file join $casesDir fits_record.json]]
+
+# Table row with the keys that the fit reads
+proc fit_row {temp vdd vtsat idsat idhigh idlow} {
+    return [dict create temp_c $temp vdd_v $vdd vtsat_v $vtsat \
+        idsat_ua_um $idsat idhigh_ua_um $idhigh idlow_ua_um $idlow]
+}
+
+# Synthetic point of a known fit: A = 3e-4 /K, B = 0.2 /V, alpha = 1.3, Vtsat = share * Vdd
+proc synthetic_point {temp vdd share} {
+    set vtsat [expr {$share * $vdd}]
+    set x [expr {(1.0 + 3e-4 * ($temp - 25.0)) * (1.0 + 0.2 * ($vdd - 1.0)) \
+        * pow(($vdd / 2.0 - $vtsat) / ($vdd - $vtsat), 1.3)}]
+    set ratio [expr {0.02 + 0.9 * $x + 0.6 * $x * $x - 0.5 * $x * $x * $x}]
+    set idsat [expr {400.0 * $vdd}]
+    return [fit_row $temp $vdd $vtsat $idsat [expr {0.8 * $idsat}] [expr {$ratio * $idsat}]]
+}
+
+test fit-1.1 {X at 125 C from the fixed fits record} -body {
+    # A = 2e-4 /K, B = 0.15 /V, alpha = 1.4; T = 125 C, Vdd = 1.2 V, Vtsat = 0.35 V
+    # 1 - 0.5 / (1 - Vtsat/Vdd) = (Vdd/2 - Vtsat) / (Vdd - Vtsat) = 0.25 / 0.85 = 5/17 = 0.294118
+    # (5/17)^1.4 = exp(1.4 * -1.223775) = exp(-1.713286) = 0.180273
+    # [1 + 2e-4 * 100] [1 + 0.15 * 0.2] = 1.02 * 1.03 = 1.0506
+    # X = 1.0506 * 0.180273 = 0.189394 (a flipped temperature term gives 0.98 * 1.03 * 0.180273 = 0.181967)
+    format %.5f [olpadpath::fit::xvar [dict get $fitsRecord a_per_k] [dict get $fitsRecord b_per_v] \
+        [dict get $fitsRecord alpha] 125 1.2 0.35]
+} -result 0.18939
+
+test fit-1.2 {X at -40 C from the fixed fits record} -body {
+    # 1 + 2e-4 * (-65) = 0.987; 0.987 * 1.03 = 1.01661
+    # X = 1.01661 * 0.180273 = 0.183267 (a flipped temperature term gives 1.013 * 1.03 * 0.180273 = 0.188095)
+    format %.5f [olpadpath::fit::xvar [dict get $fitsRecord a_per_k] [dict get $fitsRecord b_per_v] \
+        [dict get $fitsRecord alpha] -40 1.2 0.35]
+} -result 0.18327
+
+test fit-1.3 {predict_idlow at one point from the fixed fits record} -body {
+    # X = 0.189394 as in fit-1.1; f(X) = 0.01 + 0.8 X + 0.5 X^2 - 0.2 X^3
+    # = 0.01 + 0.151515 + 0.5 * 0.035870 - 0.2 * 0.0067936 = 0.01 + 0.151515 + 0.017935 - 0.001359 = 0.178091
+    # Idlow = 0.178091 * 500 uA/um = 89.046 uA/um
+    format %.3f [olpadpath::fit::predict_idlow $fitsRecord 125 1.2 0.35 500.0]
+} -result 89.046
+
+test fit-1.4 {X is undefined when Vdd/2 equals Vtsat} -body {
+    olpadpath::fit::xvar 2e-4 0.15 1.4 25 1.0 0.5
+} -returnCodes error -match glob -result {X is undefined at Vdd = 1.0 V, Vtsat = 0.5 V*}
+
+test fit-1.5 {X is undefined just past Vdd/2 = Vtsat} -body {
+    olpadpath::fit::xvar 2e-4 0.15 1.4 25 1.0 0.501
+} -returnCodes error -match glob -result {X is undefined at Vdd = 1.0 V, Vtsat = 0.501 V*}
+
+test fit-1.6 {X is defined just inside Vdd/2 > Vtsat} -body {
+    # (0.5 - 0.499) / (1.0 - 0.499) = 0.0019960; exp(1.4 * ln 0.0019960) = exp(-8.703248) = 1.6605e-04
+    format %.4e [olpadpath::fit::xvar 2e-4 0.15 1.4 25 1.0 0.499]
+} -result 1.6605e-04
+
+test fit-2.1 {weak-inversion margin 4 n kT/q at 25 C} -body {
+    # 4 * 1.5 * 8.617333e-5 V/K * 298.15 K = 0.154155 V
+    format %.4f [olpadpath::fit::weak_margin 25]
+} -result 0.1542
+
+test fit-2.2 {weak-inversion margin 4 n kT/q at 125 C} -body {
+    # 4 * 1.5 * 8.617333e-5 V/K * 398.15 K = 0.205859 V
+    format %.4f [olpadpath::fit::weak_margin 125]
+} -result 0.2059
+
+test fit-2.3 {is_weak just inside its limit at 25 C} -body {
+    # Vdd/2 - Vtsat = 0.6 - 0.4459 = 0.1541 V < 0.154155 V
+    olpadpath::fit::is_weak 1.2 0.4459 25
+} -result 1
+
+test fit-2.4 {is_weak just past its limit at 25 C} -body {
+    # Vdd/2 - Vtsat = 0.6 - 0.4457 = 0.1543 V > 0.154155 V
+    olpadpath::fit::is_weak 1.2 0.4457 25
+} -result 0
+
+test fit-2.5 {is_weak uses the temperature of the point} -body {
+    # 0.1543 V clears the margin at 25 C but not 0.205859 V at 125 C
+    olpadpath::fit::is_weak 1.2 0.4457 125
+} -result 1
+
+test fit-3.1 {worst picks the larger of two unequal values} -body {
+    list [olpadpath::fit::worst {0.02 0.05}] [olpadpath::fit::worst {0.05 0.02}]
+} -result {0.05 0.05}
+
+test fit-3.2 {worst keeps the sign of a negative value of larger magnitude} -body {
+    list [olpadpath::fit::worst {0.04 -0.06 0.05}] [olpadpath::fit::worst {-0.06 0.04}] \
+        [olpadpath::fit::worst {0.04 -0.06}]
+} -result {-0.06 -0.06 -0.06}
+
+test fit-4.1 {solve_polynomial recovers a known cubic} -body {
+    set coefficients {0.02 0.9 -0.4 0.15}
+    set xs {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+    set ratios [lmap x $xs {olpadpath::fit::polynomial $coefficients $x}]
+    set solved [olpadpath::fit::solve_polynomial $xs $ratios]
+    lmap c $solved expected $coefficients {expr {abs($c - $expected) < 1e-9}}
+} -result {1 1 1 1}
+
+test fit-4.2 {solve_polynomial with fewer points than coefficients fails} -body {
+    olpadpath::fit::solve_polynomial {0.1 0.2 0.3} {0.1 0.2 0.25}
+} -returnCodes error -match glob -result {fit: 3 points cannot fix a polynomial of degree 3}
+
+test fit-4.3 {fit_points recovers alpha, A and B of a synthetic table} -setup {
+    set points {}
+    foreach temp {-40 25 125} {
+        foreach vdd {0.75 0.90 1.05 1.20 1.35 1.50 1.65} {
+            foreach share {0.22 0.32 0.40} {
+                lappend points [synthetic_point $temp $vdd $share]
+            }
+        }
+    }
+    set unseen {}
+    foreach temp {0 60 100} {
+        foreach vdd {1.10 1.40} {
+            foreach share {0.26 0.36} {
+                lappend unseen [synthetic_point $temp $vdd $share]
+            }
+        }
+    }
+} -body {
+    set result [olpadpath::fit::fit_points $points]
+    set record [dict create a_per_k [dict get $result a] b_per_v [dict get $result b] \
+        alpha [dict get $result alpha] coefficients [dict get $result coefficients]]
+    set worst 0.0
+    foreach point $unseen {
+        set predicted [olpadpath::fit::predict_idlow $record [dict get $point temp_c] [dict get $point vdd_v] \
+            [dict get $point vtsat_v] [dict get $point idsat_ua_um]]
+        set error [expr {abs($predicted / [dict get $point idlow_ua_um] - 1.0)}]
+        set worst [expr {max($worst, $error)}]
+    }
+    list [expr {$worst < 1e-3}] [expr {abs([dict get $result alpha] - 1.3) < 0.05}] \
+        [format "alpha %.4f A %.3e B %.4f worst %.2e" [dict get $result alpha] [dict get $result a] \
+            [dict get $result b] $worst]
+} -match glob -result {1 1 *}
+
+test fit-5.1 {screen_row gives the weak-inversion reason} -body {
+    # Vdd/2 - Vtsat = 0.3 - 0.2 = 0.1 V < 0.154 V at 25 C
+    olpadpath::fit::screen_row [fit_row 25 0.6 0.2 200.0 150.0 20.0]
+} -result {{weak inversion: Vdd/2 - Vtsat = 0.100 V < 0.154 V}}
+
+test fit-5.2 {screen_row gives the order reason when Idlow exceeds Idhigh} -body {
+    olpadpath::fit::screen_row [fit_row 25 1.2 0.35 500.0 100.0 120.0]
+} -result {{order Idlow < Idhigh < Idsat broken: 120, 100, 500 uA/um}}
+
+test fit-5.3 {screen_row gives the order reason when Idhigh exceeds Idsat} -body {
+    olpadpath::fit::screen_row [fit_row 25 1.2 0.35 500.0 510.0 120.0]
+} -result {{order Idlow < Idhigh < Idsat broken: 120, 510, 500 uA/um}}
+
+test fit-5.4 {screen_row gives no reason for a strong point in order} -body {
+    olpadpath::fit::screen_row [fit_row 25 1.2 0.35 500.0 400.0 90.0]
+} -result {}
+
+test fit-6.1 {read_record reads the fixed fits record} -body {
+    set record [olpadpath::fit::read_record [file join $casesDir fits_record.json]]
+    list [dict get $record device] [dict get $record alpha] [dict get $record a_per_k] \
+        [dict get $record b_per_v] [dict get $record coefficients]
+} -result {sg13_lv_nmos 1.4 2e-4 0.15 {0.01 0.8 0.5 -0.2}}
+
+test fit-6.2 {read_record on a missing file fails} -body {
+    olpadpath::fit::read_record [file join $casesDir no_such_record.json]
+} -returnCodes error -match glob -result {fits record */no_such_record.json does not exist}
+
+test fit-6.3 {read_record on garbled JSON fails} -body {
+    olpadpath::fit::read_record [file join $casesDir fits_record_garbled.json]
+} -returnCodes error -match glob -result {fits record */fits_record_garbled.json is not valid JSON*}
+
+test fit-6.4 {read_record on a record without alpha fails} -body {
+    olpadpath::fit::read_record [file join $casesDir fits_record_no_alpha.json]
+} -returnCodes error -match glob -result {fits record */fits_record_no_alpha.json has no 'alpha'}
+
+cleanupTests

@@ -1,0 +1,46 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+test playback-1.1 {nearest picks the closer of two unequal distances} -body {
+    # 1.10 is 0.05 from 1.05 and 0.10 from 1.20; 1.16 is 0.11 from 1.05 and 0.04 from 1.20
+    list [olpadpath::playback::nearest 1.10 {1.05 1.20}] [olpadpath::playback::nearest 1.16 {1.05 1.20}]
+} -result {1.05 1.20}
+
+test playback-1.2 {nearest gives the same values on a grid in the other order} -body {
+    list [olpadpath::playback::nearest 1.10 {1.20 1.05}] [olpadpath::playback::nearest 1.16 {1.20 1.05}]
+} -result {1.05 1.20}
+
+test playback-1.3 {a tie goes to the lower grid value} -body {
+    list [olpadpath::playback::nearest 1.125 {1.05 1.20}] [olpadpath::playback::nearest 1.125 {1.20 1.05}]
+} -result {1.05 1.05}
+
+test playback-1.4 {nearest on negative temperatures} -body {
+    # -20 is 20 from -40 and 45 from 25; 0 is 40 from -40 and 25 from 25
+    list [olpadpath::playback::nearest -20 {-40 25 125}] [olpadpath::playback::nearest 0 {125 25 -40}]
+} -result {-40 25}
+
+test playback-1.5 {nearest on an empty grid fails} -body {
+    olpadpath::playback::nearest 1.10 {}
+} -returnCodes error -result {playback: empty grid}
+
+test playback-2.1 {current_at gives the magnitude at a sweep point} -body {
+    olpadpath::playback::current_at {{0.0 1.2 -1e-9} {0.6 1.2 -2.5e-4} {1.2 1.2 -5e-4}} 0.6
+} -result 0.00025
+
+test playback-2.2 {current_at on a point missing from the curve fails} -body {
+    olpadpath::playback::current_at {{0.0 1.2 -1e-9} {0.6 1.2 -2.5e-4} {1.2 1.2 -5e-4}} 0.3
+} -returnCodes error -result {playback: no sweep point at gate 0.3 V}
+
+test playback-3.1 {points: held-out lengths get every grid supply and the corner supply} -body {
+    set record [dict create lengths_um {0.13 0.15 0.17} heldout_lengths_um {0.14 0.16} \
+        supplies_v {0.60 0.75 0.90 1.05 1.20}]
+    set plan [olpadpath::playback::points $record 1.10]
+    lmap length {0.13 0.14 0.15 0.16 0.17} {dict get $plan $length}
+} -result {1.10 {0.60 0.75 0.90 1.05 1.10 1.20} 1.10 {0.60 0.75 0.90 1.05 1.10 1.20} 1.10}
+
+test playback-3.2 {points: every length is planned once} -body {
+    set record [dict create lengths_um {0.13 0.15 0.17} heldout_lengths_um {0.14 0.16} \
+        supplies_v {0.60 0.75 0.90 1.05 1.20}]
+    lsort -real [dict keys [olpadpath::playback::points $record 1.10]]
+} -result {0.13 0.14 0.15 0.16 0.17}
+
+cleanupTests

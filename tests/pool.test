@@ -1,0 +1,74 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set dividerDeck {* divider
+v1 1 0 1
+r1 1 2 1k
+r2 2 0 3k
+.control
+op
+print v(2)
+.endc
+.end
+}
+
+# One prepared job in scratch, with an empty .spiceinit and no kit models
+proc pool_job {name deck outputs} {
+    set dir [scratch pool-$name]
+    set spiceinit [file join $dir empty.spiceinit]
+    close [open $spiceinit w]
+    set runDir [file join $dir run]
+    olpadpath::pool::prepare $runDir $deck $spiceinit
+    return [dict create name $name dir $runDir outputs $outputs]
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test pool-1.1 {a good deck passes and prints the divider voltage} -setup {
+    set job [pool_job good $dividerDeck {}]
+} -body {
+    # 1 V over 1 kOhm and 3 kOhm: v(2) = 3 / 4 = 0.75 V
+    set count [olpadpath::pool::run [list $job] -workers 1 -quiet 1]
+    list $count [regexp -line {^v\(2\) = 7\.50*e-01$} [read_text [file join [dict get $job dir] ngspice.log]]]
+} -cleanup {
+    file delete -force [file dirname [dict get $job dir]]
+} -result {1 1}
+
+test pool-1.2 {a run leaves the environment as it found it} -setup {
+    set job [pool_job environment $dividerDeck {}]
+    set before [lsort -stride 2 [array get ::env]]
+} -body {
+    olpadpath::pool::run [list $job] -workers 1 -quiet 1
+    expr {[lsort -stride 2 [array get ::env]] eq $before}
+} -cleanup {
+    file delete -force [file dirname [dict get $job dir]]
+} -result 1
+
+test pool-2.1 {a broken deck fails with an error naming its log} -setup {
+    set deck [string map {"r2 2 0 3k" "r2 2 0 3k\nzz9 2 0 bogus 5"} $dividerDeck]
+    set job [pool_job broken $deck {}]
+} -body {
+    set code [catch {olpadpath::pool::run [list $job] -workers 1 -quiet 1} message]
+    list $code [string match "*(log [file join [dict get $job dir] ngspice.log])*" $message] \
+        [string match "ngspice: 1 of 1 runs failed*" $message]
+} -cleanup {
+    file delete -force [file dirname [dict get $job dir]]
+} -result {1 1 1}
+
+test pool-2.2 {a run that leaves no declared output fails} -setup {
+    set job [pool_job no-output $dividerDeck {curves.txt}]
+} -body {
+    olpadpath::pool::run [list $job] -workers 1 -quiet 1
+} -cleanup {
+    file delete -force [file dirname [dict get $job dir]]
+} -returnCodes error -match glob -result {ngspice: 1 of 1 runs failed*no-output: no output curves.txt (log *ngspice.log)}
+
+test pool-2.3 {-workers 0 fails} -body {
+    olpadpath::pool::run {} -workers 0
+} -returnCodes error -result {pool: -workers must be a whole number of at least 1, not '0'}
+
+cleanupTests

@@ -1,0 +1,148 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Run folder in scratch with a log and a curve table from tests/cases
+proc run_folder {name logCase curvesCase} {
+    global casesDir
+    set dir [scratch sweep-$name]
+    file copy [file join $casesDir $logCase] [file join $dir ngspice.log]
+    file copy [file join $casesDir $curvesCase] [file join $dir curves.txt]
+    return $dir
+}
+
+proc table_row {length role temp vdd idsat idhigh idlow vtsat} {
+    return [dict create device sg13_lv_nmos corner tt length_um $length length_role $role temp_c $temp \
+        vdd_v $vdd idsat_ua_um $idsat idhigh_ua_um $idhigh idlow_ua_um $idlow \
+        ideff_ua_um [expr {($idhigh + $idlow) / 2.0}] vtsat_v $vtsat]
+}
+
+test sweep-1.1 {read_curves splits the wrdata table into one block per supply} -body {
+    set blocks [olpadpath::sweep::read_curves [file join $casesDir sweep_curves.txt]]
+    list [llength $blocks] [llength [lindex $blocks 0]] [llength [lindex $blocks 1]] [lindex $blocks 1 end]
+} -result {2 4 5 {1.2000000000e+00 1.2000000000e+00 -1.1000000000e-03}}
+
+test sweep-1.2 {read_run converts amperes to uA/um and finds Vtsat} -body {
+    # W = 2 um, L = 0.2 um; at 0.60 V the log gives Idsat -4.5e-4 A, Idhigh -3.6e-4 A, Idlow -1.0e-4 A
+    # Idsat = 4.5e-4 A * 1e6 uA/A / 2 um = 225 uA/um; Idhigh = 180 uA/um; Idlow = 50 uA/um
+    # Ideff = (180 + 50) / 2 = 115 uA/um
+    # target 100 nA * 2 / 0.2 = 1e-6 A lies half way in log(Id) between 1e-7 A at 0.25 V and 1e-5 A at 0.30 V
+    set dir [run_folder read sweep_figures.txt sweep_curves.txt]
+    set record [lindex [olpadpath::sweep::read_run $dir 2.0 0.2 {0.60 1.20}] 0]
+    lmap key {vdd_v idsat_ua_um idhigh_ua_um idlow_ua_um ideff_ua_um vtsat_v} {
+        format %.4f [dict get $record $key]
+    }
+} -cleanup {
+    file delete -force $dir
+} -result {0.6000 225.0000 180.0000 50.0000 115.0000 0.2750}
+
+test sweep-1.3 {read_run gives the second supply its own figures} -body {
+    # at 1.20 V: 1.1e-3, 8.4e-4 and 3.0e-4 A over 2 um; Ideff = (420 + 150) / 2 = 285 uA/um
+    set dir [run_folder read sweep_figures.txt sweep_curves.txt]
+    set record [lindex [olpadpath::sweep::read_run $dir 2.0 0.2 {0.60 1.20}] 1]
+    lmap key {vdd_v idsat_ua_um idhigh_ua_um idlow_ua_um ideff_ua_um vtsat_v} {
+        format %.4f [dict get $record $key]
+    }
+} -cleanup {
+    file delete -force $dir
+} -result {1.2000 550.0000 420.0000 150.0000 285.0000 0.3250}
+
+test sweep-2.1 {a truncated wrdata row fails} -body {
+    olpadpath::sweep::read_curves [file join $casesDir sweep_curves_truncated.txt]
+} -returnCodes error -match glob -result {sweep reader: *sweep_curves_truncated.txt line 11 is not a row of three numbers}
+
+test sweep-2.2 {a wrdata table without the drain column fails} -body {
+    olpadpath::sweep::read_curves [file join $casesDir sweep_curves_two_columns.txt]
+} -returnCodes error -match glob -result {sweep reader: *sweep_curves_two_columns.txt line 1 has columns*}
+
+test sweep-2.3 {a garbled current in the wrdata table fails} -body {
+    olpadpath::sweep::read_curves [file join $casesDir sweep_curves_garbled.txt]
+} -returnCodes error -match glob -result {sweep reader: *sweep_curves_garbled.txt line 4 has a garbled number '-1.00000O0000e-05'}
+
+test sweep-2.4 {a garbled gate voltage in the first row of a block fails} -body {
+    olpadpath::sweep::read_curves [file join $casesDir sweep_curves_garbled_gate.txt]
+} -returnCodes error -match glob -result {sweep reader: *sweep_curves_garbled_gate.txt line 7 *}
+
+test sweep-2.5 {a log without idlow at one supply fails} -body {
+    set dir [run_folder no-idlow sweep_figures_no_idlow.txt sweep_curves.txt]
+    olpadpath::sweep::read_run $dir 2.0 0.2 {0.60 1.20}
+} -cleanup {
+    file delete -force $dir
+} -returnCodes error -match glob -result {sweep reader: no idlow at supply 1.20 in *ngspice.log}
+
+test sweep-2.6 {a garbled current in the log fails} -body {
+    set dir [run_folder garbled-log sweep_figures_garbled.txt sweep_curves.txt]
+    olpadpath::sweep::read_run $dir 2.0 0.2 {0.60 1.20}
+} -cleanup {
+    file delete -force $dir
+} -returnCodes error -match glob -result {sweep reader: garbled idlow '-3.0000O0000e-04' at supply 1.200 in *}
+
+test sweep-2.7 {fewer curve blocks than supplies fails} -body {
+    set dir [run_folder one-block sweep_figures.txt sweep_curves_one_block.txt]
+    olpadpath::sweep::read_run $dir 2.0 0.2 {0.60 1.20}
+} -cleanup {
+    file delete -force $dir
+} -returnCodes error -match glob -result {sweep reader: * has 1 gate curves for 2 supplies}
+
+test sweep-2.8 {a missing curve table fails} -body {
+    olpadpath::sweep::read_curves [file join $casesDir no_such_curves.txt]
+} -returnCodes error -match glob -result {sweep reader: no curve table *no_such_curves.txt}
+
+test sweep-3.1 {write_table then read_table gives the rows back} -body {
+    set rows [list [table_row 0.13 fit 25 0.6 225 180 50 0.275] [table_row 0.14 heldout -40 1.2 550 420 150 0.325]]
+    set path [file join [scratch sweep-table] tt sg13_lv_nmos.csv]
+    olpadpath::sweep::write_table $path sg13_lv_nmos tt $rows
+    set back [olpadpath::sweep::read_table $path]
+    set differences {}
+    foreach row $rows other $back {
+        dict for {column value} $row {
+            set read [dict get $other $column]
+            if {[string is double -strict $value] ? $read != $value : $read ne $value} {
+                lappend differences "$column $value $read"
+            }
+        }
+    }
+    list [llength $back] $differences
+} -cleanup {
+    file delete -force [file dirname [file dirname $path]]
+} -result {2 {}}
+
+test sweep-3.2 {read_table on a missing file fails} -body {
+    olpadpath::sweep::read_table [file join $casesDir no_such_table.csv]
+} -returnCodes error -match glob -result {device table *no_such_table.csv does not exist}
+
+test sweep-3.3 {read_table on a wrong header fails} -body {
+    olpadpath::sweep::read_table [file join $casesDir table_wrong_header.csv]
+} -returnCodes error -match glob -result {device table *table_wrong_header.csv has header*}
+
+test sweep-3.4 {read_table on a row with a non-number fails} -body {
+    olpadpath::sweep::read_table [file join $casesDir table_garbled.csv]
+} -returnCodes error -match glob -result {device table *table_garbled.csv row 3: idsat_ua_um is '55O', not a number}
+
+test sweep-4.1 {supply_grid gives the default grids} -body {
+    olpadpath::sweep::supply_grid ""
+} -result {lv {0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65} hv {0.90 1.20 1.50 1.80 2.10 2.40 2.70 3.00 3.30 3.60}}
+
+test sweep-4.2 {a bare supply list applies to the lv class only} -body {
+    olpadpath::sweep::supply_grid {1.1 0.9}
+} -result {lv {0.900 1.100} hv {0.90 1.20 1.50 1.80 2.10 2.40 2.70 3.00 3.30 3.60}}
+
+test sweep-4.3 {a per-class dict sets its own class} -body {
+    olpadpath::sweep::supply_grid {hv {3.3 1.8}}
+} -result {lv {0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65} hv {1.800 3.300}}
+
+test sweep-4.4 {a supply that is not a number fails} -body {
+    olpadpath::sweep::supply_grid {0.9 1.1x}
+} -returnCodes error -result {sweep: supply '1.1x' of class lv is not a positive voltage}
+
+test sweep-4.5 {a zero supply fails} -body {
+    olpadpath::sweep::supply_grid {lv {0.0 1.2}}
+} -returnCodes error -result {sweep: supply '0.0' of class lv is not a positive voltage}
+
+test sweep-5.1 {length_plan nominal+adjacent for lv} -body {
+    olpadpath::sweep::length_plan lv nominal+adjacent
+} -result {{0.13 0.15 0.17} {0.14 0.16}}
+
+test sweep-5.2 {length_plan with a given list fits all of it} -body {
+    olpadpath::sweep::length_plan lv {0.13 0.20}
+} -result {{0.13 0.20} {}}
+
+cleanupTests
