@@ -36,6 +36,7 @@ test pool-1.1 {a good deck passes and prints the divider voltage} -setup {
     list $count [regexp -line {^v\(2\) = 7\.50*e-01$} [read_text [file join [dict get $job dir] ngspice.log]]]
 } -cleanup {
     file delete -force [file dirname [dict get $job dir]]
+    unset -nocomplain job count
 } -result {1 1}
 
 test pool-1.2 {a run leaves the environment as it found it} -setup {
@@ -46,6 +47,7 @@ test pool-1.2 {a run leaves the environment as it found it} -setup {
     expr {[lsort -stride 2 [array get ::env]] eq $before}
 } -cleanup {
     file delete -force [file dirname [dict get $job dir]]
+    unset -nocomplain job before
 } -result 1
 
 test pool-2.1 {a broken deck fails with an error naming its log} -setup {
@@ -57,6 +59,7 @@ test pool-2.1 {a broken deck fails with an error naming its log} -setup {
         [string match "ngspice: 1 of 1 runs failed*" $message]
 } -cleanup {
     file delete -force [file dirname [dict get $job dir]]
+    unset -nocomplain job deck code message
 } -result {1 1 1}
 
 test pool-2.2 {a run that leaves no declared output fails} -setup {
@@ -65,10 +68,12 @@ test pool-2.2 {a run that leaves no declared output fails} -setup {
     olpadpath::pool::run [list $job] -workers 1 -quiet 1
 } -cleanup {
     file delete -force [file dirname [dict get $job dir]]
+    unset -nocomplain job
 } -returnCodes error -match glob -result {ngspice: 1 of 1 runs failed*no-output: no output curves.txt (log *ngspice.log)}
 
 test pool-2.3 {-workers 0 fails} -body {
     olpadpath::pool::run {} -workers 0
 } -returnCodes error -result {pool: -workers must be a whole number of at least 1, not '0'}
 
+unset dividerDeck
 cleanupTests

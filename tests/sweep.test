@@ -86,6 +86,17 @@ test sweep-2.8 {a missing curve table fails} -body {
     olpadpath::sweep::read_curves [file join $casesDir no_such_curves.txt]
 } -returnCodes error -match glob -result {sweep reader: no curve table *no_such_curves.txt}
 
+test sweep-2.9 {an infinite current in the log fails} -body {
+    set dir [run_folder infinite-log sweep_figures_infinite.txt sweep_curves.txt]
+    olpadpath::sweep::read_run $dir 2.0 0.2 {0.60 1.20}
+} -cleanup {
+    file delete -force $dir
+} -returnCodes error -match glob -result {sweep reader: garbled idsat 'inf' at supply 1.200 in *}
+
+test sweep-2.10 {a wrdata header with the current before the drain voltage fails} -body {
+    olpadpath::sweep::read_curves [file join $casesDir sweep_curves_swapped_columns.txt]
+} -returnCodes error -match glob -result {sweep reader: *sweep_curves_swapped_columns.txt line 1 has columns*}
+
 test sweep-3.1 {write_table then read_table gives the rows back} -body {
     set rows [list [table_row 0.13 fit 25 0.6 225 180 50 0.275] [table_row 0.14 heldout -40 1.2 550 420 150 0.325]]
     set path [file join [scratch sweep-table] tt sg13_lv_nmos.csv]

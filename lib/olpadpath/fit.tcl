@@ -201,7 +201,7 @@ proc olpadpath::fit::read_record {path} {
         }
     }
     foreach key {alpha a_per_k b_per_v} {
-        if {![string is double -strict [dict get $record $key]]} {
+        if {![olpadpath::is_number [dict get $record $key]]} {
             error "fits record $path: $key is '[dict get $record $key]', not a number"
         }
     }
@@ -210,7 +210,7 @@ proc olpadpath::fit::read_record {path} {
         error "fits record $path has [llength $coefficients] coefficients"
     }
     foreach c $coefficients {
-        if {![string is double -strict $c]} {
+        if {![olpadpath::is_number $c]} {
             error "fits record $path: coefficient '$c' is not a number"
         }
     }

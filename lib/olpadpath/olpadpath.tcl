@@ -50,6 +50,11 @@ namespace eval olpadpath {
     }
 }
 
+# A finite number; Tcl also takes nan and inf as doubles
+proc olpadpath::is_number {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
 foreach part {kit pool vtsat sweep fit report playback pending} {
     source [file join [file dirname [info script]] $part.tcl]
 }

@@ -70,8 +70,16 @@ proc olpadpath::playback::idsat_ratio {kit device corner tables vdd temp dir} {
     set rows [olpadpath::sweep::read_table [olpadpath::sweep::table_path $tables $corner $device]]
     set supplies [lsort -real -unique [lmap r $rows {dict get $r vdd_v}]]
     set temps [lsort -real -unique [lmap r $rows {dict get $r temp_c}]]
-    set lengths [lsort -real -unique [lmap r $rows {expr {[dict get $r length_role] eq "fit" ? [dict get $r length_um] : 1e9}}]]
-    set length [lindex $lengths 0]
+    set lengths {}
+    foreach row $rows {
+        if {[dict get $row length_role] eq "fit"} {
+            lappend lengths [dict get $row length_um]
+        }
+    }
+    if {[llength $lengths] == 0} {
+        error "playback: the table of $device has no fitted length"
+    }
+    set length [lindex [lsort -real $lengths] 0]
     set gridVdd [nearest $vdd $supplies]
     set gridTemp [nearest $temp $temps]
     set tableIdsat ""
@@ -95,7 +103,7 @@ proc olpadpath::playback::idsat_ratio {kit device corner tables vdd temp dir} {
     set channel [open [file join $runDir ngspice.log] r]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^id\s*=\s*(\S+)\s*$} $text -> current] || ![string is double -strict $current] || $current == 0} {
+    if {![regexp -line {^id\s*=\s*(\S+)\s*$} $text -> current] || ![olpadpath::is_number $current] || $current == 0} {
         error "playback: no operating-point current in [file join $runDir ngspice.log]"
     }
     set opIdsat [expr {abs($current) * 1e6 / $width}]
@@ -120,7 +128,7 @@ proc olpadpath::playback::run {options} {
     set header [file normalize [setting $options -header SIGNOFF_HEADER]]
     set dir [file normalize [setting $options -dir SIGNOFF_DIR]]
     foreach {name value} [list vdd $vdd temperature $temp] {
-        if {![string is double -strict $value]} {
+        if {![olpadpath::is_number $value]} {
             error "playback: $name '$value' is not a number"
         }
     }

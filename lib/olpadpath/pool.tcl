@@ -83,13 +83,9 @@ proc olpadpath::pool::start {job} {
     foreach output [dict get $job outputs] {
         file delete -force [file join $dir $output]
     }
-    set saved [array get ::env]
-    set ::env(OMP_NUM_THREADS) 1
-    set ::env(PDK) ihp-sg13g2
-    set command [list sh -c {cd "$1" && exec ngspice -b deck.sp >ngspice.log 2>&1} sh $dir]
+    # One thread per run, and the kit name that the .spiceinit expands to load the OSDI models
+    set command [list sh -c {cd "$1" && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 exec ngspice -b deck.sp >ngspice.log 2>&1} sh $dir]
     set pipe [open |$command r]
-    array unset ::env
-    array set ::env $saved
     dict incr state running
     dict set state attempts [dict get $job name] [expr {[dict exists $state attempts [dict get $job name]] ? [dict get $state attempts [dict get $job name]] + 1 : 1}]
     fconfigure $pipe -blocking 0

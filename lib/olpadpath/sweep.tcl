@@ -39,7 +39,7 @@ proc olpadpath::sweep::supply_grid {option} {
         }
         set clean {}
         foreach vdd $supplies {
-            if {![string is double -strict $vdd] || $vdd <= 0} {
+            if {![olpadpath::is_number $vdd] || $vdd <= 0} {
                 error "sweep: supply '$vdd' of class $class is not a positive voltage"
             }
             lappend clean [format %.3f $vdd]
@@ -56,7 +56,7 @@ proc olpadpath::sweep::length_plan {class option} {
         return [list [dict get $grid lengths] [dict get $grid heldout]]
     }
     foreach length $option {
-        if {![string is double -strict $length] || $length <= 0} {
+        if {![olpadpath::is_number $length] || $length <= 0} {
             error "sweep: length '$length' is not a positive number of micrometres"
         }
     }
@@ -126,7 +126,7 @@ proc olpadpath::sweep::read_figures {log supplies} {
                 close $channel
                 error "sweep reader: $name before any supply in $log"
             }
-            if {![string is double -strict $value]} {
+            if {![olpadpath::is_number $value]} {
                 close $channel
                 error "sweep reader: garbled $name '$value' at supply $supply in $log"
             }
@@ -161,16 +161,16 @@ proc olpadpath::sweep::read_curves {path} {
         if {[llength $fields] == 0} {
             continue
         }
-        if {![string is double -strict [lindex $fields 0]]} {
+        if {[lindex $fields 0] eq "v-sweep"} {
+            if {[llength $fields] != 3 || ![string match v(*) [lindex $fields 1]] || ![string match i(*) [lindex $fields 2]]} {
+                close $channel
+                error "sweep reader: $path line $number has columns '[string trim $line]', expected v-sweep, a drain voltage and a current"
+            }
             if {[llength $block] > 0} {
                 lappend blocks $block
             }
             set block {}
-            set columns [llength $fields]
-            if {$columns != 3} {
-                close $channel
-                error "sweep reader: $path line $number has columns '$line', expected gate, drain and current"
-            }
+            set columns 3
             continue
         }
         if {$columns != 3 || [llength $fields] != 3} {
@@ -178,7 +178,7 @@ proc olpadpath::sweep::read_curves {path} {
             error "sweep reader: $path line $number is not a row of three numbers"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![olpadpath::is_number $field]} {
                 close $channel
                 error "sweep reader: $path line $number has a garbled number '$field'"
             }
@@ -271,7 +271,7 @@ proc olpadpath::sweep::read_table {path} {
         }
         set row {}
         foreach column $columns value $values {
-            if {$column ni {device corner length_role} && ![string is double -strict $value]} {
+            if {$column ni {device corner length_role} && ![olpadpath::is_number $value]} {
                 error "device table $path row $number: $column is '$value', not a number"
             }
             dict set row $column $value
@@ -292,7 +292,7 @@ proc olpadpath::sweep::run {options} {
         }
     }
     foreach temp [dict get $options -temp] {
-        if {![string is double -strict $temp]} {
+        if {![olpadpath::is_number $temp]} {
             error "sweep: temperature '$temp' is not a number"
         }
     }

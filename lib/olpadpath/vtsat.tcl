@@ -9,13 +9,13 @@ proc olpadpath::vtsat::constant_current {gates currents target} {
     if {[llength $gates] < 2} {
         error "vtsat: a curve needs at least two points, it has [llength $gates]"
     }
-    if {![string is double -strict $target] || $target <= 0} {
+    if {![olpadpath::is_number $target] || $target <= 0} {
         error "vtsat: target current must be positive, not '$target'"
     }
     set previousGate ""
     set previousCurrent ""
     foreach gate $gates current $currents {
-        if {![string is double -strict $gate] || ![string is double -strict $current]} {
+        if {![olpadpath::is_number $gate] || ![olpadpath::is_number $current]} {
             error "vtsat: garbled point '$gate $current'"
         }
         set gate [expr {abs($gate)}]
