@@ -90,7 +90,7 @@ alpha ends on its lower bound of 1 for both devices. The fit report also gives t
 Held-out playback
 -----------------
 
-The device model is read by neither OpenSTA nor Yosys, so signoff judges it through the ``playback`` bench. At each signoff corner the bench runs a deck that shares no template with the sweep, on the corner's own model header and temperature. It plays back the held-out lengths at every grid supply and every length at the corner's own supply. From each gate curve it takes Idsat, Idlow and Vtsat (the same constant-current routine as the sweep), predicts Idlow from f(X) and prints the worst relative error per device over the unflagged points. The bound is 5 percent. The same bench compares the sweep table's Idsat at the grid point nearest the corner with a plain ``.op`` run, and counts the table points that break Idlow < Idhigh < Idsat.
+The device model is read by neither OpenSTA nor Yosys, so signoff judges it through the ``playback`` bench. At each signoff corner the bench runs a deck that shares no template with the sweep, on the corner's own model header and temperature. It plays back the held-out lengths at every grid supply and at the corner's own supply, and the fitted lengths at the corner's own supply where that supply or temperature lies off the fitted grid. At the two shipped corners both lie on the grid, so only the held-out lengths are played back there. From each gate curve it takes Idsat, Idlow and Vtsat (the same constant-current routine as the sweep), predicts Idlow from f(X) and prints the worst relative error per device over the unflagged points. The bound is 5 percent. The same bench compares the sweep table's Idsat at the grid point nearest the corner with a plain ``.op`` run, and counts the table points that break Idlow < Idhigh < Idsat.
 
 The figures below come from ``signoff run signoff/olpadpath.toml`` on the fits above (bench ``playback``, worst over the unflagged points at each corner).
 
@@ -105,8 +105,8 @@ The figures below come from ``signoff run signoff/olpadpath.toml`` on the fits a
    * - ``typ_1p20V_25C``
      - 3.92 %
      - 0.16 um, 1.65 V
-     - 1.75 %
-     - 0.13 um, 1.20 V
+     - 1.29 %
+     - 0.14 um, 1.20 V
    * - ``typ_1p50V_25C``
      - 3.92 %
      - 0.16 um, 1.65 V
@@ -133,4 +133,4 @@ The figures below come from ``signoff run signoff/olpadpath.toml`` on the fits a
      - 1.19 %
      - 0.14 um, 1.65 V
 
-Over the six corners the bench played back 84 unflagged NMOS points (39 flagged) and 73 unflagged PMOS points (49 flagged). The NMOS passes with 0.23 percent to spare at ``u_1p25V_m20C``, so it is the first device to watch when the grid or the models change. The table Idsat over the ``.op`` Idsat was between 1.000000 and 1.000002 at every corner.
+Over the six corners the bench played back 78 unflagged NMOS points (38 flagged) and 67 unflagged PMOS points (49 flagged). The two shipped corners give the same figures because they play back the same points at 25 C. The NMOS passes with 0.23 percent to spare at ``u_1p25V_m20C``, so it is the first device to watch when the grid or the models change. The table Idsat over the ``.op`` Idsat was between 1.000000 and 1.000002 at every corner.

@@ -35,17 +35,30 @@ proc olpadpath::playback::current_at {block gate} {
     error "playback: no sweep point at gate $gate V"
 }
 
-# Held-out lengths at every grid supply, and every length at the corner's own supply
-proc olpadpath::playback::points {record vdd} {
+# Held-out lengths at every grid supply and the corner's own, and the fitted lengths at the
+# corner's own supply where that supply or temperature is off the fitted grid
+proc olpadpath::playback::points {record vdd temp} {
     set supplies [dict get $record supplies_v]
+    set onGrid [expr {[on_grid $vdd $supplies] && [on_grid $temp [dict get $record temperatures_c]]}]
     set plan {}
     foreach length [dict get $record heldout_lengths_um] {
-        dict set plan $length [lsort -real -unique [concat $supplies [list $vdd]]]
+        dict set plan $length [lsort -real -unique [concat $supplies [list [format %.2f $vdd]]]]
     }
-    foreach length [dict get $record lengths_um] {
-        dict set plan $length [list $vdd]
+    if {!$onGrid} {
+        foreach length [dict get $record lengths_um] {
+            dict set plan $length [list [format %.2f $vdd]]
+        }
     }
     return $plan
+}
+
+proc olpadpath::playback::on_grid {value grid} {
+    foreach point $grid {
+        if {abs($point - $value) < 1e-9} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Relative Idlow error of f(X) at one played-back point, or "flagged"
@@ -145,7 +158,7 @@ proc olpadpath::playback::run {options} {
         set record [olpadpath::fit::read_record [olpadpath::fit::record_path [dict get $options -fits] $device $corner]]
         dict set records $device $record
         set sign [expr {[dict get $kit devices $device polarity] eq "p" ? -1 : 1}]
-        dict for {length supplies} [points $record $vdd] {
+        dict for {length supplies} [points $record $vdd $temp] {
             set name ${device}_l$length
             set runDir [file join $dir $name]
             set deck [olpadpath::sweep::fill [file join $olpadpath::sweep::templates playback.sp] [list \
