@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
+The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, and row 20 while timing CI on two cores. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,8 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - low
      - The bind step sets the step cap at 10 ps or above.
      - Not built yet (``steps:paths``).
+   * - 20
+     - ngspice sets its OpenMP thread count from its own ``num_threads`` (2 by default), over ``OMP_NUM_THREADS=1``. With two runs pinned to two cores, the CI sample of the sweep (30 jobs, ``taskset -c 0,1 bin/olpadpath sweep -workers 2``) took 9 min 21 s.
+     - high
+     - Every run folder's copy of the kit's ``.spiceinit`` ends with ``set num_threads=1``. The same sweep then took 6.3 s.
+     - ``pool-1.3`` test; CI run time.

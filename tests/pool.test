@@ -50,6 +50,13 @@ test pool-1.2 {a run leaves the environment as it found it} -setup {
     unset -nocomplain job before
 } -result 1
 
+test pool-1.3 {a run folder asks ngspice for one thread, after the kit's own lines} -setup {
+    set job [pool_job threads $dividerDeck {}]
+} -body {
+    set lines [split [string trim [read_text [file join [dict get $job dir] .spiceinit]]] \n]
+    list [lindex $lines end] [llength $lines]
+} -result {{set num_threads=1} 1}
+
 test pool-2.1 {a broken deck fails with an error naming its log} -setup {
     set deck [string map {"r2 2 0 3k" "r2 2 0 3k\nzz9 2 0 bogus 5"} $dividerDeck]
     set job [pool_job broken $deck {}]

@@ -25,7 +25,7 @@ proc olpadpath::playback::nearest {value grid} {
     return $best
 }
 
-# Row of a gate curve at one gate voltage magnitude; the point must lie on the sweep grid
+# Current magnitude of a gate curve at one gate voltage; the point must lie on the sweep grid
 proc olpadpath::playback::current_at {block gate} {
     foreach row $block {
         if {abs(abs([lindex $row 0]) - $gate) < 1e-6} {

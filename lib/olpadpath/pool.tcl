@@ -9,7 +9,7 @@ proc olpadpath::pool::cores {} {
     return $count
 }
 
-# Prepare a run folder: the deck and the kit's own .spiceinit.
+# Prepare a run folder: the deck and a copy of the kit's own .spiceinit.
 proc olpadpath::pool::prepare {dir deckText spiceinit} {
     file mkdir $dir
     foreach stale [glob -nocomplain -directory $dir *] {
@@ -19,6 +19,12 @@ proc olpadpath::pool::prepare {dir deckText spiceinit} {
     puts -nonewline $channel $deckText
     close $channel
     file copy -force $spiceinit [file join $dir .spiceinit]
+
+    # ngspice sets its own OpenMP thread count (2 by default) over OMP_NUM_THREADS, and two
+    # spinning threads per run on a busy 2-core machine slow each run about a hundredfold.
+    set channel [open [file join $dir .spiceinit] a]
+    puts $channel "\nset num_threads=1"
+    close $channel
 }
 
 # Scan a finished run's log for the lines that void a run.

@@ -6,7 +6,6 @@ namespace eval olpadpath::sweep {
         hv {lengths {0.45 0.55 0.60} heldout {0.50}
             supplies {0.90 1.20 1.50 1.80 2.10 2.40 2.70 3.00 3.30 3.60}}
     }
-    variable temperatures {-40 25 125}
     variable width 1.0
     variable gateStep 0.005
     variable columns {device corner length_um length_role temp_c vdd_v idsat_ua_um idhigh_ua_um idlow_ua_um ideff_ua_um vtsat_v}
