@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# Kit tree under scratch: cornerMOSlv.lib without mos_ss, cornerMOShv.lib with all five corners
+# Kit tree under scratch: cornerMOSlv.lib without mos_ss, cornerMOShv.lib with all five corners,
+# and empty cell netlists and one Liberty pair
 proc fake_kit {name} {
     set root [scratch $name]
     set models [file join $root ihp-sg13g2 libs.tech ngspice models]
@@ -19,6 +20,12 @@ proc fake_kit {name} {
             puts $channel ""
         }
         close $channel
+    }
+    foreach relative {libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice libs.ref/sg13g2_io/spice/sg13g2_io.spi
+        libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib} {
+        set path [file join $root ihp-sg13g2 $relative]
+        file mkdir [file dirname $path]
+        close [open $path w]
     }
     return $root
 }
@@ -91,5 +98,31 @@ test kit-4.1 {olpadpath sweep -kit nokit exits non-zero with the error on stderr
 } -cleanup {
     file delete -force $dir
 } -result {1 CHILDSTATUS 1 1}
+
+test kit-5.1 {shipped Liberty corners pair stdcell and I/O files by process, supply and temperature} -body {
+    set corners [dict get [olpadpath::kit::resolve ihp-sg13g2] liberty_corners]
+    set typ [dict get $corners typ_1p50V_25C]
+    list [lsort [dict keys $corners]] [dict get $typ process] [dict get $typ vdd] [dict get $typ iovdd] \
+        [dict get $typ temp] [file tail [dict get $typ io]]
+} -result {{fast_1p32V_m40C fast_1p65V_m40C slow_1p08V_125C slow_1p35V_125C typ_1p20V_25C typ_1p50V_25C} tt 1.50 3.30 25 sg13g2_io_typ_1p5V_3p3V_25C.lib}
+
+test kit-5.2 {a slow corner gives its process, both supplies and its temperature} -body {
+    set slow [dict get [olpadpath::kit::resolve ihp-sg13g2] liberty_corners slow_1p08V_125C]
+    list [dict get $slow process] [dict get $slow vdd] [dict get $slow iovdd] [dict get $slow temp]
+} -result {ss 1.08 3.00 125}
+
+test kit-5.3 {a fast corner at -40 C} -body {
+    dict get [olpadpath::kit::resolve ihp-sg13g2] liberty_corners fast_1p32V_m40C temp
+} -result -40
+
+test kit-5.4 {corner lines hold both MOS classes and the three passive corners at tt} -body {
+    lmap line [olpadpath::kit::corner_lines [olpadpath::kit::resolve ihp-sg13g2] tt] {
+        list [file tail [lindex $line 1]] [lindex $line 2]
+    }
+} -result {{cornerMOSlv.lib mos_tt} {cornerMOShv.lib mos_tt} {cornerRES.lib res_typ} {cornerCAP.lib cap_typ} {cornerDIO.lib dio_tt}}
+
+test kit-5.5 {corner lines for a corner without passive sections fail} -body {
+    olpadpath::kit::corner_lines [olpadpath::kit::resolve ihp-sg13g2] sf
+} -returnCodes error -match glob -result {*no resistor, capacitor and diode corners for 'sf'*}
 
 cleanupTests

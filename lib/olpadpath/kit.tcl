@@ -12,6 +12,21 @@ namespace eval olpadpath::kit {
                 sg13_hv_pmos {library cornerMOShv.lib class hv polarity p}
             }
             corners {tt ss ff sf fs}
+            passives {
+                tt {cornerRES.lib res_typ cornerCAP.lib cap_typ cornerDIO.lib dio_tt}
+                ss {cornerRES.lib res_wcs cornerCAP.lib cap_wcs cornerDIO.lib dio_ss}
+                ff {cornerRES.lib res_bcs cornerCAP.lib cap_bcs cornerDIO.lib dio_ff}
+            }
+            diodes diodes.lib
+            netlists {
+                stdcell libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+                io libs.ref/sg13g2_io/spice/sg13g2_io.spi
+            }
+            liberty {
+                stdcell libs.ref/sg13g2_stdcell/lib
+                io libs.ref/sg13g2_io/lib
+            }
+            liberty_process {typ tt slow ss fast ff}
         }
     }
 }
@@ -61,8 +76,71 @@ proc olpadpath::kit::resolve {name {root ""}} {
         }
         dict set devices $device [dict merge $info [dict create library $library sections $found]]
     }
+    set netlists {}
+    dict for {class relative} [dict get $entry netlists] {
+        set path [file join $top $relative]
+        if {![file readable $path]} {
+            error "kit '$name': $class cell netlist $path is missing"
+        }
+        dict set netlists $class $path
+    }
     return [dict create name $name root $top models $models spiceinit $spiceinit \
-        devices $devices corners [dict get $entry corners]]
+        devices $devices corners [dict get $entry corners] passives [dict get $entry passives] \
+        diodes [file join $models [dict get $entry diodes]] netlists $netlists \
+        liberty_corners [liberty_corners $name $top $entry]]
+}
+
+# Shipped Liberty corners: stdcell and I/O files paired by process, core supply and temperature
+proc olpadpath::kit::liberty_corners {name top entry} {
+    set folders [dict get $entry liberty]
+    set stdcell {}
+    foreach path [glob -nocomplain -directory [file join $top [dict get $folders stdcell]] *.lib] {
+        if {[regexp {_(typ|slow|fast)_(\d+)p(\d+)V_(m?\d+)C\.lib$} [file tail $path] -> process whole fraction temp]} {
+            set key [list $process [format %.2f $whole.$fraction] [string map {m -} $temp]]
+            dict set stdcell $key $path
+        }
+    }
+    set corners {}
+    foreach path [glob -nocomplain -directory [file join $top [dict get $folders io]] *.lib] {
+        if {![regexp {_(typ|slow|fast)_(\d+)p(\d+)V_(\d+)p(\d+)V_(m?\d+)C\.lib$} [file tail $path] -> process whole fraction ioWhole ioFraction temp]} {
+            continue
+        }
+        set vdd [format %.2f $whole.$fraction]
+        set celsius [string map {m -} $temp]
+        set key [list $process $vdd $celsius]
+        if {![dict exists $stdcell $key]} {
+            continue
+        }
+        set stdcellPath [dict get $stdcell $key]
+        set corner [regsub {^.*_((typ|slow|fast)_[^_]+_[^_]+)\.lib$} [file tail $stdcellPath] {\1}]
+        dict set corners $corner [dict create process [dict get $entry liberty_process $process] \
+            vdd $vdd iovdd [format %.2f $ioWhole.$ioFraction] temp $celsius \
+            stdcell $stdcellPath io $path]
+    }
+    if {[dict size $corners] == 0} {
+        error "kit '$name': no stdcell and I/O Liberty files could be paired"
+    }
+    return [dict create {*}[lsort -stride 2 -index 0 $corners]]
+}
+
+# Library lines of every corner library that a cell deck needs at one process corner
+proc olpadpath::kit::corner_lines {kit corner} {
+    set lines {}
+    foreach device {sg13_lv_nmos sg13_hv_nmos} {
+        lassign [device_corner $kit $device $corner] library section
+        lappend lines ".lib $library $section"
+    }
+    if {![dict exists $kit passives $corner]} {
+        error "kit '[dict get $kit name]' has no resistor, capacitor and diode corners for '$corner'"
+    }
+    foreach {file section} [dict get $kit passives $corner] {
+        set library [file join [dict get $kit models] $file]
+        if {$section ni [library_sections $library]} {
+            error "kit '[dict get $kit name]': $library has no section $section"
+        }
+        lappend lines ".lib $library $section"
+    }
+    return $lines
 }
 
 proc olpadpath::kit::library_sections {path} {

@@ -1,0 +1,13 @@
+# Clock and side inputs
+create_clock -name clk -period 20 [get_ports clk]
+set_case_analysis 1 [get_ports {rst_n a2_high en_high}]
+set_case_analysis 0 [get_ports {b1_low sel_low en_low c2p_low}]
+
+# Pad inputs
+set_input_delay 0 -clock clk [get_ports {pad_in pad_io30_in d_out16 d_io30}]
+set_input_transition 0.5 [get_ports {pad_in pad_io30_in}]
+set_input_transition 0.05 [get_ports {d_out16 d_io30}]
+
+# Pad outputs
+set_output_delay 0 -clock clk [get_ports {pad_out16 pad_io30_out q_in q_io30_in}]
+set_load 4 [get_ports {pad_out16 pad_io30_out}]
