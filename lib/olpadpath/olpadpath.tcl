@@ -41,6 +41,30 @@ namespace eval olpadpath {
                 -workers "" "parallel ngspice runs (default: number of cores)"
             }
         }
+        paths {
+            summary "time the pad paths in OpenSTA on the kit's Liberty and emit their path decks"
+            options {
+                -kit ihp-sg13g2 "kit name"
+                -netlist tests/cases/padslice.v "Verilog netlist of the slice"
+                -sdc tests/cases/padslice.sdc "constraints of the slice"
+                -paths "" "path list (default: the netlist's name with .paths)"
+                -corner typ "shipped corners: a process (typ, slow, fast) or one corner name"
+                -out build/paths "folder of the path runs"
+            }
+        }
+        correlate {
+            summary "run the path decks in ngspice and compare them with OpenSTA on the kit's Liberty"
+            options {
+                -kit ihp-sg13g2 "kit name"
+                -corner typ "shipped corners: a process, one corner name, or signoff for SIGNOFF_CORNER"
+                -paths build/paths "folder of the path runs"
+                -sdc tests/cases/padslice.sdc "constraints of the slice, for the port loads"
+                -report reports "folder of the correlation report"
+                -cache build/cache "folder of the ngspice result cache"
+                -leave_out "" "path runs (NAME_EDGE) kept out of the figures and of k, each listed on signoff/pending"
+                -workers "" "parallel ngspice runs (default: number of cores)"
+            }
+        }
         pending {
             summary "check the pending list: every row parsed, no accuracy gate on it"
             options {
@@ -55,7 +79,7 @@ proc olpadpath::is_number {value} {
     return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
 }
 
-foreach part {kit pool vtsat sweep fit report playback pending} {
+foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -119,6 +143,8 @@ proc olpadpath::main {arguments} {
         fit {return [olpadpath::fit::run $options]}
         playback {return [olpadpath::playback::run $options]}
         pending {return [olpadpath::pending::run $options]}
+        paths {return [olpadpath::paths::run $options]}
+        correlate {return [olpadpath::correlate::run $options]}
     }
 }
 

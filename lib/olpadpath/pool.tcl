@@ -1,5 +1,7 @@
 namespace eval olpadpath::pool {
     variable state
+    variable digests
+    variable version ""
 }
 
 proc olpadpath::pool::cores {} {
@@ -55,10 +57,27 @@ proc olpadpath::pool::run {jobs args} {
     if {[auto_execok ngspice] eq ""} {
         error "pool: ngspice is not on PATH"
     }
-    set state [dict create queue $jobs running 0 done 0 failed {} total [llength $jobs] \
+    set queue {}
+    set hits 0
+    if {[dict exists $options -cache]} {
+        set jobs [lmap job $jobs {dict set job key [cache_key [dict get $job dir]]}]
+        foreach job $jobs {
+            if {[cache_fetch [dict get $options -cache] $job]} {
+                incr hits
+            } else {
+                lappend queue $job
+            }
+        }
+    } else {
+        set queue $jobs
+    }
+    set state [dict create queue $queue running 0 done $hits failed {} total [llength $jobs] \
         attempts {} options $options finished 0]
-    if {[llength $jobs] == 0} {
-        return {}
+    if {$hits > 0 && ![dict get $options -quiet]} {
+        puts stderr "[dict get $options -label]: $hits of [llength $jobs] runs from the cache"
+    }
+    if {[llength $queue] == 0} {
+        return [llength $jobs]
     }
     for {set i 0} {$i < $workers && [llength [dict get $state queue]] > 0} {incr i} {
         launch
@@ -132,6 +151,8 @@ proc olpadpath::pool::finish {pipe job} {
     dict incr state done
     if {[llength $faults] > 0} {
         dict lappend state failed [list $name "[lindex $faults 0] (log $log)"]
+    } elseif {[dict exists $options -cache]} {
+        cache_store [dict get $options -cache] $job
     }
     if {![dict get $options -quiet]} {
         puts stderr [format "%s: %d/%d done, %d failed  %s" [dict get $options -label] \
@@ -144,4 +165,93 @@ proc olpadpath::pool::finish {pipe job} {
     }
     # wake the waiting caller
     set state $state
+}
+
+# CACHE
+
+# Files a deck reads through .include and .lib, followed into the libraries themselves
+proc olpadpath::pool::closure {path {seen {}}} {
+    if {[dict exists $seen $path]} {
+        return $seen
+    }
+    if {![file readable $path]} {
+        error "pool: included file $path does not exist"
+    }
+    dict set seen $path 1
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    # .lib FILE SECTION reads a file, while .lib SECTION opens a section of this one
+    set names [lmap {whole name} [regexp -all -inline -nocase -line {^[ \t]*\.inc(?:lude)?[ \t]+"?([^"\s]+)"?} $text] {set name}]
+    lappend names {*}[lmap {whole name} [regexp -all -inline -nocase -line {^[ \t]*\.lib[ \t]+"?([^"\s]+)"?[ \t]+\S+} $text] {set name}]
+    foreach name $names {
+        if {[file pathtype $name] ne "absolute"} {
+            set name [file join [file dirname $path] $name]
+        }
+        set seen [closure [file normalize $name] $seen]
+    }
+    return $seen
+}
+
+# sha256sum digest of one file, memoised by path and modification time
+proc olpadpath::pool::digest {path} {
+    variable digests
+    set stamp [list $path [file mtime $path] [file size $path]]
+    if {![info exists digests($stamp)]} {
+        set digests($stamp) [lindex [exec sha256sum $path] 0]
+    }
+    return $digests($stamp)
+}
+
+proc olpadpath::pool::ngspice_version {} {
+    variable version
+    if {$version eq ""} {
+        catch {exec ngspice -v} text
+        if {![regexp {ngspice-\S+} $text version]} {
+            error "pool: cannot read the ngspice version"
+        }
+    }
+    return $version
+}
+
+# Key of a run folder: its deck and .spiceinit, the digest of every file they include, the ngspice version
+proc olpadpath::pool::cache_key {dir} {
+    set deck [file join $dir deck.sp]
+    set lines [list [ngspice_version]]
+    foreach path [dict keys [closure [file normalize $deck]]] {
+        lappend lines "[file tail $path] [digest $path]"
+    }
+    lappend lines "spiceinit [digest [file join $dir .spiceinit]]"
+    set scratch [file join $dir cache.key]
+    set channel [open $scratch w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return [lindex [exec sha256sum $scratch] 0]
+}
+
+proc olpadpath::pool::cache_fetch {cache job} {
+    set entry [file join $cache [dict get $job key]]
+    set files [concat ngspice.log [dict get $job outputs]]
+    foreach name $files {
+        if {![file exists [file join $entry $name]]} {
+            return 0
+        }
+    }
+    foreach name $files {
+        file copy -force [file join $entry $name] [file join [dict get $job dir] $name]
+    }
+    return 1
+}
+
+# Raw output only; readers always parse it again
+proc olpadpath::pool::cache_store {cache job} {
+    set entry [file join $cache [dict get $job key]]
+    set staging $entry.[pid]
+    file delete -force $staging
+    file mkdir $staging
+    foreach name [concat ngspice.log [dict get $job outputs]] {
+        file copy -force [file join [dict get $job dir] $name] [file join $staging $name]
+    }
+    file delete -force $entry
+    file rename $staging $entry
 }

@@ -11,3 +11,9 @@ set_input_transition 0.05 [get_ports {d_out16 d_io30}]
 # Pad outputs
 set_output_delay 0 -clock clk [get_ports {pad_out16 pad_io30_out q_in q_io30_in}]
 set_load 4 [get_ports {pad_out16 pad_io30_out}]
+
+# Bidirectional pads
+# The enable of both sg13g2_IOPadInOut30mA is held, and OpenSTA still gives the pad pin the slew of
+# the three-state arcs (1.90 ns against a 1.20 ns max_transition); the driver of io30i_pad is off.
+set_disable_timing -from c2p_en -to pad [get_cells {io30o_pad io30i_pad}]
+set_disable_timing -from c2p -to pad [get_cells io30i_pad]

@@ -1,0 +1,209 @@
+namespace eval olpadpath::correlate {}
+
+# Pad-to-core arcs on a rising pad trip long before the pad's 1.65 V threshold, because the
+# sg13g2_LevelDown inverter runs from the core supply, so their delay is near zero or negative.
+proc olpadpath::correlate::own_line {stage} {
+    return [expr {[dict get $stage library] eq "io" && [dict get $stage from_pin] eq "pad" && [dict get $stage in_edge] eq "rise"}]
+}
+
+proc olpadpath::correlate::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {$count == 0} {
+        error "correlate: no value to take a median of"
+    }
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+}
+
+proc olpadpath::correlate::worst {values} {
+    set result 0.0
+    foreach value $values {
+        if {abs($value) > abs($result)} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+# Bound decks of every path and edge of one corner, as pool jobs
+proc olpadpath::correlate::jobs {kit cornerName corner folder sdc} {
+    set shim [file join $folder antenna_shim.lib]
+    olpadpath::shim::write $kit $shim
+    set setting [dict create shim $shim corner_lines [olpadpath::kit::corner_lines $kit [dict get $corner process]] \
+        netlists [list [dict get $kit netlists stdcell] [dict get $kit netlists io]] temp [dict get $corner temp] \
+        loads [olpadpath::paths::sdc_loads $sdc 1e-12]]
+    set jobs {}
+    foreach pathDir [lsort [glob -nocomplain -directory $folder -type d *_rise *_fall]] {
+        set stages [olpadpath::paths::read_stages [file join $pathDir stages.csv]]
+        set emitted [file join $pathDir emitted.sp]
+        if {![file readable $emitted]} {
+            error "correlate: $emitted does not exist; run paths first"
+        }
+        set channel [open $emitted r]
+        set deck [olpadpath::bind::deck [read $channel] $stages $setting]
+        close $channel
+        set runDir [file join $pathDir run]
+        olpadpath::pool::prepare $runDir $deck [dict get $kit spiceinit]
+        regexp {^(.*)_(rise|fall)$} [file tail $pathDir] -> name edge
+        lappend jobs [dict create name [file tail $pathDir] dir $runDir outputs {} path $name edge $edge stages $stages]
+    }
+    if {[llength $jobs] == 0} {
+        error "correlate: $folder holds no path run; run paths first"
+    }
+    return $jobs
+}
+
+# Stage and path figures of one bound run
+proc olpadpath::correlate::figures {job} {
+    set stages [dict get $job stages]
+    set names {path}
+    foreach stage $stages {
+        lappend names delay_[dict get $stage stage] slew_[dict get $stage stage]
+    }
+    set first [lindex $stages 0]
+    set portStart [expr {[dict get $first from_pin] ne "CLK"}]
+    if {$portStart} {
+        lappend names stimulus_slew stimulus_[expr {[dict get $first in_edge] eq "rise" ? "max" : "min"}]
+    }
+    set values [olpadpath::bind::read_measures [file join [dict get $job dir] ngspice.log] $names]
+
+    # the stimulus must reach its pin's supply with the STA slew at that pin
+    if {$portStart} {
+        set slew [expr {[dict get $values stimulus_slew] * 1e9}]
+        if {abs($slew / [dict get $first sta_in_slew_ns] - 1) > 0.01} {
+            error "correlate: [dict get $job name] stimulus slew is $slew ns, STA has [dict get $first sta_in_slew_ns] ns"
+        }
+        set target [expr {[dict get $first in_edge] eq "rise" ? [dict get $first in_supply_v] : 0}]
+        set extreme [dict get $values stimulus_[expr {[dict get $first in_edge] eq "rise" ? "max" : "min"}]]
+        if {abs($extreme - $target) > 0.01 * [dict get $first in_supply_v]} {
+            error "correlate: [dict get $job name] stimulus reaches $extreme V, not $target V"
+        }
+    }
+
+    set rows {}
+    set staPath 0.0
+    foreach stage $stages {
+        set k [dict get $stage stage]
+        set sta [dict get $stage sta_delay_ns]
+        set staPath [expr {$staPath + $sta}]
+        set ngspice [expr {[dict get $values delay_$k] * 1e9}]
+        lappend rows [dict merge $stage [dict create ngspice_delay_ns $ngspice \
+            ngspice_slew_ns [expr {[dict get $values slew_$k] * 1e9}] \
+            error [expr {$sta == 0 ? "" : ($ngspice - $sta) / $sta}]]]
+    }
+    set ngspicePath [expr {[dict get $values path] * 1e9}]
+    return [dict create rows $rows sta_path_ns $staPath ngspice_path_ns $ngspicePath \
+        path_error [expr {($ngspicePath - $staPath) / $staPath}] k [expr {$ngspicePath / $staPath}]]
+}
+
+proc olpadpath::correlate::corner {kit cornerName corner options} {
+    set folder [file normalize [file join [dict get $options -paths] $cornerName]]
+    if {![file isdirectory $folder]} {
+        error "correlate: $folder does not exist; run paths -corner $cornerName first"
+    }
+    set jobs [jobs $kit $cornerName $corner $folder [dict get $options -sdc]]
+    olpadpath::pool::run $jobs -workers [dict get $options -workers] -label correlate -cache [dict get $options -cache]
+
+    set results {}
+    foreach job $jobs {
+        dict set results [dict get $job name] [dict merge [figures $job] [dict create path [dict get $job path] edge [dict get $job edge]]]
+    }
+    return $results
+}
+
+proc olpadpath::correlate::report {cornerName results leaveOut} {
+    set lines [list "# generated by bin/olpadpath correlate: ngspice on the kit's schematic netlists against OpenSTA on the kit's Liberty, $cornerName" ""]
+    set stageErrors {}
+    set ownLines {}
+    set byClass {}
+    dict for {name result} $results {
+        set mark [expr {$name in $leaveOut ? ", left out (listed on signoff/pending)" : ""}]
+        lappend lines [format "%s (%s %s): STA %.1f ps, ngspice %.1f ps, error %+.2f %%, k %.4f%s" $name \
+            [dict get $result path] [dict get $result edge] [expr {1000 * [dict get $result sta_path_ns]}] \
+            [expr {1000 * [dict get $result ngspice_path_ns]}] [expr {100 * [dict get $result path_error]}] [dict get $result k] $mark]
+        lappend lines [format "  %-2s %-12s %-22s %-9s %10s %10s %9s %10s %10s" # instance arc edges "STA ps" "ngspice ps" "error %" "STA slew" "ng slew"]
+        set pathErrors {}
+        foreach row [dict get $result rows] {
+            set arc "[dict get $row from_pin]->[dict get $row to_pin]"
+            set edges "[string index [dict get $row in_edge] 0]->[string index [dict get $row out_edge] 0]"
+            set error [dict get $row error]
+            set note ""
+            if {[own_line $row]} {
+                set note "  rising pad input, own line"
+                lappend ownLines [format "%s %s %s: STA %.1f ps, ngspice %.1f ps" $name [dict get $row instance] $arc \
+                    [expr {1000 * [dict get $row sta_delay_ns]}] [expr {1000 * [dict get $row ngspice_delay_ns]}]]
+            } else {
+                lappend stageErrors [expr {100 * $error}]
+                lappend pathErrors [expr {100 * $error}]
+                dict lappend byClass [dict get $row library] [expr {100 * $error}]
+            }
+            lappend lines [format "  %-2s %-12s %-22s %-9s %10.1f %10.1f %+9.2f %10.1f %10.1f%s" [dict get $row stage] \
+                [dict get $row instance] $arc $edges [expr {1000 * [dict get $row sta_delay_ns]}] \
+                [expr {1000 * [dict get $row ngspice_delay_ns]}] [expr {100 * $error}] \
+                [expr {1000 * [dict get $row sta_out_slew_ns]}] [expr {1000 * [dict get $row ngspice_slew_ns]}] $note]
+        }
+        lappend lines [olpadpath::report::histogram "  stage delay errors of $name" $pathErrors 5.0 25.0] ""
+    }
+    dict for {class values} $byClass {
+        lappend lines [olpadpath::report::histogram "stage delay errors, $class cells" $values 5.0 25.0] ""
+    }
+    lappend lines "Rising pad-input arcs, reported on their own lines and kept out of the stage median:"
+    foreach line $ownLines {
+        lappend lines "  $line"
+    }
+    return [list [join $lines \n] $stageErrors]
+}
+
+proc olpadpath::correlate::run {options} {
+    set kit [olpadpath::kit::resolve [dict get $options -kit]]
+    set name [dict get $options -corner]
+    if {$name eq "signoff"} {
+        if {![info exists ::env(SIGNOFF_CORNER)]} {
+            error "correlate: -corner signoff needs SIGNOFF_CORNER"
+        }
+        set name $::env(SIGNOFF_CORNER)
+        if {![dict exists $kit liberty_corners $name]} {
+            puts "correlate: $name is not a shipped corner, so the kit has no table to correlate with"
+            return 0
+        }
+    }
+    set leaveOut [dict get $options -leave_out]
+    dict for {cornerName corner} [olpadpath::paths::corners_of $kit $name] {
+        set results [corner $kit $cornerName $corner $options]
+        foreach run $leaveOut {
+            if {![dict exists $results $run]} {
+                error "correlate: -leave_out names $run, which is no path and edge of $cornerName"
+            }
+        }
+        lassign [report $cornerName $results $leaveOut] text stageErrors
+        file mkdir [dict get $options -report]
+        set reportPath [file join [dict get $options -report] correlate_$cornerName.txt]
+        set channel [open $reportPath w]
+        puts $channel $text
+        close $channel
+        puts $text
+
+        set kPath [file join [dict get $options -paths] $cornerName k.csv]
+        set channel [open $kPath w]
+        puts $channel "# generated by bin/olpadpath correlate: correlation factor k = ngspice path delay / STA path delay"
+        puts $channel "path,edge,sta_ns,ngspice_ns,k"
+        set kept [dict filter $results script {run result} {expr {$run ni $leaveOut}}]
+        dict for {run result} $kept {
+            puts $channel [format "%s,%s,%.6f,%.6f,%.6f" [dict get $result path] [dict get $result edge] \
+                [dict get $result sta_path_ns] [dict get $result ngspice_path_ns] [dict get $result k]]
+        }
+        close $channel
+
+        set pathErrors [lmap {run result} $kept {expr {100 * [dict get $result path_error]}}]
+        dict for {run result} $results {
+            puts [format "path_error_pct_%s = %.4f" $run [expr {100 * [dict get $result path_error]}]]
+        }
+        puts [format "stage_median_error_pct = %.4f" [median [lmap value $stageErrors {expr {abs($value)}}]]]
+        puts [format "path_kit_error_worst_pct = %.4f" [expr {abs([worst $pathErrors])}]]
+    }
+    return 1
+}

@@ -1,0 +1,116 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set fixturesDir [file join $testsDir fixtures]
+set kit [olpadpath::kit::resolve ihp-sg13g2]
+set typ [dict get $kit liberty_corners typ_1p20V_25C]
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# PATH LIST AND NETLIST
+
+test paths-1.1 {the slice's path list names four endpoints} -body {
+    dict keys [olpadpath::paths::read_paths [file join $casesDir padslice.paths]]
+} -result {out16 io30_out in io30_in}
+
+test paths-1.2 {a path list line without an endpoint command fails} -body {
+    olpadpath::paths::read_paths [write_text [file join [scratch paths-list] bad.paths] "out16 pad_out16\n"]
+} -returnCodes error -match glob -result {*line 1 is not 'NAME {get_ports|get_pins OBJECT}'}
+
+test paths-1.3 {the slice uses seven kit cells under module padslice} -body {
+    olpadpath::paths::netlist_cells [file join $casesDir padslice.v]
+} -result {padslice {sg13g2_IOPadIn sg13g2_IOPadInOut30mA sg13g2_IOPadOut16mA sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_dfrbp_1 sg13g2_mux2_1}}
+
+test paths-1.4 {set_load gives 4 pF on both output pads} -body {
+    olpadpath::paths::sdc_loads [file join $casesDir padslice.sdc] 1e-12
+} -result {pad_out16 4e-12 pad_io30_out 4e-12}
+
+test paths-1.5 {stubs keep the kit's port order and drop parameters} -body {
+    olpadpath::paths::stubs $kit {sg13g2_a21oi_1 sg13g2_IOPadIn}
+} -result ".subckt sg13g2_a21oi_1 Y A1 A2 B1 VDD VSS\n.ends\n.subckt sg13g2_IOPadIn vss vdd iovss iovdd p2c pad\n.ends\n"
+
+test paths-1.6 {a cell in no kit netlist fails} -body {
+    olpadpath::paths::stubs $kit {sg13g2_a21oi_1 sg13g2_nosuchcell}
+} -returnCodes error -result {paths: cell sg13g2_nosuchcell is in no kit netlist}
+
+# REPORT AND STAGES
+
+test paths-2.1 {report pins from clock pin to the output port, with edges} -body {
+    set pins [olpadpath::paths::parse_report [read_text [file join $fixturesDir report_out16_rise.txt]]]
+    lmap pin $pins {list [dict get $pin pin] [dict get $pin edge]}
+} -result {{out16_reg/CLK rise} {out16_reg/Q fall} {out16_nand/A1 fall} {out16_nand/Y rise} {out16_mux/A0 rise} {out16_mux/X rise} {out16_buf/A rise} {out16_buf/X rise} {out16_pad/c2p rise} {out16_pad/pad rise} {pad_out16 rise}}
+
+test paths-2.2 {stage delays are arrival differences, with each pin's own library and supply} -body {
+    set stages [olpadpath::paths::stage_table $typ [olpadpath::paths::parse_report [read_text [file join $fixturesDir report_out16_rise.txt]]]]
+    set pad [lindex $stages end]
+    list [llength $stages] [dict get $pad sta_delay_ns] [dict get $pad library] [dict get $pad in_supply_v] \
+        [dict get $pad out_supply_v] [dict get $pad slew_lower] [dict get [lindex $stages 0] slew_lower]
+} -result {5 1.902929 io 1.2 3.3 0.1 0.2}
+
+test paths-2.3 {the pad input stage of the in path starts at the pad pin, fed from iovdd} -body {
+    set stages [olpadpath::paths::stage_table $typ [olpadpath::paths::parse_report [read_text [file join $fixturesDir report_in_fall.txt]]]]
+    set pad [lindex $stages 0]
+    list [dict get $pad instance] [dict get $pad from_pin] [dict get $pad in_edge] [dict get $pad in_supply_v] \
+        [dict get $pad out_supply_v] [dict get $pad sta_in_slew_ns]
+} -result {in_pad pad rise 3.3 1.2 0.666667}
+
+test paths-2.4 {a report cut before the arrival time fails} -body {
+    olpadpath::paths::parse_report [join [lrange [split [read_text [file join $fixturesDir report_out16_rise.txt]] \n] 0 12] \n]
+} -returnCodes error -match glob -result {paths: the report has no data path*}
+
+test paths-2.5 {a violation in the check types section fails} -body {
+    olpadpath::paths::check_violators "max slew\n\nPin io30o_pad/pad v\nmax slew    1.20\nslew        1.90\nSlack      -0.70 (VIOLATED)"
+} -returnCodes error -match glob -result {*max_capacitance or max_slew violation*}
+
+test paths-2.6 {a missing log section fails} -body {
+    olpadpath::paths::section "@@ path out16 rise\nbody\n@@ end" "path out16 fall"
+} -returnCodes error -result {paths: the OpenSTA log has no section 'path out16 fall'}
+
+test paths-2.7 {stage table round trip} -body {
+    set stages [olpadpath::paths::read_stages [file join $fixturesDir stages_out16_rise.csv]]
+    set path [file join [scratch paths-stages] stages.csv]
+    olpadpath::paths::write_stages $path $stages
+    expr {[olpadpath::paths::read_stages $path] eq $stages}
+} -result 1
+
+test paths-2.8 {a garbled stage row fails} -body {
+    set lines [split [string trim [read_text [file join $fixturesDir stages_out16_rise.csv]]] \n]
+    lset lines 3 "2,out16_nand,sg13g2_a21oi_1"
+    olpadpath::paths::read_stages [write_text [file join [scratch paths-garbled] stages.csv] [join $lines \n]]
+} -returnCodes error -match glob -result {*garbled row*}
+
+# OPENSTA
+
+test paths-3.1 {a warning from OpenSTA fails the step} -body {
+    set dir [scratch paths-warning]
+    olpadpath::paths::run_sta [write_text [file join $dir sta.tcl] "read_liberty [file join $dir none.lib]\n"] [file join $dir sta.log]
+} -returnCodes error -match glob -result {paths: *}
+
+test paths-3.2 {a shipped corner by process name gives both typical corners} -body {
+    dict keys [olpadpath::paths::corners_of $kit typ]
+} -result {typ_1p20V_25C typ_1p50V_25C}
+
+test paths-3.3 {an unknown corner fails} -body {
+    olpadpath::paths::corners_of $kit nominal
+} -returnCodes error -match glob -result {paths: no shipped corner matches 'nominal'*}
+
+test paths-3.4 {the slice times at typ_1p20V_25C with no warning and no violation} -body {
+    set out [scratch paths-run]
+    set runs [olpadpath::paths::run [dict create -kit ihp-sg13g2 -netlist [file join $casesDir padslice.v] \
+        -sdc [file join $casesDir padslice.sdc] -paths "" -corner typ_1p20V_25C -out $out]]
+    set stages [olpadpath::paths::read_stages [file join $out typ_1p20V_25C out16_rise stages.csv]]
+    list [llength $runs] [dict get [lindex $stages end] sta_delay_ns] [file exists [file join $out typ_1p20V_25C out16_rise emitted.sp]]
+} -result {8 1.902929 1}
+
+cleanupTests
