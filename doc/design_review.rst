@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, and row 20 while timing CI on two cores. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
+The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, and rows 21 to 23 while building the paths step. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - Path decks ramp pad inputs to the stdcell supply with stdcell slew thresholds, so the pad never crosses 1.65 V.
      - high
      - Bind step rewrites every stimulus to the driven pin's supply and library thresholds.
-     - Not built yet (``steps:paths``).
+     - ``bind-1.8`` test; the stimulus check of every port-driven path run in ``correlate`` (10 to 90 percent time within 1 percent of the STA slew at the pad pin, peak within 1 percent of iovdd).
    * - 3
      - One ``-vdd`` grid either misses the I/O supplies or fits lv devices at 3.6 V.
      - medium
@@ -36,7 +36,7 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - Faults in the sweep deck or its reader never act, because signoff copies the built tables.
      - medium
      - The two sweep faults have a build step that reruns the CI sample of the sweep and the fit in the copy.
-     - ``faults`` check of the signoff run: ``swap_idhigh_idlow`` and ``currents_in_milliamperes``. The cache part is not built yet (``steps:cache``).
+     - ``faults`` check of the signoff run: ``swap_idhigh_idlow`` and ``currents_in_milliamperes``; ``pool-3.3`` test (a reader parses the cached raw log).
    * - 6
      - Vtsat on a 75 or 150 mV grid is up to 8 mV high on hv devices, about 5 percent of Idlow.
      - medium
@@ -46,7 +46,7 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - The 5 pF pad load exceeds ``max_capacitance`` with no OpenSTA warning.
      - low
      - 4 pF at the typical corners and a violator report that fails the step.
-     - Not built yet (``steps:paths``).
+     - ``paths-2.5`` test; every ``paths`` run. See row 21 for the slew limit of the bidirectional pads.
    * - 8
      - 1.35 V lies on the lv grid, so the corner meant to be unseen was seen.
      - low
@@ -55,23 +55,23 @@ The rows below are the failing cases found in the plan, with the fix taken and t
    * - 9
      - Pure-Tcl SHA-256 makes hashing take minutes.
      - low
-     - ``sha256sum`` with per-file digests memoised.
-     - Not built yet (``steps:cache``).
+     - ``sha256sum`` with per-file digests memoised within one pool run.
+     - ``pool-3.1`` to ``pool-3.5`` tests.
    * - 10
      - The stdcell Liberty files have no ``voltage_map``, so a strict header reader fails on the kit's own files.
      - low
      - Supply from ``operating_conditions`` for stdcells; ``voltage_map`` for the I/O files only.
-     - Not built yet (``steps:paths``).
+     - ``liberty-*`` tests on both classes and on garbled headers.
    * - 11
      - A 10 percent gate on the raw correlation fails on the kit's own 8 to 12 percent offset of the pad output arcs.
      - high
      - Raw correlation held to 25 percent; derate carries k per path and edge; the doubled-NMOS fault is caught by the pad drive current.
-     - Not built yet (``steps:correlate``, ``faults:output_nmos_length``).
+     - ``correlate`` bench (``stage_median_error_pct``, ``path_kit_error_worst_pct``); the pad drive bench and its fault.
    * - 12
      - ``sg13g2_IOPadIn`` pad to p2c rise is -5 ps in ngspice against 83 ps in the kit's table, so a stage factor would be negative.
      - medium
-     - Correlation factors per path and edge; this arc on its own line.
-     - Not built yet (``steps:correlate``).
+     - Correlation factors per path and edge; this arc on its own line, kept out of the stage median. Its whole paths miss the 25 percent bound and stand on ``signoff/pending`` (``paths:in/fall``, ``paths:io30_in/fall``).
+     - ``correlate`` report, rising pad-input lines.
    * - 13
      - The difference of the N and P Ideff values of the level shifter goes negative at 1.2 V although the stage switches in 365 ps.
      - high
@@ -101,14 +101,29 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - ``sg13g2_LevelDown`` alone, and the whole ``sg13g2_IOPadIn``, stall with "timestep too small" before the pad reaches 1.65 V, as the pad output cells do. With the antenna shim the run completes in 1.4 s; dropping the diode series resistance instead moves the pad delays by at most 1.2 ps.
      - medium
      - The antenna shim goes ahead of the corner libraries in every deck that holds a pad cell, inputs included.
-     - Not built yet (``steps:paths``).
+     - ``bind-1.1`` test; every ``correlate`` run.
    * - 19
      - A 5 ps cap on the transient step stops a run at a PWL breakpoint of the input (timestep 6e-24 s); a 10 ps cap or none runs through.
      - low
-     - The bind step sets the step cap at 10 ps or above.
-     - Not built yet (``steps:paths``).
+     - The bind step sets the step cap at 10 ps.
+     - ``bind-1.2`` test.
    * - 20
      - ngspice sets its OpenMP thread count from its own ``num_threads`` (2 by default), over ``OMP_NUM_THREADS=1``. With two runs pinned to two cores, the CI sample of the sweep (30 jobs, ``taskset -c 0,1 bin/olpadpath sweep -workers 2``) took 9 min 21 s.
      - high
      - Every run folder's copy of the kit's ``.spiceinit`` ends with ``set num_threads=1``. The same sweep then took 6.3 s.
      - ``pool-1.3`` test; CI run time.
+   * - 21
+     - With the enable of ``sg13g2_IOPadInOut30mA`` held by case analysis, OpenSTA still gives the pad pin the slew of its three-state arcs, 1.90 ns against a 1.20 ns ``max_transition``, on both the driving and the receiving instance, so the violator check fails at any load.
+     - medium
+     - The slice's SDC disables the ``c2p_en`` to ``pad`` arcs of both instances and the ``c2p`` to ``pad`` arc of the receiving one, whose driver is off. The pad pin then slews 0.98 and 1.15 ns (rise, fall) at 4 pF. The three-state arcs are a later step.
+     - ``paths-3.4`` test; every ``paths`` run.
+   * - 22
+     - ``write_path_spice`` ties the inout ``pad`` pin of the timed ``sg13g2_IOPadInOut30mA`` to a 0 V source as if it were a side input, so the pad never moves, and it adds the pad pin's own Liberty capacitance (0.37 pF), which the transistor netlist already holds.
+     - high
+     - The bind step drops any source and capacitor on the driving pin of a stage. OpenSTA reads the kit's table at 4.37 pF for this pad, while ngspice sees 4 pF outside the cell, and this difference is part of the measured correlation.
+     - ``bind-1.7`` test.
+   * - 23
+     - A slash in OpenSTA's node names (``out16_reg/CLK``) is read by ngspice as a division in measure expressions.
+     - low
+     - The bind step writes every instance and pin separator as a double underscore.
+     - ``bind-1.2`` test.

@@ -134,3 +134,86 @@ The figures below come from ``signoff run signoff/olpadpath.toml`` on the fits a
      - 0.14 um, 1.65 V
 
 Over the six corners the bench played back 78 unflagged NMOS points (38 flagged) and 67 unflagged PMOS points (49 flagged). The two shipped corners give the same figures because they play back the same points at 25 C. The NMOS passes with 0.23 percent to spare at ``u_1p25V_m20C``, so it is the first device to watch when the grid or the models change. The table Idsat over the ``.op`` Idsat was between 1.000000 and 1.000002 at every corner.
+
+Pad paths
+---------
+
+The slice (``tests/cases/padslice.v``) holds four short paths, each through its own instances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Through
+     - Endpoint
+   * - ``out16``
+     - ``sg13g2_dfrbp_1`` CLK to Q, ``sg13g2_a21oi_1``, ``sg13g2_mux2_1``, ``sg13g2_buf_8``, ``sg13g2_IOPadOut16mA``
+     - ``pad_out16``, 4 pF
+   * - ``io30_out``
+     - the same chain into ``sg13g2_IOPadInOut30mA``, ``c2p_en`` held 1
+     - ``pad_io30_out``, 4 pF
+   * - ``in``
+     - ``sg13g2_IOPadIn``, ``sg13g2_a21oi_1``, ``sg13g2_mux2_1``
+     - ``in_reg/D``
+   * - ``io30_in``
+     - ``sg13g2_IOPadInOut30mA`` with its driver off, ``sg13g2_a21oi_1``, ``sg13g2_mux2_1``
+     - ``io30i_reg/D``
+
+``paths`` reads both kit Liberty files of a shipped corner into OpenSTA, sets the ``Zero`` wire load, fails on any max_capacitance or max_slew violator and on any OpenSTA warning, and times every path to a rising and a falling endpoint. For each it writes the report, a stage table (thresholds, supplies and slews taken from each pin's own library header and ``related_power_pin``), and the deck of ``write_path_spice``, which gets a stub file of the kit cells for port order only.
+
+``write_path_spice`` places each gate in its own subcircuit, loaded by the Liberty pin capacitances of the next stage and feeding it through a unity voltage source, so each stage sees the ngspice waveform of the one before it and the load that the kit's table lookup sees. The bind step turns this deck into a runnable one. It puts the antenna shim ahead of the corner libraries, includes the kit netlists in place of the stubs, sets ``.temp`` and ties ``sub!``. It drives a pad input to its pin's own supply with the STA slew at that pin, presets the launching register through a first clock cycle, replaces the output port load with the SDC load, drops what ``write_path_spice`` adds on a driving pin, and writes one delay and one slew measure per stage at the pin's own threshold and supply. The step cap is 10 ps.
+
+``correlate`` runs the bound decks through the pool and its cache, and compares every stage and whole path with OpenSTA on the kit's tables. The correlation factor k of a path and edge is the ngspice path delay over the STA path delay. The figures below come from ``bin/olpadpath correlate -corner typ`` (``reports/correlate_typ_1p20V_25C.txt`` and ``reports/correlate_typ_1p50V_25C.txt``).
+
+.. list-table:: Whole paths, ngspice against the kit's tables
+   :header-rows: 1
+
+   * - Path and endpoint edge
+     - ``typ_1p20V_25C`` STA / ngspice (ps)
+     - Error
+     - ``typ_1p50V_25C`` STA / ngspice (ps)
+     - Error
+   * - ``out16`` rise
+     - 2339.6 / 2184.2
+     - -6.64 %
+     - 2102.6 / 1977.0
+     - -5.98 %
+   * - ``out16`` fall
+     - 2101.4 / 1933.9
+     - -7.97 %
+     - 1616.1 / 1472.7
+     - -8.87 %
+   * - ``io30_out`` rise
+     - 2568.3 / 2375.3
+     - -7.51 %
+     - 2314.1 / 2152.2
+     - -7.00 %
+   * - ``io30_out`` fall
+     - 2367.4 / 2167.7
+     - -8.43 %
+     - 1861.8 / 1685.7
+     - -9.46 %
+   * - ``in`` rise
+     - 846.8 / 833.5
+     - -1.57 %
+     - 629.6 / 621.3
+     - -1.31 %
+   * - ``in`` fall
+     - 232.7 / 127.9
+     - -45.05 %
+     - 173.8 / 76.2
+     - -56.18 %
+   * - ``io30_in`` rise
+     - 851.5 / 833.5
+     - -2.12 %
+     - 630.5 / 621.5
+     - -1.43 %
+   * - ``io30_in`` fall
+     - 232.7 / 127.9
+     - -45.06 %
+     - 174.1 / 76.2
+     - -56.26 %
+
+The median absolute stage error is 3.38 percent at ``typ_1p20V_25C`` and 3.21 percent at ``typ_1p50V_25C``. The pad output arcs are 7.3 to 11.7 percent slower in the kit's tables than in ngspice on the kit's schematic netlist, which matches the offset seen while scoping (``sg13g2_IOPadOut16mA`` at 1.2 V: 1747 and 1463 ps in ngspice against 1903 and 1637 ps in OpenSTA, rise and fall). Note that OpenSTA looks up the bidirectional pad at 4.37 pF, its own pin capacitance included, while ngspice sees 4 pF outside the cell.
+
+The ``in`` and ``io30_in`` paths with a falling endpoint start on a rising pad. The ``sg13g2_LevelDown`` inverter runs from the core supply and trips long before the pad reaches its 1.65 V threshold, so the pad-to-core stage is -39.0 ps in ngspice against 66.7 ps in the table at 1.2 V. These arcs are printed on their own lines and kept out of the stage median. Their whole paths miss the 25 percent bound, so they are left out of the correlation figures and of k, and stand on ``signoff/pending`` with their errors.

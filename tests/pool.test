@@ -82,5 +82,72 @@ test pool-2.3 {-workers 0 fails} -body {
     olpadpath::pool::run {} -workers 0
 } -returnCodes error -result {pool: -workers must be a whole number of at least 1, not '0'}
 
+# CACHE
+
+# A divider whose lower resistor value comes from an included file
+proc cached_job {dir value} {
+    set netlist [file join $dir lower.inc]
+    set channel [open $netlist w]
+    puts $channel "r2 2 0 $value"
+    close $channel
+    set deck "* divider\nv1 1 0 1\nr1 1 2 1k\n.include $netlist\n.control\nop\nprint v(2)\n.endc\n.end\n"
+    set spiceinit [file join $dir empty.spiceinit]
+    close [open $spiceinit w]
+    olpadpath::pool::prepare [file join $dir run] $deck $spiceinit
+    return [dict create name divider dir [file join $dir run] outputs {}]
+}
+
+proc divider_voltage {job} {
+    regexp -line {^v\(2\)\s*=\s*(\S+)} [read_text [file join [dict get $job dir] ngspice.log]] -> value
+    return $value
+}
+
+test pool-3.1 {a second run of the same deck comes from the cache with the raw log} -body {
+    set dir [scratch pool-cache-hit]
+    set cache [file join $dir cache]
+    olpadpath::pool::run [list [cached_job $dir 3k]] -workers 1 -quiet 1 -cache $cache
+    set job [cached_job $dir 3k]
+    olpadpath::pool::run [list $job] -workers 1 -quiet 1 -cache $cache
+    list [llength [glob -directory $cache *]] [divider_voltage $job]
+} -result {1 7.500000e-01}
+
+test pool-3.2 {a changed included file misses the cache} -body {
+    set dir [scratch pool-cache-miss]
+    set cache [file join $dir cache]
+    olpadpath::pool::run [list [cached_job $dir 3k]] -workers 1 -quiet 1 -cache $cache
+    set job [cached_job $dir 1k]
+    olpadpath::pool::run [list $job] -workers 1 -quiet 1 -cache $cache
+    list [llength [glob -directory $cache *]] [divider_voltage $job]
+} -result {2 5.000000e-01}
+
+test pool-3.3 {a reader changed after the run still parses the cached raw output} -body {
+    set dir [scratch pool-cache-reader]
+    set cache [file join $dir cache]
+    olpadpath::pool::run [list [cached_job $dir 3k]] -workers 1 -quiet 1 -cache $cache
+    set job [cached_job $dir 3k]
+    olpadpath::pool::run [list $job] -workers 1 -quiet 1 -cache $cache
+    regexp -line {^v\(2\)\s*=\s*(\S+)} [read_text [file join [dict get $job dir] ngspice.log]] -> value
+    format %.3f [expr {$value * 1000}]
+} -result 750.000
+
+test pool-3.4 {a failed run is never cached} -body {
+    set dir [scratch pool-cache-fail]
+    set cache [file join $dir cache]
+    file mkdir $cache
+    set spiceinit [file join $dir empty.spiceinit]
+    close [open $spiceinit w]
+    olpadpath::pool::prepare [file join $dir run] "* broken\nq1 1 2 3 nosuchmodel\n.op\n.end\n" $spiceinit
+    catch {olpadpath::pool::run [list [dict create name broken dir [file join $dir run] outputs {}]] -workers 1 -quiet 1 -cache $cache}
+    llength [glob -nocomplain -directory $cache *]
+} -result 0
+
+test pool-3.5 {a deck including a missing file fails before any run} -body {
+    set dir [scratch pool-cache-missing]
+    set spiceinit [file join $dir empty.spiceinit]
+    close [open $spiceinit w]
+    olpadpath::pool::prepare [file join $dir run] "* missing\n.include [file join $dir none.inc]\n.op\n.end\n" $spiceinit
+    olpadpath::pool::run [list [dict create name missing dir [file join $dir run] outputs {}]] -workers 1 -quiet 1 -cache [file join $dir cache]
+} -returnCodes error -match glob -result {pool: included file *none.inc does not exist}
+
 unset dividerDeck
 cleanupTests

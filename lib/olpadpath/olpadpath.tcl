@@ -65,6 +65,16 @@ namespace eval olpadpath {
                 -workers "" "parallel ngspice runs (default: number of cores)"
             }
         }
+        drive {
+            summary "pad sink and source currents against the Liberty drive_current (a signoff bench)"
+            options {
+                -kit ihp-sg13g2 "kit name"
+                -corner typ_1p20V_25C "shipped Liberty corner of the check, whatever the signoff corner"
+                -netlist "" "pad cell netlist (default: the kit's io netlist)"
+                -dir "" "run folder (default: SIGNOFF_DIR)"
+                -workers "" "parallel ngspice runs (default: number of cores)"
+            }
+        }
         pending {
             summary "check the pending list: every row parsed, no accuracy gate on it"
             options {
@@ -79,7 +89,7 @@ proc olpadpath::is_number {value} {
     return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
 }
 
-foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate} {
+foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate shim drive} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -145,6 +155,7 @@ proc olpadpath::main {arguments} {
         pending {return [olpadpath::pending::run $options]}
         paths {return [olpadpath::paths::run $options]}
         correlate {return [olpadpath::correlate::run $options]}
+        drive {return [olpadpath::drive::run $options]}
     }
 }
 

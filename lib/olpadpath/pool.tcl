@@ -60,6 +60,10 @@ proc olpadpath::pool::run {jobs args} {
     set queue {}
     set hits 0
     if {[dict exists $options -cache]} {
+        # Digests live for one call only, because a file rewritten within the same second
+        # keeps its modification time.
+        variable digests
+        array unset digests
         set jobs [lmap job $jobs {dict set job key [cache_key [dict get $job dir]]}]
         foreach job $jobs {
             if {[cache_fetch [dict get $options -cache] $job]} {
@@ -193,7 +197,7 @@ proc olpadpath::pool::closure {path {seen {}}} {
     return $seen
 }
 
-# sha256sum digest of one file, memoised by path and modification time
+# sha256sum digest of one file, memoised by path, modification time and size
 proc olpadpath::pool::digest {path} {
     variable digests
     set stamp [list $path [file mtime $path] [file size $path]]
