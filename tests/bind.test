@@ -13,7 +13,7 @@ proc read_text {path} {
 proc bound {run {shim /shim/antenna_shim.lib}} {
     global fixturesDir kit casesDir
     set setting [dict create shim $shim corner_lines [olpadpath::kit::corner_lines $kit tt] \
-        netlists [list [dict get $kit netlists stdcell] [dict get $kit netlists io]] temp 25 \
+        netlists [list [dict get $kit netlists stdcell] [dict get $kit netlists io]] temp 25 vdd 1.20 iovdd 3.30 \
         loads [olpadpath::paths::sdc_loads [file join $casesDir padslice.sdc] 1e-12]]
     return [olpadpath::bind::deck [read_text [file join $fixturesDir emitted_$run.sp]] \
         [olpadpath::paths::read_stages [file join $fixturesDir stages_$run.csv]] $setting]
@@ -76,13 +76,24 @@ test bind-1.10 {a clock with one rising edge cannot preset the register} -body {
     set text [read_text [file join $fixturesDir emitted_out16_rise.sp]]
     regsub {v1 clk 0 pwl\(.*?\+\)} $text "v1 clk 0 pwl(\n+0 0\n+2e-09 0\n+2.03e-09 1.2\n+6e-08 1.2\n+)" text
     olpadpath::bind::deck $text [olpadpath::paths::read_stages [file join $fixturesDir stages_out16_rise.csv]] \
-        [dict create shim x corner_lines {} netlists {} temp 25 loads {}]
+        [dict create shim x corner_lines {} netlists {} temp 25 vdd 1.2 iovdd 3.3 loads {}]
 } -returnCodes error -result {bind: the clock of the emitted deck has 1 rising edges, the preset needs two}
 
 test bind-1.11 {rising edges of a PWL at half swing} -body {
     lassign [olpadpath::bind::rising_edges {0 0 1e-9 0 1.1e-9 1.2 2e-9 1.2 2.1e-9 0 3e-9 0 3.2e-9 1.2}] edges high
     list [lmap edge $edges {format %.4g $edge}] $high
 } -result {{1.05e-09 3.1e-09} 1.2}
+
+test bind-1.12 {side inputs keep the values of case analysis} -body {
+    lines_matching [bound out16_rise] {^v\d+ out16_(nand__A2|nand__B1|mux__S|mux__A1|reg__RESET_B) }
+} -result {{v2 out16_reg__RESET_B 0 1.200} {v1 out16_nand__A2 0 1.200} {v2 out16_nand__B1 0 0.000} {v1 out16_mux__A1 0 0.000} {v2 out16_mux__S 0 0.000}}
+
+test bind-1.13 {a deck whose supplies are not the corner's fails} -body {
+    global fixturesDir kit casesDir
+    olpadpath::bind::deck [read_text [file join $fixturesDir emitted_out16_rise.sp]] \
+        [olpadpath::paths::read_stages [file join $fixturesDir stages_out16_rise.csv]] \
+        [dict create shim x corner_lines {} netlists {} temp 25 vdd 1.50 iovdd 3.30 loads {}]
+} -returnCodes error -result {bind: 'v3 out16_reg__VDD 0 1.200' does not hold the corner's VDD of 1.50 V}
 
 # MEASURES
 

@@ -151,6 +151,12 @@ proc olpadpath::bind::deck {emitted stages setting} {
             set line [format "C1 n1 0 %g" [dict get $loads $currentNet]]
         }
         set line [rename $line]
+        if {[regexp {^v\d+ \S+__(VDD|vdd|iovdd) 0 (\S+)$} $line -> pin value]} {
+            set expected [dict get $setting [expr {$pin eq "iovdd" ? "iovdd" : "vdd"}]]
+            if {abs($value - $expected) > 1e-6} {
+                error "bind: '$line' does not hold the corner's $pin of $expected V"
+            }
+        }
         if {$registerStart && [regexp "^(v\\d+) ([node [dict get $first instance]]__D) 0 (\\S+)$" $line -> name dNode value]} {
             set opposite [expr {$value == 0 ? [dict get $first in_supply_v] : 0}]
             set line [format "%s %s 0 pwl(0 %g %g %g %g %s)" $name $dNode $opposite $presetTime $opposite \

@@ -35,6 +35,7 @@ proc olpadpath::correlate::jobs {kit cornerName corner folder sdc} {
     olpadpath::shim::write $kit $shim
     set setting [dict create shim $shim corner_lines [olpadpath::kit::corner_lines $kit [dict get $corner process]] \
         netlists [list [dict get $kit netlists stdcell] [dict get $kit netlists io]] temp [dict get $corner temp] \
+        vdd [dict get $corner vdd] iovdd [dict get $corner iovdd] \
         loads [olpadpath::paths::sdc_loads $sdc 1e-12]]
     set jobs {}
     foreach pathDir [lsort [glob -nocomplain -directory $folder -type d *_rise *_fall]] {

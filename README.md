@@ -2,14 +2,14 @@
 
 olpadpath is a Tcl kit for integrators of the SG13G2 I/O library. It tells how a short core-to-pad or pad-to-core path times at a core supply and temperature that the shipped corners do not cover. The answer will be an OpenSTA path report on the kit's Liberty, correlated against ngspice runs of the same path, and scaled to the target corner through a device-current model built on the Idlow correlation of "On Idlow with Emphasis on Speculative SPICE Modeling" (Sections 2 and 3).
 
-This release holds the device step on `sg13_lv_nmos` and `sg13_lv_pmos` at the tt process corner: the sweep, the fit of Idlow/Idsat = f(X), and the held-out playback that signoff judges. The paths, correlate and derate steps are not built yet; `signoff/pending` lists every part of the specification that is still open.
+This release holds the device step on `sg13_lv_nmos` and `sg13_lv_pmos` at the tt process corner (the sweep, the fit of Idlow/Idsat = f(X), and the held-out playback that signoff judges), and the paths step at the two shipped typical corners (OpenSTA on the kit's Liberty, the path decks bound for ngspice, their correlation with the kit's tables, and the pad drive check). The derate step is not built yet; `signoff/pending` lists every part of the specification that is still open.
 
 ```
-apt-get install -y tcl tcllib && bin/olpadpath sweep -kit ihp-sg13g2 && bin/olpadpath fit -devices all -out fits/
+apt-get install -y tcl tcllib && bin/olpadpath sweep -kit ihp-sg13g2 && bin/olpadpath fit -devices all -out fits/ && bin/olpadpath paths && bin/olpadpath correlate -leave_out "in_fall io30_in_fall"
 tclsh tests/all.tcl
 ```
 
-The first command sweeps both lv devices at tt with the default grid and fits them. The second runs the unit tests. `bash .ci/run` does both, then runs signoff on what it has just built and prints the pending list.
+The first command sweeps both lv devices at tt with the default grid and fits them, then times the pad slice at both typical corners and correlates it with ngspice. The second runs the unit tests. `bash .ci/run` does both, then runs signoff on what it has just built and prints the pending list.
 
 ## Tools
 
@@ -18,10 +18,10 @@ The first command sweeps both lv devices at tt with the default grid and fits th
 | ngspice 45 | every device sweep and playback run |
 | tclsh 8.6 with tcllib | the kit itself (`math::optimize`, `math::linearalgebra`, `json`, `tcltest`) |
 | `signoff` | the project's sign-off, `signoff run signoff/olpadpath.toml`; only a last line of SIGNOFF PASS is signed off |
-| OpenSTA (`sta`) 3.1.0 | the paths step, not built yet |
+| OpenSTA (`sta`) 3.1.0 | the paths step, `write_path_spice` |
 | the ihp-sg13g2 kit in `$PDK_ROOT` | device corner libraries and the kit's `.spiceinit` |
 
-Every ngspice run sets `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1` and gets the kit's `.spiceinit` in its own run folder.
+Every ngspice run sets `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1` and gets a copy of the kit's `.spiceinit` in its own run folder, with `set num_threads=1` added because ngspice otherwise sets two OpenMP threads of its own. Path runs are cached under `build/cache/` by the SHA-256 of the deck, every file it includes and the ngspice version; the cache holds raw ngspice output only.
 
 ## Commands
 
@@ -32,6 +32,9 @@ Commands run from `tclsh` as `bin/olpadpath COMMAND ?options?`, or inside `sta` 
 | `sweep` | the kit's device corner libraries | `build/devices/<corner>/<device>.csv`, raw runs under `build/devices/<corner>/raw/` |
 | `fit` | the device tables | `fits/<device>.<corner>.json`, `fits/screening.csv`, `reports/fit_<corner>.txt` |
 | `playback` | the fits and tables, a model header deck | figures on standard output; run by signoff as a bench |
+| `paths` | the slice netlist, SDC and path list, the kit's Liberty | `build/paths/<corner>/` (OpenSTA log, report, stage table and emitted deck per path and edge) |
+| `correlate` | the path runs | bound decks under each path run, `build/paths/<corner>/k.csv`, `reports/correlate_<corner>.txt` |
+| `drive` | the kit's pad netlist and Liberty | pad sink and source currents against `drive_current`; run by signoff as a bench |
 | `pending` | `signoff/pending` | a check that every row parses and that no accuracy gate stands on it |
 
 The method, its figures and the runs that made them are in `doc/method.rst`. The design review table is in `doc/design_review.rst`.
