@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, and rows 21 to 23 while building the paths step. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
+The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, and rows 21 to 26 while building the paths step. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,18 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - low
      - The bind step writes every instance and pin separator as a double underscore.
      - ``bind-1.2`` test.
+   * - 24
+     - The SDC input transition of the pad inputs (0.5 ns) is read by OpenSTA in the thresholds of the first library read, the stdcell file (20 to 80 percent), and reaches the pad pin as 0.667 ns between its own 10 and 90 percent. A stimulus sized from the SDC value and the pad library's thresholds would be 25 percent faster than the slew that the kit's table is read at.
+     - medium
+     - The bind step sizes the pad stimulus from the STA slew at the pad pin and that pin's library thresholds, and every port-driven run checks it.
+     - ``bind-1.8``, ``correlate-2.5`` tests.
+   * - 25
+     - The Liberty gives no pad bias for ``drive_current``. At the usual rating points the 16 mA pad gives 6.70 mA sink at 0.4 V and 9.79 mA at 0.66 V.
+     - medium
+     - The drive check holds the pad at the opposite rail (sink with the pad at iovdd, source with it at 0 V), which gives 16.01 and 15.98 mA on ``sg13g2_IOPadOut16mA`` and 30.02 and 29.97 mA on ``sg13g2_IOPadInOut30mA``.
+     - ``drive`` bench; ``drive-*`` tests; the ``output_nmos_length`` fault (9.60 mA sink).
+   * - 26
+     - Without the antenna shim, a falling first pad edge of ``sg13g2_IOPadOut16mA`` does not stop with an error but crawls: after about 12 minutes of CPU it had reached 0.708 ns. The pool has no wall-clock limit, so such a run would hang CI.
+     - medium
+     - Every bound path deck carries the shim ahead of the corner libraries. The drive decks are operating points, where transit time carries no charge, and have none.
+     - ``bind-1.1``, ``shim-*`` tests.

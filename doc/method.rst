@@ -217,3 +217,26 @@ The slice (``tests/cases/padslice.v``) holds four short paths, each through its 
 The median absolute stage error is 3.38 percent at ``typ_1p20V_25C`` and 3.21 percent at ``typ_1p50V_25C``. The pad output arcs are 7.3 to 11.7 percent slower in the kit's tables than in ngspice on the kit's schematic netlist, which matches the offset seen while scoping (``sg13g2_IOPadOut16mA`` at 1.2 V: 1747 and 1463 ps in ngspice against 1903 and 1637 ps in OpenSTA, rise and fall). Note that OpenSTA looks up the bidirectional pad at 4.37 pF, its own pin capacitance included, while ngspice sees 4 pF outside the cell.
 
 The ``in`` and ``io30_in`` paths with a falling endpoint start on a rising pad. The ``sg13g2_LevelDown`` inverter runs from the core supply and trips long before the pad reaches its 1.65 V threshold, so the pad-to-core stage is -39.0 ps in ngspice against 66.7 ps in the table at 1.2 V. These arcs are printed on their own lines and kept out of the stage median. Their whole paths miss the 25 percent bound, so they are left out of the correlation figures and of k, and stand on ``signoff/pending`` with their errors.
+
+Pad drive
+---------
+
+The drive check ties the pad netlist to its rating. At ``typ_1p20V_25C`` (tt, 1.2 V core, 3.3 V iovdd, 25 C) the sink current is taken with c2p low and the pad held at iovdd, and the source current with c2p high and the pad held at 0 V, with ``c2p_en`` at the core supply. The Liberty gives no bias for ``drive_current``, and the opposite rail is the bias that gives the rating. The bound is 5 percent. The figures below come from ``bin/olpadpath drive`` (signoff bench ``drive``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sink (mA)
+     - Source (mA)
+     - ``drive_current``
+   * - ``sg13g2_IOPadOut16mA``
+     - 16.009
+     - 15.984
+     - 16
+   * - ``sg13g2_IOPadInOut30mA``
+     - 30.016
+     - 29.970
+     - 30
+
+The worst error is 0.10 percent. With the output-stage NMOS length doubled in a copy of the pad netlist, the sink current of ``sg13g2_IOPadOut16mA`` falls to 9.60 mA, 40 percent low.

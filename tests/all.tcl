@@ -3,26 +3,26 @@
 # a listed test that passes does, because its row must then come off the list.
 package require tcltest
 
-set here [file dirname [file normalize [info script]]]
-set top [file dirname $here]
-set log [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] olpadpath-tests-[pid].txt]
+set ::olpadpathTests(here) [file dirname [file normalize [info script]]]
+set ::olpadpathTests(top) [file dirname $::olpadpathTests(here)]
+set ::olpadpathTests(log) [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] olpadpath-tests-[pid].txt]
 
-set scratchDir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] olpadpath-tests-[pid]]
-file mkdir $scratchDir
-tcltest::configure -testdir $here -tmpdir $scratchDir -singleproc 1 -outfile $log -errfile $log {*}$argv
+set ::olpadpathTests(scratch) [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] olpadpath-tests-[pid]]
+file mkdir $::olpadpathTests(scratch)
+tcltest::configure -testdir $::olpadpathTests(here) -tmpdir $::olpadpathTests(scratch) -singleproc 1 -outfile $::olpadpathTests(log) -errfile $::olpadpathTests(log) {*}$argv
 tcltest::runAllTests
 close [tcltest::outputChannel]
 
-set channel [open $log r]
+set channel [open $::olpadpathTests(log) r]
 set text [read $channel]
 close $channel
-file delete $log
-file delete -force $scratchDir [file join [file dirname $scratchDir] olpadpath-scratch-[pid]]
+file delete $::olpadpathTests(log)
+file delete -force $::olpadpathTests(scratch) [file join [file dirname $::olpadpathTests(scratch)] olpadpath-scratch-[pid]]
 puts -nonewline $text
 
 # LISTED MISSES
 set listed {}
-set pending [file join $top signoff pending]
+set pending [file join $::olpadpathTests(top) signoff pending]
 if {[file readable $pending]} {
     set channel [open $pending r]
     foreach line [split [read $channel] \n] {

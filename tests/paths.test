@@ -113,4 +113,29 @@ test paths-3.4 {the slice times at typ_1p20V_25C with no warning and no violatio
     list [llength $runs] [dict get [lindex $stages end] sta_delay_ns] [file exists [file join $out typ_1p20V_25C out16_rise emitted.sp]]
 } -result {8 1.902929 1}
 
+test paths-3.5 {inside sta the same script runs in the session and gives the same stage table} -body {
+    set out [scratch paths-session]
+    set script [file join $out session.tcl]
+    set channel [open $script w]
+    puts $channel "source [list [file join $topDir bin olpadpath.tcl]]"
+    puts $channel "olpadpath paths -corner typ_1p20V_25C -netlist [list [file join $casesDir padslice.v]] -sdc [list [file join $casesDir padslice.sdc]] -out [list $out]"
+    puts $channel "report_checks -rise_to \[get_ports pad_out16\] -format end"
+    close $channel
+    set staLog [exec sta -no_init -exit $script 2>@1]
+    set session [olpadpath::paths::read_stages [file join $out typ_1p20V_25C out16_rise stages.csv]]
+    set fixture [olpadpath::paths::read_stages [file join $fixturesDir stages_out16_rise.csv]]
+    list [expr {$session eq $fixture}] [regexp {pad_out16 \(output\)} $staLog]
+} -result {1 1}
+
+test paths-3.6 {inside sta two corners at once are refused} -body {
+    set out [scratch paths-session-two]
+    set script [file join $out session.tcl]
+    set channel [open $script w]
+    puts $channel "source [list [file join $topDir bin olpadpath.tcl]]"
+    puts $channel "olpadpath paths -corner typ -netlist [list [file join $casesDir padslice.v]] -sdc [list [file join $casesDir padslice.sdc]] -out [list $out]"
+    close $channel
+    catch {exec sta -no_init -exit $script 2>@1} staLog
+    regexp {inside sta the session holds one corner's Liberty} $staLog
+} -result 1
+
 cleanupTests

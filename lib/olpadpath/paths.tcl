@@ -104,16 +104,30 @@ proc olpadpath::paths::sta_script {corner netlist top sdc paths dir} {
     return [join $lines \n]\n
 }
 
+# Inside sta the script runs in the session itself, with its output captured; from tclsh it
+# runs in a new sta. Either way the same file runs and every line it prints is checked.
 proc olpadpath::paths::run_sta {script log} {
-    if {[auto_execok sta] eq ""} {
-        error "paths: sta (OpenSTA) is not on PATH"
+    if {[info commands ::sta::redirect_string_begin] ne "" && [info commands ::write_path_spice] ne ""} {
+        ::sta::redirect_string_begin
+        set failed [catch {uplevel #0 [list source $script]} message]
+        set text [::sta::redirect_string_end]
+        set channel [open $log w]
+        puts -nonewline $channel $text
+        close $channel
+        if {$failed} {
+            error "paths: the OpenSTA session failed on $script (log $log): $message"
+        }
+    } else {
+        if {[auto_execok sta] eq ""} {
+            error "paths: sta (OpenSTA) is not on PATH"
+        }
+        if {[catch {exec sta -no_init -exit $script >& $log} message]} {
+            error "paths: sta failed on $script (log $log): $message"
+        }
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
     }
-    if {[catch {exec sta -no_init -exit $script >& $log} message]} {
-        error "paths: sta failed on $script (log $log): $message"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
     set bad [regexp -all -inline -line {^(?:Warning|Error).*$} $text]
     if {[llength $bad] > 0} {
         error "paths: OpenSTA printed [llength $bad] warnings or errors (log $log), first: [lindex $bad 0]"
@@ -305,8 +319,12 @@ proc olpadpath::paths::run {options} {
     lassign [netlist_cells $netlist] top cells
     set stubText [stubs $kit $cells]
 
+    set corners [corners_of $kit [dict get $options -corner]]
+    if {[info commands ::write_path_spice] ne "" && [dict size $corners] > 1} {
+        error "paths: inside sta the session holds one corner's Liberty, so name one corner (of [join [dict keys $corners] {, }])"
+    }
     set results {}
-    dict for {cornerName corner} [corners_of $kit [dict get $options -corner]] {
+    dict for {cornerName corner} $corners {
         set dir [file normalize [file join [dict get $options -out] $cornerName]]
         file mkdir $dir
         foreach stale [glob -nocomplain -directory $dir -type d *] {
