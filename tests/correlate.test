@@ -41,10 +41,6 @@ test correlate-1.1 {median of an odd and an even count, in any order} -body {
     list [olpadpath::correlate::median {5 1 3}] [olpadpath::correlate::median {4 1 3 2}] [olpadpath::correlate::median {2 4 1 3}]
 } -result {3 2.5 2.5}
 
-test correlate-1.2 {worst keeps the sign of the largest magnitude, in both orders} -body {
-    list [olpadpath::correlate::worst {-9.5 8.4}] [olpadpath::correlate::worst {8.4 -9.5}] [olpadpath::correlate::worst {9.5 -8.4}]
-} -result {-9.5 -9.5 9.5}
-
 test correlate-1.3 {an empty median fails} -body {
     olpadpath::correlate::median {}
 } -returnCodes error -result {correlate: no value to take a median of}

@@ -19,16 +19,6 @@ proc olpadpath::correlate::median {values} {
     return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
 }
 
-proc olpadpath::correlate::worst {values} {
-    set result 0.0
-    foreach value $values {
-        if {abs($value) > abs($result)} {
-            set result $value
-        }
-    }
-    return $result
-}
-
 # Bound decks of every path and edge of one corner, as pool jobs
 proc olpadpath::correlate::jobs {kit cornerName corner folder sdc} {
     set shim [file join $folder antenna_shim.lib]
@@ -204,7 +194,7 @@ proc olpadpath::correlate::run {options} {
             puts [format "path_error_pct_%s = %.4f" $run [expr {100 * [dict get $result path_error]}]]
         }
         puts [format "stage_median_error_pct = %.4f" [median [lmap value $stageErrors {expr {abs($value)}}]]]
-        puts [format "path_kit_error_worst_pct = %.4f" [expr {abs([worst $pathErrors])}]]
+        puts [format "path_kit_error_worst_pct = %.4f" [expr {abs([olpadpath::fit::worst $pathErrors])}]]
     }
     return 1
 }
