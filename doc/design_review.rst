@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, and rows 21 to 26 while building the paths step. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
+The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The rows below are the failing cases found in the plan, with the fix taken and t
    * - 3
      - One ``-vdd`` grid either misses the I/O supplies or fits lv devices at 3.6 V.
      - medium
-     - Per-class ``-vdd``; a bare list is the lv class. The per-class dictionary is parsed today; the I/O supplies in every hv table and the stage supply check are not built yet.
-     - ``sweep-*`` tests of the grid; the rest under ``sweep:cli``.
+     - Per-class ``-vdd``; a bare list is the lv class; the hv grid always holds 3.0, 3.3 and 3.6 V, and every hv job writes the currents with the drain at each I/O supply and its half; ``sweep`` stops when a class grid does not reach the core supply of every shipped corner.
+     - ``sweep-4.*`` and ``sweep-6.*`` tests.
    * - 4
      - ``derate -vdd 0.6`` needs a factor above 2.0 and OpenSTA warns STA-0469.
      - medium
@@ -86,7 +86,7 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - Held-out hv supplies: at 1.10, 1.25, 1.40 and 1.45 V, 14 of 16 hv points (L = 0.45 and 0.50 um) are flagged as weak inversion, so an hv supply gate could pass on no point. At 1.95, 2.55, 3.15 and 3.45 V none of 32 points is flagged.
      - medium
      - hv playback adds off-grid supplies 1.95, 2.55, 3.15 and 3.45 V at the off-grid temperatures. For every device built, a row requires at least one unflagged playback point at the corner's own supply.
-     - ``idlow_corner_supply_points_*`` rows of the playback bench for the lv devices; the hv points are not built yet (``devices:sg13_hv_nmos/tt``, ``devices:sg13_hv_pmos/tt``).
+     - ``idlow_offgrid_supply_points_sg13_hv_*`` and ``idlow_corner_supply_points_sg13_lv_*`` rows of the playback bench; ``playback-3.5`` and ``playback-3.6`` tests.
    * - 16
      - ``sg13g2_IOPadIn`` pad rise to p2c is -4.7 ps at a 0.5 ns pad transition and -118 ps at 1.0 ns (the case expected about -200 ps), so stage weights by share of the cell delay are unbounded.
      - medium
@@ -142,3 +142,8 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - medium
      - Every bound path deck carries the shim ahead of the corner libraries. The drive decks are operating points, where transit time carries no charge, and have none.
      - ``bind-1.1``, ``shim-*`` tests.
+   * - 27
+     - In an ngspice control loop, a vector made with ``let`` before a ``dc`` is gone from the plot of the next analysis. The next ``dc`` then fails with "Bad syntax", and ``wrdata`` writes the curve of the previous plot under the new drain voltage.
+     - high
+     - The sweep decks make every vector inside the loop body, and the pool fails any run whose log holds an error line, so such a curve never reaches a table.
+     - ``pool-2.1`` test; every sweep run.

@@ -45,5 +45,7 @@ foreach vdd @SUPPLIES@
   let idlow = i(vd)
   print idlow
 end
+
+@CROSS@
 .endc
 .end

@@ -99,7 +99,7 @@ test fit-4.1 {solve_polynomial recovers a known cubic} -body {
 
 test fit-4.2 {solve_polynomial with fewer points than coefficients fails} -body {
     olpadpath::fit::solve_polynomial {0.1 0.2 0.3} {0.1 0.2 0.25}
-} -returnCodes error -match glob -result {fit: 3 points cannot fix a polynomial of degree 3}
+} -returnCodes error -match glob -result {fit: 3 points cannot fix a cubic f(X)}
 
 test fit-4.3 {fit_points recovers alpha, A and B of a synthetic table} -setup {
     set points {}
@@ -120,7 +120,7 @@ test fit-4.3 {fit_points recovers alpha, A and B of a synthetic table} -setup {
     }
 } -body {
     set result [olpadpath::fit::fit_points $points]
-    set record [dict create a_per_k [dict get $result a] b_per_v [dict get $result b] \
+    set record [dict create form cubic a_per_k [dict get $result a] b_per_v [dict get $result b] \
         alpha [dict get $result alpha] coefficients [dict get $result coefficients]]
     set worst 0.0
     foreach point $unseen {
@@ -168,5 +168,23 @@ test fit-6.3 {read_record on garbled JSON fails} -body {
 test fit-6.4 {read_record on a record without alpha fails} -body {
     olpadpath::fit::read_record [file join $casesDir fits_record_no_alpha.json]
 } -returnCodes error -match glob -result {fits record */fits_record_no_alpha.json has no 'alpha'}
+
+test fit-6.1 {a log form evaluates exp of a polynomial in ln X} -body {
+    # exp(-1 + 0.5 ln 0.2) = exp(-1.804719) = exp(-1.8) x exp(-0.004719) = 0.165299 x 0.995292 = 0.164521
+    format %.6f [olpadpath::fit::shape logquadratic {-1 0.5 0} 0.2]
+} -result 0.164521
+
+test fit-6.2 {an unknown form fails} -body {
+    olpadpath::fit::shape rational {1 2} 0.2
+} -returnCodes error -match glob -result {fit: form 'rational' is not one of *}
+
+test fit-6.3 {the log-cubic least squares recovers its own coefficients} -body {
+    set olpadpath::fit::form logcubic
+    set xs {0.1 0.15 0.2 0.25 0.3 0.35 0.4}
+    set ratios [lmap x $xs {olpadpath::fit::shape logcubic {-0.5 1.2 0.1 -0.02} $x}]
+    set coefficients [olpadpath::fit::solve_polynomial $xs $ratios]
+    set olpadpath::fit::form cubic
+    lmap c $coefficients {format %.6f $c}
+} -result {-0.500000 1.200000 0.100000 -0.020000}
 
 cleanupTests

@@ -136,9 +136,9 @@ test sweep-4.2 {a bare supply list applies to the lv class only} -body {
     olpadpath::sweep::supply_grid {1.1 0.9}
 } -result {lv {0.900 1.100} hv {0.90 1.20 1.50 1.80 2.10 2.40 2.70 3.00 3.30 3.60}}
 
-test sweep-4.3 {a per-class dict sets its own class} -body {
+test sweep-4.3 {a per-class dict sets its own class, and the hv grid keeps the I/O supplies} -body {
     olpadpath::sweep::supply_grid {hv {3.3 1.8}}
-} -result {lv {0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65} hv {1.800 3.300}}
+} -result {lv {0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65} hv {1.800 3.000 3.300 3.600}}
 
 test sweep-4.4 {a supply that is not a number fails} -body {
     olpadpath::sweep::supply_grid {0.9 1.1x}
@@ -147,6 +147,49 @@ test sweep-4.4 {a supply that is not a number fails} -body {
 test sweep-4.5 {a zero supply fails} -body {
     olpadpath::sweep::supply_grid {lv {0.0 1.2}}
 } -returnCodes error -result {sweep: supply '0.0' of class lv is not a positive voltage}
+
+test sweep-4.6 {the default grids hold the core supply of every shipped corner} -body {
+    olpadpath::sweep::check_grid [olpadpath::kit::resolve ihp-sg13g2] [olpadpath::sweep::supply_grid ""] {lv hv}
+} -result {}
+
+test sweep-4.7 {a bare list that stops short of 1.65 V fails on the fast corner} -body {
+    olpadpath::sweep::check_grid [olpadpath::kit::resolve ihp-sg13g2] [olpadpath::sweep::supply_grid {0.60 1.20 1.60}] {lv}
+} -returnCodes error -result {sweep: the lv grid (0.600 to 1.600 V) does not hold the core supply 1.65 V of fast_1p65V_m40C}
+
+test sweep-4.8 {an hv grid that starts above 1.08 V fails on the slow corner} -body {
+    olpadpath::sweep::check_grid [olpadpath::kit::resolve ihp-sg13g2] [olpadpath::sweep::supply_grid {hv {1.2 2.4}}] {hv}
+} -returnCodes error -result {sweep: the hv grid (1.200 to 3.600 V) does not hold the core supply 1.08 V of slow_1p08V_125C}
+
+test sweep-4.9 {a grid is checked only for the classes swept} -body {
+    olpadpath::sweep::check_grid [olpadpath::kit::resolve ihp-sg13g2] [olpadpath::sweep::supply_grid {hv {1.2 2.4}}] {lv}
+} -result {}
+
+test sweep-6.1 {cross-domain currents at each gate supply and drain, in uA/um} -body {
+    set dir [scratch sweep-cross]
+    file copy [file join $casesDir sweep_cross.txt] [file join $dir cross.txt]
+    # 7.0e-05 A on W = 2 um is 35 uA/um
+    lmap record [olpadpath::sweep::read_cross $dir 2.0 {0.90 1.20} {1.50 3.30}] {
+        list [dict get $record vgs_v] [dict get $record vds_v] [format %.3f [dict get $record id_ua_um]]
+    }
+} -result {{0.90 1.50 10.000} {1.20 1.50 30.000} {0.90 3.30 12.000} {1.20 3.30 35.000}}
+
+test sweep-6.2 {a drain that is not the one asked for fails} -body {
+    set dir [scratch sweep-cross-drain]
+    file copy [file join $casesDir sweep_cross.txt] [file join $dir cross.txt]
+    olpadpath::sweep::read_cross $dir 2.0 {0.90} {1.50 3.00}
+} -returnCodes error -match glob -result {sweep reader: the cross-domain curve for 3.00 V in * has its drain at 3.30000000e+00 V}
+
+test sweep-6.3 {a gate supply missing from the curve fails} -body {
+    set dir [scratch sweep-cross-gate]
+    file copy [file join $casesDir sweep_cross.txt] [file join $dir cross.txt]
+    olpadpath::sweep::read_cross $dir 2.0 {0.90 1.50} {1.50 3.30}
+} -returnCodes error -match glob -result {sweep reader: the cross-domain curve for 1.50 V in * has no point at gate 1.50 V}
+
+test sweep-6.4 {fewer cross-domain curves than drains fails} -body {
+    set dir [scratch sweep-cross-count]
+    file copy [file join $casesDir sweep_cross.txt] [file join $dir cross.txt]
+    olpadpath::sweep::read_cross $dir 2.0 {0.90} {1.50 1.65 3.30}
+} -returnCodes error -match glob -result {sweep reader: * has 2 cross-domain curves for 3 drains}
 
 test sweep-5.1 {length_plan nominal+adjacent for lv} -body {
     olpadpath::sweep::length_plan lv nominal+adjacent

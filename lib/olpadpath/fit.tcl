@@ -7,7 +7,13 @@ namespace eval olpadpath::fit {
     variable thermalMultiple 4
     variable boltzmannOverCharge 8.617333262e-5
     variable offCurveMultiple 3.0
-    variable degree 3
+    # Forms of f(X): a polynomial in X, or in ln X for ln f. The cubic is the method's own form;
+    # the others serve the study of the form.
+    variable forms {
+        quadratic {degree 2 domain linear} cubic {degree 3 domain linear} quartic {degree 4 domain linear}
+        logquadratic {degree 2 domain log} logcubic {degree 3 domain log}
+    }
+    variable form cubic
     variable alphaRange {1.0 2.0}
     variable points {}
 }
@@ -45,26 +51,53 @@ proc olpadpath::fit::polynomial {coefficients x} {
     return $value
 }
 
-# Least squares of f(X) on Idlow/Idsat, weighted so that relative errors count alike
-proc olpadpath::fit::solve_polynomial {xs ratios} {
-    variable degree
-    set size [expr {$degree + 1}]
-    if {[llength $xs] < $size} {
-        error "fit: [llength $xs] points cannot fix a polynomial of degree $degree"
+proc olpadpath::fit::check_form {name} {
+    variable forms
+    if {![dict exists $forms $name]} {
+        error "fit: form '$name' is not one of [join [dict keys $forms] {, }]"
     }
+    return [dict get $forms $name]
+}
+
+# f(X) of a form
+proc olpadpath::fit::shape {name coefficients x} {
+    if {[dict get [check_form $name] domain] eq "log"} {
+        return [expr {exp([polynomial $coefficients [expr {log($x)}]])}]
+    }
+    return [polynomial $coefficients $x]
+}
+
+# Least squares of f(X) on Idlow/Idsat such that relative errors count alike: weighted in the
+# linear forms, plain on ln(Idlow/Idsat) in the log forms
+proc olpadpath::fit::solve_polynomial {xs ratios} {
+    variable form
+    set info [check_form $form]
+    set size [expr {[dict get $info degree] + 1}]
+    if {[llength $xs] < $size} {
+        error "fit: [llength $xs] points cannot fix a $form f(X)"
+    }
+    set log [expr {[dict get $info domain] eq "log"}]
     set normal [lrepeat $size [lrepeat $size 0.0]]
     set right [lrepeat $size 0.0]
     foreach x $xs ratio $ratios {
-        set weight [expr {1.0 / ($ratio * $ratio)}]
+        if {$log} {
+            set weight 1.0
+            set u [expr {log($x)}]
+            set target [expr {log($ratio)}]
+        } else {
+            set weight [expr {1.0 / ($ratio * $ratio)}]
+            set u $x
+            set target $ratio
+        }
         set powers {}
         set term 1.0
         for {set k 0} {$k < $size} {incr k} {
             lappend powers $term
-            set term [expr {$term * $x}]
+            set term [expr {$term * $u}]
         }
         for {set i 0} {$i < $size} {incr i} {
             set pi [lindex $powers $i]
-            lset right $i [expr {[lindex $right $i] + $weight * $pi * $ratio}]
+            lset right $i [expr {[lindex $right $i] + $weight * $pi * $target}]
             for {set j 0} {$j < $size} {incr j} {
                 lset normal $i $j [expr {[lindex $normal $i $j] + $weight * $pi * [lindex $powers $j]}]
             }
@@ -75,7 +108,8 @@ proc olpadpath::fit::solve_polynomial {xs ratios} {
 
 # Relative Idlow errors f(X) / (Idlow/Idsat) - 1
 proc olpadpath::fit::residuals {coefficients xs ratios} {
-    return [lmap x $xs ratio $ratios {expr {[polynomial $coefficients $x] / $ratio - 1.0}}]
+    variable form
+    return [lmap x $xs ratio $ratios {expr {[shape $form $coefficients $x] / $ratio - 1.0}}]
 }
 
 proc olpadpath::fit::worst {values} {
@@ -152,7 +186,7 @@ proc olpadpath::fit::fit_points {fitPoints} {
 # Idlow predicted from Idsat and Vtsat through a fits record
 proc olpadpath::fit::predict_idlow {record temp vdd vtsat idsat} {
     set x [xvar [dict get $record a_per_k] [dict get $record b_per_v] [dict get $record alpha] $temp $vdd $vtsat]
-    return [expr {[polynomial [dict get $record coefficients] $x] * $idsat}]
+    return [expr {[shape [dict get $record form] [dict get $record coefficients] $x] * $idsat}]
 }
 
 # FITS RECORDS
@@ -168,7 +202,7 @@ proc olpadpath::fit::json_list {values} {
 proc olpadpath::fit::write_record {path record} {
     set lines {}
     lappend lines "\{\"generated_by\": \"bin/olpadpath fit from [dict get $record table]\","
-    foreach key {device corner class} {
+    foreach key {device corner class form} {
         lappend lines "  \"$key\": \"[dict get $record $key]\","
     }
     foreach key {alpha a_per_k b_per_v fit_worst_pct fit_rms_pct fitted_points flagged_points} {
@@ -195,7 +229,7 @@ proc olpadpath::fit::read_record {path} {
     if {[catch {json::json2dict $text} record]} {
         error "fits record $path is not valid JSON: $record"
     }
-    foreach key {device corner alpha a_per_k b_per_v coefficients} {
+    foreach key {device corner form alpha a_per_k b_per_v coefficients} {
         if {![dict exists $record $key]} {
             error "fits record $path has no '$key'"
         }
@@ -205,6 +239,7 @@ proc olpadpath::fit::read_record {path} {
             error "fits record $path: $key is '[dict get $record $key]', not a number"
         }
     }
+    check_form [dict get $record form]
     set coefficients [dict get $record coefficients]
     if {[llength $coefficients] < 2} {
         error "fits record $path has [llength $coefficients] coefficients"
@@ -285,7 +320,7 @@ proc olpadpath::fit::fit_table {tablePath} {
     }
     set lengths [lsort -real -unique $lengths]
     set heldout [lsort -real -unique $heldout]
-    set record [dict create table $tablePath device $device corner $corner class $class \
+    set record [dict create table $tablePath device $device corner $corner class $class form $olpadpath::fit::form \
         alpha [format %.6f [dict get $result alpha]] \
         a_per_k [format %.6e [dict get $result a]] \
         b_per_v [format %.6f [dict get $result b]] \
@@ -302,14 +337,26 @@ proc olpadpath::fit::fit_table {tablePath} {
 }
 
 proc olpadpath::fit::run {options} {
+    variable form
+    check_form [dict get $options -form]
+    set form [dict get $options -form]
     set out [dict get $options -out]
     set tables [dict get $options -tables]
     set devices [dict get $options -devices]
+    set corners [dict get $options -corner]
+    if {$corners eq "all"} {
+        set corners [lsort [lmap dir [glob -nocomplain -directory $tables -type d *] {file tail $dir}]]
+        if {[llength $corners] == 0} {
+            error "fit: no corner folder in $tables; run sweep first"
+        }
+    }
     set results {}
-    foreach corner [dict get $options -corner] {
+    set everyRecord {}
+    foreach corner $corners {
+        set results {}
         set paths {}
         if {$devices eq "all"} {
-            set paths [lsort [glob -nocomplain -directory [file join $tables $corner] *.csv]]
+            set paths [lsort [lsearch -all -inline -not -glob [glob -nocomplain -directory [file join $tables $corner] *.csv] *.cross.csv]]
             if {[llength $paths] == 0} {
                 error "fit: no device table in [file join $tables $corner]; run sweep first"
             }
@@ -328,9 +375,11 @@ proc olpadpath::fit::run {options} {
                 [dict get $record b_per_v] [dict get $record fit_worst_pct] [dict get $record fitted_points] \
                 [dict get $record flagged_points] $recordPath]
             lappend results $result
+            lappend everyRecord $result
         }
         olpadpath::report::write_fit_report [file join [dict get $options -report] fit_$corner.txt] $corner $results
     }
-    olpadpath::report::write_screening [file join $out screening.csv] $results
-    return [llength $results]
+    olpadpath::report::write_screening [file join $out screening.csv] $everyRecord
+    olpadpath::report::write_fit_summary [file join [dict get $options -report] fit_summary.txt] $everyRecord
+    return [llength $everyRecord]
 }

@@ -7,20 +7,23 @@ namespace eval olpadpath {
             summary "sweep the devices of a kit and write Idsat, Idhigh, Idlow, Ideff and Vtsat tables"
             options {
                 -kit ihp-sg13g2 "kit name"
-                -devices {sg13_lv_nmos sg13_lv_pmos} "devices to sweep"
-                -corner tt "process corners (tt ss ff sf fs)"
+                -devices {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} "devices to sweep"
+                -corner {tt ss ff sf fs} "process corners"
                 -lengths nominal+adjacent "nominal+adjacent, or a list of lengths in um"
                 -vdd "" "supplies: {lv {...} hv {...}}, or a bare list for the lv class"
                 -temp {-40 25 125} "temperatures in C"
                 -workers "" "parallel ngspice runs (default: number of cores)"
                 -out build/devices "folder of the device tables"
+                -cache build/cache "folder of the ngspice result cache"
+                -benchmark "" "file for the job count, wall time, CPU time and pool efficiency"
             }
         }
         fit {
             summary "fit Idlow/Idsat = f(X) per device and corner, with the screening list and report"
             options {
                 -devices all "devices to fit, or all"
-                -corner tt "process corners"
+                -corner all "process corners, or all found in the tables folder"
+                -form cubic "form of f(X): quadratic, cubic, quartic, logquadratic, logcubic"
                 -tables build/devices "folder of the device tables"
                 -out fits "folder of the fits"
                 -report reports "folder of the fit report"

@@ -1,4 +1,8 @@
-namespace eval olpadpath::playback {}
+namespace eval olpadpath::playback {
+    # Supplies off every grid, played back on every length of a class at the corner's temperature,
+    # because the core supplies of the signoff corners leave nearly every hv point in weak inversion
+    variable offgrid {lv {} hv {1.95 2.55 3.15 3.45}}
+}
 
 proc olpadpath::playback::setting {options name variable} {
     set value [dict get $options $name]
@@ -38,15 +42,21 @@ proc olpadpath::playback::current_at {block gate} {
 # Held-out lengths at every grid supply and the corner's own, and the fitted lengths at the
 # corner's own supply where that supply or temperature is off the fitted grid
 proc olpadpath::playback::points {record vdd temp} {
+    variable offgrid
     set supplies [dict get $record supplies_v]
     set onGrid [expr {[on_grid $vdd $supplies] && [on_grid $temp [dict get $record temperatures_c]]}]
+    set extra [expr {[dict exists $offgrid [dict get $record class]] ? [dict get $offgrid [dict get $record class]] : {}}]
     set plan {}
     foreach length [dict get $record heldout_lengths_um] {
-        dict set plan $length [lsort -real -unique [concat $supplies [list [format %.2f $vdd]]]]
+        dict set plan $length [lsort -real -unique [concat $supplies [list [format %.2f $vdd]] $extra]]
     }
-    if {!$onGrid} {
-        foreach length [dict get $record lengths_um] {
-            dict set plan $length [list [format %.2f $vdd]]
+    foreach length [dict get $record lengths_um] {
+        set own {}
+        if {!$onGrid} {
+            set own [list [format %.2f $vdd]]
+        }
+        if {[llength $own] + [llength $extra] > 0} {
+            dict set plan $length [lsort -real -unique [concat $own $extra]]
         }
     }
     return $plan
@@ -138,8 +148,27 @@ proc olpadpath::playback::run {options} {
     set vdd [setting $options -vdd SIGNOFF_VDD]
     set temp [setting $options -temp SIGNOFF_TEMP]
     set corner [setting $options -corner SIGNOFF_PROCESS]
-    set header [file normalize [setting $options -header SIGNOFF_HEADER]]
+    set kit [olpadpath::kit::resolve [dict get $options -kit]]
+    set inSignoff [expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""}]
+    if {[dict get $options -dir] eq "" && !$inSignoff} {
+        dict set options -dir [file join build playback ${corner}_${vdd}V_${temp}C]
+    }
     set dir [file normalize [setting $options -dir SIGNOFF_DIR]]
+    if {[dict get $options -header] eq "" && !$inSignoff} {
+        # outside signoff the header is the kit's corner libraries and the temperature
+        file mkdir $dir
+        set header [file join $dir header.spice]
+        set lines [list "* $corner $vdd V $temp C"]
+        foreach device {sg13_lv_nmos sg13_hv_nmos} {
+            lappend lines ".lib [join [olpadpath::kit::device_corner $kit $device $corner]]"
+        }
+        lappend lines ".temp $temp"
+        set channel [open $header w]
+        puts $channel [join $lines \n]
+        close $channel
+        dict set options -header $header
+    }
+    set header [file normalize [setting $options -header SIGNOFF_HEADER]]
     foreach {name value} [list vdd $vdd temperature $temp] {
         if {![olpadpath::is_number $value]} {
             error "playback: $name '$value' is not a number"
@@ -148,7 +177,6 @@ proc olpadpath::playback::run {options} {
     if {![file readable $header]} {
         error "playback: model header $header does not exist"
     }
-    set kit [olpadpath::kit::resolve [dict get $options -kit]]
     set width $olpadpath::sweep::width
     set gateStep $olpadpath::sweep::gateStep
 
@@ -186,7 +214,8 @@ proc olpadpath::playback::run {options} {
                 dict lappend flagged $device $label
                 puts [format "  %-40s Vtsat %.4f V  flagged (weak inversion)" $label $vtsat]
             } else {
-                dict lappend errors $device [list $error $label [expr {abs($supply - $vdd) < 1e-9}]]
+                dict lappend errors $device [list $error $label [expr {abs($supply - $vdd) < 1e-9}] \
+                    [expr {![on_grid $supply [dict get $records $device supplies_v]]}]]
                 puts [format "  %-40s Vtsat %.4f V  Idlow error %+.3f %%" $label $vtsat [expr {100 * $error}]]
             }
         }
@@ -204,6 +233,7 @@ proc olpadpath::playback::run {options} {
         puts [format "idlow_heldout_worst_pct_%s = %.4f" $device [expr {100 * [lindex $worst 0]}]]
         puts [format "idlow_heldout_points_%s = %d" $device [llength $entries]]
         puts [format "idlow_corner_supply_points_%s = %d" $device $own]
+        puts [format "idlow_offgrid_supply_points_%s = %d" $device [llength [lsearch -all -index 3 $entries 1]]]
         puts [format "idlow_flagged_points_%s = %d" $device [expr {[dict exists $flagged $device] ? [llength [dict get $flagged $device]] : 0}]]
 
         lassign [idsat_ratio $kit $device $corner [dict get $options -tables] $vdd $temp $dir] ratio length gridVdd gridTemp tableIdsat opIdsat

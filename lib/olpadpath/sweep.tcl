@@ -1,10 +1,11 @@
 namespace eval olpadpath::sweep {
-    # Default grids per device class; held-out lengths are swept but never fitted
+    # Default grids per device class; held-out lengths are swept but never fitted. The hv class
+    # also gets gate curves with the drain at each I/O supply and its half, for the level shifters.
     variable grids {
         lv {lengths {0.13 0.15 0.17} heldout {0.14 0.16}
-            supplies {0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65}}
+            supplies {0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65} io {}}
         hv {lengths {0.45 0.55 0.60} heldout {0.50}
-            supplies {0.90 1.20 1.50 1.80 2.10 2.40 2.70 3.00 3.30 3.60}}
+            supplies {0.90 1.20 1.50 1.80 2.10 2.40 2.70 3.00 3.30 3.60} io {1.50 1.65 1.80 3.00 3.30 3.60}}
     }
     variable width 1.0
     variable gateStep 0.005
@@ -43,9 +44,28 @@ proc olpadpath::sweep::supply_grid {option} {
             }
             lappend clean [format %.3f $vdd]
         }
+        if {$class eq "hv"} {
+            lappend clean 3.000 3.300 3.600
+        }
         dict set result $class [lsort -real -unique $clean]
     }
     return $result
+}
+
+# Every shipped corner's core supply must lie inside the grid of each class swept, because the
+# level shifters run hv devices from the core supply and derate reads both classes there.
+proc olpadpath::sweep::check_grid {kit supplyGrid classes} {
+    foreach class $classes {
+        set grid [dict get $supplyGrid $class]
+        set low [tcl::mathfunc::min {*}$grid]
+        set high [tcl::mathfunc::max {*}$grid]
+        dict for {corner info} [dict get $kit liberty_corners] {
+            set vdd [dict get $info vdd]
+            if {$vdd < $low - 1e-9 || $vdd > $high + 1e-9} {
+                error "sweep: the $class grid ($low to $high V) does not hold the core supply $vdd V of $corner"
+            }
+        }
+    }
 }
 
 proc olpadpath::sweep::length_plan {class option} {
@@ -95,13 +115,22 @@ proc olpadpath::sweep::plan {kit devices corners lengthOption vddOption temps ou
                 foreach temp $temps {
                     set name [job_name $device $length $temp]
                     set dir [file join $out $corner raw $name]
+                    set drains [dict get $olpadpath::sweep::grids $class io]
+                    set outputs {curves.txt}
+                    set cross "* no cross-domain drains for the $class class"
+                    if {[llength $drains] > 0} {
+                        set cross [fill [file join $olpadpath::sweep::templates sweep_cross.sp] [list \
+                            @SIGN@ $sign @STEP@ $gateStep @DRAINS@ $drains \
+                            @GATE_MAX@ [tcl::mathfunc::max {*}[dict get $supplyGrid $class]]]]
+                        lappend outputs cross.txt
+                    }
                     set deck [fill [file join $olpadpath::sweep::templates sweep.sp] [list \
                         @DEVICE@ $device @WIDTH@ $width @LENGTH@ $length @CORNER@ $corner \
                         @TEMP@ $temp @LIBRARY@ $library @SECTION@ $section @SIGN@ $sign \
-                        @STEP@ $gateStep @SUPPLIES@ [dict get $supplyGrid $class]]]
-                    lappend jobs [dict create name $name dir $dir deck $deck outputs {curves.txt} \
+                        @STEP@ $gateStep @SUPPLIES@ [dict get $supplyGrid $class] @CROSS@ $cross]]
+                    lappend jobs [dict create name $name dir $dir deck $deck outputs $outputs \
                         device $device corner $corner length $length role $role temp $temp \
-                        supplies [dict get $supplyGrid $class]]
+                        supplies [dict get $supplyGrid $class] drains $drains]
                 }
             }
         }
@@ -218,6 +247,59 @@ proc olpadpath::sweep::read_run {dir width length supplies} {
     return $records
 }
 
+# Cross-domain currents in uA/um: drain at each I/O supply or its half, gate at each grid supply
+proc olpadpath::sweep::read_cross {dir width supplies drains} {
+    set blocks [read_curves [file join $dir cross.txt]]
+    if {[llength $blocks] != [llength $drains]} {
+        error "sweep reader: $dir has [llength $blocks] cross-domain curves for [llength $drains] drains"
+    }
+    set records {}
+    foreach vds $drains block $blocks {
+        if {abs(abs([lindex $block 0 1]) - $vds) > 1e-6} {
+            error "sweep reader: the cross-domain curve for $vds V in $dir has its drain at [lindex $block 0 1] V"
+        }
+        foreach vgs $supplies {
+            set current ""
+            foreach row $block {
+                if {abs(abs([lindex $row 0]) - $vgs) < 1e-6} {
+                    set current [expr {abs([lindex $row 2]) * 1e6 / $width}]
+                    break
+                }
+            }
+            if {$current eq ""} {
+                error "sweep reader: the cross-domain curve for $vds V in $dir has no point at gate $vgs V"
+            }
+            lappend records [dict create vgs_v $vgs vds_v $vds id_ua_um $current]
+        }
+    }
+    return $records
+}
+
+proc olpadpath::sweep::write_cross {path device corner rows} {
+    set channel [open $path.tmp w]
+    puts $channel "# generated by bin/olpadpath sweep: $device $corner cross-domain currents, uA/um at gate and drain voltages in V"
+    puts $channel "device,corner,length_um,length_role,temp_c,vgs_v,vds_v,id_ua_um"
+    foreach row $rows {
+        puts $channel [join [list [dict get $row device] [dict get $row corner] [dict get $row length_um] \
+            [dict get $row length_role] [dict get $row temp_c] [dict get $row vgs_v] [dict get $row vds_v] \
+            [format %.6g [dict get $row id_ua_um]]] ,]
+    }
+    close $channel
+    file rename -force $path.tmp $path
+}
+
+# CPU seconds of waited-for children (ngspice through sh), from /proc
+proc olpadpath::sweep::child_cpu {} {
+    if {[catch {open /proc/self/stat r} channel]} {
+        return ""
+    }
+    set fields [split [lindex [split [read $channel] )] end]]
+    close $channel
+    set fields [lsearch -all -inline -not -exact $fields ""]
+    # cutime and cstime are fields 16 and 17 of the whole line, 14 and 15 after the command name
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
+}
+
 proc olpadpath::sweep::table_path {out corner device} {
     return [file join $out $corner $device.csv]
 }
@@ -295,6 +377,8 @@ proc olpadpath::sweep::run {options} {
             error "sweep: temperature '$temp' is not a number"
         }
     }
+    set classes [lsort -unique [lmap device $devices {dict get $kit devices $device class}]]
+    check_grid $kit [supply_grid [dict get $options -vdd]] $classes
     set out [dict get $options -out]
     set jobs [plan $kit $devices $corners [dict get $options -lengths] [dict get $options -vdd] \
         [dict get $options -temp] $out]
@@ -302,17 +386,26 @@ proc olpadpath::sweep::run {options} {
         olpadpath::pool::prepare [dict get $job dir] [dict get $job deck] [dict get $kit spiceinit]
     }
     puts "sweep: [llength $jobs] jobs on [dict get $options -workers] workers"
-    olpadpath::pool::run $jobs -workers [dict get $options -workers] -label sweep
+    set startWall [clock milliseconds]
+    set startCpu [child_cpu]
+    olpadpath::pool::run $jobs -workers [dict get $options -workers] -label sweep -cache [dict get $options -cache]
+    set wall [expr {([clock milliseconds] - $startWall) / 1000.0}]
+    set cpu [expr {$startCpu eq "" ? "" : [child_cpu] - $startCpu}]
 
     variable width
     set tables {}
+    set crossTables {}
     foreach job $jobs {
-        set records [read_run [dict get $job dir] $width [dict get $job length] [dict get $job supplies]]
-        foreach record $records {
-            dict lappend tables [list [dict get $job device] [dict get $job corner]] \
-                [dict merge [dict create device [dict get $job device] corner [dict get $job corner] \
-                    length_um [dict get $job length] length_role [dict get $job role] \
-                    temp_c [dict get $job temp]] $record]
+        set key [list [dict get $job device] [dict get $job corner]]
+        set common [dict create device [dict get $job device] corner [dict get $job corner] \
+            length_um [dict get $job length] length_role [dict get $job role] temp_c [dict get $job temp]]
+        foreach record [read_run [dict get $job dir] $width [dict get $job length] [dict get $job supplies]] {
+            dict lappend tables $key [dict merge $common $record]
+        }
+        if {[llength [dict get $job drains]] > 0} {
+            foreach record [read_cross [dict get $job dir] $width [dict get $job supplies] [dict get $job drains]] {
+                dict lappend crossTables $key [dict merge $common $record]
+            }
         }
     }
     dict for {key rows} $tables {
@@ -320,6 +413,28 @@ proc olpadpath::sweep::run {options} {
         set path [table_path $out $corner $device]
         write_table $path $device $corner $rows
         puts "sweep: wrote $path ([llength $rows] points)"
+        if {[dict exists $crossTables $key]} {
+            set crossPath [file join $out $corner $device.cross.csv]
+            write_cross $crossPath $device $corner [dict get $crossTables $key]
+            puts "sweep: wrote $crossPath ([llength [dict get $crossTables $key]] points)"
+        }
+    }
+
+    if {[dict get $options -benchmark] ne ""} {
+        set path [dict get $options -benchmark]
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts $channel "# generated by bin/olpadpath sweep -benchmark: one run of the sweep below"
+        puts $channel "command: bin/olpadpath sweep -devices {$devices} -corner {$corners} -workers [dict get $options -workers]"
+        puts $channel "machine: [olpadpath::pool::cores] cores"
+        puts $channel "jobs: [llength $jobs]"
+        puts $channel [format "wall time: %.1f s" $wall]
+        if {$cpu ne ""} {
+            puts $channel [format "ngspice CPU time: %.1f s" $cpu]
+            puts $channel [format "pool efficiency: %.2f (CPU time over wall time times workers)" [expr {$cpu / ($wall * [dict get $options -workers])}]]
+        }
+        close $channel
+        puts "sweep: benchmark $path"
     }
     return [dict keys $tables]
 }

@@ -2,14 +2,14 @@
 
 olpadpath is a Tcl kit for integrators of the SG13G2 I/O library. It tells how a short core-to-pad or pad-to-core path times at a core supply and temperature that the shipped corners do not cover. The answer will be an OpenSTA path report on the kit's Liberty, correlated against ngspice runs of the same path, and scaled to the target corner through a device-current model built on the Idlow correlation of "On Idlow with Emphasis on Speculative SPICE Modeling" (Sections 2 and 3).
 
-This release holds the device step on `sg13_lv_nmos` and `sg13_lv_pmos` at the tt process corner (the sweep, the fit of Idlow/Idsat = f(X), and the held-out playback that signoff judges), and the paths step at the two shipped typical corners (OpenSTA on the kit's Liberty, the path decks bound for ngspice, their correlation with the kit's tables, and the pad drive check). The derate step is not built yet; `signoff/pending` lists every part of the specification that is still open.
+This release holds the device step on `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` and `sg13_hv_pmos` (the sweep at any of the five process corners, the fit of Idlow/Idsat = f(X), and the held-out playback that signoff judges at tt), and the paths step at the two shipped typical corners (OpenSTA on the kit's Liberty, the path decks bound for ngspice, their correlation with the kit's tables, and the pad drive check). The derate step is not built yet; `signoff/pending` lists every part of the specification that is still open, and every model that misses with its measured error.
 
 ```
-apt-get install -y tcl tcllib && bin/olpadpath sweep -kit ihp-sg13g2 && bin/olpadpath fit -devices all -out fits/ && bin/olpadpath paths && bin/olpadpath correlate -leave_out "in_fall io30_in_fall"
+apt-get install -y tcl tcllib && bin/olpadpath sweep -kit ihp-sg13g2 -corner tt && bin/olpadpath fit -devices all -corner tt -out fits/ && bin/olpadpath paths && bin/olpadpath correlate -leave_out "in_fall io30_in_fall"
 tclsh tests/all.tcl
 ```
 
-The first command sweeps both lv devices at tt with the default grid and fits them, then times the pad slice at both typical corners and correlates it with ngspice. The second runs the unit tests. `bash .ci/run` does both, then runs signoff on what it has just built and prints the pending list.
+The first command sweeps the four devices at tt with the default grids and fits them, then times the pad slice at both typical corners and correlates it with ngspice. The second runs the unit tests. `bash .ci/run` does both, then runs signoff on what it has just built and prints the pending list. `bin/olpadpath sweep` with no `-corner` sweeps all five process corners; the fits of ss, ff, sf and fs are played back outside CI, and the three that miss are listed on `signoff/pending`.
 
 ## Tools
 
