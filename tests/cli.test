@@ -39,8 +39,12 @@ test cli-1.6 {playback without a corner fails instead of guessing one} -body {
     set message
 } -match glob -result {*-corner is not given and SIGNOFF_PROCESS is not set*}
 
-test cli-1.7 {fit with no tables fails and says to sweep first} -body {
+test cli-1.7 {fit with no corner folder fails and says to sweep first} -body {
     olpadpath::main [list fit -tables [scratch cli-empty] -out [scratch cli-fits]]
+} -returnCodes error -match glob -result {*no corner folder*run sweep first*}
+
+test cli-1.8 {fit of a named corner with no tables fails and says to sweep first} -body {
+    olpadpath::main [list fit -corner tt -tables [scratch cli-empty-tt] -out [scratch cli-fits-tt]]
 } -returnCodes error -match glob -result {*no device table*run sweep first*}
 
 cleanupTests
