@@ -31,7 +31,7 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - ``derate -vdd 0.6`` needs a factor above 2.0 and OpenSTA warns STA-0469.
      - medium
      - Refuse a factor above 2.0 with an error that names it.
-     - Not built yet (``steps:derate``).
+     - ``derate-2.1`` and ``derate-2.2`` tests (2.0 written, 2.0001 refused); the ``derate`` command itself is not built yet (``steps:derate``).
    * - 5
      - Faults in the sweep deck or its reader never act, because signoff copies the built tables.
      - medium

@@ -92,7 +92,7 @@ proc olpadpath::is_number {value} {
     return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
 }
 
-foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate shim drive} {
+foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate shim drive interp derate} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

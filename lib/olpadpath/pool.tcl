@@ -225,7 +225,20 @@ proc olpadpath::pool::cache_key {dir} {
     foreach path [dict keys [closure [file normalize $deck]]] {
         lappend lines "[file tail $path] [digest $path]"
     }
-    lappend lines "spiceinit [digest [file join $dir .spiceinit]]"
+    set spiceinit [file join $dir .spiceinit]
+    lappend lines "spiceinit [digest $spiceinit]"
+
+    # the compiled device models that the .spiceinit loads
+    set channel [open $spiceinit r]
+    set text [read $channel]
+    close $channel
+    foreach {whole path} [regexp -all -inline -line {^\s*osdi\s+'?([^'\s]+)'?} $text] {
+        set path [string map [list {$PDK_ROOT} [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}] {$PDK} ihp-sg13g2] $path]
+        if {![file readable $path]} {
+            error "pool: the .spiceinit of $dir loads $path, which does not exist"
+        }
+        lappend lines "[file tail $path] [digest $path]"
+    }
     set scratch [file join $dir cache.key]
     set channel [open $scratch w]
     puts -nonewline $channel [join $lines \n]
