@@ -303,3 +303,24 @@ The drive check ties the pad netlist to its rating. At ``typ_1p20V_25C`` (tt, 1.
      - 30
 
 The worst error is 0.10 percent. With the output-stage NMOS length doubled in a copy of the pad netlist, the sink current of ``sg13g2_IOPadOut16mA`` falls to 9.60 mA, 40 percent low.
+
+Stage ratios between the typical corners
+----------------------------------------
+
+The derate step is not built yet. Its first check is to derate ``typ_1p20V_25C`` to 1.50 V and compare with ngspice at 1.50 V stage by stage, and the correlate runs at both typical corners already give the measured side of that check. The ratio of each stage's ngspice delay at 1.50 V to its delay at 1.20 V (``reports/correlate_typ_1p20V_25C.txt`` and ``reports/correlate_typ_1p50V_25C.txt``) is set beside the CV/Ideff ratio of the devices at 25 C from the CI sample's tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Measured ngspice ratio, 1.50 V over 1.20 V
+   * - stdcell stages (``dfrbp_1`` CLK to Q, ``a21oi_1``, ``mux2_1``, ``buf_8``), all paths and edges
+     - 0.646 to 0.709
+   * - ``sg13g2_IOPadOut16mA`` and ``sg13g2_IOPadInOut30mA`` c2p to pad, pad falling
+     - 0.790 and 0.807
+   * - the same, pad rising
+     - 0.960 and 0.955
+   * - ``sg13g2_IOPadIn`` and ``sg13g2_IOPadInOut30mA`` pad to p2c, pad falling
+     - 0.769
+
+At 0.13 um the lv Ideff is 188.1 and 345.7 uA/um (NMOS) and 95.0 and 175.0 uA/um (PMOS) at 1.20 and 1.50 V, so CV/Ideff scales by 0.680 and 0.679. That is within 5 percent of every stdcell stage. At 0.45 um the hv Ideff at the core supply scales CV/Ideff by 0.589 (NMOS) and 0.556 (PMOS), which matches neither pad-to-core stage at its 0.5 ns pad edge (0.769) nor the core-dependent share of the pad output cells. The pad stages therefore need the split into level-shifter, hv-inverter and driver stages with their own currents and the slew term of the plan, and this is where the derate step will start.
