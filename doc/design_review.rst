@@ -16,7 +16,7 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - The level-shifter stage of ``sg13g2_LevelUpInv`` classed by its output supply gets r = 1, while its hv NMOS is gated from the core net and the pad fall delay drops about 0.33 ns from 1.2 to 1.5 V core.
      - high
      - Stage map with gate-drive and output domains, generalised Ideff, ratioed-stage current.
-     - Not built yet (``steps:derate``).
+     - ``stagemap-*`` tests on ``sg13g2_LevelUpInv``, ``sg13g2_LevelUp``, ``sg13g2_LevelDown`` and ``sg13g2_a21oi_1``; the currents and the derate check are not built yet (``steps:derate``).
    * - 2
      - Path decks ramp pad inputs to the stdcell supply with stdcell slew thresholds, so the pad never crosses 1.65 V.
      - high
@@ -96,7 +96,7 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - The ``sg13g2_LevelDown`` hv inverter PMOS is driven by the core supply, not iovdd. With a 0.05 ns edge its delay ratio from 1.2 to 1.5 V core is 0.585; the current at |Vgs| = Vcore gives 0.570 and at |Vgs| = 3.3 V gives 1.057. At 0.5 and 1.0 ns pad edges the ratio is 0.769 and 0.830, so the stage also needs a slew term.
      - high
      - A stage's gate drive is each transistor's on-state |Vgs|.
-     - Not built yet (``derate:gate_drive``).
+     - The stage map records it per transistor (``stagemap-*`` tests: ``Xp_hvinv`` of ``sg13g2_LevelDown`` on vdd, ``Xn_hvinv`` on iovdd); the currents that use it are not built yet (``derate:gate_drive``).
    * - 18
      - ``sg13g2_LevelDown`` alone, and the whole ``sg13g2_IOPadIn``, stall with "timestep too small" before the pad reaches 1.65 V, as the pad output cells do. With the antenna shim the run completes in 1.4 s; dropping the diode series resistance instead moves the pad delays by at most 1.2 ps.
      - medium

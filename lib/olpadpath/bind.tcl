@@ -217,3 +217,27 @@ proc olpadpath::bind::read_measures {log names} {
     }
     return $values
 }
+
+# An emitted deck and its stage table moved from the base core supply to another one: every
+# source, PWL level and stage supply at the base value takes the target value, iovdd stays.
+proc olpadpath::bind::retarget {emitted stages from to} {
+    set lines {}
+    foreach line [split $emitted \n] {
+        if {[regexp {^(v\d+ \S+ 0 )(\S+)$} $line -> head value] && [olpadpath::is_number $value] && abs($value - $from) < 1e-6} {
+            set line [format "%s%.4f" $head $to]
+        } elseif {[regexp {^\+(\S+) (\S+)$} $line -> time value] && [olpadpath::is_number $value] && abs($value - $from) < 1e-6} {
+            set line [format "+%s %.4e" $time $to]
+        }
+        lappend lines $line
+    }
+    set moved {}
+    foreach stage $stages {
+        foreach key {in_supply_v out_supply_v} {
+            if {abs([dict get $stage $key] - $from) < 1e-6} {
+                dict set stage $key $to
+            }
+        }
+        lappend moved $stage
+    }
+    return [list [join $lines \n] $moved]
+}

@@ -68,6 +68,20 @@ namespace eval olpadpath {
                 -workers "" "parallel ngspice runs (default: number of cores)"
             }
         }
+        direct {
+            summary "run a shipped corner's path decks in ngspice at another core supply and temperature"
+            options {
+                -kit ihp-sg13g2 "kit name"
+                -vdd "" "core supply in V"
+                -temp "" "temperature in C"
+                -corner typ "process of the shipped corners"
+                -base "" "shipped corner whose decks are run (default: the nearest core supply)"
+                -paths build/paths "folder of the path runs"
+                -sdc tests/cases/padslice.sdc "constraints of the slice, for the port loads"
+                -cache build/cache "folder of the ngspice result cache"
+                -workers "" "parallel ngspice runs (default: number of cores)"
+            }
+        }
         drive {
             summary "pad sink and source currents against the Liberty drive_current (a signoff bench)"
             options {
@@ -92,7 +106,7 @@ proc olpadpath::is_number {value} {
     return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
 }
 
-foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate shim drive interp derate} {
+foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate shim drive interp derate direct stagemap} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -159,6 +173,7 @@ proc olpadpath::main {arguments} {
         paths {return [olpadpath::paths::run $options]}
         correlate {return [olpadpath::correlate::run $options]}
         drive {return [olpadpath::drive::run $options]}
+        direct {return [olpadpath::direct::run $options]}
     }
 }
 
