@@ -325,7 +325,7 @@ The derate step is not built yet. Its first check is to derate ``typ_1p20V_25C``
 
 At 0.13 um the lv Ideff is 188.1 and 345.7 uA/um (NMOS) and 95.0 and 175.0 uA/um (PMOS) at 1.20 and 1.50 V, so CV/Ideff scales by 0.680 and 0.679. That is within 5 percent of every stdcell stage. At 0.45 um the hv Ideff at the core supply scales CV/Ideff by 0.589 (NMOS) and 0.556 (PMOS), which matches neither pad-to-core stage at its 0.5 ns pad edge (0.769) nor the core-dependent share of the pad output cells. The pad stages therefore need the split into level-shifter, hv-inverter and driver stages with their own currents and the slew term of the plan, and this is where the derate step will start.
 
-The derate gate will compare with direct ngspice runs of the same path decks at the unseen corners. ``bin/olpadpath direct -vdd V -temp T`` runs the decks of the shipped corner with the nearest core supply, moved to the target supply and temperature. Run at 1.50 V from the ``typ_1p20V_25C`` decks, it gives every path within 0.4 percent of the ``typ_1p50V_25C`` decks' own ngspice runs (``direct-3.1`` test on ``out16`` rise). At the four unseen corners it gives the path delays below, the measured side of the derate gate.
+The derate gate will compare with direct ngspice runs of the same path decks at the unseen corners. ``bin/olpadpath direct -vdd V -temp T`` runs the decks of the shipped corner with the nearest core supply, moved to the target supply and temperature. Run at 1.50 V from the ``typ_1p20V_25C`` decks, it gives every path within 0.5 percent of the ``typ_1p50V_25C`` decks' own ngspice runs (``direct-3.1`` test on ``out16`` rise). At the four unseen corners it gives the path delays below, the measured side of the derate gate.
 
 .. list-table:: Direct ngspice path delays (ps), ``bin/olpadpath direct``
    :header-rows: 1
