@@ -35,6 +35,7 @@ Commands run from `tclsh` as `bin/olpadpath COMMAND ?options?`, or inside `sta` 
 | `paths` | the slice netlist, SDC and path list, the kit's Liberty | `build/paths/<corner>/` (OpenSTA log, report, stage table and emitted deck per path and edge) |
 | `correlate` | the path runs | bound decks under each path run, `build/paths/<corner>/k.csv`, `reports/correlate_<corner>.txt` |
 | `drive` | the kit's pad netlist and Liberty | pad sink and source currents against `drive_current`; run by signoff as a bench |
+| `direct` | the path runs of a shipped corner | the same decks run at another core supply and temperature, the measured side of the derate step |
 | `pending` | `signoff/pending` | a check that every row parses and that no accuracy gate stands on it |
 
 The method, its figures and the runs that made them are in `doc/method.rst`. The design review table is in `doc/design_review.rst`.
