@@ -128,21 +128,28 @@ proc olpadpath::usage {{command ""}} {
     return [join $lines \n]
 }
 
-proc olpadpath::parse {command arguments} {
-    variable commands
-    set options {}
-    foreach {name default text} [dict get $commands $command options] {
-        dict set options $name $default
-    }
+# Option pairs over their defaults; an odd count or an unknown name fails
+proc olpadpath::options {label defaults arguments {help ""}} {
     if {[llength $arguments] % 2 != 0} {
-        error "olpadpath $command: options come in pairs, got '$arguments'\n[usage $command]"
+        error "$label: options come in pairs, got '$arguments'$help"
     }
+    set options $defaults
     foreach {name value} $arguments {
         if {![dict exists $options $name]} {
-            error "olpadpath $command: unknown option '$name'\n[usage $command]"
+            error "$label: unknown option '$name' (options: [join [dict keys $defaults] {, }])$help"
         }
         dict set options $name $value
     }
+    return $options
+}
+
+proc olpadpath::parse {command arguments} {
+    variable commands
+    set defaults {}
+    foreach {name default text} [dict get $commands $command options] {
+        dict set defaults $name $default
+    }
+    set options [olpadpath::options "olpadpath $command" $defaults $arguments "\n[usage $command]"]
     if {[dict exists $options -workers] && [dict get $options -workers] eq ""} {
         dict set options -workers [olpadpath::pool::cores]
     }

@@ -13,16 +13,8 @@ namespace eval olpadpath::stagemap {
 proc olpadpath::stagemap::cell {kit cellName args} {
     variable supplyNames
     variable groundNames
-    set options [dict create -pins {} -netlists [dict values [dict get $kit netlists]]]
-    if {[llength $args] % 2 != 0} {
-        error "stage map: options come in pairs, got '$args'"
-    }
-    foreach {name value} $args {
-        if {![dict exists $options $name]} {
-            error "stage map: unknown option '$name' (options: [join [dict keys $options] {, }])"
-        }
-        dict set options $name $value
-    }
+    set options [olpadpath::options "stage map" \
+        [dict create -pins {} -netlists [dict values [dict get $kit netlists]]] $args]
 
     set library [library [dict get $options -netlists]]
     if {![dict exists $library $cellName]} {
