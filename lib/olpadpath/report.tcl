@@ -134,3 +134,9 @@ proc olpadpath::report::write_fit_summary {path results} {
     close $channel
     puts "fit: summary $path"
 }
+
+# Closing line of a long command: what it wrote and how long it took
+proc olpadpath::report::done {label written start} {
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts [format "%s: wrote %s in %.1f s" $label [join $written {, }] $seconds]
+}
