@@ -55,6 +55,8 @@ For each device and corner the fit forms Equation (4) of the paper,
 
 and fits Idlow/Idsat = f(X) with f a cubic. The cubic is solved by least squares weighted to relative error at every trial of A, B and alpha, and Nelder-Mead (``math::optimize``) moves A, B and alpha to minimise the worst relative Idlow error over the fitted points. alpha is held to 1 to 2. The starts are fixed (alpha 1.0, 1.5 and 2.0 with A = B = 0), so the fit repeats exactly.
 
+A record whose device and process stand on ``signoff/pending`` as a miss (``devices:DEVICE/PROCESS``) is written under ``build/fits_listed/`` and not under ``fits/``, and ``fit`` says so, so that no bench reads a model that misses.
+
 A point is flagged as weak inversion where Vdd/2 - Vtsat < 4 n kT/q with n = 1.5 (0.154 V at 25 C, 0.206 V at 125 C). Flagged points are kept out of the fit and out of the playback figure. A fitted point whose residual exceeds three times the RMS residual, and any point where Idlow < Idhigh < Idsat does not hold, is written to ``fits/screening.csv`` beside the flagged ones, with its reason, and stays in the fit.
 
 The figures below come from ``bin/olpadpath fit -devices all -corner tt -out fits`` on the CI sample (``reports/fit_tt.txt``).
@@ -226,7 +228,11 @@ The slice (``tests/cases/padslice.v``) holds four short paths, each through its 
 
 ``write_path_spice`` places each gate in its own subcircuit, loaded by the Liberty pin capacitances of the next stage and feeding it through a unity voltage source, so each stage sees the ngspice waveform of the one before it and the load that the kit's table lookup sees. The bind step turns this deck into a runnable one. It puts the antenna shim ahead of the corner libraries, includes the kit netlists in place of the stubs, sets ``.temp`` and ties ``sub!``. It drives a pad input to its pin's own supply with the STA slew at that pin, presets the launching register through a first clock cycle, replaces the output port load with the SDC load, drops what ``write_path_spice`` adds on a driving pin, and writes one delay and one slew measure per stage at the pin's own threshold and supply. The step cap is 10 ps.
 
-``correlate`` runs the bound decks through the pool and its cache, and compares every stage and whole path with OpenSTA on the kit's tables. The correlation factor k of a path and edge is the ngspice path delay over the STA path delay. The figures below come from ``bin/olpadpath correlate -corner typ`` (``reports/correlate_typ_1p20V_25C.txt`` and ``reports/correlate_typ_1p50V_25C.txt``).
+``correlate`` runs the bound decks through the pool and its cache, and compares every stage and whole path with OpenSTA on the kit's tables. The correlation factor k of a path and edge is the ngspice path delay over the STA path delay.
+
+Every run from an input port checks its stimulus against the driven pin's own library, read again from the Liberty at the time of the check, never against the stage table that sized it. The pin's supply comes from the corner's ``voltage_map`` through its ``related_power_pin`` (the operating-conditions voltage for a stdcell pin), and its slew thresholds from its own library header. The deck measures the stimulus at those levels, and the run fails unless the stimulus spans 0 V to that supply within 1 percent and its time between the thresholds is within 1 percent of the STA slew at the pin. A pad stage sized at 1.2 V with the stdcell's 20 and 80 percent thresholds, which once gave k = 2.7359 where 0.5495 is right, now fails (``correlate-2.7`` and ``correlate-2.8`` tests).
+
+A path run named in ``-leave_out`` is kept out of k, of the worst path error and of the stage median, and must stand on ``signoff/pending`` as ``paths:NAME/EDGE``. A worst or median over no run fails rather than giving 0. The figures below come from ``bin/olpadpath correlate -corner typ`` (``reports/correlate_typ_1p20V_25C.txt`` and ``reports/correlate_typ_1p50V_25C.txt``).
 
 .. list-table:: Whole paths, ngspice against the kit's tables
    :header-rows: 1
@@ -325,7 +331,49 @@ The derate step is not built yet. Its first check is to derate ``typ_1p20V_25C``
 
 At 0.13 um the lv Ideff is 188.1 and 345.7 uA/um (NMOS) and 95.0 and 175.0 uA/um (PMOS) at 1.20 and 1.50 V, so CV/Ideff scales by 0.680 and 0.679. That is within 5 percent of every stdcell stage. At 0.45 um the hv Ideff at the core supply scales CV/Ideff by 0.589 (NMOS) and 0.556 (PMOS), which matches neither pad-to-core stage at its 0.5 ns pad edge (0.769) nor the core-dependent share of the pad output cells. The pad stages therefore need the split into level-shifter, hv-inverter and driver stages with their own currents and the slew term of the plan, and this is where the derate step will start.
 
-The derate gate will compare with direct ngspice runs of the same path decks at the unseen corners. ``bin/olpadpath direct -vdd V -temp T`` runs the decks of the shipped corner with the nearest core supply, moved to the target supply and temperature. Run at 1.50 V from the ``typ_1p20V_25C`` decks, it gives every path within 0.5 percent of the ``typ_1p50V_25C`` decks' own ngspice runs (``direct-3.1`` test on ``out16`` rise). At the four unseen corners it gives the path delays below, the measured side of the derate gate.
+The derate gate will compare with direct ngspice runs of the same path decks at the unseen corners. ``bin/olpadpath direct -vdd V -temp T`` runs the decks of the shipped corner with the nearest core supply, moved to the target supply and temperature. Run at 1.50 V from the ``typ_1p20V_25C`` decks (``bin/olpadpath direct -vdd 1.50 -temp 25 -base typ_1p20V_25C``), it gives the path delays below against the ``typ_1p50V_25C`` decks' own ngspice runs (``bin/olpadpath correlate -corner typ_1p50V_25C``). The output paths agree within 0.36 percent and the input paths within 1.44 percent, which on the 76 ps pad-falling input paths is 1.1 ps. The ``direct-3.1`` test holds ``out16`` rise to 1 percent.
+
+.. list-table:: The 1.20 V decks run at 1.50 V against the 1.50 V decks (ps)
+   :header-rows: 1
+
+   * - Path and endpoint edge
+     - ``direct`` from ``typ_1p20V_25C``
+     - ``typ_1p50V_25C`` decks
+     - Difference
+   * - ``out16`` rise
+     - 1969.8
+     - 1977.0
+     - -0.36 %
+   * - ``out16`` fall
+     - 1469.7
+     - 1472.7
+     - -0.20 %
+   * - ``io30_out`` rise
+     - 2145.1
+     - 2152.2
+     - -0.33 %
+   * - ``io30_out`` fall
+     - 1682.8
+     - 1685.7
+     - -0.17 %
+   * - ``in`` rise
+     - 618.4
+     - 621.3
+     - -0.47 %
+   * - ``in`` fall
+     - 75.1
+     - 76.2
+     - -1.44 %
+   * - ``io30_in`` rise
+     - 618.4
+     - 621.5
+     - -0.50 %
+   * - ``io30_in`` fall
+     - 75.1
+     - 76.2
+     - -1.44 %
+
+At the four unseen corners ``direct`` gives the path delays below, the measured side of the derate gate.
 
 .. list-table:: Direct ngspice path delays (ps), ``bin/olpadpath direct``
    :header-rows: 1

@@ -15,8 +15,11 @@ proc bound {run {shim /shim/antenna_shim.lib}} {
     set setting [dict create shim $shim corner_lines [olpadpath::kit::corner_lines $kit tt] \
         netlists [list [dict get $kit netlists stdcell] [dict get $kit netlists io]] temp 25 vdd 1.20 iovdd 3.30 \
         loads [olpadpath::paths::sdc_loads [file join $casesDir padslice.sdc] 1e-12]]
-    return [olpadpath::bind::deck [read_text [file join $fixturesDir emitted_$run.sp]] \
-        [olpadpath::paths::read_stages [file join $fixturesDir stages_$run.csv]] $setting]
+    set stages [olpadpath::paths::read_stages [file join $fixturesDir stages_$run.csv]]
+    if {[dict get [lindex $stages 0] from_pin] ne "CLK"} {
+        dict set setting stimulus [olpadpath::correlate::driven_pin [dict get $kit liberty_corners typ_1p20V_25C] [lindex $stages 0]]
+    }
+    return [olpadpath::bind::deck [read_text [file join $fixturesDir emitted_$run.sp]] $stages $setting]
 }
 
 proc lines_matching {text pattern} {
@@ -67,6 +70,17 @@ test bind-1.8 {the pad input is driven to iovdd with the STA slew at the pad pin
     # 0.666667 ns between 10 and 90 percent is 0.833333 ns for the whole ramp, started 1 ns in
     lines_matching [bound in_fall] {^v1 pad_in }
 } -result {{v1 pad_in 0 pwl(0 0 1e-09 0 1.83333e-09 3.3)}}
+
+test bind-1.8.1 {the stimulus is measured between the pad library's 10 and 90 percent of iovdd} -body {
+    lines_matching [bound in_fall] {^\.measure tran stimulus_}
+} -result {{.measure tran stimulus_slew trig v(in_pad__pad) val=0.33 rise=1 targ v(in_pad__pad) val=2.97 rise=1} {.measure tran stimulus_max max v(in_pad__pad)} {.measure tran stimulus_min min v(in_pad__pad)}}
+
+test bind-1.8.2 {a path from an input port without its driven pin's levels fails} -body {
+    global fixturesDir kit
+    olpadpath::bind::deck [read_text [file join $fixturesDir emitted_in_fall.sp]] \
+        [olpadpath::paths::read_stages [file join $fixturesDir stages_in_fall.csv]] \
+        [dict create shim x corner_lines {} netlists {} temp 25 vdd 1.2 iovdd 3.3 loads {}]
+} -returnCodes error -result {bind: a path from an input port needs the supply and slew thresholds of its driven pin}
 
 test bind-1.9 {a deck without a PWL source fails} -body {
     olpadpath::bind::deck "* empty\n.end\n" {} {}

@@ -10,12 +10,46 @@ proc read_text {path} {
     return $text
 }
 
+set typ [dict get $kit liberty_corners typ_1p20V_25C]
+
 proc setting {dir} {
     global kit casesDir
     return [dict create shim [olpadpath::shim::write $kit [file join $dir antenna_shim.lib]] \
         corner_lines [olpadpath::kit::corner_lines $kit tt] \
         netlists [list [dict get $kit netlists stdcell] [dict get $kit netlists io]] temp 25 vdd 1.20 iovdd 3.30 \
         loads [olpadpath::paths::sdc_loads [file join $casesDir padslice.sdc] 1e-12]]
+}
+
+# One path run of correlate on results {name {path_error E rows {{stage error} ...}}}
+proc synthetic {runs} {
+    set results {}
+    foreach {name pathError stageErrors} $runs {
+        set rows {}
+        set k 0
+        foreach error $stageErrors {
+            lappend rows [dict create stage [incr k] instance i$k library stdcell from_pin A to_pin Y in_edge rise \
+                out_edge fall sta_delay_ns 0.1 ngspice_delay_ns [expr {0.1 * (1 + $error)}] sta_out_slew_ns 0.05 \
+                ngspice_slew_ns 0.05 error $error]
+        }
+        regexp {^(.*)_(rise|fall)$} $name -> path edge
+        dict set results $name [dict create path $path edge $edge rows $rows sta_path_ns 1.0 \
+            ngspice_path_ns [expr {1 + $pathError}] path_error $pathError k [expr {1 + $pathError}]]
+    }
+    return $results
+}
+
+proc gate {results leaveOut} {
+    lassign [olpadpath::correlate::report typ $results $leaveOut] text stageErrors
+    set figures [olpadpath::correlate::gate_figures $results $stageErrors $leaveOut]
+    return [list [format %.2f [dict get $figures stage_median_error_pct]] [format %.2f [dict get $figures path_kit_error_worst_pct]]]
+}
+
+proc pending_file {name rows} {
+    set path [file join [scratch $name] pending]
+    set channel [open $path w]
+    puts $channel [join $rows \n]
+    close $channel
+    return $path
 }
 
 # Crossing time of a level in one direction in wrdata columns of time and value
@@ -51,11 +85,56 @@ test correlate-1.4 {only a rising pad input of an I/O cell goes on its own line}
     }
 } -result {1 0 0 0}
 
+# FIGURES OVER THE RUNS KEPT
+
+test correlate-1.5 {a left-out run leaves the stage median, with unequal errors in both orders} -body {
+    # a_rise stages 10 and 30 percent, b_fall 2 and 4 percent
+    set results [synthetic {a_rise 0.20 {0.10 0.30} b_fall -0.03 {0.02 0.04}}]
+    set reversed [synthetic {b_fall -0.03 {0.02 0.04} a_rise 0.20 {0.10 0.30}}]
+    list [gate $results {}] [gate $results a_rise] [gate $results b_fall] [gate $reversed a_rise] [gate $reversed b_fall]
+} -result {{7.00 20.00} {3.00 3.00} {20.00 20.00} {3.00 3.00} {20.00 20.00}}
+
+test correlate-1.6 {every run left out decides no figure} -body {
+    gate [synthetic {a_rise 0.20 {0.10} b_fall -0.03 {0.02}}] {a_rise b_fall}
+} -returnCodes error -result {correlate: every run is left out, so no path figure can be decided}
+
+test correlate-1.7 {the worst of no value fails} -body {
+    olpadpath::fit::worst {}
+} -returnCodes error -result {no value to take the worst of}
+
+test correlate-1.8 {a run left out must stand on the pending list as paths:NAME/EDGE} -body {
+    set path [pending_file correlate-leave [list "paths:in/fall   measured -45 %" "steps:derate    not built yet"]]
+    list [catch {olpadpath::correlate::check_leave_out in_fall $path}] \
+        [catch {olpadpath::correlate::check_leave_out {in_fall in_rise} $path} message] $message
+} -match glob -result {0 1 {correlate: -leave_out names in_rise, but * has no row paths:in/rise}}
+
+test correlate-1.9 {a garbled run name and a missing pending list fail} -body {
+    set path [pending_file correlate-garbled [list "paths:in/fall   measured -45 %"]]
+    list [catch {olpadpath::correlate::check_leave_out in-fall $path} message] $message \
+        [catch {olpadpath::correlate::check_leave_out in_fall [file join [scratch correlate-none] pending]} message] $message
+} -match glob -result {1 {correlate: -leave_out names 'in-fall', which is not NAME_rise or NAME_fall} 1 {pending list * does not exist}}
+
+# DRIVEN PIN OF A PORT, FROM ITS OWN LIBRARY
+
+test correlate-1.10 {the pad pin is on iovdd at 10 and 90 percent, a stdcell pin on VDD at 20 and 80 percent} -body {
+    set stages [olpadpath::paths::read_stages [file join $fixturesDir stages_in_fall.csv]]
+    lmap stage [lrange $stages 0 1] {
+        set pin [olpadpath::correlate::driven_pin $typ $stage]
+        list [dict get $pin rail] [dict get $pin supply_v] [dict get $pin slew_lower] [dict get $pin slew_upper]
+    }
+} -result {{iovdd 3.3 0.1 0.9} {VDD 1.2 0.2 0.8}}
+
+test correlate-1.11 {at another core supply a core pin moves and the pad pin stays on iovdd} -body {
+    set stages [olpadpath::paths::read_stages [file join $fixturesDir stages_in_fall.csv]]
+    lmap stage [lrange $stages 0 1] {dict get [olpadpath::correlate::driven_pin $typ $stage 1.4] supply_v}
+} -result {3.3 1.4}
+
 # ONE PATH IN NGSPICE
 
 set pathDir [scratch correlate-in-fall]
 set stages [olpadpath::paths::read_stages [file join $fixturesDir stages_in_fall.csv]]
-set deck [olpadpath::bind::deck [read_text [file join $fixturesDir emitted_in_fall.sp]] $stages [setting $pathDir]]
+set stimulus [olpadpath::correlate::driven_pin $typ [lindex $stages 0]]
+set deck [olpadpath::bind::deck [read_text [file join $fixturesDir emitted_in_fall.sp]] $stages [dict merge [setting $pathDir] [dict create stimulus $stimulus]]]
 set deck [string map [list "\n.end\n" "\n.control\nrun\nset wr_singlescale\nwrdata wave.txt v(in_pad__pad) v(in_pad__p2c) v(in_nand__Y)\n.endc\n.end\n"] $deck]
 olpadpath::pool::prepare [file join $pathDir run] $deck [dict get $kit spiceinit]
 olpadpath::pool::run [list [dict create name in_fall dir [file join $pathDir run] outputs {wave.txt}]] -workers 1 -quiet 1
@@ -88,11 +167,33 @@ test correlate-2.5 {the pad input reaches iovdd with the STA slew at the pad pin
 } -result {3.300 0.6667}
 
 test correlate-2.6 {the figures of the run: path error against the STA sum, and k} -body {
-    set result [olpadpath::correlate::figures [dict create name in_fall dir [file join $pathDir run] stages $stages]]
+    set result [olpadpath::correlate::figures [dict create name in_fall dir [file join $pathDir run] stages $stages stimulus $stimulus]]
     # STA: 66.683 + 54.264 + 111.757 = 232.704 ps
     list [format %.3f [expr {1000 * [dict get $result sta_path_ns]}]] \
         [expr {abs([dict get $result k] - [dict get $measures path] * 1e9 / 0.232704) < 1e-9}]
 } -result {232.704 1}
+
+test correlate-2.7 {the stimulus check fails on a pad stage sized at 1.2 V with 20 and 80 percent thresholds} -body {
+    # the stage table of the pad input as the stdcell library would give it; k came out 2.7359 this way
+    set dir [scratch correlate-wrong-stimulus]
+    set wrong [lreplace $stages 0 0 [dict merge [lindex $stages 0] [dict create in_supply_v 1.2 in_slew_lower 0.2 in_slew_upper 0.8]]]
+    set job [olpadpath::correlate::bind_job $kit $typ [file join $dir in_fall] [file join $dir in_fall run] \
+        [read_text [file join $fixturesDir emitted_in_fall.sp]] $wrong [setting $dir]]
+    # the ramp to 1.2 V never reaches 90 percent of iovdd, so the run itself fails on that measure
+    list [catch {olpadpath::pool::run [list $job] -workers 1 -quiet 1} message] $message
+} -match glob -result {1 {*in_fall: Error: measure  stimulus_slew *out of interval*}}
+
+test correlate-2.8 {a stimulus that keeps the library slew but not the pad's supply fails on its level} -body {
+    # the same run read with the check's levels of a 1.2 V pin: the slew passes, the level does not
+    set dir [scratch correlate-wrong-level]
+    set wrong [lreplace $stages 0 0 [dict merge [lindex $stages 0] [dict create in_supply_v 1.2]]]
+    set low [dict merge $stimulus [dict create supply_v 1.2]]
+    set setting [dict merge [setting $dir] [dict create stimulus $low]]
+    olpadpath::pool::prepare [file join $dir run] [olpadpath::bind::deck [read_text [file join $fixturesDir emitted_in_fall.sp]] $wrong $setting] [dict get $kit spiceinit]
+    set job [dict create name in_fall dir [file join $dir run] outputs {} stages $wrong stimulus $stimulus]
+    olpadpath::pool::run [list $job] -workers 1 -quiet 1
+    olpadpath::correlate::figures $job
+} -returnCodes error -result {correlate: in_fall stimulus max is 1.2 V, but sg13g2_IOPadIn/pad is on iovdd at 3.3 V}
 
 # SUB! TIE
 

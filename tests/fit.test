@@ -187,4 +187,46 @@ test fit-6.3 {the log-cubic least squares recovers its own coefficients} -body {
     lmap c $coefficients {format %.6f $c}
 } -result {-0.500000 1.200000 0.100000 -0.020000}
 
+# RECORDS OF LISTED MISSES
+
+# A synthetic device table of one corner, fitted lengths only
+proc synthetic_table {tables device corner} {
+    set rows {}
+    foreach length {0.13} {
+        foreach temp {-40 25 125} {
+            foreach vdd {0.90 1.20 1.50 1.65} {
+                set point [synthetic_point $temp $vdd 0.22]
+                lappend rows [dict merge $point [dict create device $device corner $corner length_um $length \
+                    length_role fit ideff_ua_um [expr {([dict get $point idhigh_ua_um] + [dict get $point idlow_ua_um]) / 2.0}]]]
+            }
+        }
+    }
+    olpadpath::sweep::write_table [olpadpath::sweep::table_path $tables $corner $device] $device $corner $rows
+}
+
+test fit-6.1 {a device and process listed as a miss is written under the listed folder, an unlisted one under -out} -body {
+    set dir [scratch fit-listed]
+    foreach corner {ff tt} {
+        synthetic_table [file join $dir tables] sg13_lv_nmos $corner
+    }
+    set pending [file join $dir pending]
+    set channel [open $pending w]
+    puts $channel "devices:sg13_lv_nmos/ff    measured 6.86 % worst held-out Idlow error (bound 5 %)"
+    puts $channel "devices:npn13G2            next release"
+    close $channel
+    set out [file join $dir fits]
+    set listed [file join $dir listed]
+    olpadpath::fit::run [dict create -form cubic -devices all -corner all -tables [file join $dir tables] \
+        -out $out -report [file join $dir reports] -pending $pending -listed $listed]
+    lmap path [list $out/sg13_lv_nmos.tt.json $out/sg13_lv_nmos.ff.json $listed/sg13_lv_nmos.ff.json $listed/sg13_lv_nmos.tt.json] {
+        file exists $path
+    }
+} -result {1 0 1 0}
+
+test fit-6.2 {a missing pending list fails before any fit} -body {
+    set dir [scratch fit-no-pending]
+    olpadpath::fit::run [dict create -form cubic -devices all -corner all -tables [file join $dir tables] \
+        -out [file join $dir fits] -report [file join $dir reports] -pending [file join $dir pending] -listed [file join $dir listed]]
+} -returnCodes error -match glob -result {pending list * does not exist}
+
 cleanupTests

@@ -188,13 +188,17 @@ proc olpadpath::bind::deck {emitted stages setting} {
         $in [expr {[dict get $first in_threshold] * [dict get $first in_supply_v]}] $td [dict get $first in_edge] \
         $out [expr {[dict get $last out_threshold] * [dict get $last out_supply_v]}] $td [dict get $last out_edge]]
     if {!$registerStart} {
-        set low [expr {[dict get $first in_slew_lower] * [dict get $first in_supply_v]}]
-        set high [expr {[dict get $first in_slew_upper] * [dict get $first in_supply_v]}]
+        # levels of the driven pin as its own library gives them, for the run-time stimulus check
+        if {![dict exists $setting stimulus]} {
+            error "bind: a path from an input port needs the supply and slew thresholds of its driven pin"
+        }
+        set stimulus [dict get $setting stimulus]
+        set low [expr {[dict get $stimulus slew_lower] * [dict get $stimulus supply_v]}]
+        set high [expr {[dict get $stimulus slew_upper] * [dict get $stimulus supply_v]}]
         set inEdge [dict get $first in_edge]
         lassign [expr {$inEdge eq "rise" ? [list $low $high] : [list $high $low]}] start end
         lappend lines [format ".measure tran stimulus_slew trig v(%s) val=%g %s=1 targ v(%s) val=%g %s=1" $in $start $inEdge $in $end $inEdge]
-        lappend lines [format ".measure tran stimulus_%s %s v(%s)" [expr {$inEdge eq "rise" ? "max" : "min"}] \
-            [expr {$inEdge eq "rise" ? "max" : "min"}] $in]
+        lappend lines [format ".measure tran stimulus_max max v(%s)" $in] [format ".measure tran stimulus_min min v(%s)" $in]
     }
     lappend lines "" [format ".tran 1p %g 0 %g" $stop $stepCap] ".end"
     return [join $lines \n]\n

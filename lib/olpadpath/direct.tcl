@@ -48,10 +48,7 @@ proc olpadpath::direct::run {options} {
         close $channel
         lassign [olpadpath::bind::retarget $emitted [olpadpath::paths::read_stages [file join $pathDir stages.csv]] \
             [dict get $corner vdd] $vdd] emitted stages
-        set runDir [file join $pathDir $target]
-        olpadpath::pool::prepare $runDir [olpadpath::bind::deck $emitted $stages $setting] [dict get $kit spiceinit]
-        regexp {^(.*)_(rise|fall)$} [file tail $pathDir] -> name edge
-        lappend jobs [dict create name [file tail $pathDir] dir $runDir outputs {} path $name edge $edge stages $stages]
+        lappend jobs [olpadpath::correlate::bind_job $kit $corner $pathDir [file join $pathDir $target] $emitted $stages $setting $vdd]
     }
     if {[llength $jobs] == 0} {
         error "direct: $folder holds no path run; run paths first"

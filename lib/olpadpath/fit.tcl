@@ -113,6 +113,9 @@ proc olpadpath::fit::residuals {coefficients xs ratios} {
 }
 
 proc olpadpath::fit::worst {values} {
+    if {[llength $values] == 0} {
+        error "no value to take the worst of"
+    }
     set result 0.0
     foreach value $values {
         if {abs($value) > abs($result)} {
@@ -336,8 +339,21 @@ proc olpadpath::fit::fit_table {tablePath} {
         points $fitPoints rows $rows]
 }
 
+# Devices and processes that stand on the pending list as misses (devices:DEVICE/PROCESS)
+proc olpadpath::fit::listed_misses {pendingPath} {
+    set listed {}
+    foreach row [olpadpath::pending::read_list $pendingPath] {
+        if {[regexp {^devices:([^/]+)/([^/]+)$} [lindex $row 0] -> device process]} {
+            lappend listed $device/$process
+        }
+    }
+    return $listed
+}
+
 proc olpadpath::fit::run {options} {
     variable form
+    set start [clock milliseconds]
+    set listed [listed_misses [dict get $options -pending]]
     check_form [dict get $options -form]
     set form [dict get $options -form]
     set out [dict get $options -out]
@@ -352,6 +368,7 @@ proc olpadpath::fit::run {options} {
     }
     set results {}
     set everyRecord {}
+    set written {}
     foreach corner $corners {
         set results {}
         set paths {}
@@ -368,18 +385,32 @@ proc olpadpath::fit::run {options} {
         foreach path $paths {
             set result [fit_table $path]
             set record [dict get $result record]
-            set recordPath [record_path $out [dict get $record device] $corner]
+            set device [dict get $record device]
+
+            # a model that misses stays out of the fits folder until it passes
+            if {"$device/$corner" in $listed} {
+                set recordPath [record_path [dict get $options -listed] $device $corner]
+                set mark ", a listed miss ([dict get $options -pending] row devices:$device/$corner), kept out of $out"
+            } else {
+                set recordPath [record_path $out $device $corner]
+                set mark ""
+            }
             write_record $recordPath $record
-            puts [format "fit: %s %s alpha %.3f A %.3e /K B %.4f /V, worst %.2f %% over %d points, %d flagged -> %s" \
-                [dict get $record device] $corner [dict get $record alpha] [dict get $record a_per_k] \
+            lappend written $recordPath
+            puts [format "fit: %s %s alpha %.3f A %.3e /K B %.4f /V, worst %.2f %% over %d points, %d flagged -> %s%s" \
+                $device $corner [dict get $record alpha] [dict get $record a_per_k] \
                 [dict get $record b_per_v] [dict get $record fit_worst_pct] [dict get $record fitted_points] \
-                [dict get $record flagged_points] $recordPath]
+                [dict get $record flagged_points] $recordPath $mark]
             lappend results $result
             lappend everyRecord $result
         }
-        olpadpath::report::write_fit_report [file join [dict get $options -report] fit_$corner.txt] $corner $results
+        set reportPath [file join [dict get $options -report] fit_$corner.txt]
+        olpadpath::report::write_fit_report $reportPath $corner $results
+        lappend written $reportPath
     }
     olpadpath::report::write_screening [file join $out screening.csv] $everyRecord
     olpadpath::report::write_fit_summary [file join [dict get $options -report] fit_summary.txt] $everyRecord
+    lappend written [file join $out screening.csv] [file join [dict get $options -report] fit_summary.txt]
+    olpadpath::report::done fit $written $start
     return [llength $everyRecord]
 }

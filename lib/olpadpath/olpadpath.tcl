@@ -27,6 +27,8 @@ namespace eval olpadpath {
                 -tables build/devices "folder of the device tables"
                 -out fits "folder of the fits"
                 -report reports "folder of the fit report"
+                -pending signoff/pending "the pending list; a device and process listed there as a miss is written under -listed"
+                -listed build/fits_listed "folder of the fits of listed misses, kept out of -out"
             }
         }
         playback {
@@ -64,7 +66,8 @@ namespace eval olpadpath {
                 -sdc tests/cases/padslice.sdc "constraints of the slice, for the port loads"
                 -report reports "folder of the correlation report"
                 -cache build/cache "folder of the ngspice result cache"
-                -leave_out "" "path runs (NAME_EDGE) kept out of the figures and of k, each listed on signoff/pending"
+                -leave_out "" "path runs (NAME_EDGE) kept out of the figures and of k, each listed on the pending list as paths:NAME/EDGE"
+                -pending signoff/pending "the pending list, which must hold every run left out"
                 -workers "" "parallel ngspice runs (default: number of cores)"
             }
         }

@@ -82,7 +82,9 @@ proc olpadpath::report::write_fit_report {path corner results} {
         dict lappend byClass [dict get $r class] {*}$percents
     }
     dict for {class percents} $byClass {
-        lappend lines "" [histogram "class $class $corner" $percents]
+        set classHistogram [histogram "class $class $corner" $percents]
+        lappend lines "" $classHistogram
+        puts "fit: fitted Idlow residuals, $classHistogram"
     }
     file mkdir [file dirname $path]
     set channel [open $path w]
