@@ -90,6 +90,23 @@ test paths-2.8 {a garbled stage row fails} -body {
     olpadpath::paths::read_stages [write_text [file join [scratch paths-garbled] stages.csv] [join $lines \n]]
 } -returnCodes error -match glob -result {*garbled row*}
 
+test paths-2.9 {a section whose markers end in CRLF, as captured from a terminal, is found} -body {
+    olpadpath::paths::section "@@ violators\r\n@@ end\r\n@@ path out16 rise\r\nStartpoint: out16_reg\nPath Type: max\n\r\n@@ end\r\n" "path out16 rise"
+} -result "Startpoint: out16_reg\nPath Type: max\n"
+
+test paths-2.10 {an empty section gives an empty body, not the next section's text} -body {
+    olpadpath::paths::section "@@ violators\n@@ end\n@@ path out16 rise\nslack (VIOLATED)\n@@ end\n" violators
+} -result {}
+
+test paths-2.11 {a section without its end marker fails} -body {
+    olpadpath::paths::section "@@ violators\nmax slew\n" violators
+} -returnCodes error -result {paths: the OpenSTA log has no section 'violators'}
+
+test paths-2.12 {a report with CRLF line ends gives the same pins} -body {
+    set text [read_text [file join $fixturesDir report_out16_rise.txt]]
+    expr {[olpadpath::paths::parse_report [string map [list \n \r\n] $text]] eq [olpadpath::paths::parse_report $text]}
+} -result 1
+
 # OPENSTA
 
 test paths-3.1 {a warning from OpenSTA fails the step} -body {
@@ -137,5 +154,53 @@ test paths-3.6 {inside sta two corners at once are refused} -body {
     catch {exec sta -no_init -exit $script 2>@1} staLog
     regexp {inside sta the session holds one corner's Liberty} $staLog
 } -result 1
+
+test paths-3.7 {inside sta the text captured from a terminal is returned and logged with plain line ends} -body {
+    set dir [scratch paths-capture]
+    set session [interp create]
+    $session eval [list lappend auto_path [file join $topDir lib]]
+    $session eval {
+        package require olpadpath
+        namespace eval ::sta {}
+        proc ::sta::redirect_string_begin {} {}
+        proc ::sta::redirect_string_end {} {return "@@ violators\r\n@@ end\r\n@@ path out16 rise\r\nPath Type: max\n@@ end\r\n"}
+        proc ::write_path_spice {args} {}
+    }
+    set text [$session eval [list olpadpath::paths::run_sta [write_text [file join $dir sta.tcl] ""] [file join $dir sta.log]]]
+    interp delete $session
+    set channel [open [file join $dir sta.log] r]
+    fconfigure $channel -translation lf
+    set log [read $channel]
+    close $channel
+    list [string first \r $text] [string first \r $log] [olpadpath::paths::section $text "path out16 rise"]
+} -result {-1 -1 {Path Type: max}}
+
+test paths-3.8 {a failed run leaves the earlier run of the corner as it was and keeps its own aside} -body {
+    set out [scratch paths-failed]
+    set options [dict create -kit ihp-sg13g2 -netlist [file join $casesDir padslice.v] \
+        -sdc [file join $casesDir padslice.sdc] -corner typ_1p20V_25C -out $out]
+    olpadpath::paths::run [dict replace $options -paths [write_text [file join $out good.paths] "out16 {get_ports pad_out16}\n"]]
+    set folder [file join $out typ_1p20V_25C out16_rise]
+    set before [lmap name {stages.csv emitted.sp} {read_text [file join $folder $name]}]
+    set failed [catch {olpadpath::paths::run [dict replace $options -paths [write_text [file join $out bad.paths] "out16 {get_ports pad_nosuch}\n"]]} message]
+    set after [lmap name {stages.csv emitted.sp} {read_text [file join $folder $name]}]
+    list $failed [expr {$before eq $after}] [file exists [file join $out typ_1p20V_25C.new]] \
+        [file exists [file join $out typ_1p20V_25C.failed sta.log]] [string match "*typ_1p20V_25C.failed*" $message]
+} -result {1 1 0 1 1}
+
+test paths-3.9 {a good run replaces the corner folder whole and its deck includes that folder's models} -body {
+    set out [scratch paths-replace]
+    set options [dict create -kit ihp-sg13g2 -netlist [file join $casesDir padslice.v] -sdc [file join $casesDir padslice.sdc] \
+        -paths [write_text [file join $out good.paths] "out16 {get_ports pad_out16}\n"] -corner typ_1p20V_25C -out $out]
+    olpadpath::paths::run $options
+    set dir [file join $out typ_1p20V_25C]
+    write_text [file join $dir k.csv] "path,edge,sta_ns,ngspice_ns,k\n"
+    file mkdir [file join $dir out16_rise run] $dir.failed
+    olpadpath::paths::run $options
+    regexp {\.include "([^"]*)"} [read_text [file join $dir out16_rise emitted.sp]] -> include
+    list [file exists [file join $dir k.csv]] [file exists [file join $dir out16_rise run]] \
+        [file exists $dir.failed] [file exists $dir.new] [file exists $dir.old] \
+        [expr {$include eq [file join $dir models.sp] && [file exists $include]}]
+} -match glob -result {0 0 0 0 0 1} -output "*paths: wrote */typ_1p20V_25C in * s\n"
 
 cleanupTests

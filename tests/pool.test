@@ -69,6 +69,18 @@ test pool-2.1 {a broken deck fails with an error naming its log} -setup {
     unset -nocomplain job deck code message
 } -result {1 1 1}
 
+test pool-2.1.1 {a failed run names the first fault line of its log, not only the exit status} -setup {
+    set deck [string map {"r2 2 0 3k" "r2 2 0 3k\nzz9 2 0 bogus 5"} $dividerDeck]
+    set job [pool_job broken-first $deck {}]
+} -body {
+    catch {olpadpath::pool::run [list $job] -workers 1 -quiet 1} message
+    set first [lindex [olpadpath::pool::log_faults [file join [dict get $job dir] ngspice.log]] 0]
+    list [expr {$first ne ""}] [string first "broken-first: $first (log" $message] 
+} -cleanup {
+    file delete -force [file dirname [dict get $job dir]]
+    unset -nocomplain job deck message first
+} -match glob -result {1 [0-9]*}
+
 test pool-2.2 {a run that leaves no declared output fails} -setup {
     set job [pool_job no-output $dividerDeck {curves.txt}]
 } -body {

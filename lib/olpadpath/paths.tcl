@@ -108,9 +108,11 @@ proc olpadpath::paths::sta_script {corner netlist top sdc paths dir} {
 # runs in a new sta. Either way the same file runs and every line it prints is checked.
 proc olpadpath::paths::run_sta {script log} {
     if {[info commands ::sta::redirect_string_begin] ne "" && [info commands ::write_path_spice] ne ""} {
+        # On a terminal Tcl writes stdout with CRLF line ends, and the capture keeps them for puts
+        # lines but not for OpenSTA's own reports, so the captured text is brought to plain LF.
         ::sta::redirect_string_begin
         set failed [catch {uplevel #0 [list source $script]} message]
-        set text [::sta::redirect_string_end]
+        set text [string map [list \r\n \n] [::sta::redirect_string_end]]
         set channel [open $log w]
         puts -nonewline $channel $text
         close $channel
@@ -135,16 +137,22 @@ proc olpadpath::paths::run_sta {script log} {
     return $text
 }
 
+proc olpadpath::paths::lines {text} {
+    return [split [string map [list \r\n \n] $text] \n]
+}
+
 proc olpadpath::paths::section {text name} {
-    set pattern "@@ [regsub -all {[][\\.*+?(){}^$|]} $name {\\&}]\n(.*?)\n@@ end"
-    if {![regexp $pattern $text -> body]} {
+    set lines [lines $text]
+    set begin [lsearch -exact $lines "@@ $name"]
+    set end [expr {$begin < 0 ? -1 : [lsearch -exact -start $begin $lines "@@ end"]}]
+    if {$end < 0} {
         error "paths: the OpenSTA log has no section '$name'"
     }
-    return $body
+    return [join [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]] \n]
 }
 
 proc olpadpath::paths::check_violators {body} {
-    foreach line [split $body \n] {
+    foreach line [lines $body] {
         if {[string match "*VIOLATED*" $line]} {
             error "paths: OpenSTA reports a max_capacitance or max_slew violation:\n$body"
         }
@@ -155,7 +163,7 @@ proc olpadpath::paths::check_violators {body} {
 proc olpadpath::paths::parse_report {body} {
     set pins {}
     set arrival 0
-    foreach line [split $body \n] {
+    foreach line [lines $body] {
         if {[string match "*data arrival time*" $line]} {
             set arrival 1
             break
@@ -302,7 +310,80 @@ proc olpadpath::paths::corners_of {kit name} {
     return $chosen
 }
 
+# One corner timed in a working folder. write_path_spice names that folder in each deck's model
+# include, so the include is pointed at the corner folder that the deck will end up in.
+proc olpadpath::paths::time_corner {cornerName corner netlist top sdc paths stubText work dir} {
+    set channel [open [file join $work stubs.sp] w]
+    puts -nonewline $channel $stubText
+    close $channel
+    close [open [file join $work models.sp] w]
+    dict for {name endpoint} $paths {
+        foreach edge {rise fall} {
+            file mkdir [file join $work ${name}_$edge]
+        }
+    }
+    set script [file join $work sta.tcl]
+    set channel [open $script w]
+    puts -nonewline $channel [sta_script $corner $netlist $top $sdc $paths $work]
+    close $channel
+    puts "paths: OpenSTA at $cornerName"
+    set log [run_sta $script [file join $work sta.log]]
+    check_violators [section $log violators]
+
+    set runs {}
+    dict for {name endpoint} $paths {
+        foreach edge {rise fall} {
+            set folder [file join $work ${name}_$edge]
+            set body [section $log "path $name $edge"]
+            set channel [open [file join $folder report.txt] w]
+            puts $channel $body
+            close $channel
+            set stages [stage_table $corner [parse_report $body]]
+            write_stages [file join $folder stages.csv] $stages
+
+            # emitted deck
+            set emitted [glob -nocomplain -directory $folder emitted.sp*.sp]
+            if {[llength $emitted] != 1} {
+                error "paths: write_path_spice left [llength $emitted] decks for $name $edge in $folder"
+            }
+            set channel [open [lindex $emitted 0] r]
+            set deck [read $channel]
+            close $channel
+            set channel [open [file join $folder emitted.sp] w]
+            puts -nonewline $channel [string map [list [file join $work models.sp] [file join $dir models.sp]] $deck]
+            close $channel
+            file delete [lindex $emitted 0]
+
+            set sum 0.0
+            foreach stage $stages {
+                set sum [expr {$sum + [dict get $stage sta_delay_ns]}]
+            }
+            puts [format "  %-10s %-4s %d stages, STA %.1f ps" $name $edge [llength $stages] [expr {1000 * $sum}]]
+            lappend runs [list $cornerName $name $edge [file join $dir ${name}_$edge]]
+        }
+    }
+    return $runs
+}
+
+# A rename onto an existing folder moves the source inside it, so the old corner folder is
+# moved aside first and put back if the new one cannot take its place.
+proc olpadpath::paths::replace {work dir} {
+    set old $dir.old
+    file delete -force $old
+    if {[file exists $dir]} {
+        file rename $dir $old
+    }
+    if {[catch {file rename $work $dir} message]} {
+        if {[file exists $old]} {
+            file rename $old $dir
+        }
+        error "paths: $work could not take the place of $dir: $message"
+    }
+    file delete -force $old
+}
+
 proc olpadpath::paths::run {options} {
+    set start [clock milliseconds]
     set kit [olpadpath::kit::resolve [dict get $options -kit]]
     set netlist [dict get $options -netlist]
     set sdc [dict get $options -sdc]
@@ -323,52 +404,26 @@ proc olpadpath::paths::run {options} {
     if {[info commands ::write_path_spice] ne "" && [dict size $corners] > 1} {
         error "paths: inside sta the session holds one corner's Liberty, so name one corner (of [join [dict keys $corners] {, }])"
     }
+
+    # Each corner is timed in <corner>.new and replaces <corner> whole once it has succeeded, so a
+    # failed run keeps the last good one. The correlate runs and k.csv of the old folder go with it.
     set results {}
+    set written {}
     dict for {cornerName corner} $corners {
         set dir [file normalize [file join [dict get $options -out] $cornerName]]
-        file mkdir $dir
-        foreach stale [glob -nocomplain -directory $dir -type d *] {
-            file delete -force $stale
+        set work $dir.new
+        file delete -force $work
+        file mkdir $work
+        if {[catch {time_corner $cornerName $corner $netlist $top $sdc $paths $stubText $work $dir} runs]} {
+            file delete -force $dir.failed
+            file rename $work $dir.failed
+            error "[string map [list $work $dir.failed] $runs]\npaths: $dir is left as it was, and the failed run is in $dir.failed"
         }
-        set channel [open [file join $dir stubs.sp] w]
-        puts -nonewline $channel $stubText
-        close $channel
-        close [open [file join $dir models.sp] w]
-        dict for {name endpoint} $paths {
-            foreach edge {rise fall} {
-                file mkdir [file join $dir ${name}_$edge]
-            }
-        }
-        set script [file join $dir sta.tcl]
-        set channel [open $script w]
-        puts -nonewline $channel [sta_script $corner $netlist $top $sdc $paths $dir]
-        close $channel
-        puts "paths: OpenSTA at $cornerName"
-        set log [run_sta $script [file join $dir sta.log]]
-        check_violators [section $log violators]
-
-        dict for {name endpoint} $paths {
-            foreach edge {rise fall} {
-                set folder [file join $dir ${name}_$edge]
-                set body [section $log "path $name $edge"]
-                set channel [open [file join $folder report.txt] w]
-                puts $channel $body
-                close $channel
-                set stages [stage_table $corner [parse_report $body]]
-                write_stages [file join $folder stages.csv] $stages
-                set emitted [glob -nocomplain -directory $folder emitted.sp*.sp]
-                if {[llength $emitted] != 1} {
-                    error "paths: write_path_spice left [llength $emitted] decks for $name $edge in $folder"
-                }
-                file rename -force [lindex $emitted 0] [file join $folder emitted.sp]
-                set sum 0.0
-                foreach stage $stages {
-                    set sum [expr {$sum + [dict get $stage sta_delay_ns]}]
-                }
-                puts [format "  %-10s %-4s %d stages, STA %.1f ps" $name $edge [llength $stages] [expr {1000 * $sum}]]
-                lappend results [list $cornerName $name $edge $folder]
-            }
-        }
+        replace $work $dir
+        file delete -force $dir.failed
+        lappend results {*}$runs
+        lappend written $dir
     }
+    olpadpath::report::done paths $written $start
     return $results
 }

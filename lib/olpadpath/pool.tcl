@@ -136,9 +136,10 @@ proc olpadpath::pool::finish {pipe job} {
 
     set dir [dict get $job dir]
     set log [file join $dir ngspice.log]
+    # the first fault line of the log names the cause; the exit status only backs it up
     set faults [log_faults $log]
     if {$exitFault ne ""} {
-        set faults [linsert $faults 0 $exitFault]
+        lappend faults $exitFault
     }
     foreach output [dict get $job outputs] {
         if {![file exists [file join $dir $output]]} {
