@@ -189,11 +189,18 @@ test fit-6.3 {the log-cubic least squares recovers its own coefficients} -body {
 
 # RECORDS OF LISTED MISSES
 
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # A synthetic device table of one corner, fitted lengths only
-proc synthetic_table {tables device corner} {
+proc synthetic_table {tables device corner {temps {-40 25 125}}} {
     set rows {}
     foreach length {0.13} {
-        foreach temp {-40 25 125} {
+        foreach temp $temps {
             foreach vdd {0.90 1.20 1.50 1.65} {
                 set point [synthetic_point $temp $vdd 0.22]
                 lappend rows [dict merge $point [dict create device $device corner $corner length_um $length \
@@ -228,5 +235,21 @@ test fit-6.2 {a missing pending list fails before any fit} -body {
     olpadpath::fit::run [dict create -form cubic -devices all -corner all -tables [file join $dir tables] \
         -out [file join $dir fits] -report [file join $dir reports] -pending [file join $dir pending] -listed [file join $dir listed]]
 } -returnCodes error -match glob -result {pending list * does not exist}
+
+test fit-6.3 {a table at 126 C marks the record, the report and the screening list as extrapolated, one at 125 C does not} -body {
+    set result {}
+    foreach hot {125 126} {
+        set dir [scratch fit-extrapolated-$hot]
+        synthetic_table [file join $dir tables] sg13_lv_pmos tt [list -40 25 $hot]
+        set pending [file join $dir pending]
+        close [open $pending w]
+        olpadpath::fit::run [dict create -form cubic -devices all -corner all -tables [file join $dir tables] \
+            -out [file join $dir fits] -report [file join $dir reports] -pending $pending -listed [file join $dir listed]]
+        set record [olpadpath::fit::read_record [file join $dir fits sg13_lv_pmos.tt.json]]
+        lappend result [expr {[dict exists $record extrapolated] ? [dict get $record extrapolated] : "none"}] \
+            [llength [regexp -all -inline -line {^#? ?extrapolated: .*$} [read_text [file join $dir reports fit_tt.txt]][read_text [file join $dir fits screening.csv]]]]
+    }
+    set result
+} -result {none 0 {126 C is outside the -40 to 125 C of the shipped corners} 2}
 
 cleanupTests

@@ -199,4 +199,71 @@ test sweep-5.2 {length_plan with a given list fits all of it} -body {
     olpadpath::sweep::length_plan lv {0.13 0.20}
 } -result {{0.13 0.20} {}}
 
+test sweep-4.10 {the default grids print per class, the I/O supplies of hv named as such} -body {
+    olpadpath::sweep::grid_lines [olpadpath::sweep::supply_grid ""] {lv hv}
+} -result {{lv grid 0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65 V} {hv grid 0.90 1.20 1.50 1.80 2.10 2.40 2.70 V plus the I/O supplies 3.00 3.30 3.60 V}}
+
+test sweep-4.11 {the I/O supplies that join a given hv grid are named, and only classes swept print} -body {
+    set grid [olpadpath::sweep::supply_grid {hv {1.0 1.8}}]
+    list [olpadpath::sweep::grid_lines $grid {hv}] [llength [olpadpath::sweep::grid_lines $grid {lv}]]
+} -result {{{hv grid 1.000 1.800 V plus the I/O supplies 3.000 3.300 3.600 V}} 1}
+
+# EXTRAPOLATED TEMPERATURES
+
+proc marks {path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    return [lsearch -all -inline -glob $lines {# extrapolated*}]
+}
+
+test sweep-7.1 {a device table at -41 or 126 C is marked as extrapolated, at -40 or 125 C it is not} -body {
+    set dir [scratch sweep-marks]
+    lmap temp {-41 -40 125 126} {
+        set path [file join $dir $temp.csv]
+        olpadpath::sweep::write_table $path sg13_lv_nmos tt [list [table_row 0.13 fit $temp 1.2 550 420 150 0.325]]
+        marks $path
+    }
+} -result {{{# extrapolated: -41 C is outside the -40 to 125 C of the shipped corners}} {} {} {{# extrapolated: 126 C is outside the -40 to 125 C of the shipped corners}}}
+
+test sweep-7.2 {a table with temperatures past both ends names each once and reads back whole} -body {
+    set rows {}
+    foreach temp {126 -41 25 126} {
+        lappend rows [table_row 0.13 fit $temp 1.2 550 420 150 0.325]
+    }
+    set path [file join [scratch sweep-marks-both] tt sg13_lv_nmos.csv]
+    olpadpath::sweep::write_table $path sg13_lv_nmos tt $rows
+    list [marks $path] [lmap row [olpadpath::sweep::read_table $path] {dict get $row temp_c}]
+} -result {{{# extrapolated: -41 C and 126 C are outside the -40 to 125 C of the shipped corners}} {126 -41 25 126}}
+
+test sweep-7.3 {a cross-domain table past the range is marked} -body {
+    set path [file join [scratch sweep-marks-cross] cross.csv]
+    olpadpath::sweep::write_cross $path sg13_hv_nmos tt [list [dict create device sg13_hv_nmos corner tt \
+        length_um 0.45 length_role fit temp_c 150 vgs_v 1.2 vds_v 3.3 id_ua_um 35.0]]
+    marks $path
+} -result {{# extrapolated: 150 C is outside the -40 to 125 C of the shipped corners}}
+
+# ONE SMALL RUN
+
+test sweep-8.1 {a small sweep at 150 C prints its grids and the mark first, marks its tables and ends with what it wrote} -body {
+    set out [scratch sweep-small]
+    olpadpath::sweep::run [dict create -kit ihp-sg13g2 -devices {sg13_lv_nmos sg13_hv_nmos} -corner tt \
+        -lengths 0.45 -vdd "" -temp 150 -workers 2 -out $out -cache [file join $out cache] -benchmark ""]
+    list [marks [file join $out tt sg13_lv_nmos.csv]] [marks [file join $out tt sg13_hv_nmos.cross.csv]] \
+        [llength [olpadpath::sweep::read_table [file join $out tt sg13_hv_nmos.csv]]]
+} -match glob -output {*sweep: hv grid 0.90 1.20 1.50 1.80 2.10 2.40 2.70 V plus the I/O supplies 3.00 3.30 3.60 V
+sweep: lv grid 0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65 V
+sweep: extrapolated: 150 C is outside the -40 to 125 C of the shipped corners
+sweep: 2 jobs on 2 workers
+*sweep: wrote 2 device tables and 1 cross-domain table in */sweep-small in * s
+} -result {{{# extrapolated: 150 C*}} {{# extrapolated: 150 C*}} 10}
+
+test sweep-8.2 {a garbled or missing temperature fails before any run} -body {
+    lmap temps {{25 1O0} {} {25 nan}} {
+        catch {olpadpath::sweep::run [dict create -kit ihp-sg13g2 -devices sg13_lv_nmos -corner tt -lengths 0.13 \
+            -vdd "" -temp $temps -workers 1 -out [scratch sweep-garbled] -cache "" -benchmark ""]} message
+        list $message [glob -nocomplain -directory [file join $::scratchRoot sweep-garbled] *]
+    }
+} -output {*} -match glob -result {{{sweep: temperature '1O0' is not a number} {}} {{sweep: -temp gives no temperature} {}} {{sweep: temperature 'nan' is not a number} {}}}
+
 cleanupTests

@@ -214,6 +214,10 @@ proc olpadpath::fit::write_record {path record} {
     foreach key {coefficients lengths_um heldout_lengths_um supplies_v temperatures_c} {
         lappend lines "  \"$key\": [json_list [dict get $record $key]],"
     }
+    set note [olpadpath::extrapolation_note [dict get $record temperatures_c]]
+    if {$note ne ""} {
+        lappend lines "  \"extrapolated\": \"[string range $note 14 end]\","
+    }
     lappend lines "  \"weak_inversion\": \"Vdd/2 - Vtsat < [dict get $record weak_rule]\""
     lappend lines "\}"
     file mkdir [file dirname $path]
@@ -397,6 +401,10 @@ proc olpadpath::fit::run {options} {
             }
             write_record $recordPath $record
             lappend written $recordPath
+            set note [olpadpath::extrapolation_note [dict get $record temperatures_c]]
+            if {$note ne ""} {
+                puts "fit: $device $corner $note"
+            }
             puts [format "fit: %s %s alpha %.3f A %.3e /K B %.4f /V, worst %.2f %% over %d points, %d flagged -> %s%s" \
                 $device $corner [dict get $record alpha] [dict get $record a_per_k] \
                 [dict get $record b_per_v] [dict get $record fit_worst_pct] [dict get $record fitted_points] \

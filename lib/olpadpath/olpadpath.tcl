@@ -10,7 +10,7 @@ namespace eval olpadpath {
                 -devices {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} "devices to sweep"
                 -corner {tt ss ff sf fs} "process corners"
                 -lengths nominal+adjacent "nominal+adjacent, or a list of lengths in um"
-                -vdd "" "supplies: {lv {...} hv {...}}, or a bare list for the lv class"
+                -vdd "" "supplies: {lv {...} hv {...}}, or a bare list for the lv class (hv always holds the I/O supplies)"
                 -temp {-40 25 125} "temperatures in C"
                 -workers "" "parallel ngspice runs (default: number of cores)"
                 -out build/devices "folder of the device tables"
@@ -75,13 +75,14 @@ namespace eval olpadpath {
             summary "run a shipped corner's path decks in ngspice at another core supply and temperature"
             options {
                 -kit ihp-sg13g2 "kit name"
-                -vdd "" "core supply in V"
-                -temp "" "temperature in C"
+                -vdd "" "core supply in V, within the lv sweep grid"
+                -temp "" "temperature in C, marked as extrapolated outside the shipped corners' range"
                 -corner typ "process of the shipped corners"
                 -base "" "shipped corner whose decks are run (default: the nearest core supply)"
                 -paths build/paths "folder of the path runs"
                 -sdc tests/cases/padslice.sdc "constraints of the slice, for the port loads"
                 -cache build/cache "folder of the ngspice result cache"
+                -report reports "folder of the direct report, direct_PROCESS_VDDV_TEMPC.txt"
                 -workers "" "parallel ngspice runs (default: number of cores)"
             }
         }
@@ -109,6 +110,19 @@ proc olpadpath::is_number {value} {
     return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
 }
 
+# Note on the temperatures outside the range of the shipped corners, or "" if there is none
+proc olpadpath::extrapolation_note {temps} {
+    set outside [lsort -real -unique [lmap temp $temps {
+        expr {[olpadpath::derate::extrapolated $temp] ? $temp : [continue]}
+    }]]
+    if {[llength $outside] == 0} {
+        return ""
+    }
+    lassign $olpadpath::derate::shippedTemperatures low high
+    set verb [expr {[llength $outside] == 1 ? "is" : "are"}]
+    return "extrapolated: [join [lmap temp $outside {string cat $temp " C"}] { and }] $verb outside the $low to $high C of the shipped corners"
+}
+
 foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate shim drive interp derate direct stagemap} {
     source [file join [file dirname [info script]] $part.tcl]
 }
@@ -126,9 +140,20 @@ proc olpadpath::usage {{command ""}} {
     set info [dict get $commands $command]
     set lines [list "usage: olpadpath $command ?options?" "  [dict get $info summary]" ""]
     foreach {name default text} [dict get $info options] {
-        lappend lines [format "  %-10s %s (default: %s)" $name $text [expr {$default eq "" ? "none" : $default}]]
+        if {![regexp {\(default: [^)]*\)$} $text]} {
+            append text " (default: [shown_default $command $name $default])"
+        }
+        lappend lines [format "  %-10s %s" $name $text]
     }
     return [join $lines \n]
+}
+
+# Default as the help prints it; an empty default of sweep -vdd stands for the built-in grids
+proc olpadpath::shown_default {command name default} {
+    if {$command eq "sweep" && $name eq "-vdd" && $default eq ""} {
+        return [join [olpadpath::sweep::grid_lines [olpadpath::sweep::supply_grid ""] {lv hv}] ", "]
+    }
+    return [expr {$default eq "" ? "none" : $default}]
 }
 
 # Option pairs over their defaults; an odd count or an unknown name fails
