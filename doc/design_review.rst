@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
+The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, and rows 32 to 36 by running the commands as a user types them. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - Path decks ramp pad inputs to the stdcell supply with stdcell slew thresholds, so the pad never crosses 1.65 V.
      - high
      - Bind step rewrites every stimulus to the driven pin's supply and library thresholds.
-     - ``bind-1.8`` test; the stimulus check of every port-driven path run in ``correlate`` (10 to 90 percent time within 1 percent of the STA slew at the pad pin, peak within 1 percent of iovdd).
+     - ``bind-1.8`` test; the stimulus check of every port-driven path run in ``correlate`` and ``direct``, against the pin's own library (row 30).
    * - 3
      - One ``-vdd`` grid either misses the I/O supplies or fits lv devices at 3.6 V.
      - medium
@@ -147,3 +147,48 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - high
      - The sweep decks make every vector inside the loop body, and the pool fails any run whose log holds an error line, so such a curve never reaches a table.
      - ``pool-2.1`` test; every sweep run.
+   * - 28
+     - ``correlate -leave_out`` with every path run left out printed ``path_kit_error_worst_pct = 0.0000``, because the worst of an empty list was 0, so the path gate passed on no path.
+     - high
+     - A worst, median or count over nothing fails with an error, and every run left out must stand on ``signoff/pending`` as ``paths:NAME/EDGE``.
+     - ``correlate-1.6``, ``correlate-1.7``, ``correlate-1.8``, ``correlate-1.9`` tests.
+   * - 29
+     - ``-leave_out`` kept runs out of k and the path figure but not out of the stage median (3.3833 percent with two runs left out and with all eight).
+     - medium
+     - The stage median is taken over the runs kept, as the help says.
+     - ``correlate-1.5`` test, with unequal stage errors in both orders.
+   * - 30
+     - The run-time stimulus check compared the stimulus with the stage-table fields that had sized it, so a pad stage sized at 1.2 V with 20 and 80 percent thresholds passed and gave k = 2.7359 where 0.5495 is right.
+     - high
+     - The check reads the driven pin's supply from the corner's ``voltage_map`` and ``related_power_pin``, and its slew thresholds from that pin's own library header, at check time. The deck measures the stimulus at those levels.
+     - ``correlate-1.10``, ``correlate-1.11``, ``correlate-2.7``, ``correlate-2.8``, ``bind-1.8.1`` tests.
+   * - 31
+     - ``fit -devices all -out fits/`` wrote the records of ``sg13_lv_nmos`` at ff and fs and ``sg13_hv_pmos`` at sf into ``fits/``, although ``signoff/pending`` lists them as misses left out of it.
+     - medium
+     - A record whose device and process stand on the list as a miss is written under ``build/fits_listed/``, and ``fit`` names the row and the folder.
+     - ``fit-6.1``, ``fit-6.2`` tests.
+   * - 32
+     - Inside an interactive ``sta``, ``paths`` stopped with "no section 'violators'". On a terminal Tcl writes standard output with CRLF line ends, and the session's capture of ``puts`` lines keeps them, while OpenSTA's own reports end in a bare newline. An empty section also ran on to the next end marker.
+     - medium
+     - The captured text has its CRLF line ends turned into newlines, and sections are found line by line on exact marker lines.
+     - ``interactive-1.1`` test (``sta`` through a pseudo-terminal, one path timed), ``paths-2.9`` to ``paths-2.12``, ``paths-3.7`` tests.
+   * - 33
+     - A failed ``paths`` run had already deleted the stage tables of the last good run, and ``correlate`` then stopped on a missing stage table.
+     - medium
+     - Each corner is timed in a fresh folder, which replaces the old one only when the corner succeeds. A failed run is kept as ``<corner>.failed`` for its log.
+     - ``paths-3.8``, ``paths-3.9`` tests.
+   * - 34
+     - ``direct`` at 1.20 V and 40 C stopped both ``io30_out`` decks at the first transient point ("timestep too small", on the gate antenna diode of the N clamp), and the same 2 of 8 decks failed at 17 of the 25 points of the convergence study (every supply from 1.05 to 1.65 V at 40 C, and -25, 5, 35 and 50 C at 1.20 V). ``write_path_spice`` gives the net of the bidirectional pad a pi resistance of 0.5 mOhm, and at 3.3 V its 2000 S stamp leaves a current roundoff of about 1.5 pA at the pad, above ngspice's abstol of 1 pA, so Newton, gmin stepping and source stepping all fail at scattered temperatures. The 1 mOhm of ``sg13g2_IOPadOut16mA`` runs, and fails at -40 and 40 C when set to 0.5 mOhm.
+     - high
+     - The bind step raises any pi resistance below 10 mOhm to 10 mOhm, a time constant of 0.04 fs on the 4 pF pad load. The path delays of both typical corners and of ``direct`` at 1.15 V and 25 C moved by 0.0015 percent at most.
+     - ``bind-1.14`` test; ``direct`` at 1.20 V and 40 C in ``.ci/run``; the convergence study of the method notes (``tests/studies/convergence.sh``, 25 points, none failed).
+   * - 35
+     - ``direct -vdd 0`` stopped with a message about the clock, and ``direct -temp -60`` ran 25 s before failing. A temperature outside -40 to 125 C was accepted with no word, and help printed two defaults for ``-workers`` and none for the built-in ``sweep -vdd`` grids.
+     - low
+     - A core supply outside the lv sweep grid is refused before any run, naming the grid. A temperature outside the shipped range is marked as extrapolated on the screen and in every file it reaches (device tables, fits records and reports, the direct report). Help prints the real defaults, and ``sweep`` prints the grids it runs.
+     - ``direct-4.*``, ``direct-5.*``, ``sweep-4.10``, ``sweep-4.11``, ``sweep-7.*``, ``sweep-8.*``, ``fit-6.3``, ``cli-2.*`` tests.
+   * - 36
+     - A failed run's error named "ngspice exited with an error" ahead of the first fault line of its log, so the "timestep too small" line of row 34 was not shown.
+     - low
+     - The pool names the first fault line of the log, and the exit status only where the log has none.
+     - ``pool-2.1.1`` test.

@@ -226,7 +226,7 @@ The slice (``tests/cases/padslice.v``) holds four short paths, each through its 
 
 ``paths`` reads both kit Liberty files of a shipped corner into OpenSTA, sets the ``Zero`` wire load, fails on any max_capacitance or max_slew violator and on any OpenSTA warning, and times every path to a rising and a falling endpoint. For each it writes the report, a stage table (thresholds, supplies and slews taken from each pin's own library header and ``related_power_pin``), and the deck of ``write_path_spice``, which gets a stub file of the kit cells for port order only.
 
-``write_path_spice`` places each gate in its own subcircuit, loaded by the Liberty pin capacitances of the next stage and feeding it through a unity voltage source, so each stage sees the ngspice waveform of the one before it and the load that the kit's table lookup sees. The bind step turns this deck into a runnable one. It puts the antenna shim ahead of the corner libraries, includes the kit netlists in place of the stubs, sets ``.temp`` and ties ``sub!``. It drives a pad input to its pin's own supply with the STA slew at that pin, presets the launching register through a first clock cycle, replaces the output port load with the SDC load, drops what ``write_path_spice`` adds on a driving pin, and writes one delay and one slew measure per stage at the pin's own threshold and supply. The step cap is 10 ps.
+``write_path_spice`` places each gate in its own subcircuit, loaded by the Liberty pin capacitances of the next stage and feeding it through a unity voltage source, so each stage sees the ngspice waveform of the one before it and the load that the kit's table lookup sees. The bind step turns this deck into a runnable one. It puts the antenna shim ahead of the corner libraries, includes the kit netlists in place of the stubs, sets ``.temp`` and ties ``sub!``. It drives a pad input to its pin's own supply with the STA slew at that pin, presets the launching register through a first clock cycle, replaces the output port load with the SDC load, raises any pi resistance below 10 mOhm to 10 mOhm, drops what ``write_path_spice`` adds on a driving pin, and writes one delay and one slew measure per stage at the pin's own threshold and supply. The step cap is 10 ps.
 
 ``correlate`` runs the bound decks through the pool and its cache, and compares every stage and whole path with OpenSTA on the kit's tables. The correlation factor k of a path and edge is the ngspice path delay over the STA path delay.
 
@@ -309,6 +309,13 @@ The drive check ties the pad netlist to its rating. At ``typ_1p20V_25C`` (tt, 1.
      - 30
 
 The worst error is 0.10 percent. With the output-stage NMOS length doubled in a copy of the pad netlist, the sink current of ``sg13g2_IOPadOut16mA`` falls to 9.60 mA, 40 percent low.
+
+Convergence over the supported range
+------------------------------------
+
+Every path deck runs at any core supply of the lv sweep grid and any temperature. ``tests/studies/convergence.sh`` runs ``bin/olpadpath direct`` on all eight path decks at a fixed list of 25 points, every 0.05 V from 1.05 to 1.65 V at 40 C and every 15 C from -40 to 125 C at 1.20 V. It is run outside CI, and CI keeps the point that first failed (1.20 V, 40 C).
+
+Before the bind step raised the pi resistances of ``write_path_spice`` below 10 mOhm to 10 mOhm, both ``io30_out`` decks stopped at the first transient point at 17 of the 25 points, and every other deck ran. With it, the study ran all 25 points with no failed run (the study script on the typ decks, 3 workers). The path delays at both typical corners and of ``direct`` at 1.15 V and 25 C moved by 0.0015 percent at most.
 
 Stage ratios between the typical corners
 ----------------------------------------

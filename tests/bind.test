@@ -109,6 +109,15 @@ test bind-1.13 {a deck whose supplies are not the corner's fails} -body {
         [dict create shim x corner_lines {} netlists {} temp 25 vdd 1.50 iovdd 3.30 loads {}]
 } -returnCodes error -result {bind: 'v3 out16_reg__VDD 0 1.200' does not hold the corner's VDD of 1.50 V}
 
+test bind-1.14 {a pi resistance below 10 mOhm is raised to it, a larger one stays} -body {
+    global fixturesDir kit casesDir
+    set emitted [regsub {RPI io30o_buf/X n1 1.000e-03} [read_text [file join $fixturesDir emitted_io30_out_fall.sp]] {RPI io30o_buf/X n1 2.5}]
+    set setting [dict create shim x corner_lines {} netlists {} temp 25 vdd 1.20 iovdd 3.30 \
+        loads [olpadpath::paths::sdc_loads [file join $casesDir padslice.sdc] 1e-12]]
+    set text [olpadpath::bind::deck $emitted [olpadpath::paths::read_stages [file join $fixturesDir stages_io30_out_fall.csv]] $setting]
+    lines_matching $text {^RPI (clk|io30o_buf__X|io30o_pad__pad) }
+} -result {{RPI clk n1 0.01} {RPI io30o_buf__X n1 2.5} {RPI io30o_pad__pad n1 0.01}}
+
 # MEASURES
 
 test bind-2.1 {a failed measure is an error, never a value} -body {

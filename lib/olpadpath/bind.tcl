@@ -1,6 +1,7 @@
 namespace eval olpadpath::bind {
     variable stepCap 10e-12
     variable settle 1e-9
+    variable piFloor 10e-3
 }
 
 # Instance and pin separators of OpenSTA become double underscores, because ngspice
@@ -80,6 +81,7 @@ proc olpadpath::bind::split_deck {text} {
 proc olpadpath::bind::deck {emitted stages setting} {
     variable stepCap
     variable settle
+    variable piFloor
     lassign [split_deck $emitted] source rest
     set first [lindex $stages 0]
     set last [lindex $stages end]
@@ -149,6 +151,13 @@ proc olpadpath::bind::deck {emitted stages setting} {
         }
         if {[regexp {^C1 n1 0 \S+$} $line] && [dict exists $loads $currentNet]} {
             set line [format "C1 n1 0 %g" [dict get $loads $currentNet]]
+        }
+
+        # Pi resistances below 10 mOhm are raised to it. write_path_spice gives a wire of the Zero wire
+        # load a milliohm or less (0.5 mOhm on the inout pad's net), and at 3.3 V such a stamp puts the
+        # current roundoff at the pad above ngspice's abstol, so the operating point fails at scattered corners.
+        if {[regexp {^(RPI \S+ n1) (\S+)$} $line -> head value] && [olpadpath::is_number $value] && $value < $piFloor} {
+            set line [format "%s %g" $head $piFloor]
         }
         set line [rename $line]
         if {[regexp {^v\d+ \S+__(VDD|vdd|iovdd) 0 (\S+)$} $line -> pin value]} {

@@ -25,17 +25,17 @@ Every ngspice run sets `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1` and gets a copy 
 
 ## Commands
 
-Commands run from `tclsh` as `bin/olpadpath COMMAND ?options?`, or inside `sta` as `olpadpath COMMAND ?options?` after `source bin/olpadpath.tcl`. `-help` on any command lists its options and defaults.
+Commands run from `tclsh` as `bin/olpadpath COMMAND ?options?`, or inside `sta` as `olpadpath COMMAND ?options?` after `source bin/olpadpath.tcl`. `-help` on any command lists its options and defaults. Each long command ends with the files it wrote and its elapsed time. A temperature outside -40 to 125 C is accepted and marked as extrapolated on the screen and in every file it reaches.
 
 | Command | Reads | Writes |
 |---|---|---|
 | `sweep` | the kit's device corner libraries | `build/devices/<corner>/<device>.csv`, raw runs under `build/devices/<corner>/raw/` |
-| `fit` | the device tables | `fits/<device>.<corner>.json`, `fits/screening.csv`, `reports/fit_<corner>.txt` |
+| `fit` | the device tables, `signoff/pending` | `fits/<device>.<corner>.json`, `fits/screening.csv`, `reports/fit_<corner>.txt`; a device and process listed as a miss goes to `build/fits_listed/` instead |
 | `playback` | the fits and tables, a model header deck | figures on standard output; run by signoff as a bench |
-| `paths` | the slice netlist, SDC and path list, the kit's Liberty | `build/paths/<corner>/` (OpenSTA log, report, stage table and emitted deck per path and edge) |
-| `correlate` | the path runs | bound decks under each path run, `build/paths/<corner>/k.csv`, `reports/correlate_<corner>.txt` |
+| `paths` | the slice netlist, SDC and path list, the kit's Liberty | `build/paths/<corner>/` (OpenSTA log, report, stage table and emitted deck per path and edge), replaced only when the corner succeeds; a failed run is left in `build/paths/<corner>.failed/` |
+| `correlate` | the path runs, `signoff/pending` | bound decks under each path run, `build/paths/<corner>/k.csv`, `reports/correlate_<corner>.txt`; every run left out must stand on the pending list |
 | `drive` | the kit's pad netlist and Liberty | pad sink and source currents against `drive_current`; run by signoff as a bench |
-| `direct` | the path runs of a shipped corner | the same decks run at another core supply and temperature, the measured side of the derate step |
+| `direct` | the path runs of a shipped corner | the same decks run at another core supply (within the lv sweep grid) and temperature, the measured side of the derate step; `reports/direct_<target>.txt` |
 | `pending` | `signoff/pending` | a check that every row parses and that no accuracy gate stands on it |
 
 The method, its figures and the runs that made them are in `doc/method.rst`. The design review table is in `doc/design_review.rst`.
