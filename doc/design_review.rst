@@ -178,9 +178,9 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - Each corner is timed in a fresh folder, which replaces the old one only when the corner succeeds. A failed run is kept as ``<corner>.failed`` for its log.
      - ``paths-3.8``, ``paths-3.9`` tests.
    * - 34
-     - ``direct`` at 1.20 V and 40 C stopped both ``io30_out`` decks at the first transient point ("timestep too small", on the gate antenna diode of the N clamp), and the same 2 of 8 decks failed at 17 of the 25 points of the convergence study (every supply from 1.05 to 1.65 V at 40 C, and -25, 5, 35 and 50 C at 1.20 V). ``write_path_spice`` gives the net of the bidirectional pad a pi resistance of 0.5 mOhm, and at 3.3 V its 2000 S stamp leaves a current roundoff of about 1.5 pA at the pad, above ngspice's abstol of 1 pA, so Newton, gmin stepping and source stepping all fail at scattered temperatures. The 1 mOhm of ``sg13g2_IOPadOut16mA`` runs, and fails at -40 and 40 C when set to 0.5 mOhm.
+     - ``direct`` at 1.20 V and 40 C stopped both ``io30_out`` decks at the first transient point ("timestep too small", on the gate antenna diode of the N clamp), and 2 of 8 decks failed at 17 of the 25 points of the convergence study: both ``io30_out`` decks at every supply from 1.05 to 1.65 V at 40 C and at 5, 35 and 50 C at 1.20 V, and both ``out16`` decks, whose pad net has 1 mOhm, at -25 C. ``write_path_spice`` gives the net of the bidirectional pad a pi resistance of 0.5 mOhm, and at 3.3 V its 2000 S stamp leaves a current roundoff of about 1.5 pA at the pad, above ngspice's abstol of 1 pA, so Newton, gmin stepping and source stepping all fail at scattered temperatures. The 1 mOhm of ``sg13g2_IOPadOut16mA`` runs, and fails at -40 and 40 C when set to 0.5 mOhm.
      - high
-     - The bind step raises any pi resistance below 10 mOhm to 10 mOhm, a time constant of 0.04 fs on the 4 pF pad load. The path delays of both typical corners and of ``direct`` at 1.15 V and 25 C moved by 0.0015 percent at most.
+     - The bind step raises any pi resistance below 10 mOhm to 10 mOhm, a time constant of 40 fs on the 4 pF pad load. The path delays of both typical corners and of ``direct`` at 1.15 V and 25 C moved by 0.0015 percent at most.
      - ``bind-1.14`` test; ``direct`` at 1.20 V and 40 C in ``.ci/run``; the convergence study of the method notes (``tests/studies/convergence.sh``, 25 points, none failed).
    * - 35
      - ``direct -vdd 0`` stopped with a message about the clock, and ``direct -temp -60`` ran 25 s before failing. A temperature outside -40 to 125 C was accepted with no word, and help printed two defaults for ``-workers`` and none for the built-in ``sweep -vdd`` grids.

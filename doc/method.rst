@@ -283,7 +283,7 @@ A path run named in ``-leave_out`` is kept out of k, of the worst path error and
      - 174.1 / 76.2
      - -56.26 %
 
-The median absolute stage error is 3.38 percent at ``typ_1p20V_25C`` and 3.21 percent at ``typ_1p50V_25C``. The pad output arcs are 7.3 to 11.7 percent slower in the kit's tables than in ngspice on the kit's schematic netlist, which matches the offset seen while scoping (``sg13g2_IOPadOut16mA`` at 1.2 V: 1747 and 1463 ps in ngspice against 1903 and 1637 ps in OpenSTA, rise and fall). Note that OpenSTA looks up the bidirectional pad at 4.37 pF, its own pin capacitance included, while ngspice sees 4 pF outside the cell.
+The median absolute stage error over the runs kept is 3.38 percent at ``typ_1p20V_25C`` and 5.39 percent at ``typ_1p50V_25C`` (3.21 percent there with the two left-out runs counted, as the figure was taken before it followed ``-leave_out``). The pad output arcs are 7.3 to 11.7 percent slower in the kit's tables than in ngspice on the kit's schematic netlist, which matches the offset seen while scoping (``sg13g2_IOPadOut16mA`` at 1.2 V: 1747 and 1463 ps in ngspice against 1903 and 1637 ps in OpenSTA, rise and fall). Note that OpenSTA looks up the bidirectional pad at 4.37 pF, its own pin capacitance included, while ngspice sees 4 pF outside the cell.
 
 The ``in`` and ``io30_in`` paths with a falling endpoint start on a rising pad. The ``sg13g2_LevelDown`` inverter runs from the core supply and trips long before the pad reaches its 1.65 V threshold, so the pad-to-core stage is -39.0 ps in ngspice against 66.7 ps in the table at 1.2 V. These arcs are printed on their own lines and kept out of the stage median. Their whole paths miss the 25 percent bound, so they are left out of the correlation figures and of k, and stand on ``signoff/pending`` with their errors.
 
@@ -315,7 +315,7 @@ Convergence over the supported range
 
 Every path deck runs at any core supply of the lv sweep grid and any temperature. ``tests/studies/convergence.sh`` runs ``bin/olpadpath direct`` on all eight path decks at a fixed list of 25 points, every 0.05 V from 1.05 to 1.65 V at 40 C and every 15 C from -40 to 125 C at 1.20 V. It is run outside CI, and CI keeps the point that first failed (1.20 V, 40 C).
 
-Before the bind step raised the pi resistances of ``write_path_spice`` below 10 mOhm to 10 mOhm, both ``io30_out`` decks stopped at the first transient point at 17 of the 25 points, and every other deck ran. With it, the study ran all 25 points with no failed run (the study script on the typ decks, 3 workers). The path delays at both typical corners and of ``direct`` at 1.15 V and 25 C moved by 0.0015 percent at most.
+Before the bind step raised the pi resistances of ``write_path_spice`` below 10 mOhm to 10 mOhm, 2 of the 8 decks stopped at the first transient point at 17 of the 25 points: both ``io30_out`` decks at 16 points, and both ``out16`` decks at 1.20 V and -25 C. With it, the study ran all 25 points with no failed run (``tests/studies/convergence.sh -workers 3`` on the ``typ_1p20V_25C`` and ``typ_1p50V_25C`` decks). The path delays at both typical corners and of ``direct`` at 1.15 V and 25 C moved by 0.0015 percent at most.
 
 Stage ratios between the typical corners
 ----------------------------------------
