@@ -72,4 +72,226 @@ test derate-3.3 {OpenSTA applies the written lines of an inverting cell to the i
         [regexp -line {^Warning} $log]
 } -result {1.0000 1.5000 0}
 
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# DEVICE CURRENTS
+
+# Table rows of one device at 0.13 um: currents rise with Vdd and fall with T, and NMOS and
+# PMOS differ by their scale, so every corner of the table differs
+proc device_rows {device scale} {
+    set rows {}
+    foreach temp {-40 25 125} {
+        foreach vdd {0.90 1.05 1.20 1.35 1.50 1.65} {
+            set mobility [expr {1.0 - 0.002 * ($temp - 25)}]
+            set idsat [expr {$scale * $mobility * 400.0 * ($vdd - 0.35) ** 1.3}]
+            lappend rows [dict create device $device corner tt length_um 0.13 length_role fit temp_c $temp vdd_v $vdd \
+                idsat_ua_um $idsat idhigh_ua_um [expr {0.8 * $idsat}] idlow_ua_um [expr {0.3 * $idsat * $vdd}] \
+                ideff_ua_um 0 vtsat_v [expr {0.36 - 0.0005 * ($temp - 25)}]]
+        }
+    }
+    return $rows
+}
+
+proc lv_test_models {} {
+    return [dict create n [dict create device sg13_lv_nmos rows [device_rows sg13_lv_nmos 1.0] record "" length 0.13] \
+        p [dict create device sg13_lv_pmos rows [device_rows sg13_lv_pmos 0.45] record "" length 0.13]]
+}
+
+test derate-4.1 {Ideff at a grid point is the mean of the table's Idhigh and Idlow} -body {
+    set rows [device_rows sg13_lv_nmos 1.0]
+    set row [lsearch -inline -regexp $rows {temp_c 25 vdd_v 1.20 }]
+    set current [olpadpath::derate::device_current $rows "" 0.13 25 1.20]
+    # Idsat = 400 * 0.85^1.3 = 323.82 uA/um; Ideff = 323.82 * (0.8 + 0.36) / 2 = 187.82 uA/um
+    list [format %.2f [dict get $current ideff]] [format %.2f [expr {(0.8 + 0.3 * 1.2) * [dict get $row idsat_ua_um] / 2}]] \
+        [dict get $current idlow_source]
+} -result {187.82 187.82 {table, no fit}}
+
+test derate-4.2 {CV/Ideff from 1.20 to 1.50 V at 25 C by hand, NMOS for a falling output and PMOS for a rising one} -body {
+    # Idsat = scale * 400 (Vdd - 0.35)^1.3; Ideff = Idsat (0.8 + 0.3 Vdd) / 2
+    # r = (1.5 / Ideff(1.5)) / (1.2 / Ideff(1.2)) = 1.25 * (0.85 / 1.15)^1.3 * (1.16 / 1.25) = 0.6749 * 1.16 = 0.7831
+    # the scale of each polarity cancels here; derate-4.3 tells the two edges apart
+    set models [lv_test_models]
+    set base [dict create vdd 1.20 temp 25]
+    set target [dict create vdd 1.50 temp 25]
+    set hand [expr {1.25 * pow(0.85 / 1.15, 1.3) * (1.16 / 1.25)}]
+    list [format %.4f $hand] [format %.4f [dict get [olpadpath::derate::stage_ratio $models fall $base $target] ratio]] \
+        [format %.4f [dict get [olpadpath::derate::stage_ratio $models rise $base $target] ratio]]
+} -result {0.7831 0.7831 0.7831}
+
+test derate-4.3 {a falling output takes the NMOS current and a rising output the PMOS current} -body {
+    set models [lv_test_models]
+    dict set models p rows [lmap row [dict get $models p rows] {
+        set gain [expr {1.0 + 0.5 * ([dict get $row vdd_v] - 0.9)}]
+        foreach column {idsat_ua_um idhigh_ua_um idlow_ua_um} {
+            dict set row $column [expr {[dict get $row $column] * $gain}]
+        }
+        set row
+    }]
+    set base [dict create vdd 1.20 temp 25]
+    set target [dict create vdd 1.50 temp 25]
+    # the PMOS currents gain a factor 1.3 / 1.15 from 1.20 to 1.50 V over the NMOS
+    set fall [dict get [olpadpath::derate::stage_ratio $models fall $base $target] ratio]
+    set rise [dict get [olpadpath::derate::stage_ratio $models rise $base $target] ratio]
+    list [format %.4f $fall] [format %.4f [expr {$fall / $rise}]] [format %.4f [expr {1.3 / 1.15}]]
+} -result {0.7831 1.1304 1.1304}
+
+test derate-4.4 {the scaling of a target is the geometric mean of the two edges' ratios} -body {
+    set models [lv_test_models]
+    set base [dict create vdd 1.20 temp 25]
+    set target [dict create vdd 1.40 temp 60]
+    set fall [dict get [olpadpath::derate::stage_ratio $models fall $base $target] ratio]
+    set rise [dict get [olpadpath::derate::stage_ratio $models rise $base $target] ratio]
+    expr {abs([olpadpath::derate::scaling $models $base $target] - sqrt($fall * $rise)) < 1e-12}
+} -result 1
+
+test derate-4.5 {a point in weak inversion takes Idlow from the table, another from f(X)} -body {
+    set record [olpadpath::fit::read_record [file join $casesDir fits_record.json]]
+    set rows [device_rows sg13_lv_nmos 1.0]
+    # Vdd/2 - Vtsat = 0.45 - 0.36 = 0.09 V < 0.154 V at 0.90 V; 0.75 - 0.36 = 0.39 V at 1.50 V
+    list [dict get [olpadpath::derate::device_current $rows $record 0.13 25 0.90] idlow_source] \
+        [dict get [olpadpath::derate::device_current $rows $record 0.13 25 1.50] idlow_source]
+} -result {{table, weak inversion} f(X)}
+
+# CORRELATION FACTORS AND KEYS
+
+proc factors_file {name text} {
+    set path [file join [scratch $name] k.csv]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test derate-5.1 {correlation factors read back by path and edge} -body {
+    set path [factors_file derate-k "# generated\npath,edge,sta_ns,ngspice_ns,k\nout16,rise,2.3396,2.1842,0.9336\nout16,fall,2.1014,1.9339,0.9203\n"]
+    set factors [olpadpath::derate::read_factors $path]
+    list [dict get $factors {out16 rise}] [dict get $factors {out16 fall}]
+} -result {0.9336 0.9203}
+
+test derate-5.2 {a garbled, empty or missing factor file fails} -body {
+    set garbled [factors_file derate-k-garbled "path,edge,sta_ns,ngspice_ns,k\nout16,up,2.3,2.1,0.93\n"]
+    set empty [factors_file derate-k-empty "path,edge,sta_ns,ngspice_ns,k\n"]
+    list [catch {olpadpath::derate::read_factors $garbled} one] $one [catch {olpadpath::derate::read_factors $empty} two] $two \
+        [catch {olpadpath::derate::read_factors [file join [scratch derate-k-none] k.csv]} three] $three
+} -match glob -result {1 {derate: * has a garbled row 'out16,up,2.3,2.1,0.93'} 1 {derate: * holds no correlation factor} 1 {derate: * does not exist; run correlate at the base corner first}}
+
+test derate-5.3 {the sense of a stage as OpenSTA keys it} -body {
+    lmap {from in out} {CLK rise fall A1 rise fall A0 fall fall} {
+        olpadpath::derate::sense [dict create from_pin $from in_edge $in out_edge $out]
+    }
+} -result {clock negative_unate positive_unate}
+
+test derate-5.4 {one timed output edge of an inverting cell goes under the other input key, and alone} -body {
+    list [olpadpath::derate::partial_lines in_nand negative_unate {rise 1.2}] \
+        [olpadpath::derate::partial_lines in_mux positive_unate {rise 1.2}] \
+        [olpadpath::derate::partial_lines in_reg clock {fall 1.2}]
+} -result {{{set_timing_derate -cell_delay -late -fall 1.200000 [get_cells in_nand]}} {{set_timing_derate -cell_delay -late -rise 1.200000 [get_cells in_mux]}} {{set_timing_derate -cell_delay -late -rise 1.200000 [get_cells in_reg]}}}
+
+test derate-5.5 {a lone factor past 2.0 is refused too} -body {
+    olpadpath::derate::partial_lines in_pad positive_unate {fall 2.0001}
+} -returnCodes error -result {derate: factor 2.0001 of in_pad fall exceeds 2.0, where OpenSTA warns (STA-0469); the target is refused}
+
+# THE COMMAND ON THE SLICE
+
+# A shipped corner's path runs, a k.csv of unequal factors, synthetic lv tables and a synthetic pad
+# stage table whose delays rise as the supply falls and the temperature rises, all corners unequal
+proc derate_setup {name} {
+    global casesDir
+    set dir [scratch $name]
+    set paths [file join $dir paths]
+    olpadpath::paths::run [dict create -kit ihp-sg13g2 -netlist [file join $casesDir padslice.v] \
+        -sdc [file join $casesDir padslice.sdc] -paths "" -corner typ_1p20V_25C -out $paths]
+    set lines [list "path,edge,sta_ns,ngspice_ns,k"]
+    set rows {}
+    set index 0
+    foreach run {in_rise io30_in_rise io30_out_fall io30_out_rise out16_fall out16_rise} {
+        regexp {^(.*)_(rise|fall)$} $run -> path edge
+        lappend lines [format "%s,%s,1.0,0.9,%.4f" $path $edge [expr {0.90 + 0.01 * [incr index]}]]
+        foreach stage [olpadpath::paths::read_stages [file join $paths typ_1p20V_25C $run stages.csv]] {
+            if {[dict get $stage library] ne "io"} {
+                continue
+            }
+            foreach vdd {1.05 1.20 1.35 1.50 1.65} {
+                foreach temp {-40 25 125} {
+                    lappend rows [dict merge [dict filter $stage key instance cell from_pin to_pin in_edge out_edge] \
+                        [dict create path $path edge $edge vdd_v $vdd temp_c $temp \
+                        delay_ns [format %.6f [expr {(1.0 + 0.1 * $index) * (1.0 + 0.002 * ($temp - 25)) * pow(1.2 / $vdd, 1.5)}]]]]
+                }
+            }
+        }
+    }
+    set channel [open [file join $paths typ_1p20V_25C k.csv] w]
+    puts $channel [join $lines \n]
+    close $channel
+    olpadpath::padtable::write [file join $dir padtable typ.csv] $rows [list "synthetic table of the derate tests"]
+    foreach {device scale} {sg13_lv_nmos 1.0 sg13_lv_pmos 0.45} {
+        olpadpath::sweep::write_table [olpadpath::sweep::table_path [file join $dir devices] tt $device] $device tt [device_rows $device $scale]
+    }
+    set pending [file join $dir pending]
+    set channel [open $pending w]
+    puts $channel "paths:in/fall      listed\npaths:io30_in/fall listed"
+    close $channel
+    return [dict create -kit ihp-sg13g2 -corner typ -base typ_1p20V_25C -paths $paths -tables [file join $dir devices] \
+        -fits [file join $dir fits] -padtable [file join $dir padtable] -netlist [file join $casesDir padslice.v] \
+        -sdc [file join $casesDir padslice.sdc] -leave_out {in_fall io30_in_fall} -pending $pending \
+        -out [file join $dir derate.sdc] -report [file join $dir reports] -compare none -cache [file join $dir cache] -workers 1]
+}
+
+test derate-6.1 {OpenSTA gives every path the delay its written ratios give, with no warning} -body {
+    set options [derate_setup derate-slice]
+    set result [olpadpath::derate::run [dict merge $options [dict create -vdd 1.40 -temp 60]]]
+    set text [read_text [dict get $options -out]]
+    list [dict size [dict get $result derated]] [dict get $result base] \
+        [llength [regexp -all -inline -line {^set_timing_derate} $text]] [regexp -line {^# io30o_reg: output rise} $text]
+} -result {6 typ_1p20V_25C 24 1}
+
+test derate-6.2 {the pad stage takes the table's ratio and k, a stdcell stage CV/Ideff and k} -body {
+    set options [derate_setup derate-ratios]
+    olpadpath::derate::run [dict merge $options [dict create -vdd 1.35 -temp 25]]
+    set text [read_text [dict get $options -out]]
+    # out16 rise is the sixth run, k = 0.96; its pad delay goes as (1.2 / Vdd)^1.5 = 0.83805 at 1.35 V
+    regexp -line {^set_timing_derate -cell_delay -late -rise (\S+) \[get_cells out16_pad\]$} $text -> pad
+    # a21oi A1 rise to Y fall in out16 rise (k 0.96): the NMOS CV/Ideff ratio from 1.20 to 1.35 V
+    set models [lv_test_models]
+    set nmos [dict get [olpadpath::derate::stage_ratio $models fall [dict create vdd 1.20 temp 25] [dict create vdd 1.35 temp 25]] ratio]
+    regexp -line {^set_timing_derate -cell_delay -late -rise (\S+) \[get_cells out16_nand\]$} $text -> nand
+    list [format %.5f $pad] [format %.5f [expr {0.96 * pow(1.2 / 1.35, 1.5)}]] [format %.5f $nand] [format %.5f [expr {0.96 * $nmos}]]
+} -match glob -result {0.80453 0.80453 * *}
+
+test derate-6.3 {a supply just past either end of the pad stage table is refused before any run} -body {
+    set options [derate_setup derate-range]
+    lmap vdd {1.04 1.66} {
+        list [catch {olpadpath::derate::run [dict merge $options [dict create -vdd $vdd -temp 25]]} message] $message
+    }
+} -match glob -result {{1 {derate: core supply 1.04 V is outside the supported range 1.05 to 1.65 V*}} {1 {derate: core supply 1.66 V is outside the supported range 1.05 to 1.65 V*}}}
+
+test derate-6.4 {a temperature past 125 C is marked as extrapolated in the SDC, one at 125 C is not} -body {
+    set options [derate_setup derate-hot]
+    lmap temp {125 126} {
+        olpadpath::derate::run [dict merge $options [dict create -vdd 1.35 -temp $temp]]
+        regexp -line {^# extrapolated: } [read_text [dict get $options -out]]
+    }
+} -result {0 1}
+
+test derate-6.5 {a run left out that the pending list does not hold fails} -body {
+    set options [derate_setup derate-unlisted]
+    olpadpath::derate::run [dict merge $options [dict create -vdd 1.35 -temp 25 -leave_out {in_fall io30_in_fall out16_rise}]]
+} -returnCodes error -match glob -result {correlate: -leave_out names out16_rise, but * has no row paths:out16/rise}
+
+test derate-6.6 {the base is the least scaling of the shipped corners, and never the target itself in a direct check} -body {
+    set models [lv_test_models]
+    set kit [olpadpath::kit::resolve ihp-sg13g2]
+    set shipped [olpadpath::paths::corners_of $kit typ]
+    set result {}
+    foreach {vdd temp compare} {1.25 25 none 1.45 25 none 1.50 25 none 1.50 25 direct 1.20 25 direct} {
+        lappend result [olpadpath::derate::choose_base $models $shipped [dict create vdd $vdd temp $temp] $compare]
+    }
+    set result
+} -result {typ_1p20V_25C typ_1p50V_25C typ_1p50V_25C typ_1p20V_25C typ_1p50V_25C}
+
 cleanupTests

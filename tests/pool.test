@@ -81,6 +81,23 @@ test pool-2.1.1 {a failed run names the first fault line of its log, not only th
     unset -nocomplain job deck message first
 } -match glob -result {1 [0-9]*}
 
+proc log_file {name text} {
+    set dir [file join $::scratchRoot $name]
+    file mkdir $dir
+    set path [file join $dir ngspice.log]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test pool-2.1.2 {a singular first matrix that gmin stepping solves is no fault, one left unsolved is} -body {
+    set solved [log_file pool-singular-solved "Warning: singular matrix:  check node out16_nand__y\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"]
+    set left [log_file pool-singular-left "Warning: singular matrix:  check node out16_nand__y\n\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"]
+    set late [log_file pool-singular-late "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node a\n"]
+    list [olpadpath::pool::log_faults $solved] [olpadpath::pool::log_faults $left] [olpadpath::pool::log_faults $late]
+} -result {{} {{Warning: singular matrix:  check node out16_nand__y}} {{Warning: singular matrix:  check node a}}}
+
 test pool-2.2 {a run that leaves no declared output fails} -setup {
     set job [pool_job no-output $dividerDeck {curves.txt}]
 } -body {

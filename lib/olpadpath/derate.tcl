@@ -76,3 +76,360 @@ proc olpadpath::derate::instance_lines {instance sense riseRatio fallRatio} {
     }
     return $lines
 }
+
+# DEVICE CURRENTS
+
+# Currents of one device at a temperature and supply: Idsat, Idhigh and Vtsat interpolated from
+# its table, Idlow from f(X) where the point is not in weak inversion, else from the table
+proc olpadpath::derate::device_current {rows record length temp vdd} {
+    set idsat [olpadpath::interp::figure $rows $length $temp $vdd idsat_ua_um]
+    set idhigh [olpadpath::interp::figure $rows $length $temp $vdd idhigh_ua_um]
+    set vtsat [olpadpath::interp::figure $rows $length $temp $vdd vtsat_v]
+    set flagged [olpadpath::fit::is_weak $vdd $vtsat $temp]
+    if {$flagged || $record eq ""} {
+        set idlow [olpadpath::interp::figure $rows $length $temp $vdd idlow_ua_um]
+        set source [expr {$flagged ? "table, weak inversion" : "table, no fit"}]
+    } else {
+        set idlow [olpadpath::fit::predict_idlow $record $temp $vdd $vtsat $idsat]
+        set source "f(X)"
+    }
+    if {!($idlow > 0 && $idhigh > 0)} {
+        error [format "derate: currents of %s um at %s V, %s C are not positive (Idhigh %g, Idlow %g uA/um)" $length $vdd $temp $idhigh $idlow]
+    }
+    return [dict create idsat $idsat idhigh $idhigh idlow $idlow ideff [expr {($idhigh + $idlow) / 2.0}] \
+        vtsat $vtsat flagged $flagged idlow_source $source]
+}
+
+# CV/Ideff of a same-domain stage at a target over its value at the base, for one output edge:
+# the NMOS current pulls a falling output, the PMOS current a rising one
+proc olpadpath::derate::stage_ratio {models edge base target} {
+    set device [dict get $models [expr {$edge eq "fall" ? "n" : "p"}]]
+    set here [device_current [dict get $device rows] [dict get $device record] [dict get $device length] \
+        [dict get $target temp] [dict get $target vdd]]
+    set there [device_current [dict get $device rows] [dict get $device record] [dict get $device length] \
+        [dict get $base temp] [dict get $base vdd]]
+    set ratio [expr {([dict get $target vdd] / [dict get $here ideff]) / ([dict get $base vdd] / [dict get $there ideff])}]
+    return [dict create ratio $ratio target $here base $there]
+}
+
+# Device models of the stdcell stages: the lv NMOS and PMOS at their nominal length, with
+# their fits records where fits/ holds one
+proc olpadpath::derate::lv_models {kit process tables fits} {
+    set models {}
+    foreach {polarity device} {n sg13_lv_nmos p sg13_lv_pmos} {
+        set rows [olpadpath::sweep::read_table [olpadpath::sweep::table_path $tables $process $device]]
+        set recordPath [olpadpath::fit::record_path $fits $device $process]
+        set record [expr {[file exists $recordPath] ? [olpadpath::fit::read_record $recordPath] : ""}]
+        set length [lindex [dict get $olpadpath::sweep::grids lv lengths] 0]
+        dict set models $polarity [dict create device $device rows $rows record $record length $length]
+    }
+    return $models
+}
+
+# Scaling of a target from a shipped corner: the geometric mean of the NMOS and PMOS CV/Ideff ratios
+proc olpadpath::derate::scaling {models base target} {
+    set product 1.0
+    foreach edge {fall rise} {
+        set product [expr {$product * [dict get [stage_ratio $models $edge $base $target] ratio]}]
+    }
+    return [expr {sqrt($product)}]
+}
+
+# Base corner of a target among the shipped corners; a check against direct runs never derates
+# a shipped target from itself, which would be no evidence
+proc olpadpath::derate::choose_base {models shipped target compare} {
+    set candidates {}
+    dict for {name corner} $shipped {
+        set same [expr {abs([dict get $corner vdd] - [dict get $target vdd]) < 1e-9 && abs([dict get $corner temp] - [dict get $target temp]) < 1e-9}]
+        if {$same && $compare eq "direct"} {
+            continue
+        }
+        lappend candidates [list $name [dict get $corner vdd] [scaling $models $corner $target]]
+    }
+    return [pick_base $candidates]
+}
+
+# Correlation factors of a shipped corner, {path edge} -> k
+proc olpadpath::derate::read_factors {path} {
+    if {![file readable $path]} {
+        error "derate: $path does not exist; run correlate at the base corner first"
+    }
+    set channel [open $path r]
+    set lines [lsearch -all -inline -not -regexp [split [string trim [read $channel]] \n] {^#}]
+    close $channel
+    if {[lindex $lines 0] ne "path,edge,sta_ns,ngspice_ns,k"} {
+        error "derate: $path has no k.csv header"
+    }
+    set factors {}
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] name edge sta ngspice k
+        if {[llength [split $line ,]] != 5 || $edge ni {rise fall} || ![olpadpath::is_number $k] || $k <= 0} {
+            error "derate: $path has a garbled row '$line'"
+        }
+        dict set factors [list $name $edge] $k
+    }
+    if {[dict size $factors] == 0} {
+        error "derate: $path holds no correlation factor"
+    }
+    return $factors
+}
+
+# Sense of a stage's arc as OpenSTA keys its derate
+proc olpadpath::derate::sense {stage} {
+    if {[dict get $stage from_pin] eq "CLK"} {
+        return clock
+    }
+    return [expr {[dict get $stage in_edge] eq [dict get $stage out_edge] ? "positive_unate" : "negative_unate"}]
+}
+
+# set_timing_derate lines of one instance where only some output edges are timed; an edge
+# with no ratio keeps the base delay
+proc olpadpath::derate::partial_lines {instance sense ratios} {
+    if {[dict size $ratios] == 2} {
+        return [instance_lines $instance $sense [dict get $ratios rise] [dict get $ratios fall]]
+    }
+    set edge [lindex [dict keys $ratios] 0]
+    set ratio [check_factor [dict get $ratios $edge] "$instance $edge"]
+    set key [expr {$sense eq "clock" ? "rise" : ($sense eq "negative_unate" ? ($edge eq "rise" ? "fall" : "rise") : $edge)}]
+    return [list [format "set_timing_derate -cell_delay -late -%s %.6f \[get_cells %s\]" $key $ratio $instance]]
+}
+
+# RUN
+
+# OpenSTA on the base corner's Liberty, the slice, its SDC and the derate file: stage tables per path and edge
+proc olpadpath::derate::sta_paths {corner options derateFile runs dir} {
+    set netlist [dict get $options -netlist]
+    lassign [olpadpath::paths::netlist_cells $netlist] top cells
+    set endpoints [olpadpath::paths::read_paths [file rootname $netlist].paths]
+    set lines [list "read_liberty [list [dict get $corner stdcell]]" "read_liberty [list [dict get $corner io]]" \
+        "read_verilog [list [file normalize $netlist]]" "link_design $top" \
+        "read_sdc [list [file normalize [dict get $options -sdc]]]" "set_wire_load_model -name Zero" \
+        "read_sdc [list [file normalize $derateFile]]"]
+    foreach run $runs {
+        regexp {^(.*)_(rise|fall)$} $run -> name edge
+        lappend lines "puts \"@@ path $name $edge\"" \
+            "report_checks -${edge}_to \[[dict get $endpoints $name]\] -path_delay max -fields {slew cap input_pins} -digits 6" \
+            "puts \"@@ end\""
+    }
+    file mkdir $dir
+    set script [file join $dir sta_derated.tcl]
+    set channel [open $script w]
+    puts $channel [join $lines \n]
+    close $channel
+    set log [olpadpath::paths::run_sta $script [file join $dir sta_derated.log]]
+    set delays {}
+    foreach run $runs {
+        regexp {^(.*)_(rise|fall)$} $run -> name edge
+        set stages [olpadpath::paths::stage_table $corner [olpadpath::paths::parse_report [olpadpath::paths::section $log "path $name $edge"]]]
+        set sum 0.0
+        foreach stage $stages {
+            set sum [expr {$sum + [dict get $stage sta_delay_ns]}]
+        }
+        dict set delays $run $sum
+    }
+    return $delays
+}
+
+proc olpadpath::derate::run {options} {
+    variable shippedTemperatures
+    set start [clock milliseconds]
+    set vdd [dict get $options -vdd]
+    set temp [dict get $options -temp]
+    foreach {name value} [list -vdd $vdd -temp $temp] {
+        if {![olpadpath::is_number $value]} {
+            error "derate: $name '$value' is not a number"
+        }
+    }
+    set tablePath [file join [dict get $options -padtable] [dict get $options -corner].csv]
+    set padRows [olpadpath::padtable::read $tablePath]
+    set supplies [lsort -real -unique [lmap row $padRows {dict get $row vdd_v}]]
+    set low [lindex $supplies 0]
+    set high [lindex $supplies end]
+    if {$vdd < $low - 1e-9 || $vdd > $high + 1e-9} {
+        error "derate: core supply $vdd V is outside the supported range $low to $high V (the pad stage table, $tablePath); it is refused, never extrapolated"
+    }
+    set notes {}
+    set note [olpadpath::extrapolation_note [list $temp]]
+    if {$note ne ""} {
+        lappend notes $note
+        puts "derate: $note"
+    }
+
+    # base corner
+    set kit [olpadpath::kit::resolve [dict get $options -kit]]
+    set shipped [olpadpath::paths::corners_of $kit [dict get $options -corner]]
+    set process [dict get [lindex [dict values $shipped] 0] process]
+    set models [lv_models $kit $process [dict get $options -tables] [dict get $options -fits]]
+    set target [dict create vdd $vdd temp $temp]
+    set base [dict get $options -base]
+    if {$base eq ""} {
+        set base [choose_base $models $shipped $target [dict get $options -compare]]
+    } elseif {![dict exists $shipped $base]} {
+        error "derate: -base $base is not a shipped corner of [dict get $options -corner] ([join [dict keys $shipped] {, }])"
+    }
+    set baseCorner [dict get $shipped $base]
+    set scale [scaling $models $baseCorner $target]
+    set distance [expr {$temp - [dict get $baseCorner temp]}]
+
+    # stage ratios and correlation factors
+    set folder [file join [dict get $options -paths] $base]
+    set factors [read_factors [file join $folder k.csv]]
+    set leaveOut [dict get $options -leave_out]
+    olpadpath::correlate::check_leave_out $leaveOut [dict get $options -pending]
+    set runs {}
+    foreach pathDir [lsort [glob -nocomplain -directory $folder -type d *_rise *_fall]] {
+        if {[file tail $pathDir] ni $leaveOut} {
+            lappend runs [file tail $pathDir]
+        }
+    }
+    if {[llength $runs] == 0} {
+        error "derate: $folder holds no path run to derate; run paths first"
+    }
+    set instances {}
+    set members {}
+    set baseSta {}
+    set factorOf {}
+    set timed {}
+    set groups {}
+    set flagged {}
+    foreach run $runs {
+        regexp {^(.*)_(rise|fall)$} $run -> name edge
+        if {![dict exists $factors [list $name $edge]]} {
+            error "derate: [file join $folder k.csv] has no factor for $run"
+        }
+        set k [dict get $factors [list $name $edge]]
+        set comment [list [format "# %s: base %s, k %.4f" $run $base $k]]
+        dict set baseSta $run 0.0
+        foreach stage [olpadpath::paths::read_stages [file join $folder $run stages.csv]] {
+            set outEdge [dict get $stage out_edge]
+            if {[dict get $stage library] eq "io"} {
+                set ratio [olpadpath::padtable::ratio $padRows $name $edge $vdd $temp [dict get $baseCorner vdd] [dict get $baseCorner temp]]
+                set how "pad stage table"
+            } else {
+                set result [stage_ratio $models $outEdge $baseCorner $target]
+                set ratio [dict get $result ratio]
+                set device [dict get $models [expr {$outEdge eq "fall" ? "n" : "p"}] device]
+                set how "CV/Ideff $device"
+                if {[dict get $result target flagged]} {
+                    dict set flagged $device [format "Idlow of %s at %s V, %s C from the table (weak inversion)" $device $vdd $temp]
+                    append how ", Idlow from the table"
+                }
+            }
+            set instance [dict get $stage instance]
+            dict set members $name $instance 1
+            dict set instances $instance sense [sense $stage]
+            dict set instances $instance ratios $outEdge [expr {$k * $ratio}]
+            lappend comment [format "#   %-12s %-8s %s->%s out %-4s r %.4f (%s)" $instance [dict get $stage cell] \
+                [dict get $stage from_pin] [dict get $stage to_pin] $outEdge $ratio $how]
+            dict lappend timed $run [list $instance $outEdge [dict get $stage sta_delay_ns]]
+            dict set baseSta $run [expr {[dict get $baseSta $run] + [dict get $stage sta_delay_ns]}]
+        }
+        dict set factorOf $run $k
+        dict set groups $name [concat [expr {[dict exists $groups $name] ? [dict get $groups $name] : {}}] $comment]
+    }
+
+    # delays the written lines give; a register's two edges share the mean of their factors
+    set predicted {}
+    dict for {run stages} $timed {
+        set sum 0.0
+        foreach item $stages {
+            lassign $item instance outEdge delay
+            set ratios [dict get $instances $instance ratios]
+            set factor [dict get $ratios $outEdge]
+            if {[dict get $instances $instance sense] eq "clock" && [dict size $ratios] == 2} {
+                set factor [expr {([dict get $ratios rise] + [dict get $ratios fall]) / 2.0}]
+            }
+            set sum [expr {$sum + $delay * $factor}]
+        }
+        dict set predicted $run $sum
+    }
+
+    # SDC
+    set lines [list [format "# generated by bin/olpadpath derate: %s at %s V, %s C from the shipped corner %s (CV/Ideff scaling %.4f, %+g C from its temperature)" \
+        $process $vdd $temp $base $scale $distance]]
+    foreach text [concat $notes [dict values $flagged]] {
+        lappend lines "# $text"
+    }
+    dict for {name comment} $groups {
+        lappend lines "" {*}$comment
+        foreach instance [dict keys [dict get $members $name]] {
+            set info [dict get $instances $instance]
+            lappend lines {*}[partial_lines $instance [dict get $info sense] [dict get $info ratios]]
+        }
+    }
+    set out [dict get $options -out]
+    if {$out eq ""} {
+        set out [file join build derate derate_${vdd}_${temp}.sdc]
+    }
+    file mkdir [file dirname $out]
+    set channel [open $out w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    # OpenSTA reads it, and must give the delays the ratios were written for
+    set derated [sta_paths $baseCorner $options $out $runs [file join [file dirname $out] sta_${vdd}_${temp}]]
+    set report [list "# generated by bin/olpadpath derate: OpenSTA on $base with $out" "" \
+        [format "%-14s %10s %8s %12s %12s" run "base STA" k predicted "OpenSTA"]]
+    foreach run $runs {
+        regexp {^(.*)_(rise|fall)$} $run -> name edge
+        set want [dict get $predicted $run]
+        set got [dict get $derated $run]
+        if {abs($got / $want - 1) > 1e-3} {
+            error [format "derate: OpenSTA gives %s %.1f ps with %s, where the ratios give %.1f ps; the derate keys do not act as written" \
+                $run [expr {1000 * $got}] $out [expr {1000 * $want}]]
+        }
+    }
+
+    # direct ngspice runs of the same decks at the target
+    set results {}
+    set compare [dict get $options -compare]
+    if {$compare eq "direct"} {
+        set own ""
+        dict for {name corner} $shipped {
+            if {abs([dict get $corner vdd] - $vdd) < 1e-9 && abs([dict get $corner temp] - $temp) < 1e-9} {
+                set own $name
+            }
+        }
+        if {$own eq $base} {
+            error "derate: the target is the base corner $base itself, which is no evidence; name another -base"
+        }
+        set deckBase [expr {$own eq "" ? $base : $own}]
+        set results [olpadpath::direct::measure $kit $deckBase $vdd $temp [dict merge $options [dict create -skip $leaveOut]]]
+    } elseif {$compare ne "none"} {
+        error "derate: -compare is 'direct' or 'none', not '$compare'"
+    }
+
+    set errors {}
+    foreach run $runs {
+        set line [format "%-14s %10.1f %8.4f %12.1f %12.1f" $run [expr {1000 * [dict get $baseSta $run]}] \
+            [dict get $factorOf $run] [expr {1000 * [dict get $predicted $run]}] [expr {1000 * [dict get $derated $run]}]]
+        if {[dict size $results] > 0} {
+            if {![dict exists $results $run]} {
+                error "derate: the direct runs hold no $run"
+            }
+            set measured [dict get $results $run ngspice_path_ns]
+            set error [expr {100 * ([dict get $derated $run] - $measured) / $measured}]
+            dict set errors $run $error
+            append line [format "   ngspice %10.1f   error %+7.2f %%" [expr {1000 * $measured}] $error]
+        }
+        lappend report $line
+    }
+    if {[dict size $results] > 0} {
+        lappend report "" [olpadpath::report::histogram "derated path errors at $vdd V, $temp C" [dict values $errors] 1.0 10.0]
+    }
+    set text [join $report \n]
+    puts $text
+    set reportPath [file join [dict get $options -report] derate_${process}_${vdd}V_${temp}C.txt]
+    file mkdir [file dirname $reportPath]
+    set channel [open $reportPath w]
+    puts $channel $text
+    close $channel
+    dict for {run error} $errors {
+        puts [format "derated_error_pct_%s = %.4f" $run $error]
+    }
+    if {[dict size $results] > 0} {
+        puts [format "derated_error_worst_pct = %.4f" [expr {abs([olpadpath::fit::worst [dict values $errors]])}]]
+    }
+    olpadpath::report::done derate [list $out $reportPath] $start
+    return [dict create sdc $out base $base predicted $predicted derated $derated errors $errors]
+}

@@ -41,17 +41,88 @@ proc olpadpath::direct::report_lines {base vdd temp results} {
     return $lines
 }
 
-# The base corner's path decks run at another core supply and temperature
-proc olpadpath::direct::run {options} {
-    set start [clock milliseconds]
-    set vdd [dict get $options -vdd]
-    set temp [dict get $options -temp]
+# Supply and temperature of a direct run, checked before any run
+proc olpadpath::direct::check_point {vdd temp} {
     foreach {name value} [list -vdd $vdd -temp $temp] {
         if {![olpadpath::is_number $value]} {
             error "direct: $name '$value' is not a number"
         }
     }
     check_supply $vdd
+}
+
+# Bound decks of a base corner's path runs at a core supply and temperature, as pool jobs. Each
+# run goes in its own folder under its path run, named by process, supply and temperature.
+proc olpadpath::direct::jobs {kit base vdd temp options} {
+    check_point $vdd $temp
+    if {![dict exists $kit liberty_corners $base]} {
+        error "direct: $base is not a shipped corner"
+    }
+    set corner [dict get $kit liberty_corners $base]
+    set folder [file normalize [file join [dict get $options -paths] $base]]
+    if {![file isdirectory $folder]} {
+        error "direct: $folder does not exist; run paths -corner $base first"
+    }
+    set pathDirs [lsort [glob -nocomplain -directory $folder -type d *_rise *_fall]]
+    if {[llength $pathDirs] == 0} {
+        error "direct: $folder holds no path run; run paths first"
+    }
+    set names [lmap pathDir $pathDirs {file tail $pathDir}]
+    set skip [expr {[dict exists $options -skip] ? [dict get $options -skip] : {}}]
+    foreach name $skip {
+        if {$name ni $names} {
+            error "direct: skipped path run '$name' is not in $folder (runs: [join $names {, }])"
+        }
+    }
+
+    set target [format "%s_%sV_%sC" [dict get $corner process] $vdd $temp]
+    set shim [olpadpath::shim::write $kit [file join $folder antenna_shim.lib]]
+    set setting [dict create shim $shim corner_lines [olpadpath::kit::corner_lines $kit [dict get $corner process]] \
+        netlists [list [dict get $kit netlists stdcell] [dict get $kit netlists io]] temp $temp \
+        vdd $vdd iovdd [dict get $corner iovdd] loads [olpadpath::paths::sdc_loads [dict get $options -sdc] 1e-12]]
+    set jobs {}
+    foreach pathDir $pathDirs {
+        if {[file tail $pathDir] in $skip} {
+            continue
+        }
+        set channel [open [file join $pathDir emitted.sp] r]
+        set emitted [read $channel]
+        close $channel
+        lassign [olpadpath::bind::retarget $emitted [olpadpath::paths::read_stages [file join $pathDir stages.csv]] \
+            [dict get $corner vdd] $vdd] emitted stages
+        set job [olpadpath::correlate::bind_job $kit $corner $pathDir [file join $pathDir $target] $emitted $stages $setting $vdd]
+        lappend jobs [dict merge $job [dict create vdd $vdd temp $temp]]
+    }
+    if {[llength $jobs] == 0} {
+        error "direct: every path run of $folder is skipped"
+    }
+    return $jobs
+}
+
+# Figures of finished direct jobs by path run name
+proc olpadpath::direct::results {jobs} {
+    set results {}
+    foreach job $jobs {
+        dict set results [dict get $job name] [dict merge [olpadpath::correlate::figures $job] \
+            [dict create path [dict get $job path] edge [dict get $job edge]]]
+    }
+    return $results
+}
+
+# The base corner's path decks run at another core supply and temperature, without a report.
+# Options are -paths, -sdc, -cache, -workers and -skip, a list of path runs (NAME_EDGE) not run.
+proc olpadpath::direct::measure {kit base vdd temp options} {
+    set jobs [jobs $kit $base $vdd $temp $options]
+    olpadpath::pool::run $jobs -workers [dict get $options -workers] -label direct -cache [dict get $options -cache]
+    return [results $jobs]
+}
+
+# A direct run with its report
+proc olpadpath::direct::run {options} {
+    set start [clock milliseconds]
+    set vdd [dict get $options -vdd]
+    set temp [dict get $options -temp]
+    check_point $vdd $temp
     set note [olpadpath::extrapolation_note [list $temp]]
     if {$note ne ""} {
         puts "direct: $note"
@@ -62,42 +133,12 @@ proc olpadpath::direct::run {options} {
     if {$base eq ""} {
         set base [nearest_base $kit [dict get $options -corner] $vdd]
     }
-    if {![dict exists $kit liberty_corners $base]} {
-        error "direct: $base is not a shipped corner"
-    }
-    set corner [dict get $kit liberty_corners $base]
-    set folder [file normalize [file join [dict get $options -paths] $base]]
-    if {![file isdirectory $folder]} {
-        error "direct: $folder does not exist; run paths -corner $base first"
-    }
-    set target [format "%s_%sV_%sC" [dict get $corner process] $vdd $temp]
-    set shim [olpadpath::shim::write $kit [file join $folder antenna_shim.lib]]
-    set setting [dict create shim $shim corner_lines [olpadpath::kit::corner_lines $kit [dict get $corner process]] \
-        netlists [list [dict get $kit netlists stdcell] [dict get $kit netlists io]] temp $temp \
-        vdd $vdd iovdd [dict get $corner iovdd] loads [olpadpath::paths::sdc_loads [dict get $options -sdc] 1e-12]]
-
-    set jobs {}
-    foreach pathDir [lsort [glob -nocomplain -directory $folder -type d *_rise *_fall]] {
-        set channel [open [file join $pathDir emitted.sp] r]
-        set emitted [read $channel]
-        close $channel
-        lassign [olpadpath::bind::retarget $emitted [olpadpath::paths::read_stages [file join $pathDir stages.csv]] \
-            [dict get $corner vdd] $vdd] emitted stages
-        lappend jobs [olpadpath::correlate::bind_job $kit $corner $pathDir [file join $pathDir $target] $emitted $stages $setting $vdd]
-    }
-    if {[llength $jobs] == 0} {
-        error "direct: $folder holds no path run; run paths first"
-    }
-    olpadpath::pool::run $jobs -workers [dict get $options -workers] -label direct -cache [dict get $options -cache]
-
-    set results {}
-    foreach job $jobs {
-        dict set results [dict get $job name] [olpadpath::correlate::figures $job]
-    }
+    set results [measure $kit $base $vdd $temp $options]
     set text [join [report_lines $base $vdd $temp $results] \n]
     puts $text
 
-    set path [file join [dict get $options -report] direct_$target.txt]
+    set corner [dict get $kit liberty_corners $base]
+    set path [file join [dict get $options -report] [format "direct_%s_%sV_%sC.txt" [dict get $corner process] $vdd $temp]]
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel $text

@@ -86,6 +86,45 @@ namespace eval olpadpath {
                 -workers "" "parallel ngspice runs (default: number of cores)"
             }
         }
+        derate {
+            summary "set_timing_derate lines that carry a shipped corner's paths to a core supply and temperature"
+            options {
+                -kit ihp-sg13g2 "kit name"
+                -vdd "" "core supply in V, within the supplies of the pad stage table (1.05 to 1.65 V with its default grid); a factor above 2.0 is refused"
+                -temp "" "temperature in C; outside -40 to 125 C it is marked as extrapolated"
+                -corner typ "process of the shipped corners"
+                -base "" "shipped corner derated from (default: the least CV/Ideff scaling)"
+                -paths build/paths "folder of the path runs, with k.csv of each shipped corner"
+                -tables build/devices "folder of the device tables"
+                -fits fits "folder of the fits"
+                -padtable build/padtable "folder of the pad stage delay tables"
+                -netlist tests/cases/padslice.v "Verilog netlist of the slice"
+                -sdc tests/cases/padslice.sdc "constraints of the slice"
+                -leave_out "in_fall io30_in_fall" "path runs (NAME_EDGE) left out, each listed on the pending list as paths:NAME/EDGE"
+                -pending signoff/pending "the pending list"
+                -out "" "the derate SDC (default: build/derate/derate_VDD_TEMP.sdc)"
+                -report reports "folder of the derate report"
+                -compare none "direct: also run the same decks in ngspice at the target and print the errors"
+                -cache build/cache "folder of the ngspice result cache"
+                -workers "" "parallel ngspice runs (default: number of cores)"
+            }
+        }
+        padtable {
+            summary "run a shipped corner's path decks on a grid of core supply and temperature and tabulate the pad stage delays"
+            options {
+                -kit ihp-sg13g2 "kit name"
+                -corner typ "process of the shipped corners, every one of which must be a grid point"
+                -base typ_1p20V_25C "shipped corner whose decks are run"
+                -vdd {1.05 1.10 1.15 1.20 1.35 1.50 1.65} "core supplies in V, within the lv sweep grid"
+                -temp {-40 25 125} "three temperatures in C"
+                -skip {in_fall io30_in_fall} "path runs (NAME_EDGE) not run, whose pad stage delay is not positive"
+                -paths build/paths "folder of the path runs"
+                -sdc tests/cases/padslice.sdc "constraints of the slice, for the port loads"
+                -out build/padtable "folder of the table, PROCESS.csv"
+                -cache build/cache "folder of the ngspice result cache"
+                -workers "" "parallel ngspice runs (default: number of cores)"
+            }
+        }
         drive {
             summary "pad sink and source currents against the Liberty drive_current (a signoff bench)"
             options {
@@ -123,7 +162,7 @@ proc olpadpath::extrapolation_note {temps} {
     return "extrapolated: [join [lmap temp $outside {string cat $temp " C"}] { and }] $verb outside the $low to $high C of the shipped corners"
 }
 
-foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate shim drive interp derate direct stagemap} {
+foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate shim drive interp derate direct padtable stagemap} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -209,6 +248,11 @@ proc olpadpath::main {arguments} {
         correlate {return [olpadpath::correlate::run $options]}
         drive {return [olpadpath::drive::run $options]}
         direct {return [olpadpath::direct::run $options]}
+        padtable {return [olpadpath::padtable::run $options]}
+        derate {
+            olpadpath::derate::run $options
+            return
+        }
     }
 }
 

@@ -35,13 +35,22 @@ proc olpadpath::pool::log_faults {log} {
         return [list "no log"]
     }
     set faults {}
+    set singular ""
     set channel [open $log r]
     while {[gets $channel line] >= 0} {
-        if {[regexp -nocase {^\s*error|timestep too small|simulation\(s\) aborted|no such vector|cannot recover|singular matrix|fatal} $line]} {
+        if {[regexp -nocase {^\s*error|timestep too small|simulation\(s\) aborted|no such vector|cannot recover|fatal} $line]} {
             lappend faults [string trim $line]
+        } elseif {[regexp -nocase {singular matrix} $line]} {
+            set singular [string trim $line]
+        } elseif {$singular ne "" && [regexp -nocase {^\s*Note: (dynamic gmin|true gmin|source) stepping completed} $line]} {
+            # a singular first matrix of the operating point that gmin or source stepping then solved
+            set singular ""
         }
     }
     close $channel
+    if {$singular ne ""} {
+        lappend faults $singular
+    }
     return $faults
 }
 

@@ -1,0 +1,306 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set kit [olpadpath::kit::resolve ihp-sg13g2]
+
+# Synthetic table whose corners all differ: delay = g(Vdd) h(T), with g convex in Vdd
+# {2.0 1.6 1.4 1.3 1.25} ns at 1.05 to 1.65 V and h = 1 + 0.002 (T - 25) + 1e-5 (T - 25)^2.
+# The monotone cubic scales with a positive factor and the quadratic is exact on h, so the
+# hand values below are g's Hermite value times h. io30_out rise is twice out16 rise.
+proc synthetic_rows {} {
+    set rows {}
+    foreach {path scale} {out16 1.0 io30_out 2.0} {
+        foreach vdd {1.05 1.20 1.35 1.50 1.65} g {2.0 1.6 1.4 1.3 1.25} {
+            foreach temp {-40 25 125} {
+                set h [expr {1 + 0.002 * ($temp - 25) + 1e-5 * ($temp - 25) ** 2}]
+                lappend rows [dict create path $path edge rise instance ${path}_pad cell sg13g2_IOPadOut16mA \
+                    from_pin c2p to_pin pad in_edge rise out_edge rise vdd_v $vdd temp_c $temp \
+                    delay_ns [format %.9f [expr {$scale * $g * $h}]]]
+            }
+        }
+    }
+    return $rows
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Synthetic table on file, changed by a map over its text
+proc table_file {name {map {}}} {
+    set path [file join [scratch padtable-$name] table.csv]
+    olpadpath::padtable::write $path [synthetic_rows] {"synthetic table"}
+    write_text $path [string map $map [read_text $path]]
+    return $path
+}
+
+# INTERPOLATION
+
+test padtable-1.1 {off the grid in both axes: 1.275 V between 1.20 and 1.35, -7.5 C between -40 and 25} -body {
+    # g: tangents -2.0 and -1.0 ns/V at 1.20 and 1.35 V, so at the mid-point
+    # 0.5 x 1.6 + 0.125 x 0.15 x -2.0 + 0.5 x 1.4 - 0.125 x 0.15 x -1.0 = 1.48125;
+    # h(-7.5) = 1 - 0.065 + 0.0105625 = 0.9455625
+    format %.9f [olpadpath::padtable::delay [synthetic_rows] out16 rise 1.275 -7.5]
+} -result [format %.9f [expr {1.48125 * 0.9455625}]]
+
+test padtable-1.2 {in the last interval of both axes: 1.575 V and 75 C} -body {
+    # g: tangents -0.5 and -1/3 ns/V at 1.50 and 1.65 V, so
+    # 0.5 x 1.3 + 0.125 x 0.15 x -0.5 + 0.5 x 1.25 - 0.125 x 0.15 x -1/3 = 1.271875; h(75) = 1.125
+    format %.9f [olpadpath::padtable::delay [synthetic_rows] out16 rise 1.575 75]
+} -result [format %.9f [expr {1.271875 * 1.125}]]
+
+test padtable-1.3 {the path and edge select their own rows} -body {
+    format %.9f [olpadpath::padtable::delay [synthetic_rows] io30_out rise 1.575 75]
+} -result [format %.9f [expr {2 * 1.271875 * 1.125}]]
+
+test padtable-1.4 {a temperature past 125 C is extrapolated on the quadratic, and the grid names the range} -body {
+    # h(150) = 1 + 0.25 + 0.15625
+    list [format %.9f [olpadpath::padtable::delay [synthetic_rows] out16 rise 1.50 150]] \
+        [olpadpath::padtable::grid [synthetic_rows]]
+} -result [list [format %.9f [expr {1.3 * 1.40625}]] {vdd {1.05 1.2 1.35 1.5 1.65} temp {-40 25 125}}]
+
+test padtable-1.5 {the ratio at either base is exactly 1, and off the base it is the quotient of the hand values} -body {
+    set rows [synthetic_rows]
+    list [olpadpath::padtable::ratio $rows out16 rise 1.20 25 1.20 25] \
+        [olpadpath::padtable::ratio $rows out16 rise 1.50 25 1.50 25] \
+        [format %.9f [olpadpath::padtable::ratio $rows out16 rise 1.275 -7.5 1.20 25]]
+} -result [list 1.0 1.0 [format %.9f [expr {1.48125 * 0.9455625 / 1.6}]]]
+
+test padtable-1.6 {1.05 and 1.65 V give the table values at the ends of the grid} -body {
+    lmap vdd {1.05 1.65} {format %.9f [olpadpath::padtable::delay [synthetic_rows] out16 rise $vdd 25]}
+} -result {2.000000000 1.250000000}
+
+# REFUSALS
+
+test padtable-2.1 {a supply just past either end of the grid is refused} -body {
+    lmap vdd {1.0499 1.6501} {
+        catch {olpadpath::padtable::delay [synthetic_rows] out16 rise $vdd 25} message
+        set message
+    }
+} -result {{padtable: core supply 1.0499 V is outside the table's 1.05 to 1.65 V} {padtable: core supply 1.6501 V is outside the table's 1.05 to 1.65 V}}
+
+test padtable-2.2 {a zero or negative pad stage delay fails, wherever it stands on the grid} -body {
+    lmap {index value} {0 0.000000 29 -0.036000} {
+        set rows [synthetic_rows]
+        set row [lindex $rows $index]
+        dict set row delay_ns $value
+        lset rows $index $row
+        catch {olpadpath::padtable::delay $rows [dict get $row path] rise 1.3 25} message
+        set message
+    }
+} -result {{padtable: the pad stage of out16 rise is 0.000000 ns at 1.05 V, -40 C; a ratio needs a positive delay} {padtable: the pad stage of io30_out rise is -0.036000 ns at 1.65 V, 125 C; a ratio needs a positive delay}}
+
+test padtable-2.3 {a path or edge that the table lacks fails} -body {
+    lmap {path edge} {out16 fall in rise} {
+        catch {olpadpath::padtable::delay [synthetic_rows] $path $edge 1.3 25} message
+        set message
+    }
+} -result {{padtable: the table has no pad stage of out16 fall} {padtable: the table has no pad stage of in rise}}
+
+test padtable-2.4 {a garbled or missing supply or temperature fails} -body {
+    lmap {vdd temp} {1.3x 25 "" 25 1.3 nan 1.3 ""} {
+        catch {olpadpath::padtable::delay [synthetic_rows] out16 rise $vdd $temp} message
+        set message
+    }
+} -result {{padtable: supply '1.3x' is not a number} {padtable: supply '' is not a number} {padtable: temperature 'nan' is not a number} {padtable: temperature '' is not a number}}
+
+# READER
+
+test padtable-3.1 {a written table reads back row for row} -body {
+    set rows [olpadpath::padtable::read [table_file roundtrip]]
+    list [llength $rows] [expr {$rows eq [synthetic_rows]}]
+} -result {30 1}
+
+test padtable-3.2 {a missing file fails} -body {
+    olpadpath::padtable::read [file join [scratch padtable-missing] typ.csv]
+} -returnCodes error -match glob -result {padtable: table */typ.csv does not exist; run padtable first}
+
+test padtable-3.3 {a file of another command, or a wrong column line, fails} -body {
+    list [catch {olpadpath::padtable::read [table_file first {"# generated by bin/olpadpath padtable" "# generated by bin/olpadpath direct"}]} message] $message \
+        [catch {olpadpath::padtable::read [table_file header {,delay_ns ,delay_ps}]} message] $message
+} -match glob -result {1 {padtable: * is not a pad stage table; its first line is '# generated by bin/olpadpath direct: synthetic table'} 1 {padtable: * has the header 'path,edge,instance,cell,from_pin,to_pin,in_edge,out_edge,vdd_v,temp_c,delay_ps' where 'path,edge,instance,cell,from_pin,to_pin,in_edge,out_edge,vdd_v,temp_c,delay_ns' is expected}}
+
+test padtable-3.4 {a garbled, non-finite or missing number, a short row, or an unknown edge fails} -body {
+    lmap map {{,1.600000000 ,1.6O0000000} {,1.600000000 ,nan} {,1.600000000 ,inf} {,1.600000000 ,} {,1.35, ,1.3x,} {,125, ,}
+            {out16,rise, out16,rize,}} {
+        catch {olpadpath::padtable::read [table_file garbled $map]} message
+        regsub {^padtable: \S+ } $message {padtable: TABLE }
+    }
+} -result {{padtable: TABLE has delay_ns '1.6O0000000' for out16 rise, not a finite number} {padtable: TABLE has delay_ns 'nan' for out16 rise, not a finite number} {padtable: TABLE has delay_ns 'inf' for out16 rise, not a finite number} {padtable: TABLE has delay_ns '' for out16 rise, not a finite number} {padtable: TABLE has vdd_v '1.3x' for out16 rise, not a finite number} {padtable: TABLE has a garbled row 'out16,rise,out16_pad,sg13g2_IOPadOut16mA,c2p,pad,rise,rise,1.05,2.600000000'} {padtable: TABLE has edge 'rize' for out16, not rise or fall}}
+
+test padtable-3.5 {a table with a missing grid point fails, for the first path and the last} -body {
+    set path [table_file incomplete]
+    set lines [split [string trim [read_text $path]] \n]
+    set messages {}
+    foreach index {2 end} {
+        write_text $path [join [lreplace $lines $index $index] \n]
+        catch {olpadpath::padtable::read $path} message
+        lappend messages [regsub {^padtable: \S+ } $message {padtable: TABLE }]
+    }
+    set messages
+} -result {{padtable: TABLE lacks out16 rise at 1.05 V, -40 C} {padtable: TABLE lacks io30_out rise at 1.65 V, 125 C}}
+
+test padtable-3.6 {a point held twice, or two pad stages on one path and edge, fails} -body {
+    set path [table_file twice]
+    set lines [split [string trim [read_text $path]] \n]
+    write_text $path [join [linsert $lines 3 [lindex $lines 2]] \n]
+    catch {olpadpath::padtable::read $path} twice
+    write_text $path [join [lreplace $lines 2 2 [string map {out16_pad out16_other} [lindex $lines 2]]] \n]
+    catch {olpadpath::padtable::read $path} instances
+    lmap message [list $twice $instances] {regsub {^padtable: \S+ } $message {padtable: TABLE }}
+} -result {{padtable: TABLE holds out16 rise at 1.05 V, -40 C twice} {padtable: TABLE holds 2 pad stages for out16 rise (out16_other, out16_pad); one is expected}}
+
+test padtable-3.7 {a table of two temperatures, or with no row, fails} -body {
+    set path [table_file short]
+    set lines [split [string trim [read_text $path]] \n]
+    write_text $path [join [lsearch -all -inline -not -regexp $lines {,125,}] \n]
+    catch {olpadpath::padtable::read $path} temperatures
+    write_text $path [join [lrange $lines 0 1] \n]
+    catch {olpadpath::padtable::read $path} empty
+    lmap message [list $temperatures $empty] {regsub {^padtable: \S+ } $message {padtable: TABLE }}
+} -result {{padtable: TABLE has supplies 1.05 1.2 1.35 1.5 1.65 V and temperatures -40 25 C; it needs two or more supplies and three temperatures} {padtable: TABLE holds no pad stage}}
+
+# GRID OF A BUILD
+
+test padtable-4.1 {the default grid holds both typical corners} -body {
+    set defaults {}
+    foreach {name default text} [dict get $olpadpath::commands padtable options] {
+        dict set defaults $name $default
+    }
+    olpadpath::padtable::check_grid [olpadpath::paths::corners_of $kit [dict get $defaults -corner]] \
+        [dict get $defaults -vdd] [dict get $defaults -temp]
+} -result {}
+
+test padtable-4.2 {a grid without 1.50 V, or without 25 C, fails} -body {
+    lmap {vdds temps} {{1.05 1.20 1.35 1.65} {-40 25 125} {1.05 1.20 1.35 1.50 1.65} {-40 20 125}} {
+        catch {olpadpath::padtable::check_grid [olpadpath::paths::corners_of $kit typ] $vdds $temps} message
+        set message
+    }
+} -result {{padtable: the grid lacks typ_1p50V_25C (1.50 V, 25 C), so a ratio from that base would not be exactly 1} {padtable: the grid lacks typ_1p20V_25C (1.20 V, 25 C), so a ratio from that base would not be exactly 1}}
+
+test padtable-4.3 {a supply just past the lv grid, a garbled value, a repeated supply, or other than three temperatures fails} -body {
+    lmap {vdds temps} {{0.59 1.20 1.50} {-40 25 125} {1.20 1.50 1.66} {-40 25 125} {1.20 1.5O} {-40 25 125}
+            {1.20 1.50} {-40 nan 125} {1.20 1.20 1.50} {-40 25 125} {1.20 1.50} {-40 25 60 125} {1.20 1.50} {25 125}} {
+        catch {olpadpath::padtable::check_grid [olpadpath::paths::corners_of $kit typ] $vdds $temps} message
+        set message
+    }
+} -result {{direct: core supply 0.59 V is outside the lv sweep grid (0.60 to 1.65 V)} {direct: core supply 1.66 V is outside the lv sweep grid (0.60 to 1.65 V)} {padtable: -vdd value '1.5O' is not a number} {padtable: -temp value 'nan' is not a number} {padtable: -vdd needs two or more distinct supplies, got '1.20 1.20 1.50'} {padtable: -temp needs three distinct temperatures for the quadratic in T, got '-40 25 60 125'} {padtable: -temp needs three distinct temperatures for the quadratic in T, got '25 125'}}
+
+test padtable-4.4 {a wrong kit, a corner name for the process, or a base of another process fails} -body {
+    lmap {kitName process base} {nokit typ typ_1p20V_25C ihp-sg13g2 typ_1p20V_25C typ_1p20V_25C ihp-sg13g2 fast typ_1p20V_25C} {
+        catch {olpadpath::main [list padtable -kit $kitName -corner $process -base $base -paths [scratch padtable-none] -workers 1]} message
+        lindex [split $message \n] 0
+    }
+} -match glob -result {{kit 'nokit' is not supported (supported: ihp-sg13g2)} {padtable: -corner takes a process such as typ, not the corner typ_1p20V_25C} {padtable: typ_1p20V_25C is not a shipped corner of fast (corners: fast_*)}}
+
+# BUILD WITH A STAND-IN POOL
+
+# Path runs of typ_1p20V_25C, made once by OpenSTA
+proc base_paths {} {
+    global casesDir
+    set out [file join $::scratchRoot padtable-paths]
+    if {![file isdirectory [file join $out typ_1p20V_25C]]} {
+        olpadpath::paths::run [dict create -kit ihp-sg13g2 -netlist [file join $casesDir padslice.v] \
+            -sdc [file join $casesDir padslice.sdc] -paths "" -corner typ_1p20V_25C -out $out]
+    }
+    return $out
+}
+
+# The pool replaced by one that writes each run's log: every stage at its STA delay times
+# 1.2 V / Vdd times (1 + 0.001 (T - 25)), and a pad input rising at -36 ps, as ngspice gives it
+proc stand_in_pool {} {
+    set ::poolJobs {}
+    rename olpadpath::pool::run ::savedPoolRun
+    proc olpadpath::pool::run {jobs args} {
+        foreach job $jobs {
+            lappend ::poolJobs [dict get $job name]
+            set factor [expr {1.2 / [dict get $job vdd] * (1 + 0.001 * ([dict get $job temp] - 25))}]
+            set lines {}
+            set total 0.0
+            foreach stage [dict get $job stages] {
+                set delay [expr {[dict get $stage sta_delay_ns] * $factor}]
+                if {[olpadpath::correlate::own_line $stage]} {
+                    set delay -0.036
+                }
+                set total [expr {$total + $delay}]
+                lappend lines "delay_[dict get $stage stage] = [expr {$delay * 1e-9}]" "slew_[dict get $stage stage] = 5e-11"
+            }
+            lappend lines "path = [expr {$total * 1e-9}]"
+            if {[dict get $job stimulus] ne ""} {
+                lappend lines "stimulus_max = [dict get $job stimulus supply_v]" "stimulus_min = 0" \
+                    "stimulus_slew = [expr {[dict get [lindex [dict get $job stages] 0] sta_in_slew_ns] * 1e-9}]"
+            }
+            write_text [file join [dict get $job dir] ngspice.log] [join $lines \n]\n
+        }
+        return [llength $jobs]
+    }
+}
+
+proc restore_pool {} {
+    rename olpadpath::pool::run {}
+    rename ::savedPoolRun olpadpath::pool::run
+}
+
+proc build_options {out args} {
+    global casesDir
+    return [list padtable -paths [base_paths] -sdc [file join $casesDir padslice.sdc] -out $out \
+        -cache [file join $out cache] -workers 1 {*}$args]
+}
+
+test padtable-5.1 {a build runs every kept path at every grid point in one pool and writes the table it reads} -setup {
+    set out [scratch padtable-build]
+    stand_in_pool
+} -body {
+    olpadpath::main [build_options $out -vdd {1.20 1.50} -temp {-40 25 125}]
+    set rows [olpadpath::padtable::read [file join $out typ.csv]]
+    set lines [split [read_text [file join $out typ.csv]] \n]
+    list [llength $::poolJobs] [lindex $::poolJobs 0] [llength $rows] \
+        [lsort -unique [lmap row $rows {list [dict get $row path] [dict get $row edge] [dict get $row instance]}]] \
+        [format %.6f [olpadpath::padtable::ratio $rows out16 rise 1.50 25 1.20 25]] [lrange $lines 0 2]
+} -cleanup {
+    restore_pool
+} -match glob -output {*padtable: wrote */typ.csv in * s*} -result {36 in_rise/tt_1.20V_-40C 36 {{in rise in_pad} {io30_in rise io30i_pad} {io30_out fall io30o_pad} {io30_out rise io30o_pad} {out16 fall out16_pad} {out16 rise out16_pad}} 0.800000 {{# generated by bin/olpadpath padtable: pad stages of the typ_1p20V_25C path decks in ngspice at 1.20 1.50 V and -40 25 125 C} {# path runs not run: in_fall, io30_in_fall} path,edge,instance,cell,from_pin,to_pin,in_edge,out_edge,vdd_v,temp_c,delay_ns}}
+
+test padtable-5.2 {a kept run whose pad stage delay is not positive fails the build, and no table is written} -setup {
+    set out [scratch padtable-negative]
+    stand_in_pool
+} -body {
+    catch {olpadpath::main [build_options $out -vdd {1.20 1.50} -skip {}]} message
+    list $message [file exists [file join $out typ.csv]]
+} -cleanup {
+    restore_pool
+} -result {{padtable: the pad stage of in_fall/tt_1.20V_-40C (in_pad pad->p2c) is -36.0 ps at 1.20 V, -40 C; a ratio needs a positive delay, so skip that run (-skip)} 0}
+
+test padtable-5.3 {a failed run fails the build, and no table is written} -setup {
+    set out [scratch padtable-failed]
+    rename olpadpath::pool::run ::savedPoolRun
+    proc olpadpath::pool::run {jobs args} {
+        error "padtable: 1 of [llength $jobs] runs failed"
+    }
+} -body {
+    catch {olpadpath::main [build_options $out -vdd {1.20 1.50}]} message
+    list $message [file exists [file join $out typ.csv]]
+} -cleanup {
+    restore_pool
+} -result {{padtable: 1 of 36 runs failed} 0}
+
+test padtable-5.4 {a skipped run that the base lacks fails before any run} -setup {
+    set out [scratch padtable-skip]
+    stand_in_pool
+} -body {
+    catch {olpadpath::main [build_options $out -vdd {1.20 1.50} -skip {in_fall in_falls}]} message
+    list [llength $::poolJobs] $message
+} -cleanup {
+    restore_pool
+} -match glob -result {0 {direct: skipped path run 'in_falls' is not in */typ_1p20V_25C (runs: in_fall, in_rise, io30_in_fall, io30_in_rise, io30_out_fall, io30_out_rise, out16_fall, out16_rise)}}
+
+cleanupTests
