@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, and rows 32 to 36 by running the commands as a user types them. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
+The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, and rows 37 to 39 while building the derate step. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - The level-shifter stage of ``sg13g2_LevelUpInv`` classed by its output supply gets r = 1, while its hv NMOS is gated from the core net and the pad fall delay drops about 0.33 ns from 1.2 to 1.5 V core.
      - high
      - Stage map with gate-drive and output domains, generalised Ideff, ratioed-stage current.
-     - ``stagemap-*`` tests on ``sg13g2_LevelUpInv``, ``sg13g2_LevelUp``, ``sg13g2_LevelDown`` and ``sg13g2_a21oi_1``; the currents and the derate check are not built yet (``steps:derate``).
+     - ``stagemap-*`` tests on ``sg13g2_LevelUpInv``, ``sg13g2_LevelUp``, ``sg13g2_LevelDown`` and ``sg13g2_a21oi_1``; the check between the typical corners, sub-stage by sub-stage (``tests/studies/pad_cv_check.tcl``, method notes). The CV/Ideff pad model misses there and is listed (``derate:pad_cv_model``), so ``derate`` scales the pad stages by their own tabulated ngspice delays (row 37).
    * - 2
      - Path decks ramp pad inputs to the stdcell supply with stdcell slew thresholds, so the pad never crosses 1.65 V.
      - high
@@ -31,7 +31,7 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - ``derate -vdd 0.6`` needs a factor above 2.0 and OpenSTA warns STA-0469.
      - medium
      - Refuse a factor above 2.0 with an error that names it.
-     - ``derate-2.1`` and ``derate-2.2`` tests (2.0 written, 2.0001 refused); the ``derate`` command itself is not built yet (``steps:derate``).
+     - ``derate-2.1``, ``derate-2.2`` and ``derate-5.5`` tests (2.0 written, 2.0001 refused). A core supply below the pad stage table's 1.05 V is refused before any factor is formed (``derate-6.3``).
    * - 5
      - Faults in the sweep deck or its reader never act, because signoff copies the built tables.
      - medium
@@ -76,12 +76,12 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - The difference of the N and P Ideff values of the level shifter goes negative at 1.2 V although the stage switches in 365 ps.
      - high
      - Pull-down current averaged over the output swing less the pull-up's saturation current.
-     - Not built yet (``steps:derate``); see row 14 for the measured ratio.
+     - The check between the typical corners measured the ratioed stages at 0.372 to 0.485 against 0.310 from this rule (``tests/studies/pad_cv_check.tcl``), so the rule is not used and is listed (``derate:pad_cv_model``); see rows 14 and 37.
    * - 14
      - ``derate -vdd 0.9 -temp 25``: the ratioed net current of ``sg13g2_LevelUpInv`` is negative (-36.2 uA with the pull-up's saturation current, -4.7 uA with its swing-averaged current), while the cell still switches, in 20.7 ns from ``i_n`` to ``lvld_n`` and 21.3 to 44.2 ns from ``i`` to ``o``. From 1.2 to 1.5 V the measured stage ratio is 0.376; the saturation rule gives 0.290 and the swing-averaged pull-up 0.412, so the plan's 0.350 was not reproduced.
      - high
      - Refuse a target whose ratioed net current is not clearly positive, before weighting, and hold each stage ratio to the 2.0 limit as well. The choice of pull-up current is open until the derate check between the typical corners.
-     - Not built yet (``derate:ratioed_net_current``).
+     - Not needed while ``derate`` takes the pad stages from their delay table, which starts at 1.05 V, so a 0.9 V target is refused (``derate-6.3``). The ratioed current stays with the CV/Ideff pad model on the pending list (``derate:pad_cv_model``).
    * - 15
      - Held-out hv supplies: at 1.10, 1.25, 1.40 and 1.45 V, 14 of 16 hv points (L = 0.45 and 0.50 um) are flagged as weak inversion, so an hv supply gate could pass on no point. At 1.95, 2.55, 3.15 and 3.45 V none of 32 points is flagged.
      - medium
@@ -91,12 +91,12 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - ``sg13g2_IOPadIn`` pad rise to p2c is -4.7 ps at a 0.5 ns pad transition and -118 ps at 1.0 ns (the case expected about -200 ps), so stage weights by share of the cell delay are unbounded.
      - medium
      - An unscaled ramp-crossing term plus CV/Ideff-scaled gate delays, written as one factor for the whole path.
-     - Not built yet (``derate:pad_input_arc``).
+     - The pad stage delay table holds the pad-to-core stage as ngspice gives it, ramp crossing included; the falling-endpoint input paths, whose stage is near zero or negative, stay listed (``paths:in/fall``, ``paths:io30_in/fall``) and out of the derate SDC. The CV/Ideff form with a ramp term is listed (``derate:pad_cv_model``).
    * - 17
-     - The ``sg13g2_LevelDown`` hv inverter PMOS is driven by the core supply, not iovdd. With a 0.05 ns edge its delay ratio from 1.2 to 1.5 V core is 0.585; the current at |Vgs| = Vcore gives 0.570 and at |Vgs| = 3.3 V gives 1.057. At 0.5 and 1.0 ns pad edges the ratio is 0.769 and 0.830, so the stage also needs a slew term.
+     - The ``sg13g2_LevelDown`` hv inverter PMOS is driven by the core supply, not iovdd. With a 0.05 ns edge its delay ratio from 1.2 to 1.5 V core is 0.585; the current at ``|Vgs|`` = Vcore gives 0.570 and at ``|Vgs|`` = 3.3 V gives 1.057. At 0.5 and 1.0 ns pad edges the ratio is 0.769 and 0.830, so the stage also needs a slew term.
      - high
-     - A stage's gate drive is each transistor's on-state |Vgs|.
-     - The stage map records it per transistor (``stagemap-*`` tests: ``Xp_hvinv`` of ``sg13g2_LevelDown`` on vdd, ``Xn_hvinv`` on iovdd); the currents that use it are not built yet (``derate:gate_drive``).
+     - A stage's gate drive is each transistor's on-state ``|Vgs|``.
+     - The stage map records it per transistor (``stagemap-*`` tests: ``Xp_hvinv`` of ``sg13g2_LevelDown`` on vdd, ``Xn_hvinv`` on iovdd). The check between the typical corners used it and still missed by -30 percent on that sub-stage without a slew term (``derate:pad_cv_model``).
    * - 18
      - ``sg13g2_LevelDown`` alone, and the whole ``sg13g2_IOPadIn``, stall with "timestep too small" before the pad reaches 1.65 V, as the pad output cells do. With the antenna shim the run completes in 1.4 s; dropping the diode series resistance instead moves the pad delays by at most 1.2 ps.
      - medium
@@ -192,3 +192,18 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - low
      - The pool names the first fault line of the log, and the exit status only where the log has none.
      - ``pool-2.1.1`` test.
+   * - 37
+     - The CV/Ideff model of the pad cells, sub-stage by sub-stage with weights from the base run, misses the check from ``typ_1p20V_25C`` to 1.50 V: -25.27 percent on the ``sg13g2_LevelDown`` pad input stage (path -20.63 percent), -17 to -36 percent on the ratioed level-shifter stages and +19 to +31 percent on the hv inverters after them. On the output pads these cancel to within +0.88 to +4.16 percent, which is not guaranteed at lower supplies.
+     - high
+     - ``derate`` scales each pad stage by the ratio of its own ngspice delay in the path decks, tabulated on a grid of core supply and temperature and interpolated as the device currents are. The stdcell stages keep CV/Ideff. The CV/Ideff pad model is listed with its figures.
+     - ``padtable-*`` tests; ``tests/studies/padtable_midpoints.tcl``; the ``derate`` bench at all six signoff corners.
+   * - 38
+     - A pad stage delay grid of 1.05, 1.20, 1.35, 1.50 and 1.65 V interpolated the output pads 3.7 to 5.6 percent high at supplies below 1.20 V (worst at 1.10 V and 0 C), above a quarter of the 10 percent derate bound.
+     - medium
+     - The grid gains 1.10 and 1.15 V. Its worst error at the grid mid-points in both axes and at the four unseen corners is then 1.31 percent.
+     - ``tests/studies/padtable_midpoints.tcl``.
+   * - 39
+     - The ``out16`` rise deck at 1.10 V and 0 C logs "singular matrix" at the first matrix of its operating point, which dynamic gmin stepping then solves; the pool voided the run on that line.
+     - medium
+     - A singular-matrix warning voids a run only if no completed gmin or source stepping follows it.
+     - ``pool-2.1.2`` test; the ``derate`` bench at ``u_1p10V_0C``.

@@ -320,7 +320,7 @@ Before the bind step raised the pi resistances of ``write_path_spice`` below 10 
 Stage ratios between the typical corners
 ----------------------------------------
 
-The derate step is not built yet. Its first check is to derate ``typ_1p20V_25C`` to 1.50 V and compare with ngspice at 1.50 V stage by stage, and the correlate runs at both typical corners already give the measured side of that check. The ratio of each stage's ngspice delay at 1.50 V to its delay at 1.20 V (``reports/correlate_typ_1p20V_25C.txt`` and ``reports/correlate_typ_1p50V_25C.txt``) is set beside the CV/Ideff ratio of the devices at 25 C from the CI sample's tables.
+The first check of the derate model is to carry ``typ_1p20V_25C`` to 1.50 V and compare with ngspice at 1.50 V stage by stage, and the correlate runs at both typical corners give the measured side of that check. The ratio of each stage's ngspice delay at 1.50 V to its delay at 1.20 V (``reports/correlate_typ_1p20V_25C.txt`` and ``reports/correlate_typ_1p50V_25C.txt``) is set beside the CV/Ideff ratio of the devices at 25 C from the CI sample's tables.
 
 .. list-table::
    :header-rows: 1
@@ -336,7 +336,50 @@ The derate step is not built yet. Its first check is to derate ``typ_1p20V_25C``
    * - ``sg13g2_IOPadIn`` and ``sg13g2_IOPadInOut30mA`` pad to p2c, pad falling
      - 0.769
 
-At 0.13 um the lv Ideff is 188.1 and 345.7 uA/um (NMOS) and 95.0 and 175.0 uA/um (PMOS) at 1.20 and 1.50 V, so CV/Ideff scales by 0.680 and 0.679. That is within 5 percent of every stdcell stage. At 0.45 um the hv Ideff at the core supply scales CV/Ideff by 0.589 (NMOS) and 0.556 (PMOS), which matches neither pad-to-core stage at its 0.5 ns pad edge (0.769) nor the core-dependent share of the pad output cells. The pad stages therefore need the split into level-shifter, hv-inverter and driver stages with their own currents and the slew term of the plan, and this is where the derate step will start.
+At 0.13 um the lv Ideff is 188.1 and 345.7 uA/um (NMOS) and 95.0 and 175.0 uA/um (PMOS) at 1.20 and 1.50 V, so CV/Ideff scales by 0.680 and 0.679. That is within 5 percent of every stdcell stage. At 0.45 um the hv Ideff at the core supply scales CV/Ideff by 0.589 (NMOS) and 0.556 (PMOS), which matches neither pad-to-core stage at its 0.5 ns pad edge (0.769) nor the core-dependent share of the pad output cells. The pad stages were therefore split into their level-shifter, hv-inverter and driver sub-stages, each with its own currents (next section).
+
+Pad sub-stages against CV/Ideff
+-------------------------------
+
+``tests/studies/pad_cv_check.tcl`` splits every kept pad stage at its internal nodes, measures each sub-stage in the bound decks at both typical corners (50 percent of each node's own supply), and sets its measured ratio beside the plan's model ratio. The lv gates use the lv devices at 0.13 um, the ratioed level-shifter pull-down the hv NMOS at 0.45 um gated from the core supply and averaged over its output swing from the cross-domain tables, less the saturation current of the fighting hv PMOS, and the stages on iovdd the hv devices at their own lengths. Weights come from the 1.20 V run. The figures below come from that script on the CI sample's tables and the committed fits.
+
+.. list-table:: Sub-stage ratios from 1.20 to 1.50 V, measured against the CV/Ideff model
+   :header-rows: 1
+
+   * - Sub-stage
+     - Measured
+     - Model
+     - Error of the model
+   * - lv gates and inverters inside the pad cells
+     - 0.653 to 0.692
+     - 0.680 and 0.681
+     - -1.7 to +4.2 %
+   * - ratioed level-shifter pull-down (``lvld_n``, ``lvld``)
+     - 0.372 to 0.485
+     - 0.310
+     - -17 to -36 %
+   * - hv inverter after a ratioed fall (``ngate`` rise)
+     - 0.764 and 0.840
+     - 1.000
+     - +31 and +19 %
+   * - latch pull-up (``lvld_n`` rise)
+     - 0.931 and 0.936
+     - 1.000
+     - +7 %
+   * - output drivers and ``pgate`` fall on iovdd
+     - 0.999 to 1.019
+     - 1.000
+     - -1.9 to 0 %
+   * - ``sg13g2_LevelDown`` hv inverter on vdd
+     - 0.796
+     - 0.556
+     - -30.1 %
+   * - ``sg13g2_LevelDown`` ``p2c`` inverter
+     - 0.497
+     - 0.681
+     - +37.0 %
+
+Weighted over each pad stage, the model gives the output pads within +0.88 to +4.16 percent of the measured stage ratio, but only because the ratioed stages are given too much speed-up and the hv inverters after them none. On the pad input stage it misses by -25.27 percent, which is -20.63 percent on the whole ``in`` rise path at 1.50 V. The misses are a slew term carried with the driving stage (about 0.23 ps per ps of input slew on the hv inverter), the pad ramp crossing of ``sg13g2_LevelDown``, and an input-edge term on the ratioed stages, whose pull-down overtakes the pull-up only when its gate reaches about 1.02 V. The CV/Ideff pad model is therefore not used by ``derate`` and stands on ``signoff/pending`` as ``derate:pad_cv_model``.
 
 The derate gate will compare with direct ngspice runs of the same path decks at the unseen corners. ``bin/olpadpath direct -vdd V -temp T`` runs the decks of the shipped corner with the nearest core supply, moved to the target supply and temperature. Run at 1.50 V from the ``typ_1p20V_25C`` decks (``bin/olpadpath direct -vdd 1.50 -temp 25 -base typ_1p20V_25C``), it gives the path delays below against the ``typ_1p50V_25C`` decks' own ngspice runs (``bin/olpadpath correlate -corner typ_1p50V_25C``). The output paths agree within 0.36 percent and the input paths within 1.44 percent, which on the 76 ps pad-falling input paths is 1.1 ps. The ``direct-3.1`` test holds ``out16`` rise to 1 percent.
 
@@ -422,3 +465,211 @@ At the four unseen corners ``direct`` gives the path delays below, the measured 
      - 651.0
 
 The base is ``typ_1p20V_25C`` for 1.10 and 1.25 V and ``typ_1p50V_25C`` for 1.40 and 1.45 V. The falling-endpoint input paths are left out, as in the correlation.
+
+Derate
+------
+
+``bin/olpadpath derate -vdd V -temp T`` writes ``set_timing_derate`` lines that carry the paths of a shipped corner of the tt process to the target core supply and temperature. The base is the shipped corner whose lv CV/Ideff is closest to the target's (the geometric mean of the NMOS and PMOS ratios, ties to the lower supply). Each stage of a path gets k of its path and endpoint edge, from ``correlate`` at the base, times its own ratio r, so that at the base itself the derated path equals its ngspice run.
+
+- A stdcell stage takes r = (V_target / Ideff_target) / (V_base / Ideff_base) of ``sg13_lv_nmos`` for a falling output and ``sg13_lv_pmos`` for a rising one, at 0.13 um. Idsat, Idhigh and Vtsat are interpolated from the device tables (ln I by monotone cubic in Vdd at each table temperature, then quadratic in T), and Idlow comes from f(X) unless the target is in weak inversion, where the table's Idlow is used and the SDC says so.
+- A pad stage takes r from the pad stage table of ``bin/olpadpath padtable``: the pad stage's own ngspice delay in the ``typ_1p20V_25C`` path decks at 1.05, 1.10, 1.15, 1.20, 1.35, 1.50 and 1.65 V and at -40, 25 and 125 C, interpolated in the same way on the delay itself. The grid holds both shipped corners, so r is exactly 1 at either base.
+- OpenSTA keys ``-rise`` and ``-fall`` on the input edge, so an inverting arc takes its output-fall factor under ``-rise``. The register's two output edges share the clock's rising key and take the mean of their factors, with both printed.
+
+A core supply outside the pad stage table (1.05 to 1.65 V) is refused, never extrapolated, and so is any factor above 2.0, where OpenSTA warns. A temperature outside -40 to 125 C is marked as extrapolated in the SDC. The runs listed on ``signoff/pending`` (``in_fall`` and ``io30_in_fall``) are left out of the SDC. OpenSTA then reads the base corner's Liberty, the slice, its SDC and the derate file with no error or warning, and the step fails unless every path's derated delay equals the one its written factors give to 0.1 percent, which catches a factor under the wrong key.
+
+With ``-compare direct`` the step runs the same path decks in ngspice at the target (``direct``) and prints the error of every derated path against them. A shipped target is then derated from the other shipped corner, because its own corner would be no evidence. This is the ``derate`` bench of signoff, held to 10 percent at all six signoff corners.
+
+The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/run``, 21 min 14 s). The worst error is 0.95 percent (``io30_in`` rise at ``u_1p10V_0C``), against the bound of 10 percent. The shipped corners derated from each other, the check between the typical corners, agree within 0.86 percent. Every derated delay equals the one its factors give, read back through OpenSTA.
+
+.. list-table:: Derated OpenSTA path delays against direct ngspice runs of the same decks (ps), ``derate`` bench of ``signoff run signoff/olpadpath.toml`` in CI
+   :header-rows: 1
+
+   * - Corner (base)
+     - Path and endpoint edge
+     - Derated
+     - ngspice
+     - Error
+   * - ``u_1p10V_0C`` (``typ_1p20V_25C``)
+     - ``in`` rise
+     - 982.2
+     - 991.5
+     - -0.94 %
+   * - ``u_1p10V_0C`` (``typ_1p20V_25C``)
+     - ``io30_in`` rise
+     - 982.2
+     - 991.6
+     - -0.95 %
+   * - ``u_1p10V_0C`` (``typ_1p20V_25C``)
+     - ``io30_out`` fall
+     - 2488.5
+     - 2494.7
+     - -0.25 %
+   * - ``u_1p10V_0C`` (``typ_1p20V_25C``)
+     - ``io30_out`` rise
+     - 2491.6
+     - 2501.9
+     - -0.41 %
+   * - ``u_1p10V_0C`` (``typ_1p20V_25C``)
+     - ``out16`` fall
+     - 2250.2
+     - 2254.7
+     - -0.20 %
+   * - ``u_1p10V_0C`` (``typ_1p20V_25C``)
+     - ``out16`` rise
+     - 2292.5
+     - 2302.9
+     - -0.45 %
+   * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
+     - ``in`` rise
+     - 788.0
+     - 786.2
+     - +0.22 %
+   * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
+     - ``io30_in`` rise
+     - 788.0
+     - 786.1
+     - +0.24 %
+   * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
+     - ``io30_out`` fall
+     - 1866.1
+     - 1865.2
+     - +0.05 %
+   * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
+     - ``io30_out`` rise
+     - 2132.8
+     - 2133.0
+     - -0.01 %
+   * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
+     - ``out16`` fall
+     - 1652.9
+     - 1652.0
+     - +0.05 %
+   * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
+     - ``out16`` rise
+     - 1948.1
+     - 1949.3
+     - -0.06 %
+   * - ``u_1p40V_60C`` (``typ_1p50V_25C``)
+     - ``in`` rise
+     - 671.7
+     - 675.1
+     - -0.50 %
+   * - ``u_1p40V_60C`` (``typ_1p50V_25C``)
+     - ``io30_in`` rise
+     - 671.9
+     - 675.0
+     - -0.47 %
+   * - ``u_1p40V_60C`` (``typ_1p50V_25C``)
+     - ``io30_out`` fall
+     - 1908.5
+     - 1912.3
+     - -0.20 %
+   * - ``u_1p40V_60C`` (``typ_1p50V_25C``)
+     - ``io30_out`` rise
+     - 2344.6
+     - 2352.0
+     - -0.31 %
+   * - ``u_1p40V_60C`` (``typ_1p50V_25C``)
+     - ``out16`` fall
+     - 1677.6
+     - 1680.2
+     - -0.16 %
+   * - ``u_1p40V_60C`` (``typ_1p50V_25C``)
+     - ``out16`` rise
+     - 2161.3
+     - 2169.2
+     - -0.36 %
+   * - ``u_1p45V_100C`` (``typ_1p50V_25C``)
+     - ``in`` rise
+     - 647.8
+     - 650.9
+     - -0.48 %
+   * - ``u_1p45V_100C`` (``typ_1p50V_25C``)
+     - ``io30_in`` rise
+     - 647.9
+     - 651.0
+     - -0.48 %
+   * - ``u_1p45V_100C`` (``typ_1p50V_25C``)
+     - ``io30_out`` fall
+     - 2008.0
+     - 2001.4
+     - +0.33 %
+   * - ``u_1p45V_100C`` (``typ_1p50V_25C``)
+     - ``io30_out`` rise
+     - 2503.5
+     - 2509.4
+     - -0.23 %
+   * - ``u_1p45V_100C`` (``typ_1p50V_25C``)
+     - ``out16`` fall
+     - 1763.8
+     - 1756.4
+     - +0.42 %
+   * - ``u_1p45V_100C`` (``typ_1p50V_25C``)
+     - ``out16`` rise
+     - 2315.8
+     - 2322.6
+     - -0.29 %
+   * - ``typ_1p50V_25C`` (``typ_1p20V_25C``)
+     - ``in`` rise
+     - 625.3
+     - 621.3
+     - +0.65 %
+   * - ``typ_1p50V_25C`` (``typ_1p20V_25C``)
+     - ``io30_in`` rise
+     - 625.4
+     - 621.5
+     - +0.63 %
+   * - ``typ_1p50V_25C`` (``typ_1p20V_25C``)
+     - ``io30_out`` fall
+     - 1697.0
+     - 1685.7
+     - +0.67 %
+   * - ``typ_1p50V_25C`` (``typ_1p20V_25C``)
+     - ``io30_out`` rise
+     - 2157.0
+     - 2152.2
+     - +0.22 %
+   * - ``typ_1p50V_25C`` (``typ_1p20V_25C``)
+     - ``out16`` fall
+     - 1482.2
+     - 1472.6
+     - +0.65 %
+   * - ``typ_1p50V_25C`` (``typ_1p20V_25C``)
+     - ``out16`` rise
+     - 1980.5
+     - 1976.9
+     - +0.18 %
+   * - ``typ_1p20V_25C`` (``typ_1p50V_25C``)
+     - ``in`` rise
+     - 826.3
+     - 833.5
+     - -0.86 %
+   * - ``typ_1p20V_25C`` (``typ_1p50V_25C``)
+     - ``io30_in`` rise
+     - 826.5
+     - 833.5
+     - -0.84 %
+   * - ``typ_1p20V_25C`` (``typ_1p50V_25C``)
+     - ``io30_out`` fall
+     - 2154.7
+     - 2167.7
+     - -0.60 %
+   * - ``typ_1p20V_25C`` (``typ_1p50V_25C``)
+     - ``io30_out`` rise
+     - 2367.0
+     - 2375.3
+     - -0.35 %
+   * - ``typ_1p20V_25C`` (``typ_1p50V_25C``)
+     - ``out16`` fall
+     - 1924.0
+     - 1933.9
+     - -0.51 %
+   * - ``typ_1p20V_25C`` (``typ_1p50V_25C``)
+     - ``out16`` rise
+     - 2176.8
+     - 2184.2
+     - -0.34 %
+
+Between grid points, the pad stage table was measured against direct runs at the mid-points of every supply interval at -7.5 and 75 C and at the four unseen corners (``tests/studies/padtable_midpoints.tcl``). With the five supplies 1.05, 1.20, 1.35, 1.50 and 1.65 V the output pads came out 3.7 to 5.6 percent high below 1.20 V, above a quarter of the derate bound, so the grid gained 1.10 and 1.15 V. The worst error is then 1.31 percent (``out16`` rise at 1.075 V, -7.5 C), and 0.38 percent at the unseen corners. The temperature axis needed no point (0.41 percent at most above 1.20 V). The lv currents were measured in the same way against a direct sweep at the mid-points of the lv grid in both axes and at the unseen corners (``tests/studies/interp_midpoints.tcl``). The CV/Ideff ratio from ``typ_1p20V_25C`` is within 0.70 percent everywhere, and Ideff within 0.65 percent. Idlow from f(X) misses by up to 9.66 percent at 1.125 V and -40 C, below the X range that the fit saw at that temperature, which moves Ideff by 0.4 percent; that miss is listed as ``devices:sg13_lv_nmos/tt_cold``.
+
+``tests/studies/derate_benchmark.sh`` times ``derate`` at a new pair (1.30 V, 45 C) against the direct ngspice runs it stands in for. On 2 cores it took 0.7 s against 26.5 s, a ratio of 0.027 (``reports/derate_benchmark.txt``).

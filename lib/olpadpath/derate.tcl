@@ -231,7 +231,6 @@ proc olpadpath::derate::sta_paths {corner options derateFile runs dir} {
 }
 
 proc olpadpath::derate::run {options} {
-    variable shippedTemperatures
     set start [clock milliseconds]
     set vdd [dict get $options -vdd]
     set temp [dict get $options -temp]

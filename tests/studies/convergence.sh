@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Every path deck at a fixed list of core supplies and temperatures over the supported range
 set -uo pipefail
 cd "$(dirname "$0")/../.."
 

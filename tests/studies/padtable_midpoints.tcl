@@ -1,5 +1,3 @@
-# Pad stage delays interpolated from the pad table against direct ngspice runs of the same
-# decks between the grid points and at the four unseen signoff points. Run outside CI.
 set home [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $home lib]
 package require olpadpath
