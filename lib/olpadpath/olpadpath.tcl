@@ -162,6 +162,23 @@ proc olpadpath::extrapolation_note {temps} {
     return "extrapolated: [join [lmap temp $outside {string cat $temp " C"}] { and }] $verb outside the $low to $high C of the shipped corners"
 }
 
+# Comma-separated rows under a header of known columns, as dicts; a row of another length fails
+proc olpadpath::csv_rows {what lines columns} {
+    set rows {}
+    foreach line $lines {
+        set values [split $line ,]
+        if {[llength $values] != [llength $columns]} {
+            error "$what has a garbled row '$line'"
+        }
+        set row {}
+        foreach column $columns value $values {
+            dict set row $column $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
 foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate shim drive interp derate direct padtable stagemap} {
     source [file join [file dirname [info script]] $part.tcl]
 }

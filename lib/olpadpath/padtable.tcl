@@ -126,19 +126,7 @@ proc olpadpath::padtable::read {path} {
     if {[lindex $lines 0] ne [join $columns ,]} {
         error "padtable: $path has the header '[lindex $lines 0]' where '[join $columns ,]' is expected"
     }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set values [split $line ,]
-        if {[llength $values] != [llength $columns]} {
-            error "padtable: $path has a garbled row '$line'"
-        }
-        set row {}
-        foreach column $columns value $values {
-            dict set row $column $value
-        }
-        lappend rows $row
-    }
-    return [check $rows $path]
+    return [check [olpadpath::csv_rows "padtable: $path" [lrange $lines 1 end] $columns] $path]
 }
 
 # INTERPOLATION

@@ -280,19 +280,7 @@ proc olpadpath::paths::read_stages {path} {
     if {[lindex $lines 0] ne [join $stageColumns ,] || [llength $lines] < 2} {
         error "paths: stage table $path has no header or no stage"
     }
-    set stages {}
-    foreach line [lrange $lines 1 end] {
-        set values [split $line ,]
-        if {[llength $values] != [llength $stageColumns]} {
-            error "paths: stage table $path has a garbled row '$line'"
-        }
-        set stage {}
-        foreach column $stageColumns value $values {
-            dict set stage $column $value
-        }
-        lappend stages $stage
-    }
-    return $stages
+    return [olpadpath::csv_rows "paths: stage table $path" [lrange $lines 1 end] $stageColumns]
 }
 
 # RUN
