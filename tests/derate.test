@@ -294,4 +294,37 @@ test derate-6.6 {the base is the least scaling of the shipped corners, and never
     set result
 } -result {typ_1p20V_25C typ_1p50V_25C typ_1p50V_25C typ_1p20V_25C typ_1p50V_25C}
 
+test derate-6.7 {with -compare direct each path error is the derated delay over the direct run, and a stage count that differs fails} -body {
+    set options [derate_setup derate-compare]
+    rename olpadpath::direct::measure measure_saved
+    # stand-in for the ngspice runs: every path 1.0 ns, every stage 0.2 ns; out16_rise one stage short
+    proc olpadpath::direct::measure {kit base vdd temp options} {
+        set results {}
+        foreach run {in_rise io30_in_rise io30_out_fall io30_out_rise out16_fall out16_rise} {
+            set count [expr {[string match *in_rise $run] ? 3 : 5}]
+            if {$run eq "out16_rise" && [info exists ::shortStage]} {
+                incr count -1
+            }
+            dict set results $run [dict create ngspice_path_ns 1.0 rows [lrepeat $count [dict create ngspice_delay_ns 0.2]]]
+        }
+        return $results
+    }
+    try {
+        set result [olpadpath::derate::run [dict merge $options [dict create -vdd 1.35 -temp 25 -compare direct]]]
+        set mismatches {}
+        dict for {run error} [dict get $result errors] {
+            if {abs($error - 100 * ([dict get $result derated $run] - 1.0)) > 1e-9} {
+                lappend mismatches $run
+            }
+        }
+        set ::shortStage 1
+        set short [catch {olpadpath::derate::run [dict merge $options [dict create -vdd 1.35 -temp 25 -compare direct]]} message]
+    } finally {
+        unset -nocomplain ::shortStage
+        rename olpadpath::direct::measure {}
+        rename measure_saved olpadpath::direct::measure
+    }
+    list [dict size [dict get $result errors]] $mismatches $short $message
+} -result {6 {} 1 {derate: out16_rise has 5 stages in OpenSTA and 4 in ngspice}}
+
 cleanupTests
