@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, and rows 37 to 39 while building the derate step. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
+The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, and rows 40 to 42 while timing the slice at the slow and fast corners. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,18 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - medium
      - A singular-matrix warning voids a run only if no completed gmin or source stepping follows it.
      - ``pool-2.1.2`` test; the ``derate`` bench at ``u_1p10V_0C``.
+   * - 40
+     - At the slow corners the kit's own table gives the pad pin of ``sg13g2_IOPadInOut30mA`` a falling slew of 1.25 and 1.30 ns at no external load, above its 1.20 ns ``max_transition``, and the pin holds 0.33 to 0.39 pF of the 0.455 pF it allows, so ``paths -corner slow`` failed on the kit's own violator.
+     - high
+     - Each process has its own SDC, whose pad port loads are the pin's ``max_capacitance`` at the corner with the least room less the capacitance OpenSTA adds for the pin itself, rounded down to 10 fF. The ss SDC does not time the c2p to pad arc of ``io30o_pad``, the ss path list leaves ``io30_out`` out, and the path stands on ``signoff/pending`` with the kit's slews.
+     - ``paths-4.*`` and ``paths-5.*`` tests (the load rule with unequal corners in both orders, a load just past each limit, both slow corners failing with the arc timed).
+   * - 41
+     - At exactly the room of the load rule, ``sg13g2_IOPadOut16mA`` at ``slow_1p35V_125C`` breaks its 1.20 ns ``max_transition`` by 0.24 ps (2.0646 pF), and ``report_check_types -violators`` leaves out a capacitance violation below 1 fF.
+     - medium
+     - The load is rounded down to 10 fF, and the worst-pin report of ``report_check_types`` is checked as well as the violator list.
+     - ``paths-4.*`` and ``paths-5.*`` tests.
+   * - 42
+     - The iovdd of a shipped corner came from the Liberty file name.
+     - low
+     - The resolver takes the core supply and temperature from the stdcell operating conditions and iovdd from the I/O ``voltage_map``, and fails where a header is missing, garbled or disagrees with its pair.
+     - ``kit-6.*`` tests.

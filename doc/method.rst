@@ -673,3 +673,161 @@ The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/r
 Between grid points, the pad stage table was measured against direct runs at the mid-points of every supply interval at -7.5 and 75 C and at the four unseen corners (``tests/studies/padtable_midpoints.tcl``). With the five supplies 1.05, 1.20, 1.35, 1.50 and 1.65 V the output pads came out 3.7 to 5.6 percent high below 1.20 V, above a quarter of the derate bound, so the grid gained 1.10 and 1.15 V. The worst error is then 1.31 percent (``out16`` rise at 1.075 V, -7.5 C), and 0.38 percent at the unseen corners. The temperature axis needed no point (0.41 percent at most above 1.20 V). The lv currents were measured in the same way against a direct sweep at the mid-points of the lv grid in both axes and at the unseen corners (``tests/studies/interp_midpoints.tcl``). The CV/Ideff ratio from ``typ_1p20V_25C`` is within 0.70 percent everywhere, and Ideff within 0.65 percent. Idlow from f(X) misses by up to 9.66 percent at 1.125 V and -40 C, below the X range that the fit saw at that temperature, which moves Ideff by 0.4 percent; that miss is listed as ``devices:sg13_lv_nmos/tt_cold``.
 
 ``tests/studies/derate_benchmark.sh`` times ``derate`` at a new pair (1.30 V, 45 C) against the direct ngspice runs it stands in for. On 2 cores it took 0.7 s against 26.5 s, a ratio of 0.027 (``reports/derate_benchmark.txt``).
+
+Slow and fast processes
+-----------------------
+
+The slice is timed at the two shipped corners of ss and of ff (``bin/olpadpath paths -corner slow`` and ``-corner fast``), each I/O Liberty paired with the stdcell Liberty of the same process, supply and temperature and with the model sections the kit pairs with the process. iovdd comes from the I/O header, 3.0 V at ss and 3.6 V at ff. Each process has its own SDC (``tests/cases/padslice_ss.sdc`` and ``padslice_ff.sdc``, written by ``tests/cases/padslice_sdc.tcl``), whose pad port load is the pin's ``max_capacitance`` at the corner with the least room, less the capacitance OpenSTA adds for the pin itself, rounded down to 10 fF. That is 2.06 and 0.06 pF at ss and 6.49 and 9.63 pF at ff on ``pad_out16`` and ``pad_io30_out``. The typical SDC keeps 4 pF, within the room of 4.21 and 4.33 pF there. ``paths`` copies the SDC it timed with into the corner folder, and the later steps read the port loads from that copy.
+
+At both slow corners the kit's own table gives the pad pin of ``sg13g2_IOPadInOut30mA`` a falling slew of 1.25 and 1.30 ns at no external load, above its 1.20 ns ``max_transition``, so ``io30_out`` is not timed at ss and stands on ``signoff/pending``.
+
+The figures below come from ``bin/olpadpath correlate -corner slow`` and ``-corner fast`` (3 workers, outside CI). Every deck converged. The output pad arcs show the same offset against the kit's tables as at typ (-7.0 to -12.4 percent). The rising pad input arcs behave as at typ, and at ff the falling-endpoint input paths come out negative, so they stay left out (``paths:in/fall``, ``paths:io30_in/fall``). With them left out the stage median is 4.29 and 3.70 percent at ss and 5.51 and 5.09 percent at ff, and the worst path error 8.69, 9.45, 8.00 and 8.61 percent.
+
+.. list-table:: Whole paths at the slow and fast corners, ngspice against the kit's tables
+   :header-rows: 1
+
+   * - Corner
+     - Path and endpoint edge
+     - STA / ngspice (ps)
+     - Error
+     - k
+   * - ``slow_1p08V_125C``
+     - ``out16`` rise
+     - 3516.7 / 3242.3
+     - -7.80 %
+     - 0.9220
+   * - ``slow_1p08V_125C``
+     - ``out16`` fall
+     - 3493.3 / 3189.6
+     - -8.69 %
+     - 0.9131
+   * - ``slow_1p08V_125C``
+     - ``in`` rise
+     - 1136.9 / 1099.2
+     - -3.32 %
+     - 0.9668
+   * - ``slow_1p08V_125C``
+     - ``in`` fall
+     - 365.9 / 302.0
+     - -17.46 %
+     - 0.8254
+   * - ``slow_1p08V_125C``
+     - ``io30_in`` rise
+     - 1146.7 / 1099.2
+     - -4.14 %
+     - 0.9586
+   * - ``slow_1p08V_125C``
+     - ``io30_in`` fall
+     - 366.5 / 302.0
+     - -17.59 %
+     - 0.8241
+   * - ``slow_1p35V_125C``
+     - ``out16`` rise
+     - 2855.9 / 2670.8
+     - -6.48 %
+     - 0.9352
+   * - ``slow_1p35V_125C``
+     - ``out16`` fall
+     - 2227.3 / 2016.8
+     - -9.45 %
+     - 0.9055
+   * - ``slow_1p35V_125C``
+     - ``in`` rise
+     - 792.6 / 769.7
+     - -2.89 %
+     - 0.9711
+   * - ``slow_1p35V_125C``
+     - ``in`` fall
+     - 263.3 / 205.8
+     - -21.86 %
+     - 0.7814
+   * - ``slow_1p35V_125C``
+     - ``io30_in`` rise
+     - 789.5 / 769.7
+     - -2.50 %
+     - 0.9750
+   * - ``slow_1p35V_125C``
+     - ``io30_in`` fall
+     - 264.0 / 205.8
+     - -22.05 %
+     - 0.7795
+   * - ``fast_1p32V_m40C``
+     - ``out16`` rise
+     - 1834.9 / 1728.1
+     - -5.82 %
+     - 0.9418
+   * - ``fast_1p32V_m40C``
+     - ``out16`` fall
+     - 1541.8 / 1424.6
+     - -7.60 %
+     - 0.9240
+   * - ``fast_1p32V_m40C``
+     - ``io30_out`` rise
+     - 2137.6 / 2003.0
+     - -6.29 %
+     - 0.9371
+   * - ``fast_1p32V_m40C``
+     - ``io30_out`` fall
+     - 1805.3 / 1660.8
+     - -8.00 %
+     - 0.9200
+   * - ``fast_1p32V_m40C``
+     - ``in`` rise
+     - 666.2 / 656.0
+     - -1.52 %
+     - 0.9848
+   * - ``fast_1p32V_m40C``
+     - ``in`` fall
+     - 153.3 / 12.7
+     - -91.72 %
+     - 0.0828
+   * - ``fast_1p32V_m40C``
+     - ``io30_in`` rise
+     - 654.9 / 655.9
+     - +0.16 %
+     - 1.0016
+   * - ``fast_1p32V_m40C``
+     - ``io30_in`` fall
+     - 153.6 / 12.7
+     - -91.73 %
+     - 0.0827
+   * - ``fast_1p65V_m40C``
+     - ``out16`` rise
+     - 1723.1 / 1621.3
+     - -5.91 %
+     - 0.9409
+   * - ``fast_1p65V_m40C``
+     - ``out16`` fall
+     - 1318.1 / 1207.9
+     - -8.35 %
+     - 0.9165
+   * - ``fast_1p65V_m40C``
+     - ``io30_out`` rise
+     - 2012.1 / 1888.1
+     - -6.16 %
+     - 0.9384
+   * - ``fast_1p65V_m40C``
+     - ``io30_out`` fall
+     - 1568.0 / 1433.0
+     - -8.61 %
+     - 0.9139
+   * - ``fast_1p65V_m40C``
+     - ``in`` rise
+     - 528.4 / 525.3
+     - -0.58 %
+     - 0.9942
+   * - ``fast_1p65V_m40C``
+     - ``in`` fall
+     - 121.3 / -11.7
+     - -109.67 %
+     - -0.0967
+   * - ``fast_1p65V_m40C``
+     - ``io30_in`` rise
+     - 530.9 / 524.9
+     - -1.14 %
+     - 0.9886
+   * - ``fast_1p65V_m40C``
+     - ``io30_in`` fall
+     - 121.4 / -11.7
+     - -109.66 %
+     - -0.0966

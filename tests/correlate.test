@@ -214,4 +214,48 @@ test correlate-3.1 {sg13g2_IOPadIn passes both pad levels to p2c with sub! tied 
     set result
 } -result {1.20 0.00}
 
+# SLOW AND FAST CORNERS
+
+test correlate-4.1 {the bound out16 deck at slow_1p35V_125C runs the pad on the I/O header's 3.0 V, loaded from the SDC of its paths run} -body {
+    set out [scratch correlate-slow-deck]
+    set list [file join $out out16.paths]
+    set channel [open $list w]
+    puts $channel "out16 {get_ports pad_out16}"
+    close $channel
+    olpadpath::paths::run [dict create -kit ihp-sg13g2 -netlist [file join $casesDir padslice.v] -sdc "" -paths $list \
+        -corner slow_1p35V_3p0V_125C -out $out]
+    set folder [file join $out slow_1p35V_125C]
+    set corner [dict get $kit liberty_corners slow_1p35V_125C]
+    set jobs [olpadpath::correlate::jobs $kit slow_1p35V_125C $corner $folder [olpadpath::paths::run_sdc $folder ""]]
+    set deck [read_text [file join [dict get [lindex $jobs end] dir] deck.sp]]
+    regexp -line {^v\d+ out16_pad__iovdd 0 (\S+)$} $deck -> iovdd
+    regexp -line {^\.lib \S+cornerRES\.lib (\S+)$} $deck -> resistors
+    list [dict get [lindex $jobs end] name] $iovdd [regexp -line {^C1 n1 0 2\.06e-12$} $deck] $resistors [regexp -line {^\.temp 125$} $deck]
+} -match glob -output * -result {out16_rise 3.000 1 res_wcs 1}
+
+test correlate-4.2 {a corner folder whose paths run kept no SDC fails before any run} -body {
+    set out [scratch correlate-no-sdc]
+    file mkdir [file join $out slow_1p35V_125C out16_rise]
+    olpadpath::correlate::corner $kit slow_1p35V_125C [dict get $kit liberty_corners slow_1p35V_125C] \
+        [dict create -paths $out -sdc "" -cache [file join $out cache] -workers 1]
+} -match glob -output * -returnCodes error -result {paths: */slow_1p35V_125C holds no slice.sdc, the SDC its path runs were timed with; run paths again}
+
+test correlate-4.3 {-corner signoff takes a shipped corner by its I/O file's name, and passes over an unseen corner} -setup {
+    set saved [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
+} -body {
+    set out [scratch correlate-signoff]
+    set options [dict create -kit ihp-sg13g2 -corner signoff -paths $out -sdc "" -report $out -cache [file join $out cache] \
+        -leave_out "" -pending [file join $topDir signoff pending] -workers 1]
+    set ::env(SIGNOFF_CORNER) u_1p25V_0C
+    set unseen [olpadpath::correlate::run $options]
+    set ::env(SIGNOFF_CORNER) slow_1p35V_3p0V_125C
+    list $unseen [catch {olpadpath::correlate::run $options} message] $message
+} -cleanup {
+    if {$saved eq ""} {
+        unset -nocomplain ::env(SIGNOFF_CORNER)
+    } else {
+        set ::env(SIGNOFF_CORNER) $saved
+    }
+} -match glob -output {*u_1p25V_0C is not a shipped corner*} -result {0 1 {correlate: */slow_1p35V_125C does not exist; run paths -corner slow_1p35V_125C first}}
+
 cleanupTests

@@ -1,8 +1,27 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+# Liberty header of one class: the stdcell operating conditions, or an I/O voltage_map as name and value pairs
+proc liberty_header {library class voltage temperature {voltageMap {}}} {
+    set lines [list "library ($library) {" "  time_unit : \"1ns\";" "  voltage_unit : \"1V\";" \
+        "  capacitive_load_unit (1,pf);" "  nom_voltage : $voltage;" "  nom_temperature : $temperature;"]
+    foreach {direction edge} {input rise input fall output rise output fall} {
+        lappend lines "  ${direction}_threshold_pct_$edge : 50;"
+    }
+    foreach edge {rise fall} {
+        lappend lines "  slew_lower_threshold_pct_$edge : 20;" "  slew_upper_threshold_pct_$edge : 80;"
+    }
+    lappend lines "  operating_conditions (corner) {" "    process : 1;" "    temperature : $temperature;" \
+        "    voltage : $voltage;" "  }" "  default_operating_conditions : corner;"
+    foreach {name value} $voltageMap {
+        lappend lines "  voltage_map ($name, $value);"
+    }
+    lappend lines "}"
+    return [join $lines \n]\n
+}
+
 # Kit tree under scratch: cornerMOSlv.lib without mos_ss, cornerMOShv.lib with all five corners,
-# and empty cell netlists and one Liberty pair
-proc fake_kit {name} {
+# empty cell netlists, and one Liberty pair whose I/O header takes the given voltage_map and temperature
+proc fake_kit {name {ioMap {vdd 1.2 vss 0 iovdd 3.3 iovss 0}} {ioTemperature 25} {stdcellVoltage 1.2}} {
     set root [scratch $name]
     set models [file join $root ihp-sg13g2 libs.tech ngspice models]
     file mkdir $models
@@ -21,11 +40,19 @@ proc fake_kit {name} {
         }
         close $channel
     }
-    foreach relative {libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice libs.ref/sg13g2_io/spice/sg13g2_io.spi
-        libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib} {
+    foreach relative {libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice libs.ref/sg13g2_io/spice/sg13g2_io.spi} {
         set path [file join $root ihp-sg13g2 $relative]
         file mkdir [file dirname $path]
         close [open $path w]
+    }
+    foreach {relative text} [list \
+            libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib [liberty_header fake_stdcell stdcell $stdcellVoltage 25] \
+            libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib [liberty_header fake_io io 1.2 $ioTemperature $ioMap]] {
+        set path [file join $root ihp-sg13g2 $relative]
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
     }
     return $root
 }
@@ -124,5 +151,85 @@ test kit-5.4 {corner lines hold both MOS classes and the three passive corners a
 test kit-5.5 {corner lines for a corner without passive sections fail} -body {
     olpadpath::kit::corner_lines [olpadpath::kit::resolve ihp-sg13g2] sf
 } -returnCodes error -match glob -result {*no resistor, capacitor and diode corners for 'sf'*}
+
+# SHIPPED CORNERS OF THE SLOW AND FAST PROCESSES
+
+test kit-6.1 {iovdd of every shipped corner is its I/O header's: 3.0 V slow, 3.3 V typical, 3.6 V fast} -body {
+    dict map {corner info} [dict get [olpadpath::kit::resolve ihp-sg13g2] liberty_corners] {dict get $info iovdd}
+} -result {fast_1p32V_m40C 3.60 fast_1p65V_m40C 3.60 slow_1p08V_125C 3.00 slow_1p35V_125C 3.00 typ_1p20V_25C 3.30 typ_1p50V_25C 3.30}
+
+test kit-6.2 {iovdd follows the I/O header where the file name says another supply} -setup {
+    set root [fake_kit kit-iovdd {vdd 1.2 vss 0 iovdd 3.45 iovss 0}]
+} -body {
+    dict get [olpadpath::kit::resolve ihp-sg13g2 $root] liberty_corners typ_1p20V_25C iovdd
+} -cleanup {
+    file delete -force $root
+} -result 3.45
+
+test kit-6.3 {an I/O header without iovdd fails, naming the corner} -setup {
+    set root [fake_kit kit-no-iovdd {vdd 1.2 vss 0 iovss 0}]
+} -body {
+    olpadpath::kit::resolve ihp-sg13g2 $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {kit 'ihp-sg13g2': shipped corner typ_1p20V_25C: liberty: *sg13g2_io_typ_1p2V_3p3V_25C.lib: voltage_map lacks iovdd, which an io library needs*}
+
+test kit-6.4 {a garbled iovdd fails} -setup {
+    set root [fake_kit kit-garbled-iovdd {vdd 1.2 vss 0 iovdd 3.3V iovss 0}]
+} -body {
+    olpadpath::kit::resolve ihp-sg13g2 $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {kit 'ihp-sg13g2': shipped corner typ_1p20V_25C: liberty: *voltage_map at line * is (iovdd,3.3V), not (name, voltage)}
+
+test kit-6.5 {an I/O file at another temperature than its stdcell pair fails} -setup {
+    set root [fake_kit kit-io-temperature {vdd 1.2 vss 0 iovdd 3.3 iovss 0} 27]
+} -body {
+    olpadpath::kit::resolve ihp-sg13g2 $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -result {kit 'ihp-sg13g2': shipped corner typ_1p20V_25C: sg13g2_stdcell_typ_1p20V_25C.lib gives 1.2 V, 25 C, but sg13g2_io_typ_1p2V_3p3V_25C.lib gives 1.2 V, 27 C}
+
+test kit-6.6 {an I/O file whose vdd differs from its stdcell pair fails} -setup {
+    set root [fake_kit kit-io-vdd {vdd 1.25 vss 0 iovdd 3.3 iovss 0}]
+} -body {
+    olpadpath::kit::resolve ihp-sg13g2 $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -result {kit 'ihp-sg13g2': shipped corner typ_1p20V_25C: sg13g2_stdcell_typ_1p20V_25C.lib gives 1.2 V, 25 C, but sg13g2_io_typ_1p2V_3p3V_25C.lib gives 1.25 V, 25 C}
+
+test kit-6.7 {a stdcell header whose supply differs from its file name fails} -setup {
+    set root [fake_kit kit-stdcell-vdd {vdd 1.25 vss 0 iovdd 3.3 iovss 0} 25 1.25]
+} -body {
+    olpadpath::kit::resolve ihp-sg13g2 $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -result {kit 'ihp-sg13g2': shipped corner typ_1p20V_25C: sg13g2_stdcell_typ_1p20V_25C.lib gives 1.25 V, 25 C, but the file names give 1.20 V, 25 C}
+
+test kit-6.8 {each I/O file pairs with the stdcell file of its process, core supply and temperature} -body {
+    dict map {corner info} [dict get [olpadpath::kit::resolve ihp-sg13g2] liberty_corners] {
+        list [file tail [dict get $info stdcell]] [file tail [dict get $info io]]
+    }
+} -result {fast_1p32V_m40C {sg13g2_stdcell_fast_1p32V_m40C.lib sg13g2_io_fast_1p32V_3p6V_m40C.lib} fast_1p65V_m40C {sg13g2_stdcell_fast_1p65V_m40C.lib sg13g2_io_fast_1p65V_3p6V_m40C.lib} slow_1p08V_125C {sg13g2_stdcell_slow_1p08V_125C.lib sg13g2_io_slow_1p08V_3p0V_125C.lib} slow_1p35V_125C {sg13g2_stdcell_slow_1p35V_125C.lib sg13g2_io_slow_1p35V_3p0V_125C.lib} typ_1p20V_25C {sg13g2_stdcell_typ_1p20V_25C.lib sg13g2_io_typ_1p2V_3p3V_25C.lib} typ_1p50V_25C {sg13g2_stdcell_typ_1p50V_25C.lib sg13g2_io_typ_1p5V_3p3V_25C.lib}}
+
+test kit-6.9 {corner lines at ss and ff take the worst-case and best-case resistor and capacitor sections} -body {
+    set kit [olpadpath::kit::resolve ihp-sg13g2]
+    lmap process {ss ff} {
+        lmap line [olpadpath::kit::corner_lines $kit $process] {list [file tail [lindex $line 1]] [lindex $line 2]}
+    }
+} -result {{{cornerMOSlv.lib mos_ss} {cornerMOShv.lib mos_ss} {cornerRES.lib res_wcs} {cornerCAP.lib cap_wcs} {cornerDIO.lib dio_ss}} {{cornerMOSlv.lib mos_ff} {cornerMOShv.lib mos_ff} {cornerRES.lib res_bcs} {cornerCAP.lib cap_bcs} {cornerDIO.lib dio_ff}}}
+
+test kit-6.10 {describe prints the Liberty pair, supplies and model sections of every shipped corner} -body {
+    set lines [split [olpadpath::kit::describe [olpadpath::kit::resolve ihp-sg13g2]] \n]
+    set at [lsearch -glob $lines "  slow_1p35V_125C *"]
+    list [llength [lsearch -all -glob $lines "  *_*V_*C  *, core *"]] [string trim [lindex $lines $at]] [string trim [lindex $lines $at+1]]
+} -result {6 {slow_1p35V_125C  ss, core 1.35 V, iovdd 3.00 V, 125 C: sg13g2_stdcell_slow_1p35V_125C.lib with sg13g2_io_slow_1p35V_3p0V_125C.lib} {models cornerMOSlv.lib mos_ss, cornerMOShv.lib mos_ss, cornerRES.lib res_wcs, cornerCAP.lib cap_wcs, cornerDIO.lib dio_ss}}
+
+test kit-6.11 {a shipped corner is found by its own name or by its I/O file's, and nothing else} -body {
+    set kit [olpadpath::kit::resolve ihp-sg13g2]
+    lmap name {slow_1p35V_125C slow_1p35V_3p0V_125C fast_1p32V_3p6V_m40C typ_1p2V_3p3V_25C slow_1p35V_3p3V_125C slow} {
+        olpadpath::kit::shipped_corner $kit $name
+    }
+} -result {slow_1p35V_125C slow_1p35V_125C fast_1p32V_m40C typ_1p20V_25C {} {}}
 
 cleanupTests

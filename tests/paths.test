@@ -203,4 +203,209 @@ test paths-3.9 {a good run replaces the corner folder whole and its deck include
         [expr {$include eq [file join $dir models.sp] && [file exists $include]}]
 } -match glob -result {0 0 0 0 0 1} -output "*paths: wrote */typ_1p20V_25C in * s\n"
 
+# PAD LOADS OF A PROCESS
+
+# I/O library with one cell whose pad pin has the given max_capacitance and pin capacitances
+proc pad_library {path maxCapacitance capacitances} {
+    set lines [list "library (pad_room_test) {" "  time_unit : \"1ns\";" "  voltage_unit : \"1V\";" \
+        "  capacitive_load_unit (1,pf);" "  nom_voltage : 1.2;" "  nom_temperature : 25;"]
+    foreach {direction edge} {input rise input fall output rise output fall} {
+        lappend lines "  ${direction}_threshold_pct_$edge : 50;"
+    }
+    foreach edge {rise fall} {
+        lappend lines "  slew_lower_threshold_pct_$edge : 10;" "  slew_upper_threshold_pct_$edge : 90;"
+    }
+    lappend lines "  operating_conditions (corner) {" "    temperature : 25;" "    voltage : 1.2;" "  }"
+    foreach {name value} {vdd 1.2 vss 0 iovdd 3.3 iovss 0} {
+        lappend lines "  voltage_map ($name, $value);"
+    }
+    lappend lines "  cell (pad_cell) {" "    pin (pad) {" "      direction : inout;"
+    if {$maxCapacitance ne ""} {
+        lappend lines "      max_capacitance : $maxCapacitance;"
+    }
+    foreach {name value} $capacitances {
+        lappend lines [expr {[string match *_range $name] ? "      $name ($value);" : "      $name : $value;"}]
+    }
+    lappend lines "    }" "  }" "}"
+    return [write_text $path [join $lines \n]\n]
+}
+
+proc room_figures {room} {
+    list [dict get $room corner] [format %.6f [dict get $room max_capacitance_pf]] [format %.6f [dict get $room own_pf]] \
+        [format %.6f [dict get $room room_pf]]
+}
+
+test paths-4.1 {the ss room of both output pads is taken at slow_1p35V_125C, less the upper end of the pin's capacitance ranges} -body {
+    set corners [olpadpath::paths::process_corners $kit ss]
+    list [room_figures [olpadpath::paths::pad_room $corners sg13g2_IOPadInOut30mA pad]] \
+        [room_figures [olpadpath::paths::pad_room $corners sg13g2_IOPadOut16mA pad]]
+} -result {{slow_1p35V_125C 0.454808 0.387266 0.067542} {slow_1p35V_125C 2.064640 0.000000 2.064640}}
+
+test paths-4.2 {the corner with the least room is picked in either order, though the other has the lower max_capacitance} -body {
+    set dir [scratch paths-room-order]
+    # a: 0.50 pF less 0.40 pF from its fall range; b: 0.48 pF less 0.30 pF
+    set a [dict create io [pad_library [file join $dir a.lib] 0.50 {capacitance 0.35 fall_capacitance_range {0.30, 0.40}}]]
+    set b [dict create io [pad_library [file join $dir b.lib] 0.48 {capacitance 0.30 rise_capacitance 0.29}]]
+    lmap corners [list [dict create a $a b $b] [dict create b $b a $a]] {
+        room_figures [olpadpath::paths::pad_room $corners pad_cell pad]
+    }
+} -result {{a 0.500000 0.400000 0.100000} {a 0.500000 0.400000 0.100000}}
+
+test paths-4.3 {the greatest of the pin's capacitances is its own, whichever attribute holds it} -body {
+    set dir [scratch paths-room-own]
+    lmap capacitances {{capacitance 0.30} {capacitance 0.30 rise_capacitance 0.32} {fall_capacitance 0.33 capacitance 0.30}
+            {capacitance 0.30 rise_capacitance_range {0.25, 0.34}} {}} {
+        set corners [dict create x [dict create io [pad_library [file join $dir x.lib] 0.50 $capacitances]]]
+        format %.2f [dict get [olpadpath::paths::pad_room $corners pad_cell pad] own_pf]
+    }
+} -result {0.30 0.32 0.33 0.34 0.00}
+
+test paths-4.4 {a pad pin without max_capacitance fails} -body {
+    set path [pad_library [file join [scratch paths-room-no-limit] x.lib] "" {capacitance 0.30}]
+    olpadpath::paths::pad_room [dict create x [dict create io $path]] pad_cell pad
+} -returnCodes error -match glob -result {paths: pin pad of pad_cell has no max_capacitance in */x.lib}
+
+test paths-4.5 {a capacitance range whose ends are reversed or not numbers fails} -body {
+    set dir [scratch paths-room-garbled]
+    lmap range {{0.40, 0.30} {0.30, high}} {
+        catch {olpadpath::paths::pad_room [dict create x [dict create io [pad_library [file join $dir x.lib] 0.50 [list fall_capacitance_range $range]]]] pad_cell pad} message
+        regsub {^liberty: .*x\.lib: } $message ""
+    }
+} -result {{cell pad_cell pin pad: fall_capacitance_range at line 27 is (0.40,0.30), not (low, high)} {cell pad_cell pin pad: fall_capacitance_range at line 27 is (0.30,high), not (low, high)}}
+
+test paths-4.6 {a pin that the cell lacks, and a process with no shipped corner, fail} -body {
+    list [catch {olpadpath::paths::pad_room [olpadpath::paths::process_corners $kit ss] sg13g2_IOPadOut16mA p2c} message] $message \
+        [catch {olpadpath::paths::process_corners $kit sf} message] $message
+} -match glob -result {1 {paths: sg13g2_IOPadOut16mA has no pin p2c in *} 1 {paths: the kit ships no Liberty corner of process 'sf'}}
+
+test paths-4.7 {loads round down to 10 fF, exact hundredths stay, and less than 10 fF of room fails} -body {
+    list [lmap room {2.06464 0.067542 9.636523 2.06 0.01 0.0199} {olpadpath::paths::rounded_load $room}] \
+        [catch {olpadpath::paths::rounded_load 0.0099} message] $message \
+        [catch {olpadpath::paths::rounded_load -0.2} message] [catch {olpadpath::paths::rounded_load 0.06pF} message] $message
+} -result {{2.06 0.06 9.63 2.06 0.01 0.01} 1 {paths: 0.0099 pF of room leaves no external load of 10 fF or more} 1 1 {paths: room '0.06pF' is not a number of pF}}
+
+test paths-4.8 {the set_load lines are replaced in place by one line per port} -body {
+    olpadpath::paths::replace_loads "# outputs\nset_output_delay 0 -clock clk \[get_ports a\]\nset_load 4 \[get_ports {a b}\]\nset_load 1 \[get_ports c\]\n# end" \
+        [dict create b 0.06 a 2.06 c 1.00]
+} -result "# outputs\nset_output_delay 0 -clock clk \[get_ports a\]\nset_load 0.06 \[get_ports b\]\nset_load 2.06 \[get_ports a\]\nset_load 1.00 \[get_ports c\]\n# end"
+
+test paths-4.9 {an SDC without set_load, or loads for other ports than it loads, fails} -body {
+    list [catch {olpadpath::paths::replace_loads "create_clock -period 20 \[get_ports clk\]" {a 1}} message] $message \
+        [catch {olpadpath::paths::replace_loads "set_load 4 \[get_ports {a b}\]" {a 1}} message] $message
+} -result {1 {paths: the SDC has no set_load line to replace} 1 {paths: the SDC loads a, b, but loads are given for a}}
+
+test paths-4.10 {each output pad port reaches the pad pin of one instance; a port on no pad pin fails} -body {
+    set netlist [file join $casesDir padslice.v]
+    list [olpadpath::paths::pad_of_port $netlist pad_out16] [olpadpath::paths::pad_of_port $netlist pad_io30_out] \
+        [catch {olpadpath::paths::pad_of_port $netlist q_in} message] $message
+} -match glob -result {{out16_pad sg13g2_IOPadOut16mA} {io30o_pad sg13g2_IOPadInOut30mA} 1 {paths: port q_in reaches the pad pin of 0 instances in *padslice.v; one is expected}}
+
+test paths-4.11 {the committed SDC of ss and ff is what its generator writes from the kit's Liberty} -body {
+    set dir [scratch paths-sdc-generator]
+    exec [info nameofexecutable] [file join $casesDir padslice_sdc.tcl] $dir
+    lmap process {ss ff} {
+        expr {[read_text [file join $dir padslice_$process.sdc]] eq [read_text [file join $casesDir padslice_$process.sdc]]}
+    }
+} -result {1 1}
+
+test paths-4.12 {the loads of ss and ff, and the typical 4 pF within the room that tt leaves} -body {
+    set loads [lmap process {ss ff} {olpadpath::paths::sdc_loads [file join $casesDir padslice_$process.sdc] 1e-12}]
+    set corners [olpadpath::paths::process_corners $kit tt]
+    set rooms [lmap cell {sg13g2_IOPadOut16mA sg13g2_IOPadInOut30mA} {format %.5f [dict get [olpadpath::paths::pad_room $corners $cell pad] room_pf]}]
+    list {*}$loads $rooms [olpadpath::paths::sdc_loads [file join $casesDir padslice.sdc] 1e-12]
+} -result {{pad_out16 2.06e-12 pad_io30_out 6e-14} {pad_out16 6.49e-12 pad_io30_out 9.63e-12} {4.21305 4.32837} {pad_out16 4e-12 pad_io30_out 4e-12}}
+
+test paths-4.13 {the SDC and path list of each process} -body {
+    set netlist [file join $casesDir padslice.v]
+    lmap {process extension} {tt sdc ss sdc ff sdc tt paths ss paths ff paths} {
+        file tail [olpadpath::paths::process_file $netlist $process $extension]
+    }
+} -result {padslice.sdc padslice_ss.sdc padslice_ff.sdc padslice.paths padslice_ss.paths padslice.paths}
+
+test paths-4.14 {a process other than tt without an SDC of its own fails} -body {
+    set dir [scratch paths-no-process-sdc]
+    foreach name {padslice.v padslice.sdc padslice.paths} {
+        file copy [file join $casesDir $name] $dir
+    }
+    list [file tail [olpadpath::paths::process_file [file join $dir padslice.v] tt sdc]] \
+        [catch {olpadpath::paths::process_file [file join $dir padslice.v] ss sdc} message] $message
+} -match glob -result {padslice.sdc 1 {paths: */padslice_ss.sdc does not exist, and the pad loads of ss must come from an SDC of its own}}
+
+test paths-4.15 {the ss path list leaves io30_out out} -body {
+    dict keys [olpadpath::paths::read_paths [file join $casesDir padslice_ss.paths]]
+} -result {out16 in io30_in}
+
+# SLOW AND FAST CORNERS IN OPENSTA
+
+# paths of the slice at one or more corners into a scratch folder, quietly; sdc and list "" take the process's own
+proc slice_run {name corner {sdc ""} {list ""}} {
+    global casesDir
+    set out [scratch $name]
+    set runs [olpadpath::paths::run [dict create -kit ihp-sg13g2 -netlist [file join $casesDir padslice.v] \
+        -sdc $sdc -paths $list -corner $corner -out $out]]
+    return [list $out $runs]
+}
+
+# The ss SDC with some of its lines replaced, in a scratch folder
+proc ss_sdc {name replacements} {
+    global casesDir
+    return [write_text [file join [scratch $name] ss.sdc] [string map $replacements [read_text [file join $casesDir padslice_ss.sdc]]]]
+}
+
+test paths-5.1 {paths -corner slow times three paths at both slow corners with no violator and keeps the SDC it used} -body {
+    lassign [slice_run paths-slow slow] out runs
+    list [lsort -unique [lmap run $runs {lindex $run 0}]] [lsort [lmap run $runs {join [lrange $run 1 2] _}]] \
+        [lmap corner {slow_1p08V_125C slow_1p35V_125C} {
+            expr {[read_text [file join $out $corner slice.sdc]] eq [read_text [file join $casesDir padslice_ss.sdc]]}
+        }]
+} -match glob -output {*padslice_ss.sdc and padslice_ss.paths*} \
+    -result {{slow_1p08V_125C slow_1p35V_125C} {in_fall in_fall in_rise in_rise io30_in_fall io30_in_fall io30_in_rise io30_in_rise out16_fall out16_fall out16_rise out16_rise} {1 1}}
+
+test paths-5.2 {paths -corner fast times all four paths at both fast corners with the ff SDC} -body {
+    lassign [slice_run paths-fast fast] out runs
+    list [llength $runs] [lmap corner {fast_1p32V_m40C fast_1p65V_m40C} {
+        expr {[read_text [file join $out $corner slice.sdc]] eq [read_text [file join $casesDir padslice_ff.sdc]]}
+    }]
+} -match glob -output {*padslice_ff.sdc and padslice.paths*} -result {16 {1 1}}
+
+test paths-5.3 {with its c2p to pad arc timed at no external load, io30o_pad fails both slow corners on the kit's own slew} -body {
+    set sdc [ss_sdc paths-slow-io30 [list "set_load 0.06 \[get_ports pad_io30_out\]" "set_load 0 \[get_ports pad_io30_out\]" \
+        "set_disable_timing -from c2p -to pad \[get_cells io30o_pad\]" ""]]
+    lmap corner {slow_1p08V_125C slow_1p35V_125C} {
+        catch {slice_run paths-slow-io30-$corner $corner $sdc} message
+        regexp {io30o_pad/pad\s+\S+\s+\S+\s+\S+ \(VIOLATED\)} $message line
+        regsub -all {\s+} $line " "
+    }
+} -match glob -output * -result {{io30o_pad/pad 1.20 1.25 -0.05 (VIOLATED)} {io30o_pad/pad 1.20 1.30 -0.10 (VIOLATED)}}
+
+test paths-5.4 {a load just past the room of io30o_pad/pad fails paths -corner slow, though OpenSTA lists no violator} -body {
+    # room 0.067542 pF at slow_1p35V_125C: 0.0674 pF passes, 0.0676 pF is 0.06 fF over
+    set list [write_text [file join [scratch paths-slow-list] out16.paths] "out16 {get_ports pad_out16}\n"]
+    lmap load {0.0674 0.0676} {
+        set sdc [ss_sdc paths-slow-past-sdc-$load [list "set_load 0.06 \[get_ports pad_io30_out\]" "set_load $load \[get_ports pad_io30_out\]"]]
+        set failed [catch {slice_run paths-slow-past-$load slow_1p35V_125C $sdc $list} message]
+        list $failed [regexp {Pin io30o_pad/pad \^\nmax capacitance +0.45\ncapacitance +0.45\n-+\nSlack +-0.00 \(VIOLATED\)} $message]
+    }
+} -match glob -output * -result {{0 0} {1 1}}
+
+test paths-5.5 {paths -corner slow fails on out16 just past its max_capacitance, and just inside it on the table slew} -body {
+    # room 2.06464 pF at slow_1p35V_125C; the table slew reaches the 1.20 ns max_transition at about 2.0636 pF
+    set list [write_text [file join [scratch paths-slow-out16-list] out16.paths] "out16 {get_ports pad_out16}\n"]
+    lmap load {2.0647 2.0645} {
+        set sdc [ss_sdc paths-slow-out16-sdc-$load [list "set_load 2.06 \[get_ports pad_out16\]" "set_load $load \[get_ports pad_out16\]"]]
+        catch {slice_run paths-slow-out16-$load slow_1p35V_125C $sdc $list} message
+        list [regexp {max capacitance\n\nPin out16_pad/pad \^\nmax capacitance +2.06\ncapacitance +2.06\n-+\nSlack +-0.00 \(VIOLATED\)} $message] \
+            [regexp {out16_pad/pad +1.20 +1.20 +-0.00 \(VIOLATED\)} $message]
+    }
+} -match glob -output * -result {{1 1} {0 1}}
+
+test paths-5.6 {a corner folder without the SDC of its paths run fails; a given SDC is taken as it is} -body {
+    set dir [scratch paths-run-sdc]
+    list [catch {olpadpath::paths::run_sdc $dir ""} message] $message [olpadpath::paths::run_sdc $dir given.sdc]
+} -match glob -result {1 {paths: * holds no slice.sdc, the SDC its path runs were timed with; run paths again} given.sdc}
+
+test paths-5.7 {a shipped corner is named by its I/O file's name as well} -body {
+    dict keys [olpadpath::paths::corners_of $kit slow_1p35V_3p0V_125C]
+} -result slow_1p35V_125C
+
 cleanupTests

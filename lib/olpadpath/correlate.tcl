@@ -139,7 +139,9 @@ proc olpadpath::correlate::corner {kit cornerName corner options} {
     if {![file isdirectory $folder]} {
         error "correlate: $folder does not exist; run paths -corner $cornerName first"
     }
-    set jobs [jobs $kit $cornerName $corner $folder [dict get $options -sdc]]
+    puts "correlate: $cornerName"
+    puts [join [olpadpath::kit::corner_summary $kit $cornerName] \n]
+    set jobs [jobs $kit $cornerName $corner $folder [olpadpath::paths::run_sdc $folder [dict get $options -sdc]]]
     olpadpath::pool::run $jobs -workers [dict get $options -workers] -label correlate -cache [dict get $options -cache]
 
     set results {}
@@ -227,7 +229,7 @@ proc olpadpath::correlate::run {options} {
             error "correlate: -corner signoff needs SIGNOFF_CORNER"
         }
         set name $::env(SIGNOFF_CORNER)
-        if {![dict exists $kit liberty_corners $name]} {
+        if {[olpadpath::kit::shipped_corner $kit $name] eq ""} {
             puts "correlate: $name is not a shipped corner, so the kit has no table to correlate with"
             return 0
         }

@@ -274,6 +274,7 @@ proc olpadpath::derate::run {options} {
 
     # stage ratios and correlation factors
     set folder [file join [dict get $options -paths] $base]
+    dict set options -sdc [olpadpath::paths::run_sdc $folder [dict get $options -sdc]]
     set factors [read_factors [file join $folder k.csv]]
     set leaveOut [dict get $options -leave_out]
     olpadpath::correlate::check_leave_out $leaveOut [dict get $options -pending]

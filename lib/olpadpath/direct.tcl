@@ -79,7 +79,7 @@ proc olpadpath::direct::jobs {kit base vdd temp options} {
     set shim [olpadpath::shim::write $kit [file join $folder antenna_shim.lib]]
     set setting [dict create shim $shim corner_lines [olpadpath::kit::corner_lines $kit [dict get $corner process]] \
         netlists [list [dict get $kit netlists stdcell] [dict get $kit netlists io]] temp $temp \
-        vdd $vdd iovdd [dict get $corner iovdd] loads [olpadpath::paths::sdc_loads [dict get $options -sdc] 1e-12]]
+        vdd $vdd iovdd [dict get $corner iovdd] loads [olpadpath::paths::sdc_loads [olpadpath::paths::run_sdc $folder [dict get $options -sdc]] 1e-12]]
     set jobs {}
     foreach pathDir $pathDirs {
         if {[file tail $pathDir] in $skip} {

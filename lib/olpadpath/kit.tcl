@@ -90,7 +90,9 @@ proc olpadpath::kit::resolve {name {root ""}} {
         liberty_corners [liberty_corners $name $top $entry]]
 }
 
-# Shipped Liberty corners: stdcell and I/O files paired by process, core supply and temperature
+# Shipped Liberty corners: stdcell and I/O files paired by the process, core supply and temperature
+# in their names, and the pair checked against both headers. The core supply and temperature come
+# from the stdcell operating conditions and iovdd from the I/O voltage_map, never from a file name.
 proc olpadpath::kit::liberty_corners {name top entry} {
     set folders [dict get $entry liberty]
     set stdcell {}
@@ -102,25 +104,64 @@ proc olpadpath::kit::liberty_corners {name top entry} {
     }
     set corners {}
     foreach path [glob -nocomplain -directory [file join $top [dict get $folders io]] *.lib] {
-        if {![regexp {_(typ|slow|fast)_(\d+)p(\d+)V_(\d+)p(\d+)V_(m?\d+)C\.lib$} [file tail $path] -> process whole fraction ioWhole ioFraction temp]} {
+        if {![regexp {_((typ|slow|fast)_(\d+)p(\d+)V_\d+p\d+V_(m?\d+)C)\.lib$} [file tail $path] -> ioName process whole fraction temp]} {
             continue
         }
-        set vdd [format %.2f $whole.$fraction]
-        set celsius [string map {m -} $temp]
-        set key [list $process $vdd $celsius]
+        set key [list $process [format %.2f $whole.$fraction] [string map {m -} $temp]]
         if {![dict exists $stdcell $key]} {
             continue
         }
         set stdcellPath [dict get $stdcell $key]
         set corner [regsub {^.*_((typ|slow|fast)_[^_]+_[^_]+)\.lib$} [file tail $stdcellPath] {\1}]
+        if {[catch {
+            set stdcellHeader [header $stdcellPath stdcell]
+            set ioHeader [header $path io]
+        } message]} {
+            error "kit '$name': shipped corner $corner: $message"
+        }
+        set operating [dict get $stdcellHeader operating_conditions]
+        set vdd [dict get $operating voltage]
+        set celsius [dict get $operating temperature]
+        set facts [list "the file names give" [lindex $key 1] [lindex $key 2] \
+            "[file tail $path] gives" [dict get $ioHeader voltage_map vdd] [dict get $ioHeader operating_conditions temperature]]
+        foreach {source core temperature} $facts {
+            if {abs($core - $vdd) > 1e-6 || abs($temperature - $celsius) > 1e-6} {
+                error "kit '$name': shipped corner $corner: [file tail $stdcellPath] gives $vdd V, $celsius C, but $source $core V, $temperature C"
+            }
+        }
         dict set corners $corner [dict create process [dict get $entry liberty_process $process] \
-            vdd $vdd iovdd [format %.2f $ioWhole.$ioFraction] temp $celsius \
-            stdcell $stdcellPath io $path]
+            vdd [format %.2f $vdd] iovdd [format %.2f [dict get $ioHeader voltage_map iovdd]] temp [format %g $celsius] \
+            stdcell $stdcellPath io $path io_name $ioName]
     }
     if {[dict size $corners] == 0} {
         error "kit '$name': no stdcell and I/O Liberty files could be paired"
     }
     return [dict create {*}[lsort -stride 2 -index 0 $corners]]
+}
+
+# Liberty header of a kit file, read once per file and modification time
+proc olpadpath::kit::header {path class} {
+    variable headers
+    set key [list $path $class [file mtime $path]]
+    if {![info exists headers($key)]} {
+        set headers($key) [olpadpath::liberty::read_header $path $class]
+    }
+    return $headers($key)
+}
+
+# Shipped corner of a name, which may also be the corner of its I/O file (slow_1p08V_3p0V_125C);
+# "" when the kit ships no such corner
+proc olpadpath::kit::shipped_corner {kit name} {
+    set corners [dict get $kit liberty_corners]
+    if {[dict exists $corners $name]} {
+        return $name
+    }
+    dict for {corner info} $corners {
+        if {[dict get $info io_name] eq $name} {
+            return $corner
+        }
+    }
+    return ""
 }
 
 # Library lines of every corner library that a cell deck needs at one process corner
@@ -176,5 +217,20 @@ proc olpadpath::kit::describe {kit} {
         lappend lines [format "  %-14s %-16s %s" $device [file tail [dict get $info library]] \
             [join [lmap c $corners {dict get $info sections $c}] " "]]
     }
+    lappend lines "shipped Liberty corners"
+    dict for {corner info} [dict get $kit liberty_corners] {
+        lappend lines {*}[corner_summary $kit $corner]
+    }
     return [join $lines \n]
+}
+
+# Liberty pair, supplies and model sections of one shipped corner, as printed lines
+proc olpadpath::kit::corner_summary {kit corner} {
+    set info [dict get $kit liberty_corners $corner]
+    set process [dict get $info process]
+    set sections [lmap line [corner_lines $kit $process] {string cat [file tail [lindex $line 1]] " " [lindex $line 2]}]
+    return [list [format "  %-16s %s, core %s V, iovdd %s V, %s C: %s with %s" $corner $process \
+            [dict get $info vdd] [dict get $info iovdd] [dict get $info temp] \
+            [file tail [dict get $info stdcell]] [file tail [dict get $info io]]] \
+        "  [string repeat " " 16] models [join $sections {, }]"]
 }

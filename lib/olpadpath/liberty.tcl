@@ -518,18 +518,31 @@ proc olpadpath::liberty::read_cell {path cell} {
                 set where "cell $cell pin [join $names ,]: "
                 set found [index [dict get $statement body]]
                 set pin {}
-                foreach field {direction related_power_pin related_ground_pin max_capacitance capacitance drive_current} {
+                foreach field {direction related_power_pin related_ground_pin max_capacitance capacitance
+                        rise_capacitance fall_capacitance drive_current} {
                     set value [simple $path $where $found $field]
                     if {$value eq ""} {
                         continue
                     }
-                    if {$field in {max_capacitance capacitance drive_current}} {
+                    if {$field in {max_capacitance capacitance rise_capacitance fall_capacitance drive_current}} {
                         number $path $where $field $value
                     }
                     if {$field eq "direction" && $value ni $directions} {
                         error "liberty: $path: ${where}direction is '$value', not one of [join $directions {, }]"
                     }
                     dict set pin $field $value
+                }
+                foreach field {rise_capacitance_range fall_capacitance_range} {
+                    if {![dict exists $found $field]} {
+                        continue
+                    }
+                    set statement [lindex [dict get $found $field] 0]
+                    set values [expr {[dict get $statement kind] eq "complex" ? [dict get $statement values] : {}}]
+                    lassign $values low high
+                    if {[llength $values] != 2 || ![olpadpath::is_number $low] || ![olpadpath::is_number $high] || $low > $high} {
+                        error "liberty: $path: ${where}$field at line [dict get $statement line] is ([join $values ,]), not (low, high)"
+                    }
+                    dict set pin $field $values
                 }
 
                 # Timing arcs

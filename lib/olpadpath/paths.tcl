@@ -61,6 +61,134 @@ proc olpadpath::paths::sdc_loads {sdc capacitanceUnit} {
     return $loads
 }
 
+# Slice file of a process: the netlist's name with _PROCESS and the extension where that file
+# exists, else the netlist's name with the extension. The SDC sets the pad loads, so a process
+# other than tt must have its own.
+proc olpadpath::paths::process_file {netlist process extension} {
+    set root [file rootname $netlist]
+    set own ${root}_$process.$extension
+    if {[file readable $own]} {
+        return $own
+    }
+    if {$extension eq "sdc" && $process ne "tt"} {
+        error "paths: $own does not exist, and the pad loads of $process must come from an SDC of its own"
+    }
+    return $root.$extension
+}
+
+# SDC of a paths run in its corner folder, or the one given
+proc olpadpath::paths::run_sdc {folder given} {
+    if {$given ne ""} {
+        return $given
+    }
+    set path [file join $folder slice.sdc]
+    if {![file readable $path]} {
+        error "paths: $folder holds no slice.sdc, the SDC its path runs were timed with; run paths again"
+    }
+    return $path
+}
+
+# Instance and cell whose pad pin a port connects to
+proc olpadpath::paths::pad_of_port {netlist port} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach {whole cell instance connections} [regexp -all -inline {(sg13g2_\w+)\s+(\w+)\s*\(([^;]*)\)\s*;} $text] {
+        if {[regexp "\\.pad\\(\\s*$port\\s*\\)" $connections]} {
+            lappend found [list $instance $cell]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "paths: port $port reaches the pad pin of [llength $found] instances in $netlist; one is expected"
+    }
+    return [lindex $found 0]
+}
+
+# Shipped corners of one process (tt, ss, ff)
+proc olpadpath::paths::process_corners {kit process} {
+    set chosen [dict filter [dict get $kit liberty_corners] script {corner info} {expr {[dict get $info process] eq $process}}]
+    if {[dict size $chosen] == 0} {
+        error "paths: the kit ships no Liberty corner of process '$process'"
+    }
+    return $chosen
+}
+
+# Room for an external load on a pad pin: its max_capacitance less the greatest capacitance of its
+# own that OpenSTA adds to the port load (the upper end of the rise and fall ranges where the
+# library gives them), in pF, at the corner with the least room
+proc olpadpath::paths::pad_room {corners cell pin} {
+    set least ""
+    dict for {name corner} $corners {
+        set path [dict get $corner io]
+        set unit [expr {[dict get [olpadpath::liberty::read_header $path io] capacitance_unit_f] / 1e-12}]
+        set pins [olpadpath::liberty::read_cell $path $cell]
+        if {![dict exists $pins $pin]} {
+            error "paths: $cell has no pin $pin in $path"
+        }
+        set info [dict get $pins $pin]
+        if {![dict exists $info max_capacitance]} {
+            error "paths: pin $pin of $cell has no max_capacitance in $path"
+        }
+        set own 0.0
+        foreach field {capacitance rise_capacitance fall_capacitance rise_capacitance_range fall_capacitance_range} {
+            if {[dict exists $info $field]} {
+                set own [expr {max($own, [lindex [dict get $info $field] end])}]
+            }
+        }
+        set limit [expr {[dict get $info max_capacitance] * $unit}]
+        set own [expr {$own * $unit}]
+        set room [expr {$limit - $own}]
+        if {$least eq "" || $room < [dict get $least room_pf]} {
+            set least [dict create corner $name max_capacitance_pf $limit own_pf $own room_pf $room]
+        }
+    }
+    if {$least eq ""} {
+        error "paths: no shipped corner to take the room of $cell/$pin from"
+    }
+    return $least
+}
+
+# Load written into an SDC for a room in pF, rounded down to 10 fF. It must stay below the limit
+# rather than on it, because at its own max_capacitance the 16 mA pad already exceeds its 1.20 ns
+# max_transition in the kit's table (1.2002 ns at slow_1p35V_125C behind the slice's sg13g2_buf_8).
+proc olpadpath::paths::rounded_load {room} {
+    if {![olpadpath::is_number $room]} {
+        error "paths: room '$room' is not a number of pF"
+    }
+    set load [expr {floor($room * 100 + 1e-9) / 100.0}]
+    if {$load < 0.01} {
+        error [format "paths: %.4f pF of room leaves no external load of 10 fF or more" $room]
+    }
+    return [format %.2f $load]
+}
+
+# SDC text with its set_load lines replaced by one line per port, in place of the first. The ports
+# must be the ones that the text loads.
+proc olpadpath::paths::replace_loads {text loads} {
+    set lines {}
+    set loaded {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*set_load\s+\S+\s+\[get_ports\s+\{?([^\]\}]+)\}?\]\s*$} $line -> ports]} {
+            lappend lines $line
+            continue
+        }
+        if {[llength $loaded] == 0} {
+            dict for {port load} $loads {
+                lappend lines "set_load $load \[get_ports $port\]"
+            }
+        }
+        lappend loaded {*}$ports
+    }
+    if {[llength $loaded] == 0} {
+        error "paths: the SDC has no set_load line to replace"
+    }
+    if {[lsort $loaded] ne [lsort [dict keys $loads]]} {
+        error "paths: the SDC loads [join [lsort $loaded] {, }], but loads are given for [join [lsort [dict keys $loads]] {, }]"
+    }
+    return [join $lines \n]
+}
+
 # Stub subcircuits (header and .ends) of the kit cells, for port order only, because
 # write_path_spice takes the last token of every X line of a full netlist as a subcircuit name.
 proc olpadpath::paths::stubs {kit cells} {
@@ -91,7 +219,10 @@ proc olpadpath::paths::sta_script {corner netlist top sdc paths dir} {
     lappend lines "read_liberty [list [dict get $corner stdcell]]" "read_liberty [list [dict get $corner io]]"
     lappend lines "read_verilog [list [file normalize $netlist]]" "link_design $top"
     lappend lines "read_sdc [list [file normalize $sdc]]" "set_wire_load_model -name Zero"
-    lappend lines "puts \"@@ violators\"" "report_check_types -max_capacitance -max_slew -violators" "puts \"@@ end\""
+    # OpenSTA leaves a capacitance violation of less than 1 fF out of the violator list, because it
+    # compares the slack in farads with a fuzzy zero, so the worst pin of each check is reported too.
+    lappend lines "puts \"@@ violators\"" "report_check_types -max_capacitance -max_slew -violators" \
+        "report_check_types -max_capacitance -max_slew -verbose" "puts \"@@ end\""
     dict for {name endpoint} $paths {
         foreach edge {rise fall} {
             set stem [file join $dir ${name}_$edge]
@@ -285,11 +416,12 @@ proc olpadpath::paths::read_stages {path} {
 
 # RUN
 
-# Shipped corners of a process name (typ, slow, fast) or one corner by its full name
+# Shipped corners of a process name (typ, slow, fast) or one corner by its own or its I/O file's name
 proc olpadpath::paths::corners_of {kit name} {
     set corners [dict get $kit liberty_corners]
-    if {[dict exists $corners $name]} {
-        return [dict create $name [dict get $corners $name]]
+    set shipped [olpadpath::kit::shipped_corner $kit $name]
+    if {$shipped ne ""} {
+        return [dict create $shipped [dict get $corners $shipped]]
     }
     set chosen [dict filter $corners script {corner info} {string match ${name}_* $corner}]
     if {[dict size $chosen] == 0} {
@@ -300,7 +432,8 @@ proc olpadpath::paths::corners_of {kit name} {
 
 # One corner timed in a working folder. write_path_spice names that folder in each deck's model
 # include, so the include is pointed at the corner folder that the deck will end up in.
-proc olpadpath::paths::time_corner {cornerName corner netlist top sdc paths stubText work dir} {
+proc olpadpath::paths::time_corner {cornerName corner netlist top sdc listPath stubText work dir} {
+    set paths [read_paths $listPath]
     set channel [open [file join $work stubs.sp] w]
     puts -nonewline $channel $stubText
     close $channel
@@ -317,6 +450,7 @@ proc olpadpath::paths::time_corner {cornerName corner netlist top sdc paths stub
     puts "paths: OpenSTA at $cornerName"
     set log [run_sta $script [file join $work sta.log]]
     check_violators [section $log violators]
+    file copy -force $sdc [file join $work slice.sdc]
 
     set runs {}
     dict for {name endpoint} $paths {
@@ -374,24 +508,34 @@ proc olpadpath::paths::run {options} {
     set start [clock milliseconds]
     set kit [olpadpath::kit::resolve [dict get $options -kit]]
     set netlist [dict get $options -netlist]
-    set sdc [dict get $options -sdc]
-    foreach path [list $netlist $sdc] {
-        if {![file readable $path]} {
-            error "paths: $path does not exist"
-        }
+    if {![file readable $netlist]} {
+        error "paths: $netlist does not exist"
     }
-    set listPath [dict get $options -paths]
-    if {$listPath eq ""} {
-        set listPath [file rootname $netlist].paths
-    }
-    set paths [read_paths $listPath]
-    lassign [netlist_cells $netlist] top cells
-    set stubText [stubs $kit $cells]
-
     set corners [corners_of $kit [dict get $options -corner]]
     if {[info commands ::write_path_spice] ne "" && [dict size $corners] > 1} {
         error "paths: inside sta the session holds one corner's Liberty, so name one corner (of [join [dict keys $corners] {, }])"
     }
+
+    # SDC and path list of each corner's process, unless given
+    set inputs {}
+    dict for {cornerName corner} $corners {
+        set process [dict get $corner process]
+        set sdc [dict get $options -sdc]
+        if {$sdc eq ""} {
+            set sdc [process_file $netlist $process sdc]
+        }
+        set listPath [dict get $options -paths]
+        if {$listPath eq ""} {
+            set listPath [process_file $netlist $process paths]
+        }
+        if {![file readable $sdc]} {
+            error "paths: $sdc does not exist"
+        }
+        read_paths $listPath
+        dict set inputs $cornerName [list $sdc $listPath]
+    }
+    lassign [netlist_cells $netlist] top cells
+    set stubText [stubs $kit $cells]
 
     # Each corner is timed in <corner>.new and replaces <corner> whole once it has succeeded, so a
     # failed run keeps the last good one. The correlate runs and k.csv of the old folder go with it.
@@ -402,7 +546,10 @@ proc olpadpath::paths::run {options} {
         set work $dir.new
         file delete -force $work
         file mkdir $work
-        if {[catch {time_corner $cornerName $corner $netlist $top $sdc $paths $stubText $work $dir} runs]} {
+        lassign [dict get $inputs $cornerName] sdc listPath
+        puts "paths: $cornerName with [file tail $sdc] and [file tail $listPath]"
+        puts [join [olpadpath::kit::corner_summary $kit $cornerName] \n]
+        if {[catch {time_corner $cornerName $corner $netlist $top $sdc $listPath $stubText $work $dir} runs]} {
             file delete -force $dir.failed
             file rename $work $dir.failed
             error "[string map [list $work $dir.failed] $runs]\npaths: $dir is left as it was, and the failed run is in $dir.failed"

@@ -32,7 +32,7 @@ Commands run from `tclsh` as `bin/olpadpath COMMAND ?options?`, or inside `sta` 
 | `sweep` | the kit's device corner libraries | `build/devices/<corner>/<device>.csv`, raw runs under `build/devices/<corner>/raw/` |
 | `fit` | the device tables, `signoff/pending` | `fits/<device>.<corner>.json`, `fits/screening.csv`, `reports/fit_<corner>.txt`; a device and process listed as a miss goes to `build/fits_listed/` instead |
 | `playback` | the fits and tables, a model header deck | figures on standard output; run by signoff as a bench |
-| `paths` | the slice netlist, SDC and path list, the kit's Liberty | `build/paths/<corner>/` (OpenSTA log, report, stage table and emitted deck per path and edge), replaced only when the corner succeeds; a failed run is left in `build/paths/<corner>.failed/` |
+| `paths` | the slice netlist, the SDC and path list of the corner's process (`tests/cases/padslice.sdc` at tt, `padslice_ss.sdc` and `padslice_ff.sdc`, and `padslice_ss.paths` without `io30_out`), the kit's Liberty | `build/paths/<corner>/` (OpenSTA log, report, stage table and emitted deck per path and edge, and `slice.sdc`, the SDC it timed with, whose loads `correlate`, `direct`, `padtable` and `derate` take), replaced only when the corner succeeds; a failed run is left in `build/paths/<corner>.failed/` |
 | `correlate` | the path runs, `signoff/pending` | bound decks under each path run, `build/paths/<corner>/k.csv`, `reports/correlate_<corner>.txt`; every run left out must stand on the pending list |
 | `drive` | the kit's pad netlist and Liberty | pad sink and source currents against `drive_current`; run by signoff as a bench |
 | `direct` | the path runs of a shipped corner | the same decks run at another core supply (within the lv sweep grid) and temperature, the measured side of the derate step; `reports/direct_<target>.txt` |
