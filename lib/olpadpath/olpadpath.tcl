@@ -261,10 +261,17 @@ proc olpadpath::main {arguments} {
         fit {return [olpadpath::fit::run $options]}
         playback {return [olpadpath::playback::run $options]}
         pending {return [olpadpath::pending::run $options]}
-        paths {return [olpadpath::paths::run $options]}
+        paths {
+            # the closing line says what was written; a session prompt would echo the whole result
+            olpadpath::paths::run $options
+            return
+        }
         correlate {return [olpadpath::correlate::run $options]}
         drive {return [olpadpath::drive::run $options]}
-        direct {return [olpadpath::direct::run $options]}
+        direct {
+            olpadpath::direct::run $options
+            return
+        }
         padtable {return [olpadpath::padtable::run $options]}
         derate {
             olpadpath::derate::run $options
