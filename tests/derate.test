@@ -327,4 +327,10 @@ test derate-6.7 {with -compare direct each path error is the derated delay over 
     list [dict size [dict get $result errors]] $mismatches $short $message
 } -result {6 {} 1 {derate: out16_rise has 5 stages in OpenSTA and 4 in ngspice}}
 
+test derate-6.8 {an sf or fs target is refused with the missing base named} -body {
+    lmap process {sf fs} {
+        list [catch {olpadpath::derate::run [dict create -corner $process -vdd 1.20 -temp 25]} message] $message
+    }
+} -result {{1 {derate: the sf process ships no Liberty, so it has no base corner to derate from; its device fits are played back at corners of its own}} {1 {derate: the fs process ships no Liberty, so it has no base corner to derate from; its device fits are played back at corners of its own}}}
+
 cleanupTests

@@ -241,6 +241,9 @@ proc olpadpath::derate::run {options} {
             error "derate: $name '$value' is not a number"
         }
     }
+    if {[dict get $options -corner] in {sf fs}} {
+        error "derate: the [dict get $options -corner] process ships no Liberty, so it has no base corner to derate from; its device fits are played back at corners of its own"
+    }
     set tablePath [file join [dict get $options -padtable] [dict get $options -corner].csv]
     set padRows [olpadpath::padtable::read $tablePath]
     set supplies [lsort -real -unique [lmap row $padRows {dict get $row vdd_v}]]
