@@ -18,7 +18,8 @@ The first command sweeps the four devices at tt with the default grids and fits 
 | ngspice 45 | every device sweep and playback run |
 | tclsh 8.6 with tcllib | the kit itself (`math::optimize`, `math::linearalgebra`, `json`, `tcltest`) |
 | `signoff` | the project's sign-off, `signoff run signoff/olpadpath.toml`; only a last line of SIGNOFF PASS is signed off |
-| OpenSTA (`sta`) 3.1.0 | the paths step, `write_path_spice` |
+| OpenSTA (`sta`) 3.1.0 | the paths step, `write_path_spice`, and the derated paths |
+| `script` (Debian's bsdutils) | the test that drives `sta` through a pseudo-terminal |
 | the ihp-sg13g2 kit in `$PDK_ROOT` | device corner libraries and the kit's `.spiceinit` |
 
 Every ngspice run sets `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1` and gets a copy of the kit's `.spiceinit` in its own run folder, with `set num_threads=1` added because ngspice otherwise sets two OpenMP threads of its own. Path runs are cached under `build/cache/` by the SHA-256 of the deck, every file it includes and the ngspice version; the cache holds raw ngspice output only.
@@ -40,4 +41,4 @@ Commands run from `tclsh` as `bin/olpadpath COMMAND ?options?`, or inside `sta` 
 | `derate` | the device tables and fits, `k.csv` and the path runs of the base corner, the pad stage table | `build/derate/derate_<vdd>_<temp>.sdc` and `reports/derate_<process>_<vdd>V_<temp>C.txt`; with `-compare direct`, the errors against direct ngspice runs (a signoff bench) |
 | `pending` | `signoff/pending` | a check that every row parses and that no accuracy gate stands on it |
 
-The method, its figures and the runs that made them are in `doc/method.rst`. The design review table is in `doc/design_review.rst`.
+The method, its figures and the runs that made them are in `doc/method.rst`. The studies that are run outside CI (convergence over the supported range, the grids between their points, the CV/Ideff check of the pad sub-stages, the derate benchmark) are scripts in `tests/studies/`, each named there beside its figures. The design review table is in `doc/design_review.rst`.
