@@ -831,3 +831,34 @@ The figures below come from ``bin/olpadpath correlate -corner slow`` and ``-corn
      - 121.4 / -11.7
      - -109.66 %
      - -0.0966
+
+The device fits of every process are played back by signoff in configurations of their own (``signoff/olpadpath_ss.toml``, ``olpadpath_ff.toml``, ``olpadpath_sf.toml`` and ``olpadpath_fs.toml``), beside the tt one. ss and ff each hold their two shipped corners and two unseen pairs off every grid, one at the far temperature (ss at 1.25 V, 0 C and 1.40 V, 100 C; ff at 1.45 V, 100 C and 1.25 V, -20 C). sf and fs, which ship no Liberty, hold one corner each at 1.40 V, 60 C. A device whose model misses at a process has no record in ``fits/`` and no row in that configuration, and ``bin/olpadpath pending`` fails if a configuration names it or a record of it is there. At ``slow_1p08V_3p0V_125C`` every lv PMOS point at the corner's own supply is in weak inversion, so the row that asks for such a point leaves that corner out, with the reason. The figures below come from ``signoff run`` on each configuration, on the CI sample's sweep and fits of all five processes.
+
+.. list-table:: Worst held-out Idlow error per process (percent; bound 5 for lv, 10 for hv)
+   :header-rows: 1
+
+   * - Process
+     - ``sg13_lv_nmos``
+     - ``sg13_lv_pmos``
+     - ``sg13_hv_nmos``
+     - ``sg13_hv_pmos``
+   * - ss (4 corners)
+     - 3.73
+     - 1.62
+     - 9.44
+     - 4.65
+   * - ff (4 corners)
+     - listed
+     - 2.94
+     - 7.20
+     - 8.21
+   * - sf (1 corner)
+     - 4.30
+     - 2.31
+     - 5.62
+     - listed
+   * - fs (1 corner)
+     - listed
+     - 0.79
+     - 6.38
+     - 5.35

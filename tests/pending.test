@@ -39,4 +39,38 @@ test pending-1.7 {the committed list passes} -body {
     expr {[llength [olpadpath::pending::check [file join $topDir signoff pending]]] > 0}
 } -result 1
 
+# CONFIGURATIONS AND FITS OF LISTED DEVICES
+
+proc config_file {name text} {
+    set path [file join [scratch pending-config-$name] olpadpath_ff.toml]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set listedRows [list [list devices:sg13_lv_nmos/ff "measured 6.86 %"] [list devices:npn13G2 "next release"]]
+set ffConfig "\[\[corner\]\]\nname = \"fast_1p32V_3p6V_m40C\"\nprocess = \"ff\"\n# sg13_lv_nmos misses at ff\n\[\[bench\]\]\ncommand = 'bin/olpadpath playback -devices \"sg13_lv_pmos sg13_hv_nmos\"'\n"
+
+test pending-2.1 {a configuration without the listed device, and fits without its record, pass} -body {
+    olpadpath::pending::check_configs $listedRows [list [config_file clean $ffConfig]] [scratch pending-fits-clean]
+} -result 1
+
+test pending-2.2 {a configuration of that process that names the listed device fails, one of another process does not} -body {
+    set named [string map {"sg13_lv_pmos sg13_hv_nmos" "sg13_lv_nmos sg13_lv_pmos"} $ffConfig]
+    set other [string map {"process = \"ff\"" "process = \"ss\""} $named]
+    list [catch {olpadpath::pending::check_configs $listedRows [list [config_file named $named]] [scratch pending-fits-named]} message] $message \
+        [olpadpath::pending::check_configs $listedRows [list [config_file other $other]] [scratch pending-fits-other]]
+} -match glob -result {1 {pending: * names sg13_lv_nmos, which stands on the pending list as a miss at ff} 1}
+
+test pending-2.3 {a record of the listed device in the fits folder fails} -body {
+    set fits [scratch pending-fits-record]
+    close [open [file join $fits sg13_lv_nmos.ff.json] w]
+    olpadpath::pending::check_configs $listedRows [list [config_file record $ffConfig]] $fits
+} -returnCodes error -match glob -result {pending: *sg13_lv_nmos.ff.json exists, but sg13_lv_nmos stands on the pending list as a miss at ff}
+
+test pending-2.4 {a missing configuration fails} -body {
+    olpadpath::pending::check_configs $listedRows [list [file join [scratch pending-config-none] olpadpath_ff.toml]] [scratch pending-fits-none]
+} -returnCodes error -match glob -result {pending: configuration * does not exist}
+
 cleanupTests

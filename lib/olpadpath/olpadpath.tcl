@@ -139,6 +139,8 @@ namespace eval olpadpath {
             summary "check the pending list: every row parsed, no accuracy gate on it"
             options {
                 -file signoff/pending "the pending list"
+                -configs signoff/*.toml "the signoff configurations, none of which may name a device at a process where it is listed"
+                -fits fits "folder of the fits, which may hold no record of a listed device"
             }
         }
     }

@@ -53,8 +53,45 @@ proc olpadpath::pending::check {path} {
     return $rows
 }
 
+# A device listed as a miss at a process has no record in the fits folder, and no configuration
+# of that process names it, so no bench ever reads a model that misses
+proc olpadpath::pending::check_configs {rows configs fits} {
+    set listed {}
+    foreach row $rows {
+        if {[regexp {^devices:([^/]+)/([^/]+)$} [lindex $row 0] -> device process]} {
+            lappend listed $device $process
+        }
+    }
+    foreach {device process} $listed {
+        set record [olpadpath::fit::record_path $fits $device $process]
+        if {[file exists $record]} {
+            error "pending: $record exists, but $device stands on the pending list as a miss at $process"
+        }
+    }
+    foreach config $configs {
+        if {![file readable $config]} {
+            error "pending: configuration $config does not exist"
+        }
+        set channel [open $config r]
+        set text [join [lsearch -all -inline -not -regexp [split [read $channel] \n] {^\s*#}] \n]
+        close $channel
+        set processes [lsort -unique [lmap {whole process} [regexp -all -inline -line {^process\s*=\s*"(\w+)"} $text] {set process}]]
+        foreach {device process} $listed {
+            if {$process in $processes && [string first $device $text] >= 0} {
+                error "pending: $config names $device, which stands on the pending list as a miss at $process"
+            }
+        }
+    }
+    return [llength $configs]
+}
+
 proc olpadpath::pending::run {options} {
     set rows [check [dict get $options -file]]
-    puts "pending: [llength $rows] rows, no accuracy gate among them"
+    set configs [lsearch -all -inline -not -glob [glob -nocomplain [dict get $options -configs]] *.limits.toml]
+    if {[llength $configs] == 0} {
+        error "pending: no signoff configuration matches [dict get $options -configs]"
+    }
+    check_configs $rows $configs [dict get $options -fits]
+    puts "pending: [llength $rows] rows, no accuracy gate among them; [llength $configs] configurations name no listed device, and [dict get $options -fits] holds no listed record"
     return [llength $rows]
 }

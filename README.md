@@ -9,7 +9,7 @@ apt-get install -y tcl tcllib && bin/olpadpath sweep -kit ihp-sg13g2 -corner tt 
 tclsh tests/all.tcl
 ```
 
-The first command sweeps the four devices at tt with the default grids and fits them, times the pad slice at both typical corners and correlates it with ngspice, tabulates the pad stage delays over core supply and temperature, and derates the slice to 1.40 V and 60 C, with the direct ngspice runs beside it. The second runs the unit tests. `bash .ci/run` does both, then runs signoff on what it has just built and prints the pending list. `bin/olpadpath sweep` with no `-corner` sweeps all five process corners; the fits of ss, ff, sf and fs are played back outside CI, and the three that miss are listed on `signoff/pending`.
+The first command sweeps the four devices at tt with the default grids and fits them, times the pad slice at both typical corners and correlates it with ngspice, tabulates the pad stage delays over core supply and temperature, and derates the slice to 1.40 V and 60 C, with the direct ngspice runs beside it. The second runs the unit tests. `bash .ci/run` does both, sweeps and fits all five process corners, times the slice at the slow and fast corners too, then runs signoff on each configuration under `signoff/` on what it has just built and prints the pending list. The three device models that miss at ff, fs and sf are listed on `signoff/pending` and kept out of `fits/`.
 
 ## Tools
 
@@ -17,7 +17,7 @@ The first command sweeps the four devices at tt with the default grids and fits 
 |---|---|
 | ngspice 45 | every device sweep and playback run |
 | tclsh 8.6 with tcllib | the kit itself (`math::optimize`, `math::linearalgebra`, `json`, `tcltest`) |
-| `signoff` | the project's sign-off, `signoff run signoff/olpadpath.toml`; only a last line of SIGNOFF PASS is signed off |
+| `signoff` | the project's sign-off: `signoff run signoff/olpadpath.toml` for tt, and `signoff/olpadpath_ss.toml`, `_ff`, `_sf` and `_fs` for the playback of the other processes; only a last line of SIGNOFF PASS is signed off |
 | OpenSTA (`sta`) 3.1.0 | the paths step, `write_path_spice`, and the derated paths |
 | `script` (Debian's bsdutils) | the test that drives `sta` through a pseudo-terminal |
 | the ihp-sg13g2 kit in `$PDK_ROOT` | device corner libraries and the kit's `.spiceinit` |
