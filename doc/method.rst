@@ -681,7 +681,7 @@ The slice is timed at the two shipped corners of ss and of ff (``bin/olpadpath p
 
 At both slow corners the kit's own table gives the pad pin of ``sg13g2_IOPadInOut30mA`` a falling slew of 1.25 and 1.30 ns at no external load, above its 1.20 ns ``max_transition``, so ``io30_out`` is not timed at ss and stands on ``signoff/pending``.
 
-The figures below come from ``bin/olpadpath correlate -corner slow`` and ``-corner fast`` (3 workers, outside CI). Every deck converged. The output pad arcs show the same offset against the kit's tables as at typ (-7.0 to -12.4 percent). The rising pad input arcs behave as at typ, and at ff the falling-endpoint input paths come out negative, so they stay left out (``paths:in/fall``, ``paths:io30_in/fall``). With them left out the stage median is 4.29 and 3.70 percent at ss and 5.51 and 5.09 percent at ff, and the worst path error 8.69, 9.45, 8.00 and 8.61 percent.
+The figures below come from ``bin/olpadpath correlate -corner slow`` and ``-corner fast`` (3 workers). Signoff now runs the same correlation at the four corners in ``signoff/olpadpath_ss.toml`` and ``olpadpath_ff.toml``, with the falling-endpoint input paths left out at ff only, where they fail the 25 percent bound. Every deck converged. The output pad arcs show the same offset against the kit's tables as at typ (-7.0 to -12.4 percent). The rising pad input arcs behave as at typ, and at ff the falling-endpoint input paths come out negative, so they stay left out (``paths:in/fall``, ``paths:io30_in/fall``). With them left out the stage median is 4.29 and 3.70 percent at ss and 5.51 and 5.09 percent at ff, and the worst path error 8.69, 9.45, 8.00 and 8.61 percent.
 
 .. list-table:: Whole paths at the slow and fast corners, ngspice against the kit's tables
    :header-rows: 1
