@@ -278,7 +278,7 @@ test padtable-5.2 {a kept run whose pad stage delay is not positive fails the bu
     list $message [file exists [file join $out typ.csv]]
 } -cleanup {
     restore_pool
-} -result {{padtable: the pad stage of in_fall/tt_1.20V_-40C (in_pad pad->p2c) is -36.0 ps at 1.20 V, -40 C; a ratio needs a positive delay, so skip that run (-skip)} 0}
+} -result {{padtable: the pad stage of in_fall/tt_1.20V_-40C (in_pad pad->p2c) is -36.0 ps at 1.20 V, -40 C; a ratio needs a positive delay, so that run must stand on the pending list as a miss and be named in -skip} 0}
 
 test padtable-5.3 {a failed run fails the build, and no table is written} -setup {
     set out [scratch padtable-failed]
@@ -297,10 +297,32 @@ test padtable-5.4 {a skipped run that the base lacks fails before any run} -setu
     set out [scratch padtable-skip]
     stand_in_pool
 } -body {
-    catch {olpadpath::main [build_options $out -vdd {1.20 1.50} -skip {in_fall in_falls}]} message
+    set pending [file join $out pending]
+    set channel [open $pending w]
+    puts $channel "paths:in/fall      listed\npaths:in16/fall    listed"
+    close $channel
+    catch {olpadpath::main [build_options $out -vdd {1.20 1.50} -skip {in_fall in16_fall} -pending $pending]} message
     list [llength $::poolJobs] $message
 } -cleanup {
     restore_pool
-} -match glob -result {0 {direct: skipped path run 'in_falls' is not in */typ_1p20V_25C (runs: in_fall, in_rise, io30_in_fall, io30_in_rise, io30_out_fall, io30_out_rise, out16_fall, out16_rise)}}
+} -match glob -result {0 {direct: skipped path run 'in16_fall' is not in */typ_1p20V_25C (runs: in_fall, in_rise, io30_in_fall, io30_in_rise, io30_out_fall, io30_out_rise, out16_fall, out16_rise)}}
+
+test padtable-5.5 {a skipped run that the pending list does not hold, or a garbled name, fails before any run} -setup {
+    set out [scratch padtable-skip-unlisted]
+    stand_in_pool
+} -body {
+    set pending [file join $out pending]
+    set channel [open $pending w]
+    puts $channel "paths:in/fall      listed"
+    close $channel
+    set result {}
+    foreach skip {{in_fall out16_rise} {in_fall in-fall}} {
+        catch {olpadpath::main [build_options $out -vdd {1.20 1.50} -skip $skip -pending $pending]} message
+        lappend result $message
+    }
+    list [llength $::poolJobs] {*}$result
+} -cleanup {
+    restore_pool
+} -match glob -result {0 {padtable: -skip names out16_rise, but * has no row paths:out16/rise} {padtable: -skip names 'in-fall', which is not NAME_rise or NAME_fall}}
 
 cleanupTests

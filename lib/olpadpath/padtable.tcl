@@ -186,7 +186,7 @@ proc olpadpath::padtable::stage_rows {job} {
         }
         set delay [dict get $stage ngspice_delay_ns]
         if {!($delay > 0)} {
-            error [format "padtable: the pad stage of %s (%s %s->%s) is %.1f ps at %s V, %s C; a ratio needs a positive delay, so skip that run (-skip)" \
+            error [format "padtable: the pad stage of %s (%s %s->%s) is %.1f ps at %s V, %s C; a ratio needs a positive delay, so that run must stand on the pending list as a miss and be named in -skip" \
                 [dict get $job name] [dict get $stage instance] [dict get $stage from_pin] [dict get $stage to_pin] \
                 [expr {1000 * $delay}] [dict get $job vdd] [dict get $job temp]]
         }
@@ -213,6 +213,9 @@ proc olpadpath::padtable::run {options} {
         error "padtable: $base is not a shipped corner of $process (corners: [join [dict keys $corners] {, }])"
     }
     check_grid $corners $vdds $temps
+    if {[catch {olpadpath::correlate::check_leave_out [dict get $options -skip] [dict get $options -pending]} message]} {
+        error [string map {"correlate: -leave_out" "padtable: -skip"} $message]
+    }
     set note [olpadpath::extrapolation_note $temps]
     if {$note ne ""} {
         puts "padtable: $note"
