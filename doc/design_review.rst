@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, and rows 40 to 42 while timing the slice at the slow and fast corners. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
+The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, rows 40 to 42 while timing the slice at the slow and fast corners, and rows 43 to 45 while adding the per-process configurations and derate at ss and ff. Rows 40, 43 and 44 are rows 17, 15 and 18 of the review of the slow and fast processes in the design review of the plan. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +222,18 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - low
      - The resolver takes the core supply and temperature from the stdcell operating conditions and iovdd from the I/O ``voltage_map``, and fails where a header is missing, garbled or disagrees with its pair.
      - ``kit-6.*`` tests.
+   * - 43
+     - At a ff corner such as ``fast_1p32V_3p6V_m40C`` the playback bench would read ``fits/sg13_lv_nmos.ff.json``, which is left out because that model misses (6.86 percent), so the bench would fail and every playback row with it; ``sg13_hv_pmos`` at sf misses by 10.26 percent, past any wider class bound.
+     - high
+     - One signoff configuration per process (``signoff/olpadpath_ss.toml``, ``_ff``, ``_sf``, ``_fs``). A model that misses has no record in ``fits/`` and no playback row in its process's configuration, and its pending row gives the measured error. The bench reads only the devices its command names. ``derate`` at ff takes Idlow of ``sg13_lv_nmos`` from the interpolated table and says so in the SDC.
+     - ``playback-4.1`` (the ff configuration's devices, with the ``sg13_lv_nmos`` record absent) and ``playback-4.2`` (naming the absent device fails before any run); ``pending-2.*``; ``derate-6.9``; the signoff runs of the ff, sf and fs configurations in CI.
+   * - 44
+     - The plan's example ss pair, 1.20 V and 0 C, lies on both sweep grids, so its supply would test no interpolation.
+     - low
+     - The ss pair is 1.25 V and 0 C. No unseen supply or temperature of any configuration lies on a sweep grid, a pad stage grid or a table temperature.
+     - ``playback-5.1``, which reads the corners of every committed configuration.
+   * - 45
+     - The pad stage grid had gained 1.10 V (row 38), the supply of the tt signoff corner ``u_1p10V_0C``, so the derate bench there tested no supply interpolation of the pad stages. ``playback-5.1`` failed on it when it was written.
+     - medium
+     - The grid below 1.20 V is 1.05, 1.08, 1.12 and 1.16 V, still no wider than 0.05 V, with 1.08 V the ss corner's own supply; each process adds the supplies of its shipped corners (1.32 V at ff).
+     - ``playback-5.1``; ``padtable-4.1``; ``tests/studies/padtable_midpoints.tcl`` on the tables of all three processes.

@@ -469,17 +469,17 @@ The base is ``typ_1p20V_25C`` for 1.10 and 1.25 V and ``typ_1p50V_25C`` for 1.40
 Derate
 ------
 
-``bin/olpadpath derate -vdd V -temp T`` writes ``set_timing_derate`` lines that carry the paths of a shipped corner of the tt process to the target core supply and temperature. The base is the shipped corner whose lv CV/Ideff is closest to the target's (the geometric mean of the NMOS and PMOS ratios, ties to the lower supply). Each stage of a path gets k of its path and endpoint edge, from ``correlate`` at the base, times its own ratio r, so that at the base itself the derated path equals its ngspice run.
+``bin/olpadpath derate -vdd V -temp T`` writes ``set_timing_derate`` lines that carry the paths of a shipped corner of the tt, ss or ff process (``-corner typ``, ``slow`` or ``fast``) to the target core supply and temperature. The I/O supply stays at the base corner's. The base is the shipped corner whose lv CV/Ideff is closest to the target's (the geometric mean of the NMOS and PMOS ratios, ties to the lower supply). Each stage of a path gets k of its path and endpoint edge, from ``correlate`` at the base, times its own ratio r, so that at the base itself the derated path equals its ngspice run.
 
-- A stdcell stage takes r = (V_target / Ideff_target) / (V_base / Ideff_base) of ``sg13_lv_nmos`` for a falling output and ``sg13_lv_pmos`` for a rising one, at 0.13 um. Idsat, Idhigh and Vtsat are interpolated from the device tables (ln I by monotone cubic in Vdd at each table temperature, then quadratic in T), and Idlow comes from f(X) unless the target is in weak inversion, where the table's Idlow is used and the SDC says so.
-- A pad stage takes r from the pad stage table of ``bin/olpadpath padtable``: the pad stage's own ngspice delay in the ``typ_1p20V_25C`` path decks at 1.05, 1.10, 1.15, 1.20, 1.35, 1.50 and 1.65 V and at -40, 25 and 125 C, interpolated in the same way on the delay itself. The grid holds both shipped corners, so r is exactly 1 at either base.
+- A stdcell stage takes r = (V_target / Ideff_target) / (V_base / Ideff_base) of ``sg13_lv_nmos`` for a falling output and ``sg13_lv_pmos`` for a rising one, at 0.13 um. Idsat, Idhigh and Vtsat are interpolated from the device tables (ln I by monotone cubic in Vdd at each table temperature, then quadratic in T), and Idlow comes from f(X) unless the target or the base is in weak inversion, or ``fits/`` holds no record of the device at that process because its fit misses (``sg13_lv_nmos`` at ff), where the table's Idlow is used and the SDC says so for each point.
+- A pad stage takes r from the pad stage table of ``bin/olpadpath padtable -corner PROCESS``: the pad stage's own ngspice delay in the path decks of the process's shipped corner of lowest supply (``typ_1p20V_25C``, ``slow_1p08V_125C``, ``fast_1p32V_m40C``) at 1.05, 1.08, 1.12, 1.16, 1.20, 1.35, 1.50 and 1.65 V, with the supplies of the process's shipped corners added (1.32 V at ff), and at -40, 25 and 125 C, interpolated in the same way on the delay itself. The grid holds every shipped corner of the process, so r is exactly 1 at either base, and no unseen signoff supply or temperature (``playback-5.1``).
 - OpenSTA keys ``-rise`` and ``-fall`` on the input edge, so an inverting arc takes its output-fall factor under ``-rise``. The register's two output edges share the clock's rising key and take the mean of their factors, with both printed.
 
 A core supply outside the pad stage table (1.05 to 1.65 V) is refused, never extrapolated, and so is any factor above 2.0, where OpenSTA warns. A temperature outside -40 to 125 C is marked as extrapolated in the SDC. The runs listed on ``signoff/pending`` (``in_fall`` and ``io30_in_fall``) are left out of the SDC. OpenSTA then reads the base corner's Liberty, the slice, its SDC and the derate file with no error or warning, and the step fails unless every path's derated delay equals the one its written factors give to 0.1 percent, which catches a factor under the wrong key.
 
 With ``-compare direct`` the step runs the same path decks in ngspice at the target (``direct``) and prints the error of every derated path against them. A shipped target is then derated from the other shipped corner, because its own corner would be no evidence. This is the ``derate`` bench of signoff, held to 10 percent at all six signoff corners.
 
-The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/run``, 21 min 14 s). The worst error is 0.95 percent (``io30_in`` rise at ``u_1p10V_0C``), against the bound of 10 percent. The shipped corners derated from each other, the check between the typical corners, agree within 0.86 percent. Every derated delay equals the one its factors give, read back through OpenSTA.
+The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/run``, 21 min 14 s). The worst error is 0.94 percent (``io30_in`` rise at ``u_1p10V_0C``), against the bound of 10 percent. The shipped corners derated from each other, the check between the typical corners, agree within 0.86 percent. Every derated delay equals the one its factors give, read back through OpenSTA.
 
 .. list-table:: Derated OpenSTA path delays against direct ngspice runs of the same decks (ps), ``derate`` bench of ``signoff run signoff/olpadpath.toml`` in CI
    :header-rows: 1
@@ -491,64 +491,64 @@ The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/r
      - Error
    * - ``u_1p10V_0C`` (``typ_1p20V_25C``)
      - ``in`` rise
-     - 982.2
+     - 982.3
      - 991.5
-     - -0.94 %
+     - -0.93 %
    * - ``u_1p10V_0C`` (``typ_1p20V_25C``)
      - ``io30_in`` rise
      - 982.2
      - 991.6
-     - -0.95 %
+     - -0.94 %
    * - ``u_1p10V_0C`` (``typ_1p20V_25C``)
      - ``io30_out`` fall
-     - 2488.5
+     - 2488.8
      - 2494.7
-     - -0.25 %
+     - -0.24 %
    * - ``u_1p10V_0C`` (``typ_1p20V_25C``)
      - ``io30_out`` rise
-     - 2491.6
+     - 2491.4
      - 2501.9
-     - -0.41 %
+     - -0.42 %
    * - ``u_1p10V_0C`` (``typ_1p20V_25C``)
      - ``out16`` fall
-     - 2250.2
+     - 2250.5
      - 2254.7
-     - -0.20 %
+     - -0.19 %
    * - ``u_1p10V_0C`` (``typ_1p20V_25C``)
      - ``out16`` rise
-     - 2292.5
+     - 2292.2
      - 2302.9
-     - -0.45 %
+     - -0.46 %
    * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
      - ``in`` rise
-     - 788.0
+     - 788.3
      - 786.2
-     - +0.22 %
+     - +0.26 %
    * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
      - ``io30_in`` rise
-     - 788.0
+     - 788.3
      - 786.1
-     - +0.24 %
+     - +0.28 %
    * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
      - ``io30_out`` fall
-     - 1866.1
+     - 1867.2
      - 1865.2
-     - +0.05 %
+     - +0.11 %
    * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
      - ``io30_out`` rise
-     - 2132.8
+     - 2133.4
      - 2133.0
-     - -0.01 %
+     - +0.02 %
    * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
      - ``out16`` fall
-     - 1652.9
+     - 1654.0
      - 1652.0
-     - +0.05 %
+     - +0.12 %
    * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
      - ``out16`` rise
-     - 1948.1
+     - 1948.7
      - 1949.3
-     - -0.06 %
+     - -0.03 %
    * - ``u_1p40V_60C`` (``typ_1p50V_25C``)
      - ``in`` rise
      - 671.7
@@ -670,7 +670,7 @@ The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/r
      - 2184.2
      - -0.34 %
 
-Between grid points, the pad stage table was measured against direct runs at the mid-points of every supply interval at -7.5 and 75 C and at the four unseen corners (``tests/studies/padtable_midpoints.tcl``). With the five supplies 1.05, 1.20, 1.35, 1.50 and 1.65 V the output pads came out 3.7 to 5.6 percent high below 1.20 V, above a quarter of the derate bound, so the grid gained 1.10 and 1.15 V. The worst error is then 1.31 percent (``out16`` rise at 1.075 V, -7.5 C), and 0.38 percent at the unseen corners. The temperature axis needed no point (0.41 percent at most above 1.20 V). The lv currents were measured in the same way against a direct sweep at the mid-points of the lv grid in both axes and at the unseen corners (``tests/studies/interp_midpoints.tcl``). The CV/Ideff ratio from ``typ_1p20V_25C`` is within 0.70 percent everywhere, and Ideff within 0.65 percent. Idlow from f(X) misses by up to 9.66 percent at 1.125 V and -40 C, below the X range that the fit saw at that temperature, which moves Ideff by 0.4 percent; that miss is listed as ``devices:sg13_lv_nmos/tt_cold``.
+Between grid points, the pad stage table was measured against direct runs at the mid-points of every supply interval at -7.5 and 75 C and at the four unseen corners (``tests/studies/padtable_midpoints.tcl``). With the five supplies 1.05, 1.20, 1.35, 1.50 and 1.65 V the output pads came out 3.7 to 5.6 percent high below 1.20 V, above a quarter of the derate bound, so the grid gained 1.10 and 1.15 V, with a worst error of 1.31 percent (``out16`` rise at 1.075 V, -7.5 C). 1.10 V is the supply of the signoff corner ``u_1p10V_0C``, whose pad stages were then read at a grid supply, so those two points became 1.08, 1.12 and 1.16 V (1.08 V being the ss corner's own supply). On that grid the worst error is 0.63 percent at typ (``out16`` rise at 1.065 V, -7.5 C), 1.07 percent at ss (the same run) and 0.40 percent at ff (``io30_out`` rise at 1.065 V, -7.5 C), and at the unseen corners of each process 0.47, 0.59 and 0.30 percent (``tests/studies/padtable_midpoints.tcl`` with ``-table``, ``-base``, ``-sdc`` and ``-points`` of each process). The temperature axis needed no point (0.41 percent at most above 1.20 V on the first grid). The lv currents were measured in the same way against a direct sweep at the mid-points of the lv grid in both axes and at the unseen corners (``tests/studies/interp_midpoints.tcl``). The CV/Ideff ratio from ``typ_1p20V_25C`` is within 0.70 percent everywhere, and Ideff within 0.65 percent. Idlow from f(X) misses by up to 9.66 percent at 1.125 V and -40 C, below the X range that the fit saw at that temperature, which moves Ideff by 0.4 percent; that miss is listed as ``devices:sg13_lv_nmos/tt_cold``.
 
 ``tests/studies/derate_benchmark.sh`` times ``derate`` at a new pair (1.30 V, 45 C) against the direct ngspice runs it stands in for. On 2 cores it took 0.7 s against 26.5 s, a ratio of 0.027 (``reports/derate_benchmark.txt``).
 
@@ -862,3 +862,221 @@ The device fits of every process are played back by signoff in configurations of
      - 0.79
      - 6.38
      - 5.35
+
+Derate at ss and ff
+-------------------
+
+``bin/olpadpath derate -corner slow`` and ``-corner fast`` work as at typ, from the two shipped corners of the process, with k from ``correlate`` there and the pad stage table of the process (``bin/olpadpath padtable -corner slow`` and ``-corner fast``, from the ``slow_1p08V_125C`` and ``fast_1p32V_m40C`` decks). iovdd stays at the base corner's, 3.0 V at ss and 3.6 V at ff. Both ss corners sit at 125 C and both ff corners at -40 C, so a cold ss target or a hot ff target is derated across up to 125 or 140 C. The SDC's first line and the report give that distance with its sign. ``fits/`` holds no ``sg13_lv_nmos`` record at ff, so at ff the falling stdcell stages take Idlow from the interpolated table, at the target and at the base, and the SDC says so for each point. The falling-endpoint input paths stay out of the pad stage tables and of derate at every process, as their pending rows say. At ss they stay in the correlation figures, where they are within the 25 percent bound. ``io30_out`` is not timed at ss at all.
+
+The ``derate`` bench of ``signoff/olpadpath_ss.toml`` and ``olpadpath_ff.toml`` holds ``derated_error_worst_pct`` to 10 percent at all four corners of each process. A shipped corner is derated from the other one. The figures below come from ``bin/olpadpath derate -corner slow`` and ``-corner fast`` with ``-compare direct -workers 2`` at the eight corners, the same command as the bench. The worst error is 1.15 percent at ss (``out16`` fall at ``u_ss_1p25V_0C``, 125 C below its base) and 1.30 percent at ff (``out16`` fall at ``u_ff_1p45V_100C``, 140 C above its base).
+
+The fault ``pad_ratio_base_temperature`` of the ss configuration reads the pad stage table at the base's temperature, so that the pad stages are scaled for the supply only. The shipped corners do not see it, because both sit at 125 C (1.13 and 1.02 percent). ``u_ss_1p40V_100C`` gives 4.59 percent and ``u_ss_1p25V_0C`` 24.69 percent, where the bench fails. At ff the same patch gives 23.50 percent at ``u_ff_1p45V_100C`` (run by hand on a patched copy, not in CI).
+
+.. list-table:: Derated OpenSTA path delays at ss and ff against direct ngspice runs of the same decks (ps), ``bin/olpadpath derate -compare direct``
+   :header-rows: 1
+
+   * - Corner (base, temperature distance)
+     - Path and endpoint edge
+     - Derated
+     - ngspice
+     - Error
+   * - ``u_ss_1p25V_0C`` (``slow_1p35V_125C``, -125 C)
+     - ``in`` rise
+     - 892.4
+     - 893.5
+     - -0.11 %
+   * - ``u_ss_1p25V_0C`` (``slow_1p35V_125C``, -125 C)
+     - ``io30_in`` rise
+     - 892.4
+     - 893.5
+     - -0.12 %
+   * - ``u_ss_1p25V_0C`` (``slow_1p35V_125C``, -125 C)
+     - ``out16`` fall
+     - 1810.5
+     - 1831.6
+     - -1.15 %
+   * - ``u_ss_1p25V_0C`` (``slow_1p35V_125C``, -125 C)
+     - ``out16`` rise
+     - 2202.0
+     - 2205.0
+     - -0.14 %
+   * - ``u_ss_1p40V_100C`` (``slow_1p35V_125C``, -25 C)
+     - ``in`` rise
+     - 737.2
+     - 735.3
+     - +0.27 %
+   * - ``u_ss_1p40V_100C`` (``slow_1p35V_125C``, -25 C)
+     - ``io30_in`` rise
+     - 737.2
+     - 735.3
+     - +0.27 %
+   * - ``u_ss_1p40V_100C`` (``slow_1p35V_125C``, -25 C)
+     - ``out16`` fall
+     - 1847.5
+     - 1851.8
+     - -0.23 %
+   * - ``u_ss_1p40V_100C`` (``slow_1p35V_125C``, -25 C)
+     - ``out16`` rise
+     - 2511.5
+     - 2513.1
+     - -0.06 %
+   * - ``slow_1p08V_125C`` (``slow_1p35V_125C``, +0 C)
+     - ``in`` rise
+     - 1086.7
+     - 1099.2
+     - -1.13 %
+   * - ``slow_1p08V_125C`` (``slow_1p35V_125C``, +0 C)
+     - ``io30_in`` rise
+     - 1086.8
+     - 1099.2
+     - -1.13 %
+   * - ``slow_1p08V_125C`` (``slow_1p35V_125C``, +0 C)
+     - ``out16`` fall
+     - 3187.8
+     - 3189.6
+     - -0.06 %
+   * - ``slow_1p08V_125C`` (``slow_1p35V_125C``, +0 C)
+     - ``out16`` rise
+     - 3227.1
+     - 3242.3
+     - -0.47 %
+   * - ``slow_1p35V_125C`` (``slow_1p08V_125C``, +0 C)
+     - ``in`` rise
+     - 777.4
+     - 769.7
+     - +1.00 %
+   * - ``slow_1p35V_125C`` (``slow_1p08V_125C``, +0 C)
+     - ``io30_in`` rise
+     - 777.6
+     - 769.7
+     - +1.02 %
+   * - ``slow_1p35V_125C`` (``slow_1p08V_125C``, +0 C)
+     - ``out16`` fall
+     - 2022.1
+     - 2016.8
+     - +0.26 %
+   * - ``slow_1p35V_125C`` (``slow_1p08V_125C``, +0 C)
+     - ``out16`` rise
+     - 2679.9
+     - 2670.8
+     - +0.34 %
+   * - ``u_ff_1p45V_100C`` (``fast_1p32V_m40C``, +140 C)
+     - ``in`` rise
+     - 605.5
+     - 605.0
+     - +0.09 %
+   * - ``u_ff_1p45V_100C`` (``fast_1p32V_m40C``, +140 C)
+     - ``io30_in`` rise
+     - 605.5
+     - 604.8
+     - +0.11 %
+   * - ``u_ff_1p45V_100C`` (``fast_1p32V_m40C``, +140 C)
+     - ``io30_out`` fall
+     - 2074.7
+     - 2051.6
+     - +1.13 %
+   * - ``u_ff_1p45V_100C`` (``fast_1p32V_m40C``, +140 C)
+     - ``io30_out`` rise
+     - 2546.8
+     - 2542.3
+     - +0.18 %
+   * - ``u_ff_1p45V_100C`` (``fast_1p32V_m40C``, +140 C)
+     - ``out16`` fall
+     - 1775.4
+     - 1752.6
+     - +1.30 %
+   * - ``u_ff_1p45V_100C`` (``fast_1p32V_m40C``, +140 C)
+     - ``out16`` rise
+     - 2221.4
+     - 2216.4
+     - +0.22 %
+   * - ``u_ff_1p25V_m20C`` (``fast_1p32V_m40C``, +20 C)
+     - ``in`` rise
+     - 702.7
+     - 703.4
+     - -0.10 %
+   * - ``u_ff_1p25V_m20C`` (``fast_1p32V_m40C``, +20 C)
+     - ``io30_in`` rise
+     - 702.7
+     - 703.3
+     - -0.09 %
+   * - ``u_ff_1p25V_m20C`` (``fast_1p32V_m40C``, +20 C)
+     - ``io30_out`` fall
+     - 1832.5
+     - 1826.4
+     - +0.34 %
+   * - ``u_ff_1p25V_m20C`` (``fast_1p32V_m40C``, +20 C)
+     - ``io30_out`` rise
+     - 2124.0
+     - 2123.9
+     - +0.01 %
+   * - ``u_ff_1p25V_m20C`` (``fast_1p32V_m40C``, +20 C)
+     - ``out16`` fall
+     - 1584.4
+     - 1579.6
+     - +0.30 %
+   * - ``u_ff_1p25V_m20C`` (``fast_1p32V_m40C``, +20 C)
+     - ``out16`` rise
+     - 1840.1
+     - 1839.2
+     - +0.05 %
+   * - ``fast_1p32V_m40C`` (``fast_1p65V_m40C``, +0 C)
+     - ``in`` rise
+     - 653.4
+     - 656.0
+     - -0.41 %
+   * - ``fast_1p32V_m40C`` (``fast_1p65V_m40C``, +0 C)
+     - ``io30_in`` rise
+     - 652.7
+     - 655.9
+     - -0.49 %
+   * - ``fast_1p32V_m40C`` (``fast_1p65V_m40C``, +0 C)
+     - ``io30_out`` fall
+     - 1653.7
+     - 1660.8
+     - -0.43 %
+   * - ``fast_1p32V_m40C`` (``fast_1p65V_m40C``, +0 C)
+     - ``io30_out`` rise
+     - 1999.7
+     - 2003.0
+     - -0.17 %
+   * - ``fast_1p32V_m40C`` (``fast_1p65V_m40C``, +0 C)
+     - ``out16`` fall
+     - 1418.2
+     - 1424.6
+     - -0.45 %
+   * - ``fast_1p32V_m40C`` (``fast_1p65V_m40C``, +0 C)
+     - ``out16`` rise
+     - 1722.6
+     - 1728.1
+     - -0.32 %
+   * - ``fast_1p65V_m40C`` (``fast_1p32V_m40C``, +0 C)
+     - ``in`` rise
+     - 527.3
+     - 525.3
+     - +0.37 %
+   * - ``fast_1p65V_m40C`` (``fast_1p32V_m40C``, +0 C)
+     - ``io30_in`` rise
+     - 527.0
+     - 524.9
+     - +0.40 %
+   * - ``fast_1p65V_m40C`` (``fast_1p32V_m40C``, +0 C)
+     - ``io30_out`` fall
+     - 1441.0
+     - 1433.0
+     - +0.56 %
+   * - ``fast_1p65V_m40C`` (``fast_1p32V_m40C``, +0 C)
+     - ``io30_out`` rise
+     - 1890.4
+     - 1888.1
+     - +0.13 %
+   * - ``fast_1p65V_m40C`` (``fast_1p32V_m40C``, +0 C)
+     - ``out16`` fall
+     - 1215.2
+     - 1207.9
+     - +0.60 %
+   * - ``fast_1p65V_m40C`` (``fast_1p32V_m40C``, +0 C)
+     - ``out16`` rise
+     - 1625.6
+     - 1621.3
+     - +0.27 %

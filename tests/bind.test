@@ -3,13 +3,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set fixturesDir [file join $testsDir fixtures]
 set kit [olpadpath::kit::resolve ihp-sg13g2]
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc bound {run {shim /shim/antenna_shim.lib}} {
     global fixturesDir kit casesDir
     set setting [dict create shim $shim corner_lines [olpadpath::kit::corner_lines $kit tt] \

@@ -18,3 +18,18 @@ proc scratch {name} {
     file mkdir $dir
     return $dir
 }
+
+# Whole text of a file, and a file written from text
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}

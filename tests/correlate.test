@@ -3,13 +3,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set fixturesDir [file join $testsDir fixtures]
 set kit [olpadpath::kit::resolve ihp-sg13g2]
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 set typ [dict get $kit liberty_corners typ_1p20V_25C]
 
 proc setting {dir} {

@@ -72,13 +72,6 @@ test derate-3.3 {OpenSTA applies the written lines of an inverting cell to the i
         [regexp -line {^Warning} $log]
 } -result {1.0000 1.5000 0}
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # DEVICE CURRENTS
 
 # Table rows of one device at 0.13 um: currents rise with Vdd and fall with T, and NMOS and
@@ -332,5 +325,23 @@ test derate-6.8 {an sf or fs target is refused with the missing base named} -bod
         list [catch {olpadpath::derate::run [dict create -corner $process -vdd 1.20 -temp 25]} message] $message
     }
 } -result {{1 {derate: the sf process ships no Liberty, so it has no base corner to derate from; its device fits are played back at corners of its own}} {1 {derate: the fs process ships no Liberty, so it has no base corner to derate from; its device fits are played back at corners of its own}}}
+
+test derate-6.9 {a device with no record in fits/ takes Idlow from the table at the target and the base, and the SDC names both points; a device with a record does not} -body {
+    set options [derate_setup derate-no-record]
+    file mkdir [dict get $options -fits]
+    file copy [file join $casesDir fits_record.json] [file join [dict get $options -fits] sg13_lv_nmos.tt.json]
+    olpadpath::derate::run [dict merge $options [dict create -vdd 1.35 -temp 60]]
+    set text [read_text [dict get $options -out]]
+    list [regexp -all -inline -line {^# Idlow of .*$} $text] \
+        [regexp -all -inline -line {^#   out16_buf .*\)$} $text] \
+        [regexp -line {sg13_lv_nmos, Idlow from the table} $text]
+} -result {{{# Idlow of sg13_lv_pmos at 1.35 V, 60 C from the interpolated table: fits/ holds no record of it at tt, whose fit misses (signoff/pending)} {# Idlow of sg13_lv_pmos at 1.20 V, 25 C from the interpolated table: fits/ holds no record of it at tt, whose fit misses (signoff/pending)}} {{#   out16_buf    sg13g2_buf_8 A->X out fall r 0.9363 (CV/Ideff sg13_lv_nmos)} {#   out16_buf    sg13g2_buf_8 A->X out rise r 0.9434 (CV/Ideff sg13_lv_pmos, Idlow from the table)}} 0}
+
+test derate-6.10 {the report and the SDC give the target's temperature distance from the base, with its sign} -body {
+    set options [derate_setup derate-distance]
+    olpadpath::derate::run [dict merge $options [dict create -vdd 1.35 -temp -20]]
+    list [regexp -inline {[-+]\d+ C from its temperature} [read_text [dict get $options -out]]] \
+        [regexp -inline {is [-+]\d+ C from the base's temperature} [read_text [file join [dict get $options -report] derate_tt_1.35V_-20C.txt]]]
+} -result {{{-45 C from its temperature}} {{is -45 C from the base's temperature}}}
 
 cleanupTests

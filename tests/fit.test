@@ -189,13 +189,6 @@ test fit-6.3 {the log-cubic least squares recovers its own coefficients} -body {
 
 # RECORDS OF LISTED MISSES
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # A synthetic device table of one corner, fitted lengths only
 proc synthetic_table {tables device corner {temps {-40 25 125}}} {
     set rows {}

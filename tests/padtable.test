@@ -21,20 +21,6 @@ proc synthetic_rows {} {
     return $rows
 }
 
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Synthetic table on file, changed by a map over its text
 proc table_file {name {map {}}} {
     set path [file join [scratch padtable-$name] table.csv]
@@ -171,14 +157,26 @@ test padtable-3.7 {a table of two temperatures, or with no row, fails} -body {
 
 # GRID OF A BUILD
 
-test padtable-4.1 {the default grid holds both typical corners} -body {
+test padtable-4.1 {the default grid of each process holds its shipped corners, and its base is the corner of lowest supply} -body {
     set defaults {}
     foreach {name default text} [dict get $olpadpath::commands padtable options] {
         dict set defaults $name $default
     }
-    olpadpath::padtable::check_grid [olpadpath::paths::corners_of $kit [dict get $defaults -corner]] \
-        [dict get $defaults -vdd] [dict get $defaults -temp]
-} -result {}
+    lmap process {typ slow fast} {
+        set corners [olpadpath::paths::corners_of $kit $process]
+        set vdds [olpadpath::padtable::default_supplies $corners]
+        olpadpath::padtable::check_grid $corners $vdds [dict get $defaults -temp]
+        list $process [olpadpath::padtable::default_base $corners] $vdds
+    }
+} -result {{typ typ_1p20V_25C {1.05 1.08 1.12 1.16 1.20 1.35 1.50 1.65}} {slow slow_1p08V_125C {1.05 1.08 1.12 1.16 1.20 1.35 1.50 1.65}} {fast fast_1p32V_m40C {1.05 1.08 1.12 1.16 1.20 1.32 1.35 1.50 1.65}}}
+
+test padtable-4.1.1 {the default base is the lower supply with the corners in either order, and a process with no corner fails} -body {
+    set a [dict create vdd 1.35 temp 125]
+    set b [dict create vdd 1.08 temp 125]
+    list [olpadpath::padtable::default_base [dict create A $a B $b]] [olpadpath::padtable::default_base [dict create B $b A $a]] \
+        [olpadpath::padtable::default_supplies [dict create A [dict create vdd 1.7 temp 0] B [dict create vdd 1.2 temp 0]]] \
+        [catch {olpadpath::padtable::default_base {}} message] $message
+} -result {B B {1.05 1.08 1.12 1.16 1.20 1.35 1.50 1.65 1.70} 1 {padtable: the process has no shipped corner}}
 
 test padtable-4.2 {a grid without 1.50 V, or without 25 C, fails} -body {
     lmap {vdds temps} {{1.05 1.20 1.35 1.65} {-40 25 125} {1.05 1.20 1.35 1.50 1.65} {-40 20 125}} {

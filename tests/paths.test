@@ -4,20 +4,6 @@ set fixturesDir [file join $testsDir fixtures]
 set kit [olpadpath::kit::resolve ihp-sg13g2]
 set typ [dict get $kit liberty_corners typ_1p20V_25C]
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 # PATH LIST AND NETLIST
 
 test paths-1.1 {the slice's path list names four endpoints} -body {

@@ -69,4 +69,92 @@ test playback-3.6 {hv points at an off-grid corner add the corner's own supply t
     dict get [olpadpath::playback::points $record 1.10 0] 0.60
 } -result {1.10 1.95 2.55 3.15 3.45}
 
+# A CONFIGURATION WITH ONE RECORD ABSENT
+
+# The ff devices of the committed configuration's playback bench, and a fits folder that holds
+# their records and none of sg13_lv_nmos, whose ff fit misses and is listed
+proc ff_setup {name} {
+    global casesDir
+    set dir [scratch $name]
+    set fits [file join $dir fits]
+    file mkdir $fits
+    set text [read_text [file join $casesDir fits_record.json]]
+    set config [read_text [file join $::topDir signoff olpadpath_ff.toml]]
+    regexp {bin/olpadpath playback -devices "([^"]*)"} $config -> devices
+    foreach device $devices {
+        set record [string map [list {"device": "sg13_lv_nmos"} "\"device\": \"$device\"" {"corner": "tt"} {"corner": "ff"}] $text]
+        write_text [olpadpath::fit::record_path $fits $device ff] $record
+    }
+    write_text [file join $dir header.spice] "* stand-in header\n.temp 25\n"
+    return [list $devices [list playback -fits $fits -tables [file join $dir tables] -vdd 1.32 -temp -40 -corner ff \
+        -header [file join $dir header.spice] -dir [file join $dir run] -workers 1]]
+}
+
+test playback-4.1 {the ff configuration names no device without a record, and the bench makes runs of those devices only} -setup {
+    lassign [ff_setup playback-ff] devices arguments
+    rename olpadpath::pool::run ::savedPoolRun
+    proc olpadpath::pool::run {jobs args} {
+        set ::playbackDevices [lsort -unique [lmap job $jobs {dict get $job device}]]
+        error "stand-in pool: no run"
+    }
+} -body {
+    catch {olpadpath::main [concat $arguments [list -devices $devices]]} message
+    list $devices $::playbackDevices $message
+} -cleanup {
+    rename olpadpath::pool::run {}
+    rename ::savedPoolRun olpadpath::pool::run
+} -result {{sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {sg13_hv_nmos sg13_hv_pmos sg13_lv_pmos} {stand-in pool: no run}}
+
+test playback-4.2 {naming the device whose record is absent fails before any run, with the record's path} -setup {
+    lassign [ff_setup playback-ff-absent] devices arguments
+    rename olpadpath::pool::run ::savedPoolRun
+    set ::playbackRuns 0
+    proc olpadpath::pool::run {jobs args} {
+        incr ::playbackRuns
+    }
+} -body {
+    catch {olpadpath::main [concat $arguments [list -devices [concat $devices sg13_lv_nmos]]]} message
+    list $::playbackRuns $message
+} -cleanup {
+    rename olpadpath::pool::run {}
+    rename ::savedPoolRun olpadpath::pool::run
+} -match glob -result {0 {fits record */fits/sg13_lv_nmos.ff.json does not exist}}
+
+# SIGNOFF CORNERS
+
+# Unseen corners {config name vdd temp process} of the committed signoff configurations
+proc unseen_corners {} {
+    set corners {}
+    foreach config [lsort [glob -directory [file join $::topDir signoff] *.toml]] {
+        foreach block [lrange [split [read_text $config] \[] 1 end] {
+            if {[regexp {^corner\]\]\s+name = "(u_[^"]+)"\s+process = "(\w+)"\s+vdd = (\S+)\s+temp = (\S+)} $block -> name process vdd temp]} {
+                lappend corners [list [file tail $config] $name $vdd $temp $process]
+            }
+        }
+    }
+    return $corners
+}
+
+test playback-5.1 {no unseen signoff corner lies on a sweep grid, a pad stage grid or a table temperature} -body {
+    set sweepSupplies [concat [dict get $olpadpath::sweep::grids lv supplies] [dict get $olpadpath::sweep::grids hv supplies]]
+    set kit [olpadpath::kit::resolve ihp-sg13g2]
+    set padSupplies [concat {*}[lmap process {typ slow fast} {
+        olpadpath::padtable::default_supplies [olpadpath::paths::corners_of $kit $process]
+    }]]
+    set onGrid {}
+    set corners [unseen_corners]
+    foreach corner $corners {
+        lassign $corner config name vdd temp
+        foreach value [concat $sweepSupplies $padSupplies] {
+            if {abs($value - $vdd) < 1e-9} {
+                lappend onGrid "$name supply $vdd V"
+            }
+        }
+        if {$temp in {-40 25 125}} {
+            lappend onGrid "$name temperature $temp C"
+        }
+    }
+    list [llength $corners] [lsort -unique [lmap corner $corners {lindex $corner 0}]] $onGrid
+} -result {10 {olpadpath.toml olpadpath_ff.toml olpadpath_fs.toml olpadpath_sf.toml olpadpath_ss.toml} {}}
+
 cleanupTests

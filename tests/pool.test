@@ -21,13 +21,6 @@ proc pool_job {name deck outputs} {
     return [dict create name $name dir $runDir outputs $outputs]
 }
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 test pool-1.1 {a good deck passes and prints the divider voltage} -setup {
     set job [pool_job good $dividerDeck {}]
 } -body {

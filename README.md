@@ -2,14 +2,14 @@
 
 olpadpath is a Tcl kit for integrators of the SG13G2 I/O library. It tells how a short core-to-pad or pad-to-core path times at a core supply and temperature that the shipped corners do not cover. The answer will be an OpenSTA path report on the kit's Liberty, correlated against ngspice runs of the same path, and scaled to the target corner through a device-current model built on the Idlow correlation of "On Idlow with Emphasis on Speculative SPICE Modeling" (Sections 2 and 3).
 
-This release holds the device step on `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` and `sg13_hv_pmos` (the sweep at any of the five process corners, the fit of Idlow/Idsat = f(X), and the held-out playback that signoff judges at tt), the paths step at the two shipped typical corners (OpenSTA on the kit's Liberty, the path decks bound for ngspice, their correlation with the kit's tables, and the pad drive check), and the derate step of the tt process (stdcell stages scaled by CV/Ideff from the device tables, pad stages by a table of their own ngspice delays, written as `set_timing_derate` lines that OpenSTA reads on the nearest shipped corner). `signoff/pending` lists every part of the specification that is still open, and every model that misses with its measured error.
+This release holds the device step on `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` and `sg13_hv_pmos` (the sweep at any of the five process corners, the fit of Idlow/Idsat = f(X), and the held-out playback that signoff judges at tt), the paths step at the two shipped typical corners (OpenSTA on the kit's Liberty, the path decks bound for ngspice, their correlation with the kit's tables, and the pad drive check), and the derate step of the tt, ss and ff processes (stdcell stages scaled by CV/Ideff from the device tables, pad stages by a table of their own ngspice delays, written as `set_timing_derate` lines that OpenSTA reads on the nearest shipped corner). `signoff/pending` lists every part of the specification that is still open, and every model that misses with its measured error.
 
 ```
 apt-get install -y tcl tcllib && bin/olpadpath sweep -kit ihp-sg13g2 -corner tt && bin/olpadpath fit -devices all -corner tt -out fits/ && bin/olpadpath paths && bin/olpadpath correlate -leave_out "in_fall io30_in_fall" && bin/olpadpath padtable && bin/olpadpath derate -vdd 1.40 -temp 60 -compare direct
 tclsh tests/all.tcl
 ```
 
-The first command sweeps the four devices at tt with the default grids and fits them, times the pad slice at both typical corners and correlates it with ngspice, tabulates the pad stage delays over core supply and temperature, and derates the slice to 1.40 V and 60 C, with the direct ngspice runs beside it. The second runs the unit tests. `bash .ci/run` does both, sweeps and fits all five process corners, times the slice at the slow and fast corners too, then runs signoff on each configuration under `signoff/` on what it has just built and prints the pending list. The three device models that miss at ff, fs and sf are listed on `signoff/pending` and kept out of `fits/`.
+The first command sweeps the four devices at tt with the default grids and fits them, times the pad slice at both typical corners and correlates it with ngspice, tabulates the pad stage delays over core supply and temperature, and derates the slice to 1.40 V and 60 C, with the direct ngspice runs beside it. The second runs the unit tests. `bash .ci/run` does both, sweeps and fits all five process corners, times and correlates the slice at the slow and fast corners too and tabulates their pad stages, then runs signoff on each configuration under `signoff/` on what it has just built and prints the pending list. The three device models that miss at ff, fs and sf are listed on `signoff/pending` and kept out of `fits/`.
 
 ## Tools
 
@@ -37,8 +37,8 @@ Commands run from `tclsh` as `bin/olpadpath COMMAND ?options?`, or inside `sta` 
 | `correlate` | the path runs, `signoff/pending` | bound decks under each path run, `build/paths/<corner>/k.csv`, `reports/correlate_<corner>.txt`; every run left out must stand on the pending list |
 | `drive` | the kit's pad netlist and Liberty | pad sink and source currents against `drive_current`; run by signoff as a bench |
 | `direct` | the path runs of a shipped corner | the same decks run at another core supply (within the lv sweep grid) and temperature, the measured side of the derate step; `reports/direct_<target>.txt` |
-| `padtable` | the path runs of a shipped corner | `build/padtable/<process>.csv`, the pad stage delay of every kept path run on a grid of core supply and temperature |
-| `derate` | the device tables and fits, `k.csv` and the path runs of the base corner, the pad stage table | `build/derate/derate_<vdd>_<temp>.sdc` and `reports/derate_<process>_<vdd>V_<temp>C.txt`; with `-compare direct`, the errors against direct ngspice runs (a signoff bench) |
+| `padtable` | the path runs of a shipped corner | `build/padtable/<process>.csv`, the pad stage delay of every kept path run on a grid of core supply and temperature (by default the decks of the process's corner of lowest supply, at 1.05 to 1.65 V with its shipped supplies added, and -40, 25 and 125 C) |
+| `derate` | the device tables and fits, `k.csv` and the path runs of the base corner, the pad stage table | `build/derate/derate_<process>_<vdd>_<temp>.sdc` and `reports/derate_<process>_<vdd>V_<temp>C.txt`; with `-compare direct`, the errors against direct ngspice runs (a signoff bench) |
 | `pending` | `signoff/pending` | a check that every row parses and that no accuracy gate stands on it |
 
 The method, its figures and the runs that made them are in `doc/method.rst`. The studies that are run outside CI (convergence over the supported range, the grids between their points, the CV/Ideff check of the pad sub-stages, the derate benchmark) are scripts in `tests/studies/`, each named there beside its figures. The design review table is in `doc/design_review.rst`.
