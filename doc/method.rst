@@ -479,7 +479,7 @@ A core supply outside the pad stage table (1.05 to 1.65 V) is refused, never ext
 
 With ``-compare direct`` the step runs the same path decks in ngspice at the target (``direct``) and prints the error of every derated path against them. A shipped target is then derated from the other shipped corner, because its own corner would be no evidence. This is the ``derate`` bench of signoff, held to 10 percent at all six signoff corners.
 
-The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/run``, 21 min 14 s). The worst error is 0.94 percent (``io30_in`` rise at ``u_1p10V_0C``), against the bound of 10 percent. The shipped corners derated from each other, the check between the typical corners, agree within 0.86 percent. Every derated delay equals the one its factors give, read back through OpenSTA.
+The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/run``, 36 min 42 s, on the landing that added derate at ss and ff; the run before it, 21 min 14 s, on the earlier pad stage grid, gave errors within 0.04 percentage points of these). The worst error is 0.94 percent (``io30_in`` rise at ``u_1p10V_0C``), against the bound of 10 percent. The shipped corners derated from each other, the check between the typical corners, agree within 0.86 percent. Every derated delay equals the one its factors give, read back through OpenSTA.
 
 .. list-table:: Derated OpenSTA path delays against direct ngspice runs of the same decks (ps), ``derate`` bench of ``signoff run signoff/olpadpath.toml`` in CI
    :header-rows: 1
@@ -868,11 +868,11 @@ Derate at ss and ff
 
 ``bin/olpadpath derate -corner slow`` and ``-corner fast`` work as at typ, from the two shipped corners of the process, with k from ``correlate`` there and the pad stage table of the process (``bin/olpadpath padtable -corner slow`` and ``-corner fast``, from the ``slow_1p08V_125C`` and ``fast_1p32V_m40C`` decks). iovdd stays at the base corner's, 3.0 V at ss and 3.6 V at ff. Both ss corners sit at 125 C and both ff corners at -40 C, so a cold ss target or a hot ff target is derated across up to 125 or 140 C. The SDC's first line and the report give that distance with its sign. ``fits/`` holds no ``sg13_lv_nmos`` record at ff, so at ff the falling stdcell stages take Idlow from the interpolated table, at the target and at the base, and the SDC says so for each point. The falling-endpoint input paths stay out of the pad stage tables and of derate at every process, as their pending rows say. At ss they stay in the correlation figures, where they are within the 25 percent bound. ``io30_out`` is not timed at ss at all.
 
-The ``derate`` bench of ``signoff/olpadpath_ss.toml`` and ``olpadpath_ff.toml`` holds ``derated_error_worst_pct`` to 10 percent at all four corners of each process. A shipped corner is derated from the other one. The figures below come from ``bin/olpadpath derate -corner slow`` and ``-corner fast`` with ``-compare direct -workers 2`` at the eight corners, the same command as the bench. The worst error is 1.15 percent at ss (``out16`` fall at ``u_ss_1p25V_0C``, 125 C below its base) and 1.30 percent at ff (``out16`` fall at ``u_ff_1p45V_100C``, 140 C above its base).
+The ``derate`` bench of ``signoff/olpadpath_ss.toml`` and ``olpadpath_ff.toml`` holds ``derated_error_worst_pct`` to 10 percent at all four corners of each process. A shipped corner is derated from the other one. The figures below come from the ``derate`` bench of ``signoff run signoff/olpadpath_ss.toml`` and ``olpadpath_ff.toml`` in the same CI run (36 min 42 s on 2 cores), and the same command run by hand at the eight corners gave the same figures. The worst error is 1.15 percent at ss (``out16`` fall at ``u_ss_1p25V_0C``, 125 C below its base) and 1.30 percent at ff (``out16`` fall at ``u_ff_1p45V_100C``, 140 C above its base).
 
 The fault ``pad_ratio_base_temperature`` of the ss configuration reads the pad stage table at the base's temperature, so that the pad stages are scaled for the supply only. The shipped corners do not see it, because both sit at 125 C (1.13 and 1.02 percent). ``u_ss_1p40V_100C`` gives 4.59 percent and ``u_ss_1p25V_0C`` 24.69 percent, where the bench fails. At ff the same patch gives 23.50 percent at ``u_ff_1p45V_100C`` (run by hand on a patched copy, not in CI).
 
-.. list-table:: Derated OpenSTA path delays at ss and ff against direct ngspice runs of the same decks (ps), ``bin/olpadpath derate -compare direct``
+.. list-table:: Derated OpenSTA path delays at ss and ff against direct ngspice runs of the same decks (ps), ``derate`` bench of the ss and ff configurations in CI
    :header-rows: 1
 
    * - Corner (base, temperature distance)
