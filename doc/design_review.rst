@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, rows 40 to 42 while timing the slice at the slow and fast corners, and rows 43 to 45 while adding the per-process configurations and derate at ss and ff. Rows 40, 43 and 44 are rows 17, 15 and 18 of the review of the slow and fast processes in the design review of the plan. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
+The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, rows 40 to 42 while timing the slice at the slow and fast corners, rows 43 to 45 while adding the per-process configurations and derate at ss and ff, and rows 46 to 48 while measuring the pool against xargs. Rows 40, 43 and 44 are rows 17, 15 and 18 of the review of the slow and fast processes in the design review of the plan. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,18 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - medium
      - The grid below 1.20 V is 1.05, 1.08, 1.12 and 1.16 V, still no wider than 0.05 V, with 1.08 V the ss corner's own supply; each process adds the supplies of its shipped corners (1.32 V at ff).
      - ``playback-5.1``; ``padtable-4.1``; ``tests/studies/padtable_midpoints.tcl`` on the tables of all three processes.
+   * - 46
+     - Each run was started as ``sh -c 'exec ngspice -b deck.sp >ngspice.log 2>&1'``. The redirection closed the pool's pipe as the run began, so the pool saw the pipe end at once and its close waited for that run, and a run that finished meanwhile stood idle. The sweep's pool took 1.25 to 1.42 times as long as ``xargs`` on the same folders, and a slot of a short pad run waited for a long one.
+     - high
+     - The shell stays until ngspice ends, holding the pipe.
+     - ``pool-4.3`` (a short run that finishes is replaced while an earlier, longer run goes on; it fails with ``exec``); ``tests/studies/sweep_xargs.tcl``.
+   * - 47
+     - ``nproc`` answers with ``OMP_NUM_THREADS`` where it is set, so a user who holds runs to one thread that way got one worker by default.
+     - medium
+     - The core count is taken with ``OMP_NUM_THREADS`` and ``OMP_THREAD_LIMIT`` left out, and a count that cannot be read fails.
+     - ``pool-2.4``.
+   * - 48
+     - Tcl reads ``1e400`` as an infinite double, and the finite-number check let it through, because it looked only for the letters of nan and inf.
+     - low
+     - The check refuses any value that Tcl refuses in arithmetic.
+     - ``sweep-2.11`` and ``sweep-2.12``.

@@ -44,7 +44,27 @@ PMOS runs use negative biases, and the tables hold magnitudes. The deck prints c
 
 Both classes use -40, 25 and 125 C. ``-vdd`` takes a per-class dictionary, and a bare list is the lv grid. The hv grid always holds 3.0, 3.3 and 3.6 V, and ``sweep`` stops when the grid of a class it sweeps does not reach the core supply of every shipped Liberty corner (1.08 to 1.65 V).
 
-The full sweep is 270 jobs (four devices, five process corners, three temperatures). One run on this machine took 27.7 s of wall time on 6 workers and 106 s of ngspice CPU time, a pool efficiency of 0.64 (``bin/olpadpath sweep -workers 6 -benchmark reports/sweep_benchmark.txt``). The CI sample is the four devices at tt, 54 jobs.
+The full sweep is 270 jobs (four devices, five process corners, three temperatures). One run on this machine took 18.4 s of wall time on 6 workers and 100.5 s of ngspice CPU time, a pool efficiency of 0.91 (``bin/olpadpath sweep -workers 6 -benchmark reports/sweep_benchmark.txt``), against 27.7 s and 0.64 before the pool change below. The CI sample is the four devices at tt, 54 jobs.
+
+``tests/studies/sweep_xargs.tcl`` measures the pool against ``xargs -P N`` running ngspice alone in the same run folders, in one run with an empty cache, and writes ``reports/sweep_xargs_benchmark.txt``. It times the pool inside the sweep and the whole sweep (planning, folders, cache keys, runs, readers and tables). On this machine with 4 workers each way, three runs gave:
+
+.. list-table:: Sweep of the CI sample against xargs, 4 workers, 8 cores (``tclsh tests/studies/sweep_xargs.tcl``, three runs each)
+   :header-rows: 1
+
+   * - Pool
+     - xargs (s)
+     - Pool over xargs
+     - Whole sweep over xargs
+   * - before the change (the same script on the commit before it)
+     - 3.79 to 5.41
+     - 1.25 to 1.42
+     - 1.94 to 2.35
+   * - after
+     - 3.71 to 4.50
+     - 1.02 to 1.07
+     - 1.04 to 1.08
+
+``reports/sweep_xargs_benchmark.txt`` is a fourth run after the change (1.02 and 1.03). With 2 workers, five runs each, after and before in turn, gave 0.98 to 1.12 (pool) and 0.99 to 1.13 (whole sweep) after the change, against 1.13 to 1.29 and 1.51 to 1.84 before. Three earlier runs each gave 1.00, 1.09 and 1.31 (pool) after, and 1.10, 1.23 and 1.28 before; in the run at 1.31 xargs took 8.55 s (8.39 s in the run before the change made beside it, and 9.4 to 11.0 s in the others). The study takes one run each way and does not repeat them. Most of the time went to how each run was started: ``sh -c 'exec ngspice ... >ngspice.log'`` closed the pool's pipe as the run began, the pool saw the end of the pipe at once, and its close then waited for that run to end, so no other finished run was seen and replaced meanwhile. The shell now stays until ngspice ends. The pool also makes the cache keys of the first runs only before starting them and the rest in batches while they run, reads each library's include closure once per call, and hashes the decks, ``.spiceinit`` files and key files of a batch with one ``sha256sum`` call each. It stores a finished run in the cache and hands it to the sweep's reader when no run is waiting to start, so the tables are read while the other runs go on. The keys are the same as before, and the tables are the same byte for byte (``sweep-7.1`` on the CI sample, fresh and from the cache, against digests of the tables written before the change).
 
 Fit
 ---

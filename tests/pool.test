@@ -104,6 +104,19 @@ test pool-2.3 {-workers 0 fails} -body {
     olpadpath::pool::run {} -workers 0
 } -returnCodes error -result {pool: -workers must be a whole number of at least 1, not '0'}
 
+test pool-2.4 {the default worker count is the cores this process may use, whatever OMP_NUM_THREADS and OMP_THREAD_LIMIT say} -setup {
+    set saved [array get ::env OMP_*]
+} -body {
+    array unset ::env OMP_*
+    set plain [olpadpath::pool::cores]
+    set ::env(OMP_NUM_THREADS) 1
+    set ::env(OMP_THREAD_LIMIT) 1
+    list [expr {[olpadpath::pool::cores] == $plain}] [expr {$plain == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}]
+} -cleanup {
+    array unset ::env OMP_*
+    array set ::env $saved
+} -result {1 1}
+
 # CACHE
 
 # A divider whose lower resistor value comes from an included file
@@ -171,5 +184,51 @@ test pool-3.5 {a deck including a missing file fails before any run} -body {
     olpadpath::pool::run [list [dict create name missing dir [file join $dir run] outputs {}]] -workers 1 -quiet 1 -cache [file join $dir cache]
 } -returnCodes error -match glob -result {pool: included file *none.inc does not exist}
 
-unset dividerDeck
+# OUTPUT AS EACH RUN FINISHES
+
+# A transient of about 1 s, against the divider's operating point of a few ms
+set slowDeck {* slow
+v1 1 0 pulse(0 1 0 1n 1n 5n 10n)
+r1 1 2 1k
+c1 2 0 1p
+.control
+tran 1p 150n
+.endc
+.end
+}
+
+test pool-4.1 {-done gets every job once, fresh and from the cache} -body {
+    set dir [scratch pool-done]
+    set cache [file join $dir cache]
+    set jobs [lmap name {a b c} {pool_job done-$name $dividerDeck {}}]
+    set ::delivered {}
+    proc ::collect {job} {
+        lappend ::delivered [dict get $job name]
+    }
+    olpadpath::pool::run $jobs -workers 2 -quiet 1 -cache $cache -done ::collect
+    set fresh [lsort $::delivered]
+    set ::delivered {}
+    olpadpath::pool::run $jobs -workers 2 -quiet 1 -cache $cache -done ::collect
+    list $fresh [lsort $::delivered]
+} -result {{done-a done-b done-c} {done-a done-b done-c}}
+
+test pool-4.2 {an error of -done is raised as it is once the run started before it ends, and no job starts after it} -body {
+    set jobs [lmap name {a b c} {pool_job stop-$name $dividerDeck {}}]
+    proc ::refuse {job} {
+        error "reader: [dict get $job name] is garbled"
+    }
+    set code [catch {olpadpath::pool::run $jobs -workers 1 -quiet 1 -done ::refuse} message]
+    list $code $message [lmap job $jobs {file exists [file join [dict get $job dir] ngspice.log]}]
+} -result {1 {reader: stop-a is garbled} {1 1 0}}
+
+test pool-4.3 {a run that finishes is replaced while an earlier, longer run goes on} -body {
+    # the long run starts second, so that it is neither the first nor the last run to start
+    set jobs [list [pool_job fast-a $dividerDeck {}] [pool_job slow $slowDeck {}] [pool_job fast-b $dividerDeck {}] \
+        [pool_job fast-c $dividerDeck {}]]
+    set ::delivered {}
+    olpadpath::pool::run $jobs -workers 2 -quiet 1 -done ::collect
+    set ::delivered
+} -result {fast-a fast-b fast-c slow}
+
+unset dividerDeck slowDeck
 cleanupTests

@@ -97,6 +97,30 @@ test sweep-2.10 {a wrdata header with the current before the drain voltage fails
     olpadpath::sweep::read_curves [file join $casesDir sweep_curves_swapped_columns.txt]
 } -returnCodes error -match glob -result {sweep reader: *sweep_curves_swapped_columns.txt line 1 has columns*}
 
+test sweep-2.11 {a number past the double range, nan or inf in any column of a curve row fails, and the field is named} -body {
+    set text [read_text [file join $casesDir sweep_curves.txt]]
+    set dir [scratch sweep-overflow]
+    set results {}
+    foreach bad {1.0e400 nan -inf} {
+        foreach column {0 1 2} {
+            set lines [split $text \n]
+            # the second line is the first row of numbers of the first block
+            set fields [regexp -all -inline {\S+} [lindex $lines 1]]
+            lset fields $column $bad
+            lset lines 1 " [join $fields {  }]"
+            set path [write_text [file join $dir curves.txt] [join $lines \n]]
+            catch {olpadpath::sweep::read_curves $path} message
+            lappend results [string map [list $path CURVES] $message]
+        }
+    }
+    lsort -unique $results
+} -result {{sweep reader: CURVES line 2 has a garbled number '-inf'} {sweep reader: CURVES line 2 has a garbled number '1.0e400'} {sweep reader: CURVES line 2 has a garbled number 'nan'}}
+
+test sweep-2.12 {is_number takes finite doubles and refuses nan, inf, a value past the double range and garbage} -body {
+    list [lmap value {1.5e-3 -0 1e300 " 2.5"} {olpadpath::is_number $value}] \
+        [lmap value {nan NaN inf -Inf 1e400 -1e400 1.5O "" 1_000} {olpadpath::is_number $value}]
+} -result {{1 1 1 1} {0 0 0 0 0 0 0 0 0}}
+
 test sweep-3.1 {write_table then read_table gives the rows back} -body {
     set rows [list [table_row 0.13 fit 25 0.6 225 180 50 0.275] [table_row 0.14 heldout -40 1.2 550 420 150 0.325]]
     set path [file join [scratch sweep-table] tt sg13_lv_nmos.csv]
@@ -191,6 +215,33 @@ test sweep-6.4 {fewer cross-domain curves than drains fails} -body {
     olpadpath::sweep::read_cross $dir 2.0 {0.90} {1.50 1.65 3.30}
 } -returnCodes error -match glob -result {sweep reader: * has 2 cross-domain curves for 3 drains}
 
+# A PMOS cross-domain curve on the sweep's gate step: row i at gate -i * 5 mV carries -i uA,
+# from the gate FIRST on; the rows of 0.90 and 1.20 V are 180 and 240 when it starts at 0
+proc stepped_cross {dir first} {
+    set lines [list " v-sweep  v(drain)  i(vd)"]
+    for {set i $first} {$i <= 260} {incr i} {
+        lappend lines [format " %.10e  %.10e  %.10e" [expr {-$i * 0.005}] -1.5 [expr {-$i * 1e-6}]]
+    }
+    write_text [file join $dir cross.txt] [join $lines \n]\n
+}
+
+test sweep-6.5 {a curve on the gate step gives the row of each supply, from gate 0 or from a later start} -body {
+    lmap first {0 1 7} {
+        set dir [scratch sweep-cross-step-$first]
+        stepped_cross $dir $first
+        # 180 uA on W = 2 um is 90 uA/um at 0.90 V; 240 uA is 120 uA/um at 1.20 V
+        lmap record [olpadpath::sweep::read_cross $dir 2.0 {0.90 1.20} {1.50}] {
+            format %.3f [dict get $record id_ua_um]
+        }
+    }
+} -result {{90.000 120.000} {90.000 120.000} {90.000 120.000}}
+
+test sweep-6.6 {a curve on the gate step that stops below a supply fails} -body {
+    set dir [scratch sweep-cross-short]
+    stepped_cross $dir 0
+    olpadpath::sweep::read_cross $dir 2.0 {0.90 1.35} {1.50}
+} -returnCodes error -match glob -result {sweep reader: the cross-domain curve for 1.50 V in * has no point at gate 1.35 V}
+
 test sweep-5.1 {length_plan nominal+adjacent for lv} -body {
     olpadpath::sweep::length_plan lv nominal+adjacent
 } -result {{0.13 0.15 0.17} {0.14 0.16}}
@@ -265,5 +316,42 @@ test sweep-8.2 {a garbled or missing temperature fails before any run} -body {
         list $message [glob -nocomplain -directory [file join $::scratchRoot sweep-garbled] *]
     }
 } -output {*} -match glob -result {{{sweep: temperature '1O0' is not a number} {}} {{sweep: -temp gives no temperature} {}} {{sweep: temperature 'nan' is not a number} {}}}
+
+# THE CI SAMPLE, WHOLE
+
+# Digests of the CI sample's tables, from the committed list
+proc sample_digests {} {
+    set digests {}
+    foreach line [split [string trim [read_text [file join $::casesDir sweep_tt_tables.sha256]]] \n] {
+        if {[string match "#*" $line]} {
+            continue
+        }
+        if {![regexp {^([0-9a-f]{64})  (\S+)$} $line -> digest name]} {
+            error "sweep_tt_tables.sha256 has a garbled line '$line'"
+        }
+        dict set digests $name $digest
+    }
+    return $digests
+}
+
+proc table_digests {dir} {
+    set digests {}
+    foreach path [lsort [glob -directory $dir *.csv]] {
+        dict set digests [file tail $path] [lindex [exec sha256sum $path] 0]
+    }
+    return $digests
+}
+
+test sweep-7.1 {the CI sample's tables are byte for byte the ones written before runs were read as they finished, from fresh runs and from the cache} -body {
+    set out [scratch sweep-sample]
+    set options [list sweep -corner tt -out [file join $out devices] -cache [file join $out cache] -workers [olpadpath::pool::cores]]
+    olpadpath::main $options
+    set fresh [table_digests [file join $out devices tt]]
+    file delete -force [file join $out devices]
+    olpadpath::main $options
+    set cached [table_digests [file join $out devices tt]]
+    set want [sample_digests]
+    list [dict size $want] [expr {$fresh eq $want}] [expr {$cached eq $want}]
+} -match glob -errorOutput {*sweep: 54 of 54 runs from the cache*} -result {6 1 1}
 
 cleanupTests

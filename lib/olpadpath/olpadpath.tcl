@@ -148,8 +148,10 @@ namespace eval olpadpath {
 }
 
 # A finite number; Tcl also takes nan and inf as doubles
+# A finite number: Tcl reads nan, inf and a value past the double range (1e400) as doubles, and
+# refuses each of them in arithmetic
 proc olpadpath::is_number {value} {
-    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+    return [expr {[string is double -strict $value] && ![catch {expr {$value * 0.0}}]}]
 }
 
 # Note on the temperatures outside the range of the shipped corners, or "" if there is none

@@ -1,12 +1,15 @@
 namespace eval olpadpath::pool {
     variable state
     variable digests
+    variable closures
     variable version ""
 }
 
+# Cores this process may use. nproc also answers with OMP_NUM_THREADS or OMP_THREAD_LIMIT where
+# either is set, and OMP_NUM_THREADS=1 is how a run is held to one thread, so both are left out.
 proc olpadpath::pool::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
-        return 1
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "pool: nproc cannot count the cores: $count"
     }
     return $count
 }
@@ -56,9 +59,15 @@ proc olpadpath::pool::log_faults {log} {
 
 # Run ngspice on every job; a job is a dict with name, dir and outputs (files the run must leave).
 # Workers and attempts are counts; there is no wall-clock limit.
+#
+# With -cache, the keys of the first jobs are made before any run starts and the rest while those
+# run, in batches. A finished run starts the next one at once; storing its output in the cache and
+# the -done command, which is called with every job whose output is ready (fresh or from the
+# cache), wait until no run needs starting. The first error of a cache key, a store or the -done
+# command stops the queue, and is raised as it is once the runs under way have finished.
 proc olpadpath::pool::run {jobs args} {
     variable state
-    set options [dict merge [dict create -workers [cores] -label ngspice -attempts 2 -quiet 0] $args]
+    set options [dict merge [dict create -workers [cores] -label ngspice -attempts 2 -quiet 0 -done ""] $args]
     set workers [dict get $options -workers]
     if {![string is integer -strict $workers] || $workers < 1} {
         error "pool: -workers must be a whole number of at least 1, not '$workers'"
@@ -66,53 +75,143 @@ proc olpadpath::pool::run {jobs args} {
     if {[auto_execok ngspice] eq ""} {
         error "pool: ngspice is not on PATH"
     }
-    set queue {}
-    set hits 0
     if {[dict exists $options -cache]} {
-        # Digests live for one call only, because a file rewritten within the same second
-        # keeps its modification time.
+        # Digests and include closures live for one call only, because a file rewritten within
+        # the same second keeps its modification time.
         variable digests
+        variable closures
         array unset digests
-        set jobs [lmap job $jobs {dict set job key [cache_key [dict get $job dir]]}]
-        foreach job $jobs {
-            if {[cache_fetch [dict get $options -cache] $job]} {
-                incr hits
-            } else {
-                lappend queue $job
-            }
-        }
-    } else {
-        set queue $jobs
+        array unset closures
     }
-    set state [dict create queue $queue running 0 done $hits failed {} total [llength $jobs] \
-        attempts {} options $options finished 0]
-    if {$hits > 0 && ![dict get $options -quiet]} {
-        puts stderr "[dict get $options -label]: $hits of [llength $jobs] runs from the cache"
-    }
-    if {[llength $queue] == 0} {
-        return [llength $jobs]
-    }
-    for {set i 0} {$i < $workers && [llength [dict get $state queue]] > 0} {incr i} {
-        launch
-    }
-    vwait olpadpath::pool::state
+    set state [dict create queue $jobs running 0 settling 0 done 0 hits 0 failed {} total [llength $jobs] \
+        attempts {} options $options finished 0 stop "" keyed 0 ahead ""]
+    fill
     while {![dict get $state finished]} {
         vwait olpadpath::pool::state
+    }
+    if {[dict get $state ahead] ne ""} {
+        after cancel [dict get $state ahead]
+    }
+    set hits [dict get $state hits]
+    if {$hits > 0 && ![dict get $options -quiet]} {
+        puts stderr "[dict get $options -label]: $hits of [llength $jobs] runs from the cache"
     }
     set failed [dict get $state failed]
     if {[llength $failed] > 0} {
         set lines [lmap f $failed {format "  %s: %s" [lindex $f 0] [lindex $f 1]}]
         error "[dict get $options -label]: [llength $failed] of [llength $jobs] runs failed\n[join $lines \n]"
     }
+    if {[dict get $state stop] ne ""} {
+        lassign [dict get $state stop] message info code
+        return -code error -errorinfo $info -errorcode $code $message
+    }
     return [llength $jobs]
 }
 
-proc olpadpath::pool::launch {} {
+# Start jobs until every worker is busy or the queue is empty; a job found in the cache is settled
+# without a run
+proc olpadpath::pool::fill {} {
     variable state
+    set options [dict get $state options]
+    while {[dict get $state stop] eq "" && [dict get $state running] < [dict get $options -workers]
+            && [llength [dict get $state queue]] > 0} {
+        if {[dict exists $options -cache] && ![key_queue]} {
+            break
+        }
+        set queue [dict get $state queue]
+        set job [lindex $queue 0]
+        dict set state queue [lrange $queue 1 end]
+        if {![dict exists $options -cache]} {
+            start $job
+        } elseif {[catch {cache_fetch [dict get $options -cache] $job} hit]} {
+            halt $hit $::errorInfo $::errorCode
+        } elseif {$hit} {
+            dict incr state done
+            dict incr state hits
+            settle_later $job 0
+        } else {
+            start $job
+        }
+    }
+    # the next batch of keys is made while the runs go on
+    if {[dict exists $options -cache] && [dict get $state stop] eq "" && [dict get $state ahead] eq ""
+            && [llength [dict get $state queue]] > 0 && ![dict exists [lindex [dict get $state queue] 0] key]} {
+        dict set state ahead [after idle olpadpath::pool::key_ahead]
+    }
+    check_finished
+}
+
+proc olpadpath::pool::key_ahead {} {
+    variable state
+    dict set state ahead ""
+    if {[dict get $state stop] eq "" && [llength [dict get $state queue]] > 0} {
+        key_queue
+    }
+    check_finished
+}
+
+# Keys of the jobs at the head of the queue: as many as there are workers before the first run,
+# then batches of up to 200; false after an error, which stops the queue
+proc olpadpath::pool::key_queue {} {
+    variable state
+    if {[dict exists [lindex [dict get $state queue] 0] key]} {
+        return 1
+    }
     set queue [dict get $state queue]
-    set job [lindex $queue 0]
-    dict set state queue [lrange $queue 1 end]
-    start $job
+    set count [expr {[dict get $state keyed] == 0 ? [dict get $state options -workers] : 200}]
+    set batch [lrange $queue 0 [expr {$count - 1}]]
+    if {[catch {cache_keys [lmap job $batch {dict get $job dir}]} keys]} {
+        halt $keys $::errorInfo $::errorCode
+        return 0
+    }
+    set index 0
+    foreach key $keys {
+        lset queue $index [dict replace [lindex $queue $index] key $key]
+        incr index
+    }
+    dict set state queue $queue
+    dict incr state keyed [llength $batch]
+    return 1
+}
+
+# The call ends when no run is under way or settling and no job can start
+proc olpadpath::pool::check_finished {} {
+    variable state
+    if {[dict get $state running] == 0 && [dict get $state settling] == 0
+            && ([dict get $state stop] ne "" || [llength [dict get $state queue]] == 0)} {
+        dict set state finished 1
+    }
+}
+
+# Stop the queue on the first error; the runs under way finish
+proc olpadpath::pool::halt {message info code} {
+    variable state
+    if {[dict get $state stop] eq ""} {
+        dict set state stop [list $message $info $code]
+    }
+    dict set state queue {}
+}
+
+# Store a finished run's output and hand the job to -done once the event loop has nothing more
+# urgent, such as a run to start
+proc olpadpath::pool::settle_later {job store} {
+    variable state
+    dict incr state settling
+    after idle [list olpadpath::pool::settle $job $store]
+}
+
+proc olpadpath::pool::settle {job store} {
+    variable state
+    set options [dict get $state options]
+    if {$store && [dict get $state stop] eq "" && [catch {cache_store [dict get $options -cache] $job} message]} {
+        halt $message $::errorInfo $::errorCode
+    }
+    set command [dict get $options -done]
+    if {$command ne "" && [dict get $state stop] eq "" && [catch {uplevel #0 [linsert $command end $job]} message]} {
+        halt $message $::errorInfo $::errorCode
+    }
+    dict incr state settling -1
+    check_finished
 }
 
 proc olpadpath::pool::start {job} {
@@ -121,8 +220,11 @@ proc olpadpath::pool::start {job} {
     foreach output [dict get $job outputs] {
         file delete -force [file join $dir $output]
     }
-    # One thread per run, and the kit name that the .spiceinit expands to load the OSDI models
-    set command [list sh -c {cd "$1" && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 exec ngspice -b deck.sp >ngspice.log 2>&1} sh $dir]
+    # One thread per run, and the kit name that the .spiceinit expands to load the OSDI models.
+    # The shell stays until ngspice ends, holding the pipe: with 'exec ngspice >ngspice.log' the
+    # pipe closed as the run began, and the close that followed waited for that one run, so no
+    # other finished run was seen and replaced until it ended.
+    set command [list sh -c {cd "$1" && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 ngspice -b deck.sp >ngspice.log 2>&1} sh $dir]
     set pipe [open |$command r]
     dict incr state running
     dict set state attempts [dict get $job name] [expr {[dict exists $state attempts [dict get $job name]] ? [dict get $state attempts [dict get $job name]] + 1 : 1}]
@@ -165,46 +267,50 @@ proc olpadpath::pool::finish {pipe job} {
     dict incr state done
     if {[llength $faults] > 0} {
         dict lappend state failed [list $name "[lindex $faults 0] (log $log)"]
-    } elseif {[dict exists $options -cache]} {
-        cache_store [dict get $options -cache] $job
+    } else {
+        settle_later $job [dict exists $options -cache]
     }
     if {![dict get $options -quiet]} {
         puts stderr [format "%s: %d/%d done, %d failed  %s" [dict get $options -label] \
             [dict get $state done] [dict get $state total] [llength [dict get $state failed]] $name]
     }
-    if {[llength [dict get $state queue]] > 0} {
-        launch
-    } elseif {[dict get $state running] == 0} {
-        dict set state finished 1
-    }
+    # the next run starts before this one's output is stored or read
+    fill
     # wake the waiting caller
     set state $state
 }
 
 # CACHE
 
-# Files a deck reads through .include and .lib, followed into the libraries themselves
-proc olpadpath::pool::closure {path {seen {}}} {
-    if {[dict exists $seen $path]} {
-        return $seen
+# Files that a file reads through .include and .lib, followed into the libraries themselves: the
+# file first, then each file in the order first met. Each file's closure is read once per call.
+proc olpadpath::pool::closure {path} {
+    variable closures
+    if {[info exists closures($path)]} {
+        return $closures($path)
     }
     if {![file readable $path]} {
         error "pool: included file $path does not exist"
     }
-    dict set seen $path 1
+    # a file that includes itself, or one that includes it, meets this entry and stops there
+    set closures($path) [list $path]
     set channel [open $path r]
     set text [read $channel]
     close $channel
     # .lib FILE SECTION reads a file, while .lib SECTION opens a section of this one
     set names [lmap {whole name} [regexp -all -inline -nocase -line {^[ \t]*\.inc(?:lude)?[ \t]+"?([^"\s]+)"?} $text] {set name}]
     lappend names {*}[lmap {whole name} [regexp -all -inline -nocase -line {^[ \t]*\.lib[ \t]+"?([^"\s]+)"?[ \t]+\S+} $text] {set name}]
+    set files [dict create $path 1]
     foreach name $names {
         if {[file pathtype $name] ne "absolute"} {
             set name [file join [file dirname $path] $name]
         }
-        set seen [closure [file normalize $name] $seen]
+        foreach file [closure [file normalize $name]] {
+            dict set files $file 1
+        }
     }
-    return $seen
+    set closures($path) [dict keys $files]
+    return $closures($path)
 }
 
 # sha256sum digest of one file, memoised by path, modification time and size
@@ -228,32 +334,62 @@ proc olpadpath::pool::ngspice_version {} {
     return $version
 }
 
-# Key of a run folder: its deck and .spiceinit, the digest of every file they include, the ngspice version
-proc olpadpath::pool::cache_key {dir} {
-    set deck [file join $dir deck.sp]
-    set lines [list [ngspice_version]]
-    foreach path [dict keys [closure [file normalize $deck]]] {
-        lappend lines "[file tail $path] [digest $path]"
-    }
-    set spiceinit [file join $dir .spiceinit]
-    lappend lines "spiceinit [digest $spiceinit]"
-
-    # the compiled device models that the .spiceinit loads
-    set channel [open $spiceinit r]
-    set text [read $channel]
-    close $channel
-    foreach {whole path} [regexp -all -inline -line {^\s*osdi\s+'?([^'\s]+)'?} $text] {
-        set path [string map [list {$PDK_ROOT} [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}] {$PDK} ihp-sg13g2] $path]
-        if {![file readable $path]} {
-            error "pool: the .spiceinit of $dir loads $path, which does not exist"
+# Keys of run folders: each one's deck and .spiceinit, the digest of every file they include and
+# the ngspice version, written to its cache.key and hashed. The decks, .spiceinit files and key
+# files are new in every folder, so each kind is read by one sha256sum call for the whole batch.
+proc olpadpath::pool::cache_keys {dirs} {
+    set decks [lmap dir $dirs {file normalize [file join $dir deck.sp]}]
+    set spiceinits [lmap dir $dirs {file normalize [file join $dir .spiceinit]}]
+    set own [own_digests [concat $decks $spiceinits]]
+    set keyFiles {}
+    foreach dir $dirs deck $decks spiceinit $spiceinits {
+        set lines [list [ngspice_version]]
+        foreach path [closure $deck] {
+            lappend lines "[file tail $path] [expr {$path eq $deck ? [dict get $own $deck] : [digest $path]}]"
         }
-        lappend lines "[file tail $path] [digest $path]"
+        lappend lines "spiceinit [dict get $own $spiceinit]"
+
+        # the compiled device models that the .spiceinit loads
+        set channel [open $spiceinit r]
+        set text [read $channel]
+        close $channel
+        foreach {whole path} [regexp -all -inline -line {^\s*osdi\s+'?([^'\s]+)'?} $text] {
+            set path [string map [list {$PDK_ROOT} [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}] {$PDK} ihp-sg13g2] $path]
+            if {![file readable $path]} {
+                error "pool: the .spiceinit of $dir loads $path, which does not exist"
+            }
+            lappend lines "[file tail $path] [digest $path]"
+        }
+        set keyFile [file normalize [file join $dir cache.key]]
+        set channel [open $keyFile w]
+        puts -nonewline $channel [join $lines \n]
+        close $channel
+        lappend keyFiles $keyFile
     }
-    set scratch [file join $dir cache.key]
-    set channel [open $scratch w]
-    puts -nonewline $channel [join $lines \n]
-    close $channel
-    return [lindex [exec sha256sum $scratch] 0]
+    set digests [own_digests $keyFiles]
+    return [lmap keyFile $keyFiles {dict get $digests $keyFile}]
+}
+
+# sha256sum digests of files read once, {path digest ...}, from one call of the command for each
+# 400 files
+proc olpadpath::pool::own_digests {paths} {
+    set digests {}
+    set lines {}
+    for {set first 0} {$first < [llength $paths]} {incr first 400} {
+        lappend lines {*}[split [exec sha256sum {*}[lrange $paths $first [expr {$first + 399}]]] \n]
+    }
+    foreach line $lines {
+        if {![regexp {^([0-9a-f]{64})  (.*)$} $line -> digest path]} {
+            error "pool: sha256sum printed '$line'"
+        }
+        dict set digests $path $digest
+    }
+    foreach path $paths {
+        if {![dict exists $digests $path]} {
+            error "pool: sha256sum gave no digest of $path"
+        }
+    }
+    return $digests
 }
 
 proc olpadpath::pool::cache_fetch {cache job} {

@@ -11,6 +11,8 @@ namespace eval olpadpath::sweep {
     variable ioSupplies {3.00 3.30 3.60}
     variable width 1.0
     variable gateStep 0.005
+    # rows of each finished run of a sweep, by run folder
+    variable readings
     variable columns {device corner length_um length_role temp_c vdd_v idsat_ua_um idhigh_ua_um idlow_ua_um ideff_ua_um vtsat_v}
 }
 
@@ -210,19 +212,21 @@ proc olpadpath::sweep::read_curves {path} {
         error "sweep reader: no curve table $path"
     }
     set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
     set blocks {}
     set block {}
     set columns 0
     set number 0
-    while {[gets $channel line] >= 0} {
+    foreach line $lines {
         incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
+        # scan splits the line at white space as wrdata does; a fourth field makes a wrong row
+        set count [scan $line " %s %s %s %s" gate drain current extra]
+        if {$count < 1} {
             continue
         }
-        if {[lindex $fields 0] eq "v-sweep"} {
-            if {[llength $fields] != 3 || ![string match v(*) [lindex $fields 1]] || ![string match i(*) [lindex $fields 2]]} {
-                close $channel
+        if {$gate eq "v-sweep"} {
+            if {$count != 3 || ![string match v(*) $drain] || ![string match i(*) $current]} {
                 error "sweep reader: $path line $number has columns '[string trim $line]', expected v-sweep, a drain voltage and a current"
             }
             if {[llength $block] > 0} {
@@ -232,19 +236,20 @@ proc olpadpath::sweep::read_curves {path} {
             set columns 3
             continue
         }
-        if {$columns != 3 || [llength $fields] != 3} {
-            close $channel
+        if {$columns != 3 || $count != 3} {
             error "sweep reader: $path line $number is not a row of three numbers"
         }
-        foreach field $fields {
-            if {![olpadpath::is_number $field]} {
-                close $channel
-                error "sweep reader: $path line $number has a garbled number '$field'"
+        # the finite numbers of olpadpath::is_number, checked in one go; the first bad field is named
+        if {![string is double -strict $gate] || ![string is double -strict $drain] || ![string is double -strict $current]
+                || [catch {expr {$gate * 0.0 + $drain * 0.0 + $current * 0.0}}]} {
+            foreach field [list $gate $drain $current] {
+                if {![olpadpath::is_number $field]} {
+                    error "sweep reader: $path line $number has a garbled number '$field'"
+                }
             }
         }
-        lappend block $fields
+        lappend block [list $gate $drain $current]
     }
-    close $channel
     if {[llength $block] > 0} {
         lappend blocks $block
     }
@@ -280,6 +285,7 @@ proc olpadpath::sweep::read_run {dir width length supplies} {
 
 # Cross-domain currents in uA/um: drain at each I/O supply or its half, gate at each grid supply
 proc olpadpath::sweep::read_cross {dir width supplies drains} {
+    variable gateStep
     set blocks [read_curves [file join $dir cross.txt]]
     if {[llength $blocks] != [llength $drains]} {
         error "sweep reader: $dir has [llength $blocks] cross-domain curves for [llength $drains] drains"
@@ -290,11 +296,18 @@ proc olpadpath::sweep::read_cross {dir width supplies drains} {
             error "sweep reader: the cross-domain curve for $vds V in $dir has its drain at [lindex $block 0 1] V"
         }
         foreach vgs $supplies {
+            # the gate steps from 0 by gateStep, so a grid supply's row is first looked for at its
+            # index; a curve that is off that step is searched row by row
             set current ""
-            foreach row $block {
-                if {abs(abs([lindex $row 0]) - $vgs) < 1e-6} {
-                    set current [expr {abs([lindex $row 2]) * 1e6 / $width}]
-                    break
+            set row [lindex $block [expr {round($vgs / $gateStep)}]]
+            if {[llength $row] == 3 && abs(abs([lindex $row 0]) - $vgs) < 1e-6} {
+                set current [expr {abs([lindex $row 2]) * 1e6 / $width}]
+            } else {
+                foreach row $block {
+                    if {abs(abs([lindex $row 0]) - $vgs) < 1e-6} {
+                        set current [expr {abs([lindex $row 2]) * 1e6 / $width}]
+                        break
+                    }
                 }
             }
             if {$current eq ""} {
@@ -405,6 +418,24 @@ proc olpadpath::sweep::read_table {path} {
     return $rows
 }
 
+# Table rows of one finished run, kept by its folder until the tables are written
+proc olpadpath::sweep::read_job {job} {
+    variable width
+    variable readings
+    set common [dict create device [dict get $job device] corner [dict get $job corner] \
+        length_um [dict get $job length] length_role [dict get $job role] temp_c [dict get $job temp]]
+    set rows [lmap record [read_run [dict get $job dir] $width [dict get $job length] [dict get $job supplies]] {
+        dict merge $common $record
+    }]
+    set crossRows {}
+    if {[llength [dict get $job drains]] > 0} {
+        set crossRows [lmap record [read_cross [dict get $job dir] $width [dict get $job supplies] [dict get $job drains]] {
+            dict merge $common $record
+        }]
+    }
+    set readings([dict get $job dir]) [list $rows $crossRows]
+}
+
 proc olpadpath::sweep::run {options} {
     set start [clock milliseconds]
     set kit [olpadpath::kit::resolve [dict get $options -kit]]
@@ -444,26 +475,31 @@ proc olpadpath::sweep::run {options} {
     puts "sweep: [count [llength $jobs] job] on [count [dict get $options -workers] worker]"
     set startWall [clock milliseconds]
     set startCpu [child_cpu]
-    olpadpath::pool::run $jobs -workers [dict get $options -workers] -label sweep -cache [dict get $options -cache]
+    # each run's output is read as soon as it is ready, while the other runs go on
+    variable readings
+    array unset readings
+    olpadpath::pool::run $jobs -workers [dict get $options -workers] -label sweep -cache [dict get $options -cache] \
+        -done olpadpath::sweep::read_job
     set wall [expr {([clock milliseconds] - $startWall) / 1000.0}]
     set cpu [expr {$startCpu eq "" ? "" : [child_cpu] - $startCpu}]
 
-    variable width
+    # the tables in the order of the jobs, whatever the order the runs finished in
     set tables {}
     set crossTables {}
     foreach job $jobs {
         set key [list [dict get $job device] [dict get $job corner]]
-        set common [dict create device [dict get $job device] corner [dict get $job corner] \
-            length_um [dict get $job length] length_role [dict get $job role] temp_c [dict get $job temp]]
-        foreach record [read_run [dict get $job dir] $width [dict get $job length] [dict get $job supplies]] {
-            dict lappend tables $key [dict merge $common $record]
+        if {![info exists readings([dict get $job dir])]} {
+            error "sweep: the pool returned without the output of [dict get $job name]"
         }
-        if {[llength [dict get $job drains]] > 0} {
-            foreach record [read_cross [dict get $job dir] $width [dict get $job supplies] [dict get $job drains]] {
-                dict lappend crossTables $key [dict merge $common $record]
-            }
+        lassign $readings([dict get $job dir]) rows crossRows
+        foreach row $rows {
+            dict lappend tables $key $row
+        }
+        foreach row $crossRows {
+            dict lappend crossTables $key $row
         }
     }
+    array unset readings
     dict for {key rows} $tables {
         lassign $key device corner
         set path [table_path $out $corner $device]

@@ -41,4 +41,4 @@ Commands run from `tclsh` as `bin/olpadpath COMMAND ?options?`, or inside `sta` 
 | `derate` | the device tables and fits, `k.csv` and the path runs of the base corner, the pad stage table | `build/derate/derate_<process>_<vdd>_<temp>.sdc` and `reports/derate_<process>_<vdd>V_<temp>C.txt`; with `-compare direct`, the errors against direct ngspice runs (a signoff bench) |
 | `pending` | `signoff/pending` | a check that every row parses and that no accuracy gate stands on it |
 
-The method, its figures and the runs that made them are in `doc/method.rst`. The studies that are run outside CI (convergence over the supported range, the grids between their points, the CV/Ideff check of the pad sub-stages, the derate benchmark) are scripts in `tests/studies/`, each named there beside its figures. The design review table is in `doc/design_review.rst`.
+The method, its figures and the runs that made them are in `doc/method.rst`. The studies that are run outside CI (convergence over the supported range, the grids between their points, the CV/Ideff check of the pad sub-stages, the derate benchmark, the sweep against xargs) are scripts in `tests/studies/`, each named there beside its figures. The design review table is in `doc/design_review.rst`.
