@@ -197,14 +197,20 @@ tran 1p 150n
 .end
 }
 
+# -done commands: one that notes each job's name, one that fails on every job
+proc ::collect {job} {
+    lappend ::delivered [dict get $job name]
+}
+
+proc ::refuse {job} {
+    error "reader: [dict get $job name] is garbled"
+}
+
 test pool-4.1 {-done gets every job once, fresh and from the cache} -body {
     set dir [scratch pool-done]
     set cache [file join $dir cache]
     set jobs [lmap name {a b c} {pool_job done-$name $dividerDeck {}}]
     set ::delivered {}
-    proc ::collect {job} {
-        lappend ::delivered [dict get $job name]
-    }
     olpadpath::pool::run $jobs -workers 2 -quiet 1 -cache $cache -done ::collect
     set fresh [lsort $::delivered]
     set ::delivered {}
@@ -214,12 +220,16 @@ test pool-4.1 {-done gets every job once, fresh and from the cache} -body {
 
 test pool-4.2 {an error of -done is raised as it is once the run started before it ends, and no job starts after it} -body {
     set jobs [lmap name {a b c} {pool_job stop-$name $dividerDeck {}}]
-    proc ::refuse {job} {
-        error "reader: [dict get $job name] is garbled"
-    }
     set code [catch {olpadpath::pool::run $jobs -workers 1 -quiet 1 -done ::refuse} message]
     list $code $message [lmap job $jobs {file exists [file join [dict get $job dir] ngspice.log]}]
 } -result {1 {reader: stop-a is garbled} {1 1 0}}
+
+test pool-4.2.1 {a run that ends after -done has failed is still stored in the cache} -body {
+    set cache [file join [scratch pool-stop-cache] cache]
+    set jobs [lmap {name value} {a 3k b 4k c 5k} {pool_job stored-$name [string map [list "r2 2 0 3k" "r2 2 0 $value"] $dividerDeck] {}}]
+    catch {olpadpath::pool::run $jobs -workers 1 -quiet 1 -cache $cache -done ::refuse} message
+    list $message [llength [glob -nocomplain -directory $cache *]] [lmap job $jobs {file exists [file join [dict get $job dir] ngspice.log]}]
+} -result {{reader: stored-a is garbled} 2 {1 1 0}}
 
 test pool-4.3 {a run that finishes is replaced while an earlier, longer run goes on} -body {
     # the long run starts second, so that it is neither the first nor the last run to start

@@ -203,7 +203,8 @@ proc olpadpath::pool::settle_later {job store} {
 proc olpadpath::pool::settle {job store} {
     variable state
     set options [dict get $state options]
-    if {$store && [dict get $state stop] eq "" && [catch {cache_store [dict get $options -cache] $job} message]} {
+    # a run that succeeded is stored even after the queue has stopped, so that it is not run again
+    if {$store && [catch {cache_store [dict get $options -cache] $job} message]} {
         halt $message $::errorInfo $::errorCode
     }
     set command [dict get $options -done]
