@@ -117,7 +117,7 @@ namespace eval olpadpath {
                 -base "" "shipped corner whose decks are run (default: the process's corner of lowest core supply)"
                 -vdd "" "core supplies in V, within the lv sweep grid (default: 1.05 1.08 1.12 1.16 1.20 1.35 1.50 1.65 and the supplies of the process's shipped corners)"
                 -temp {-40 25 125} "three temperatures in C"
-                -skip {in_fall io30_in_fall} "path runs (NAME_EDGE) not run, each listed on the pending list as paths:NAME/EDGE because its pad stage delay is not positive"
+                -skip {in_fall io30_in_fall} "path runs (NAME_EDGE) not run, each listed on the pending list as paths:NAME/EDGE; by default the falling-endpoint input runs, whose pad stage (near zero or negative at typ and ff) the path model does not yet carry"
                 -pending signoff/pending "the pending list, which must hold every run skipped"
                 -paths build/paths "folder of the path runs"
                 -sdc "" "constraints of the slice, for the port loads (default: slice.sdc, the copy that paths keeps in the corner's folder)"
