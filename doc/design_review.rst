@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, rows 40 to 42 while timing the slice at the slow and fast corners, rows 43 to 45 while adding the per-process configurations and derate at ss and ff, and rows 46 to 48 while measuring the pool against xargs. Rows 40, 43 and 44 are rows 17, 15 and 18 of the review of the slow and fast processes in the design review of the plan. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
+The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, rows 40 to 42 while timing the slice at the slow and fast corners, rows 43 to 45 while adding the per-process configurations and derate at ss and ff, rows 46 to 48 while measuring the pool against xargs, and rows 49 to 51 while building the stdcell part of the Liberty step. Rows 40, 43 and 44 are rows 17, 15 and 18 of the review of the slow and fast processes in the design review of the plan. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,13 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - low
      - The check refuses any value that Tcl refuses in arithmetic.
      - ``sweep-2.11`` and ``sweep-2.12``.
+   * - 49
+     - The leakage of ``sg13g2_dfrbp_1``, averaged over the last nanosecond of a transient that stored each state, was 12 to 71 nW against 0.45 nW from signoff's own runs. The nets still settled from the edges that set the state up, and a longer run only traded that for the noise of the integration (0.3 to 2 nA either way at 90 ns).
+     - high
+     - The transient stores the state and reads every internal net at its end. An operating point then starts from those levels (``.nodeset``), with the inputs at the state's levels, and its supply current is the leakage. A combinational cell's states are operating points alone.
+     - signoff's ``arcs`` check of ``olpadpath_stdcell`` (leakage items), which failed two states before the fix; ``charlib-7.3`` and ``charlib-7.4``.
+   * - 50
+     - Pin capacitance taken with the cell still, as planned, left out the charge that the output's swing couples back into the input. OpenSTA on the written file then put the summed stdcell stages of ``out16`` 10.62 percent below the direct ngspice run at ``u_1p40V_60C`` (8.93 percent at ``typ_1p20V_25C``), past the 10 percent of the whole-path check.
+     - high
+     - A combinational input is taken while it switches its output with no load, in the first side state that lets it. The flip-flop's inputs stay in a still state, where its clock inverters switch all the same. The same check then gives 6.48 percent at ``u_1p40V_60C``.
+     - the ``stages`` bench of ``olpadpath_stdcell`` (``stdcell_stage_error_worst_pct``, at most 10 percent); signoff's capacitance items of the ``arcs`` check.

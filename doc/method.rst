@@ -1100,3 +1100,143 @@ The fault ``pad_ratio_base_temperature`` of the ss configuration reads the pad s
      - 1625.6
      - 1621.3
      - +0.27 %
+
+Liberty step
+------------
+
+``bin/olpadpath liberty -corner NAME`` characterises the seven stdcells of the slice (``sg13g2_inv_1``, ``sg13g2_nand2_1``, ``sg13g2_nor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_mux2_1``, ``sg13g2_buf_8`` and ``sg13g2_dfrbp_1``) in ngspice at one signoff corner and writes ``build/liberty/olpadpath_sg13g2_stdcell_NAME.lib``. A corner is a shipped one (``typ_1p20V_25C``) or an unseen one written ``u_1p40V_60C`` (tt) or ``u_ss_1p25V_0C``. Every run goes through the pool and cache with one thread. The file's header is our own: 50 percent delay thresholds, 20 and 80 percent slew thresholds with ``slew_derate_from_library`` 1, ns, pF, V, uA, nW, and a ``voltage_map`` for ``VDD`` and ``VSS``. Every pin has its ``related_power_pin`` and ``related_ground_pin``. Pin names, directions, functions and the ``ff`` group are read from the kit's Liberty, the ports from its Verilog and the area from the LEF ``SIZE``. No value of a kit table, capacitance, power or limit is read.
+
+The decks come from one template per kind of run under ``templates/`` (``liberty_combinational.sp``, ``liberty_clock.sp``, ``liberty_clear.sp``, ``liberty_constraint.sp``, ``liberty_pulse.sp``, ``liberty_capacitance.sp``, ``liberty_state.sp``, ``liberty_leakage.sp``). Each input is a piecewise-linear source of straight ramps between the rails, sized so that the time between the slew thresholds is the table index. One deck holds up to 24 points, each set by ``alterparam`` and run by its own ``tran``. A run whose measure is missing fails its cell at that corner, and the cell is left out of the file and must stand on ``signoff/pending`` as ``olpadpath_stdcell:liberty:CELL/CORNER/present``.
+
+The steps of a characterisation are these:
+
+- **Pin capacitance** is the charge of the pin's source over a 100 ps ramp, divided by the swing, for the rising and the falling ramp. A combinational input switches its output with no load, in the first side state that lets it, so that the charge holds what the output couples back, as a driver in a path sees it. The flip-flop's inputs move in a still state, where the clock's own inverters switch all the same. The least pin capacitance of the characterised cells is the smallest load of every grid.
+- **Leakage** is taken in every input state, and for the flip-flop in every stored state as well (12 states). A transient stores the state, and the operating point that follows starts every internal net at the level that run left it at. The supply current of that point times the supply is the leakage.
+- **max_capacitance** of each output is the load at which its worst transition, at the smallest transition of the index, reaches the library's ``max_transition`` (``-max_transition``, 1.0 ns by default). It is found by the secant on runs at two loads and then at each estimate, until within 1 percent, and rounded down to three digits. The smallest transition of the index is the fastest output transition of the cells at the smallest load.
+- **Index grids** start at five points per axis, geometric from the smallest transition to ``max_transition`` and from the smallest load to the output's ``max_capacitance``. Each grid and the centre of each of its cells are run. An interval whose centre misses bilinear interpolation of its four corners by more than 5 percent or 2 ps, on any delay or transition table of any side state, is halved on the axis whose curvature makes most of the miss (or both), and the grid is run again, until every centre holds. An axis may not pass 12 points, and a grid that would is a miss of its cell.
+- **Side states.** An input with several side states is first run in each of them at the grid's four corners and one centre. States within 5 percent of a slower one on every delay and transition there share one table, that of the slowest, under the ``when`` of the levels they share where no other state has those levels. Every other state keeps a table under its own ``when``, and states of unlike senses always do (``S`` of ``sg13g2_mux2_1``). An arc whose states all share one table has no ``when``.
+- **Internal power** of each output edge is the supply charge over the edge's window times the supply, less C V\ :sup:`2` of the load where the supply charges it and less the cell's mean leakage over the window. The flip-flop's clock and clear events switch both outputs at once, so their energy is written once, on ``Q``.
+- **Constraints.** Setup and hold of ``D`` and recovery and removal of ``RESET_B`` are found by bisection to 1 ps on the offset of the constrained pin's 50 percent point from the clock's. A setup, hold or recovery point passes when ``Q`` has crossed 50 percent at its reference ``CLK`` to ``Q`` delay (ample margin) plus 10 percent and is settled at the end, and a removal point passes when ``Q`` never reaches 50 percent. The first bracket is plus and minus 0.15 ns and a quarter of both ramps, doubled at most three times where its ends do not hold. The tables hold the smallest and the largest transition of the index on both axes. The minimum pulse width of ``CLK`` (high and low) and of ``RESET_B`` (low) is the narrowest pulse, between its 50 percent points, that still stores the new value. A pulse of a slow ramp that only just reaches the rail already stores it, so that width is written.
+
+The time step of a run is a twentieth of the output's estimated transition (before the probes, of the input ramp), from 2 to 20 ps. The input ramp is straight between breakpoints and needs no step of its own. Against runs at a 0.1 ps step on 24 points of the inverter's grid, a 2 ps step moved a delay or transition by 0.07 ps at most, 5 ps by 0.35 ps and 10 ps by 1.3 ps. A constraint or pulse run, whose reading is a level at a set time, takes 10 ps at most. A flip-flop's runs start their operating point from its cleared state, which removed the gmin stepping that each of its runs had needed.
+
+signoff judges the written files in ``signoff/olpadpath_stdcell.toml``, kind ``models``, whose ``[library]`` holds the seven cells and whose corners are ``typ_1p20V_25C`` and ``u_1p40V_60C``, each with the file that CI has just written. Its own ``liberty``, ``logic``, ``arcs`` and ``reference`` checks read the files, run every table at one grid point and one point between, run each constraint at one grid point, and compare pin capacitance, leakage and energy. The configuration adds the checks that signoff leaves to us, as benches:
+
+- ``map``: Yosys maps ``tests/cases/libmap.v`` (a register bank with an active-low clear, a mux, an adder and some random logic) with ``dfflibmap`` and ``abc`` on each written file alone. No cell may come from elsewhere (``map_foreign_cells``, at most 0), and the register must map to the file's flip-flop (``map_flop_cells``, at least 1).
+- ``stages``: OpenSTA times ``out16`` on the written file and the kit's I/O Liberty of the nearest shipped corner, and the sum of its stdcell stages must lie within 10 percent of the same stages of the direct ngspice run of the path decks at the corner (``stdcell_stage_error_worst_pct``). At an unseen corner the report sets the derated stages beside them.
+
+``[[rebuilt]]`` holds the committed sample, ``liberty/olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib``, to the file CI has just built. The fault ``liberty_swapped_edges`` (a deliberate test bug in the writer that swaps the rising and falling delay tables of every combinational arc) must fail signoff's ``arcs`` check.
+
+The figures below come from ``bin/olpadpath liberty`` at ``typ_1p20V_25C`` and ``u_1p40V_60C``, run side by side with one worker each on 2 cores and an empty cache, with the code of this landing (``reports/liberty_typ_1p20V_25C.txt`` and ``reports/liberty_u_1p40V_60C.txt``). Each corner took 9 to 10 minutes. The smallest load is 1.714 fF and 1.741 fF (the ``D`` pin of the flip-flop), and the smallest transition 10.04 ps and 8.34 ps (``sg13g2_buf_8`` at that load). Every cell is written at both corners. The worst error between grid points of each cell is the one closest to the 5 percent or 2 ps rule over all its arcs, tables and side states.
+
+.. list-table:: Worst error between grid points per cell, against direct runs at the centres of the final grids
+   :header-rows: 1
+
+   * - Cell
+     - ``typ_1p20V_25C``
+     - ``u_1p40V_60C``
+     - max_capacitance (pF)
+   * - ``sg13g2_inv_1``
+     - 3.09 % (1.06 ps), A, 8x9
+     - 2.69 % (1.11 ps), A, 8x9
+     - 0.248, 0.302
+   * - ``sg13g2_nand2_1``
+     - 5.12 % (1.87 ps), B, 7x9
+     - 4.37 % (2.02 ps), B, 8x8
+     - 0.182, 0.230
+   * - ``sg13g2_nor2_1``
+     - 3.28 % (0.77 ps), A, 8x7
+     - 4.95 % (10.95 ps), A, 7x7
+     - 0.122, 0.151
+   * - ``sg13g2_a21oi_1``
+     - 4.72 % (2.03 ps), A1, 6x5
+     - 4.90 % (5.88 ps), A1, 6x5
+     - 0.120, 0.149
+   * - ``sg13g2_mux2_1``
+     - 3.92 % (2.33 ps), A0, 5x5
+     - 4.60 % (7.55 ps), A0, 5x5
+     - 0.247, 0.302
+   * - ``sg13g2_buf_8``
+     - 4.96 % (5.80 ps), A, 6x5
+     - 4.98 % (7.55 ps), A, 5x5
+     - 1.98, 2.42
+   * - ``sg13g2_dfrbp_1``
+     - 1.71 % (0.77 ps), CLK, 5x5
+     - 1.73 % (0.63 ps), CLK, 5x5
+     - 0.248 (``Q``), 0.247 (``Q_N``); 0.302, 0.301
+
+The side states of ``B1`` of ``sg13g2_a21oi_1`` differ by up to 73 percent and those of ``A0`` and ``A1`` of ``sg13g2_mux2_1`` by up to 34 percent, so each keeps a table. The four side states of the clear arcs of ``sg13g2_dfrbp_1`` fall into two tables, one per level of ``CLK``.
+
+On the written file OpenSTA gives the summed stdcell stages of ``out16`` 6.48 percent (rise) and 5.42 percent (fall) below the direct ngspice run at ``u_1p40V_60C``, and 4.94 and 4.57 percent below at ``typ_1p20V_25C`` (``reports/liberty_stages_u_1p40V_60C.txt`` and ``reports/liberty_stages_typ_1p20V_25C.txt``). The register's stage is the largest part, 8.6 to 8.9 percent fast at ``u_1p40V_60C``. Its table was taken with a straight ramp on ``CLK``, while the path deck drives ``CLK`` from its own source; that difference has not been measured apart. The derated stages sum to 8.97 and 10.11 percent below the same runs.
+
+.. list-table:: Stdcell stages of ``out16`` at ``u_1p40V_60C`` (ps): OpenSTA on the written file, the direct ngspice run, and derate
+   :header-rows: 1
+
+   * - Edge, stage
+     - Written file
+     - ngspice
+     - Error
+     - Derated
+     - Error
+   * - rise, ``out16_reg`` CLK->Q
+     - 119.9
+     - 131.6
+     - -8.90 %
+     - 120.6
+     - -8.38 %
+   * - rise, ``out16_nand`` A1->Y
+     - 48.2
+     - 50.4
+     - -4.26 %
+     - 45.8
+     - -9.15 %
+   * - rise, ``out16_mux`` A0->X
+     - 92.4
+     - 96.5
+     - -4.27 %
+     - 82.1
+     - -14.94 %
+   * - rise, ``out16_buf`` A->X
+     - 60.2
+     - 64.4
+     - -6.57 %
+     - 63.7
+     - -1.10 %
+   * - rise, stdcell stages
+     - 320.7
+     - 342.9
+     - -6.48 %
+     - 312.1
+     - -8.97 %
+   * - fall, ``out16_reg`` CLK->Q
+     - 133.3
+     - 145.8
+     - -8.59 %
+     - 132.2
+     - -9.33 %
+   * - fall, ``out16_nand`` A1->Y
+     - 40.9
+     - 40.7
+     - +0.59 %
+     - 36.1
+     - -11.20 %
+   * - fall, ``out16_mux`` A0->X
+     - 103.8
+     - 108.6
+     - -4.50 %
+     - 92.5
+     - -14.85 %
+   * - fall, ``out16_buf`` A->X
+     - 64.8
+     - 67.2
+     - -3.68 %
+     - 64.9
+     - -3.45 %
+   * - fall, stdcell stages
+     - 342.7
+     - 362.4
+     - -5.42 %
+     - 325.7
+     - -10.11 %
+
+The derated stages are those of the derated whole path, whose k was fitted on whole paths including the pad stage, so a single derated stage is not held to any bound.

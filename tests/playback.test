@@ -155,6 +155,6 @@ test playback-5.1 {no unseen signoff corner lies on a sweep grid, a pad stage gr
         }
     }
     list [llength $corners] [lsort -unique [lmap corner $corners {lindex $corner 0}]] $onGrid
-} -result {10 {olpadpath.toml olpadpath_ff.toml olpadpath_fs.toml olpadpath_sf.toml olpadpath_ss.toml} {}}
+} -result {11 {olpadpath.toml olpadpath_ff.toml olpadpath_fs.toml olpadpath_sf.toml olpadpath_ss.toml olpadpath_stdcell.toml} {}}
 
 cleanupTests

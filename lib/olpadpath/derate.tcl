@@ -201,22 +201,11 @@ proc olpadpath::derate::sta_paths {corner options derateFile runs dir} {
     set netlist [dict get $options -netlist]
     lassign [olpadpath::paths::netlist_cells $netlist] top cells
     set endpoints [olpadpath::paths::read_paths [file rootname $netlist].paths]
-    set lines [list "read_liberty [list [dict get $corner stdcell]]" "read_liberty [list [dict get $corner io]]" \
+    set setup [list "read_liberty [list [dict get $corner stdcell]]" "read_liberty [list [dict get $corner io]]" \
         "read_verilog [list [file normalize $netlist]]" "link_design $top" \
         "read_sdc [list [file normalize [dict get $options -sdc]]]" "set_wire_load_model -name Zero" \
         "read_sdc [list [file normalize $derateFile]]"]
-    foreach run $runs {
-        regexp {^(.*)_(rise|fall)$} $run -> name edge
-        lappend lines "puts \"@@ path $name $edge\"" \
-            "report_checks -${edge}_to \[[dict get $endpoints $name]\] -path_delay max -fields {slew cap input_pins} -digits 6" \
-            "puts \"@@ end\""
-    }
-    file mkdir $dir
-    set script [file join $dir sta_derated.tcl]
-    set channel [open $script w]
-    puts $channel [join $lines \n]
-    close $channel
-    set log [olpadpath::paths::run_sta $script [file join $dir sta_derated.log]]
+    set log [olpadpath::paths::report_runs $setup $runs $endpoints $dir sta_derated]
     set delays {}
     set stageDelays {}
     foreach run $runs {
@@ -458,5 +447,5 @@ proc olpadpath::derate::run {options} {
         puts [format "derated_error_worst_pct = %.4f" [expr {abs([olpadpath::fit::worst [dict values $errors]])}]]
     }
     olpadpath::report::done derate [list $out $reportPath] $start
-    return [dict create sdc $out base $base predicted $predicted derated $derated errors $errors]
+    return [dict create sdc $out base $base predicted $predicted derated $derated errors $errors stage_delays $deratedStages]
 }

@@ -136,6 +136,44 @@ namespace eval olpadpath {
                 -workers "" "parallel ngspice runs (default: number of cores)"
             }
         }
+        liberty {
+            summary "characterise stdcells in ngspice at one signoff corner and write their Liberty"
+            options {
+                -kit ihp-sg13g2 "kit name"
+                -corner "" "signoff corner: a shipped one (typ_1p20V_25C) or an unseen one (u_1p40V_60C, u_ss_1p25V_0C)"
+                -cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_buf_8 sg13g2_dfrbp_1} "stdcells to characterise"
+                -max_transition 1.0 "the library's max_transition in ns, the top of every transition index; each output's max_capacitance is the load that reaches it"
+                -out build/liberty "folder of the Liberty file, olpadpath_sg13g2_stdcell_CORNER.lib, and of its runs"
+                -report reports "folder of the report, liberty_CORNER.txt"
+                -name olpadpath_stdcell "signoff configuration name of the pending rows of cells left out (NAME:liberty:CELL/CORNER/present)"
+                -pending signoff/pending "the pending list, which must hold every cell left out"
+                -per_deck 24 "most points per ngspice run; a round of fewer points is spread over every worker"
+                -cache build/cache "folder of the ngspice result cache"
+                -workers "" "parallel ngspice runs (default: number of cores)"
+            }
+        }
+        libcheck {
+            summary "the project's own checks of a written stdcell Liberty: Yosys mapping, and the slice's stdcell stages in OpenSTA against ngspice"
+            options {
+                -kit ihp-sg13g2 "kit name"
+                -check map "map: Yosys maps -design on the library alone; stages: OpenSTA on the library against direct ngspice runs of the path decks"
+                -corner "" "signoff corner of the library, or with -check map a list of them (default: SIGNOFF_CORNER)"
+                -lib "" "the Liberty file (default: build/liberty/olpadpath_sg13g2_stdcell_CORNER.lib)"
+                -design tests/cases/libmap.v "design that Yosys maps"
+                -top libmap "its top module"
+                -netlist tests/cases/padslice.v "Verilog netlist of the slice"
+                -runs {out16_rise out16_fall} "path runs (NAME_EDGE) whose stdcell stages are compared"
+                -paths build/paths "folder of the path runs"
+                -tables build/devices "folder of the device tables, for the derated stages"
+                -fits fits "folder of the fits, for the derated stages"
+                -padtable build/padtable "folder of the pad stage delay tables, for the derated stages"
+                -pending signoff/pending "the pending list"
+                -out build/libcheck "folder of the check's scripts and logs"
+                -report reports "folder of the stage report, liberty_stages_CORNER.txt"
+                -cache build/cache "folder of the ngspice result cache"
+                -workers "" "parallel ngspice runs (default: number of cores)"
+            }
+        }
         pending {
             summary "check the pending list: every row parsed, no accuracy gate on it"
             options {
@@ -184,7 +222,7 @@ proc olpadpath::csv_rows {what lines columns} {
     return $rows
 }
 
-foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate shim drive interp derate direct padtable stagemap} {
+foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate shim drive interp derate direct padtable stagemap cellfacts charlib libwrite libcheck} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -278,6 +316,8 @@ proc olpadpath::main {arguments} {
             return
         }
         padtable {return [olpadpath::padtable::run $options]}
+        liberty {return [olpadpath::charlib::run $options]}
+        libcheck {return [olpadpath::libcheck::run $options]}
         derate {
             olpadpath::derate::run $options
             return

@@ -235,6 +235,27 @@ proc olpadpath::paths::sta_script {corner netlist top sdc paths dir} {
     return [join $lines \n]\n
 }
 
+# An OpenSTA script of the given setup lines and a max-delay report of each run (NAME_EDGE), to
+# the endpoint of its path in the path list; written as dir/stem.tcl, run, and its log returned
+proc olpadpath::paths::report_runs {setup runs endpoints dir stem} {
+    set lines $setup
+    foreach run $runs {
+        regexp {^(.*)_(rise|fall)$} $run -> name edge
+        if {![dict exists $endpoints $name]} {
+            error "paths: path $name is not in the path list"
+        }
+        lappend lines "puts \"@@ path $name $edge\"" \
+            "report_checks -${edge}_to \[[dict get $endpoints $name]\] -path_delay max -fields {slew cap input_pins} -digits 6" \
+            "puts \"@@ end\""
+    }
+    file mkdir $dir
+    set script [file join $dir $stem.tcl]
+    set channel [open $script w]
+    puts $channel [join $lines \n]
+    close $channel
+    return [run_sta $script [file join $dir $stem.log]]
+}
+
 # Inside sta the script runs in the session itself, with its output captured; from tclsh it
 # runs in a new sta. Either way the same file runs and every line it prints is checked.
 proc olpadpath::paths::run_sta {script log} {

@@ -156,5 +156,9 @@ proc olpadpath::report::write_fit_summary {path results} {
 # Closing line of a long command: what it wrote and how long it took
 proc olpadpath::report::done {label written start} {
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    if {[llength $written] == 0} {
+        puts [format "%s: done in %.1f s" $label $seconds]
+        return
+    }
     puts [format "%s: wrote %s in %.1f s" $label [join $written {, }] $seconds]
 }

@@ -1,0 +1,22 @@
+* olpadpath liberty clear @CELL@ at @CORNER@
+* Clear arcs of a flip-flop: a clock edge stores 1, clock and data move to the side state, and the
+* clear pin goes active with a ramp of the table index.
+* Each input is a piecewise-linear source: a level, then up to four straight ramps between the
+* rails, each a start time, a full-swing time and the level it ends at (parameters w_PIN_*).
+* A ramp's time between the slew thresholds (@SLEW_LOW@ and @SLEW_HIGH@ percent) is the table index.
+@MODELS@
+.include @NETLIST@
+.temp @TEMP@
+.param vdd=@VDD@
+@PARAMS@
+vvdd vdd_ 0 {vdd}
+vvss vss_ 0 0
+@SOURCES@
+x1 @PORTS@ @CELL@
+@LOADS@
+
+.control
+set numdgt = 10
+@POINTS@
+.endc
+.end

@@ -1,0 +1,22 @@
+* olpadpath liberty state @CELL@ at @CORNER@
+* Stored state of a flip-flop for its leakage: clock edges store the value, the inputs move to the
+* state, and every internal net is read at the end for the operating point that follows.
+* Each input is a piecewise-linear source: a level, then up to four straight ramps between the
+* rails, each a start time, a full-swing time and the level it ends at (parameters w_PIN_*).
+* A ramp's time between the slew thresholds (@SLEW_LOW@ and @SLEW_HIGH@ percent) is the table index.
+@MODELS@
+.include @NETLIST@
+.temp @TEMP@
+.param vdd=@VDD@
+@PARAMS@
+vvdd vdd_ 0 {vdd}
+vvss vss_ 0 0
+@SOURCES@
+x1 @PORTS@ @CELL@
+@LOADS@
+
+.control
+set numdgt = 10
+@POINTS@
+.endc
+.end

@@ -1,0 +1,408 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set kit [olpadpath::kit::resolve ihp-sg13g2]
+set kitLiberty [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib]
+
+# CORNERS
+
+test charlib-1.1 {a shipped corner takes its process, supply and temperature from the kit} -body {
+    olpadpath::charlib::corner $kit typ_1p20V_25C
+} -result {name typ_1p20V_25C process tt vdd 1.20 temp 25}
+
+test charlib-1.2 {unseen corners: tt by default, a named process, and a temperature below zero} -body {
+    lmap name {u_1p40V_60C u_ss_1p25V_0C u_1p25V_m20C u_ff_1p65V_125C} {olpadpath::charlib::corner $kit $name}
+} -result {{name u_1p40V_60C process tt vdd 1.40 temp 60} {name u_ss_1p25V_0C process ss vdd 1.25 temp 0} {name u_1p25V_m20C process tt vdd 1.25 temp -20} {name u_ff_1p65V_125C process ff vdd 1.65 temp 125}}
+
+test charlib-1.3 {a garbled name fails, as does a shipped-looking name the kit does not ship} -body {
+    lmap name {u_1p4V_60 u_xx_1p20V_25C typ_1p30V_25C} {
+        list [catch {olpadpath::charlib::corner $kit $name} message] $message
+    }
+} -match glob -result {{1 {liberty: corner 'u_1p4V_60' is neither a shipped corner (fast_1p32V_m40C, *) nor an unseen one such as u_1p40V_60C or u_ss_1p25V_0C}} {1 {liberty: corner 'u_xx_1p20V_25C' is neither *}} {1 {liberty: corner 'typ_1p30V_25C' is neither *}}}
+
+test charlib-1.4 {a supply outside the sweep grid fails} -body {
+    olpadpath::charlib::corner $kit u_0p30V_25C
+} -returnCodes error -result {direct: core supply 0.30 V is outside the lv sweep grid (0.60 to 1.65 V)}
+
+test charlib-1.5 {supplies at both ends of the sweep grid are taken, those just past them are not} -body {
+    lmap name {u_0p60V_25C u_0p59V_25C u_1p65V_25C u_1p66V_25C} {
+        if {[catch {olpadpath::charlib::corner $kit $name} result]} {
+            set result
+        } else {
+            dict get $result vdd
+        }
+    }
+} -result {0.60 {direct: core supply 0.59 V is outside the lv sweep grid (0.60 to 1.65 V)} 1.65 {direct: core supply 1.66 V is outside the lv sweep grid (0.60 to 1.65 V)}}
+
+test charlib-1.6 {a temperature written with a leading zero is read in decimal or the name is refused} -body {
+    # each entry is 1 when the name is refused as a corner or gives the decimal temperature
+    lmap {name temp} {u_1p40V_m010C -10 u_1p40V_010C 10 u_1p40V_m08C -8} {
+        expr {[catch {olpadpath::charlib::corner $kit $name} result] ? [string match {liberty: corner *} $result] : [dict get $result temp] eq $temp}
+    }
+} -result {1 1 1}
+
+test charlib-1.7 {an unknown kit fails before anything is read} -body {
+    olpadpath::charlib::run [dict create -kit nokit -corner typ_1p20V_25C -max_transition 1.0 -cells sg13g2_inv_1]
+} -returnCodes error -result {kit 'nokit' is not supported (supported: ihp-sg13g2)}
+
+test charlib-1.8 {-max_transition of 10 ns is taken and 10.01 ns is not} -body {
+    lmap tmax {10 10.01 0} {
+        catch {olpadpath::charlib::run [dict create -kit ihp-sg13g2 -corner typ_1p20V_25C -max_transition $tmax -cells {}]} message
+        set message
+    }
+} -result {{liberty: -cells names no cell} {liberty: -max_transition '10.01' is not a time in ns above 0 and at most 10} {liberty: -max_transition '0' is not a time in ns above 0 and at most 10}}
+
+# STIMULUS
+
+test charlib-2.1 {a waveform of two ramps, with the unused slots one second apart at the last level} -body {
+    olpadpath::charlib::wave_params A {0 {{1e-9 1e-10 1} {2e-9 1e-10 0}}}
+} -result {w_A_l0 0 w_A_t1 1e-9 w_A_r1 1e-10 w_A_l1 1 w_A_t2 2e-9 w_A_r2 1e-10 w_A_l2 0 w_A_t3 3.0 w_A_r3 1e-12 w_A_l3 0 w_A_t4 4.0 w_A_r4 1e-12 w_A_l4 0}
+
+test charlib-2.2 {a ramp may start where the one before ends, not 1 ps earlier} -body {
+    set touching [olpadpath::charlib::wave_params A {0 {{1e-9 1e-10 1} {1.1e-9 1e-10 0}}}]
+    list [dict get $touching w_A_t2] [catch {olpadpath::charlib::wave_params A {0 {{1e-9 1e-10 1} {1.099e-9 1e-10 0}}}} message] $message
+} -result {1.1e-9 1 {liberty: the ramps of A overlap or go back in time (1e-9 1e-10 1; 1.099e-9 1e-10 0)}}
+
+test charlib-2.3 {four ramps fill the slots, five are refused} -body {
+    set four [olpadpath::charlib::wave_params CLK {0 {{1e-9 1e-11 1} {2e-9 1e-11 0} {3e-9 1e-11 1} {4e-9 1e-11 0}}}]
+    list [llength $four] [dict get $four w_CLK_t4] \
+        [catch {olpadpath::charlib::wave_params CLK {0 {{1e-9 1e-11 1} {2e-9 1e-11 0} {3e-9 1e-11 1} {4e-9 1e-11 0} {5e-9 1e-11 1}}}} message] $message
+} -result {26 4e-9 1 {liberty: the waveform of CLK has 5 ramps, more than 4}}
+
+test charlib-2.4 {a ramp of no length is refused} -body {
+    olpadpath::charlib::wave_params A {1 {{1e-9 0 0}}}
+} -returnCodes error -result {liberty: the ramps of A overlap or go back in time (1e-9 0 0)}
+
+test charlib-2.5 {the full swing of a ramp is its 20 to 80 percent time over 0.6} -body {
+    format %.4g [olpadpath::charlib::span 60e-12]
+} -result 1e-10
+
+test charlib-2.6 {the time step is a twentieth of the faster edge, held between 2 and 20 ps} -body {
+    # spans of 20, 100, 1000 and 10000 ps, then the last against output edges of 50 and 1 ps
+    lmap {slew transition} {12e-12 {} 60e-12 {} 600e-12 {} 6e-9 {} 6e-9 50e-12 6e-9 1e-12} {
+        format %.3g [olpadpath::charlib::step $slew $transition]
+    }
+} -result {2e-12 5e-12 2e-11 2e-11 2.5e-12 2e-12}
+
+# GRIDS
+
+test charlib-3.1 {a geometric axis from the smallest to the largest index, rounded to 4 digits} -body {
+    olpadpath::charlib::geometric 10e-12 1e-9 5
+} -result {1e-11 3.162e-11 1e-10 3.162e-10 1e-09}
+
+test charlib-3.2 {an axis that is empty, reversed or of one point fails} -body {
+    lmap {low high count} {0 1e-9 5 1e-9 1e-11 5 1e-11 1e-9 1} {
+        list [catch {olpadpath::charlib::geometric $low $high $count} message] $message
+    }
+} -result {{1 {liberty: no axis of 5 points from 0 to 1e-9}} {1 {liberty: no axis of 5 points from 1e-9 to 1e-11}} {1 {liberty: no axis of 1 points from 1e-11 to 1e-9}}}
+
+test charlib-3.3 {mid-points of an axis, and an axis split at chosen intervals} -body {
+    list [olpadpath::charlib::midpoints {1 2 4 8}] [olpadpath::charlib::split_axis {1 2 4 8} {0 2}] \
+        [olpadpath::charlib::split_axis {1 2 4 8} {}]
+} -result {{1.5 3 6} {1 1.5 2 4 6 8} {1 2 4 8}}
+
+test charlib-3.4 {the estimate at a cell's centre is the mean of its four corners} -body {
+    olpadpath::charlib::centre_estimate {30e-12 34e-12 40e-12 47e-12}
+} -result 3.775e-11
+
+test charlib-3.5 {at 100 ps, an estimate 5.01 percent off misses and one 4.99 percent off holds} -body {
+    lmap estimate {105.01e-12 104.99e-12 94.99e-12 95.01e-12} {
+        lassign [olpadpath::charlib::between_error $estimate 100e-12] pct excess
+        list [format %.2f $pct] [expr {$excess > 0}]
+    }
+} -result {{5.01 1} {4.99 0} {5.01 1} {4.99 0}}
+
+test charlib-3.6 {at 10 ps, 2 ps is allowed: 1.99 ps off holds and 2.01 ps off misses, on both sides} -body {
+    lmap estimate {11.99e-12 12.01e-12 8.01e-12 7.99e-12} {
+        lassign [olpadpath::charlib::between_error $estimate 10e-12] pct excess ps
+        list [format %.2f $ps] [expr {$excess > 0}]
+    }
+} -result {{1.99 0} {2.01 1} {1.99 0} {2.01 1}}
+
+test charlib-3.7 {three significant digits are rounded down, just below and just above a step} -body {
+    lmap value {1.2399e-13 1.2401e-13 1.24e-13 9.999e-14 1.0001e-13 0.5 123456} {olpadpath::charlib::floor3 $value}
+} -result {1.23e-13 1.24e-13 1.24e-13 9.99e-14 1e-13 0.5 1.23e+05}
+
+# BETWEEN-POINT CHECK
+
+# Memo of one state on a 3x3 grid: corner delays of 30 + 10 i + 4 j + 3 i j ps, so no two
+# corners are equal, the centre delays given in ps by {i j}, centre transitions on the bilinear
+# estimate, and centre energies far from any estimate
+proc grid_memo {id slews loads centres} {
+    set memo {}
+    foreach i {0 1 2} slew $slews {
+        foreach j {0 1 2} load $loads {
+            dict set memo [list $id 0 $slew $load] [dict create Y [dict create \
+                cell_rise [expr {(30 + 10 * $i + 4 * $j + 3 * $i * $j) * 1e-12}] \
+                rise_transition [expr {(20 + 6 * $i + 5 * $j + 2 * $i * $j) * 1e-12}] rise_energy 1e-15]]
+        }
+    }
+    foreach i {0 1} slew [olpadpath::charlib::midpoints $slews] {
+        foreach j {0 1} load [olpadpath::charlib::midpoints $loads] {
+            set x [expr {$i + 0.5}]
+            set y [expr {$j + 0.5}]
+            dict set memo [list $id 0 $slew $load] [dict create Y [dict create \
+                cell_rise [expr {[dict get $centres "$i $j"] * 1e-12}] \
+                rise_transition [expr {(20 + 6 * $x + 5 * $y + 2 * $x * $y) * 1e-12}] rise_energy 1.0]]
+        }
+    }
+    return $memo
+}
+
+set gridJob {id {sg13g2_inv_1 A Y} states {{side {} sense negative_unate}}}
+set gridSlews {2e-11 6e-11 1.8e-10}
+set gridLoads {1e-15 5e-15 2.5e-14}
+
+test charlib-4.1 {only the centre of the last interval misses: the last slew and load intervals are split} -body {
+    # centre estimates 37.75, 43.25, 49.25 and 57.75 ps; the last is run at 50 ps (15.5 percent)
+    set memo [grid_memo [dict get $gridJob id] $gridSlews $gridLoads {{0 0} 38.0 {0 1} 43.5 {1 0} 49.5 {1 1} 50.0}]
+    set check [olpadpath::charlib::between_check $gridJob $gridSlews $gridLoads $memo]
+    set worst [dict get $check worst]
+    list [dict get $check slews] [dict get $check loads] [dict get $worst slew] [dict get $worst load] \
+        [dict get $worst table] [format %.2f [dict get $worst pct]] [format %.2f [dict get $worst ps]]
+} -result {1 1 1.2e-10 1.5e-14 cell_rise 15.50 7.75}
+
+test charlib-4.2 {of two centres that miss, the worst is the larger miss in either place} -body {
+    # first 4.75 ps off at the first centre and 7.75 ps at the last; then 10.75 ps and 4.75 ps
+    lmap centres {{{0 0} 33.0 {0 1} 43.25 {1 0} 49.25 {1 1} 50.0} {{0 0} 27.0 {0 1} 43.25 {1 0} 49.25 {1 1} 53.0}} {
+        set check [olpadpath::charlib::between_check $gridJob $gridSlews $gridLoads [grid_memo [dict get $gridJob id] $gridSlews $gridLoads $centres]]
+        list [dict get $check slews] [dict get $check loads] [dict get $check worst slew] [dict get $check worst load] \
+            [format %.2f [dict get $check worst ps]]
+    }
+} -result {{{0 1} {0 1} 1.2e-10 1.5e-14 7.75} {{0 1} {0 1} 4e-11 3e-15 10.75}}
+
+test charlib-4.3 {a grid whose centres all hold splits nothing; energies are not checked} -body {
+    set check [olpadpath::charlib::between_check $gridJob $gridSlews $gridLoads \
+        [grid_memo [dict get $gridJob id] $gridSlews $gridLoads {{0 0} 37.75 {0 1} 43.25 {1 0} 49.25 {1 1} 57.75}]]
+    list [dict get $check slews] [dict get $check loads] [expr {[dict get $check worst excess] <= 0}]
+} -result {{} {} 1}
+
+# PASS RULES
+
+set passSetting {vdd 1.2}
+
+test charlib-5.1 {a rising output passes just above half the supply and fails just below} -body {
+    lmap vq {0.601 0.599} {olpadpath::charlib::passed $passSetting {expect rise} [dict create vq $vq vend 1.2]}
+} -result {1 0}
+
+test charlib-5.2 {a rising output must end within 2 percent of the supply} -body {
+    # 2 percent of 1.2 V is 24 mV: the limit is 1.176 V
+    lmap vend {1.177 1.175} {olpadpath::charlib::passed $passSetting {expect rise} [dict create vq 1.0 vend $vend]}
+} -result {1 0}
+
+test charlib-5.3 {a falling output passes just below half the supply and ends within 2 percent of ground} -body {
+    list [olpadpath::charlib::passed $passSetting {expect fall} {vq 0.599 vend 0.0}] \
+        [olpadpath::charlib::passed $passSetting {expect fall} {vq 0.601 vend 0.0}] \
+        [olpadpath::charlib::passed $passSetting {expect fall} {vq 0.2 vend 0.023}] \
+        [olpadpath::charlib::passed $passSetting {expect fall} {vq 0.2 vend 0.025}]
+} -result {1 0 1 0}
+
+test charlib-5.4 {a removal passes while the output stays below half; a stored value by the settle limit} -body {
+    list [olpadpath::charlib::passed $passSetting {expect low} {qmax 0.599}] \
+        [olpadpath::charlib::passed $passSetting {expect low} {qmax 0.601}] \
+        [olpadpath::charlib::passed $passSetting {expect stored_high} {vend 1.177}] \
+        [olpadpath::charlib::passed $passSetting {expect stored_high} {vend 1.175}] \
+        [olpadpath::charlib::passed $passSetting {expect stored_low} {vend 0.023}] \
+        [olpadpath::charlib::passed $passSetting {expect stored_low} {vend 0.025}]
+} -result {1 0 1 0 1 0}
+
+test charlib-5.5 {an unknown pass rule fails} -body {
+    olpadpath::charlib::passed $passSetting {expect high} {vend 1.2}
+} -returnCodes error -result {liberty: no pass rule 'high'}
+
+# READING A RUN
+
+proc run_folder {name text} {
+    set dir [scratch $name]
+    write_text [file join $dir ngspice.log] $text
+    return $dir
+}
+
+set readPoints {{measures {d1 x s1 x}} {measures {d1 x s1 x}}}
+
+test charlib-6.1 {the measures of each point are read by their prefix, in any letter case} -body {
+    set dir [run_folder charlib-read "Circuit: * olpadpath liberty combinational sg13g2_inv_1 at typ_1p20V_25C\n\nP1_D1               =  2.345600e-11 targ=  9.834560e-11 trig=  7.489000e-11\np1_s1 = 3.100000e-11\np2_d1 = 2.500000e-11\np2_s1 = 3.300000e-11\n"]
+    olpadpath::charlib::read_points $dir $readPoints
+} -result {{d1 2.345600e-11 s1 3.100000e-11} {d1 2.500000e-11 s1 3.300000e-11}}
+
+test charlib-6.2 {a missing measure fails the deck} -body {
+    set dir [run_folder charlib-read-missing "p1_d1 = 2.3e-11\np1_s1 = 3.1e-11\np2_d1 = 2.5e-11\n"]
+    olpadpath::charlib::read_points $dir $readPoints
+} -returnCodes error -result "measure p2_s1 is missing (log [file join $::scratchRoot charlib-read-missing ngspice.log])"
+
+test charlib-6.3 {a measure that is not a number fails the deck} -body {
+    set dir [run_folder charlib-read-nan "p1_d1 = nan\np1_s1 = 3.1e-11\np2_d1 = 2.5e-11\np2_s1 = 3.3e-11\n"]
+    olpadpath::charlib::read_points $dir $readPoints
+} -returnCodes error -result "measure p1_d1 is 'nan', not a number (log [file join $::scratchRoot charlib-read-nan ngspice.log])"
+
+test charlib-6.4 {a folder with no log fails} -body {
+    set dir [scratch charlib-read-none]
+    olpadpath::charlib::read_points $dir $readPoints
+} -returnCodes error -result "no log in [file join $::scratchRoot charlib-read-none]"
+
+# DECKS
+
+set inverterFacts [olpadpath::cellfacts::read $kit sg13g2_inv_1 $kitLiberty]
+set deckSetting [dict create corner {name typ_1p20V_25C temp 25} vdd 1.2 models {".lib X mos_tt"} netlist /path \
+    facts [dict create sg13g2_inv_1 $inverterFacts]]
+set inverterArc [lindex [olpadpath::cellfacts::combinational_arcs $inverterFacts] 0]
+set inverterPoint [olpadpath::charlib::arc_point $deckSetting $inverterFacts $inverterArc [lindex [dict get $inverterArc states] 0] 60e-12 5e-15]
+
+test charlib-7.1 {an arc deck holds the ramp source of A, the load c_Y and the point's own values} -body {
+    set text [olpadpath::charlib::deck $deckSetting combinational $inverterFacts [list $inverterPoint]]
+    list [regexp -line {^vin_A A 0 pwl\(0 \{w_A_l0\*vdd\} .*\{w_A_l4\*vdd\}\)$} $text] \
+        [regexp -line {^c_Y Y 0 \{c_Y\}$} $text] [regexp -all -line {^alterparam c_Y = 5\.000000e-15$} $text] \
+        [regexp -all -line {^alterparam c_Y } $text] [regexp -inline -line {^alterparam w_A_r1 = .*$} $text] \
+        [regexp -line {^x1 Y A vdd_ vss_ sg13g2_inv_1$} $text] [regexp -line {^\.temp 25$} $text] [regexp -line {^\.lib X mos_tt$} $text]
+} -result {1 1 1 1 {{alterparam w_A_r1 = 1.000000e-10}} 1 1 1}
+
+test charlib-7.2 {an arc deck runs one transient past the point's stop, with every measure named p1_} -body {
+    set text [olpadpath::charlib::deck $deckSetting combinational $inverterFacts [list $inverterPoint]]
+    set trans [regexp -all -inline -line {^tran (\S+) (\S+) 0 (\S+)$} $text]
+    set names [lmap {whole name} [regexp -all -inline -line {^meas tran (\S+) } $text] {set name}]
+    list [expr {[llength $trans] / 4}] [expr {[lindex $trans 2] > [dict get $inverterPoint stop]}] \
+        [lsort $names] [lsort [lmap name [dict keys [dict get $inverterPoint measures]] {string cat p1_ $name}]]
+} -result {1 1 {p1_d1 p1_d2 p1_q1 p1_q2 p1_s1 p1_s2 p1_v1 p1_v2} {p1_d1 p1_d2 p1_q1 p1_q2 p1_s1 p1_s2 p1_v1 p1_v2}}
+
+test charlib-7.3 {an operating point gives op, a let and a print of each measure, and no transient} -body {
+    set point [dict create waves {A {0 {}}} loads {Y 0} op 1 measures {i "i(vvdd)"}]
+    set text [olpadpath::charlib::deck $deckSetting leakage $inverterFacts [list $point]]
+    list [regexp -line {^op$} $text] [regexp -line {^let p1_i = i\(vvdd\)$} $text] [regexp -line {^print p1_i$} $text] \
+        [regexp -line {^tran } $text]
+} -result {1 1 1 0}
+
+test charlib-7.4 {a point with nodesets has a deck of its own} -body {
+    set point [dict create waves {A {0 {}}} loads {Y 0} op 1 measures {i "i(vvdd)"} nodesets {x1.n1 0.6}]
+    set alone [olpadpath::charlib::deck $deckSetting leakage $inverterFacts [list $point]]
+    list [regexp -line {^\.nodeset v\(x1\.n1\)=0\.6$} $alone] \
+        [catch {olpadpath::charlib::deck $deckSetting leakage $inverterFacts [list $point $point]} message] $message
+} -result {1 1 {liberty: a point with nodesets shares its deck with other points}}
+
+test charlib-7.5 {a point that leaves an input without a waveform, or drives a pin that is no input, fails} -body {
+    set bare [dict create waves {} loads {Y 0} op 1 measures {i "i(vvdd)"}]
+    set stray [dict create waves {A {0 {}} Y {0 {}}} loads {Y 0} op 1 measures {i "i(vvdd)"}]
+    list [catch {olpadpath::charlib::deck $deckSetting leakage $inverterFacts [list $bare]} one] $one \
+        [catch {olpadpath::charlib::deck $deckSetting leakage $inverterFacts [list $stray]} two] $two
+} -result {1 {liberty: a point of cell sg13g2_inv_1 gives input A no waveform} 1 {liberty: cell sg13g2_inv_1 has no input Y}}
+
+# TABLES OF THE WRITTEN FILE
+
+# An arc of two side states on a 2x2 grid; values are in ps and fJ, which the grouping does not mind
+proc two_state_arc {senses} {
+    set states [lmap side {{A1 0 A2 0} {A1 0 A2 1}} sense $senses {dict create side $side sense $sense}]
+    return [dict create id {sg13g2_a21oi_1 B1 Y} states $states slews {1e-11 1e-10} loads {1e-15 1e-14}]
+}
+
+proc two_state_memo {arc first second} {
+    set memo {}
+    foreach index {0 1} tables [list $first $second] {
+        set point 0
+        foreach slew [dict get $arc slews] {
+            foreach load [dict get $arc loads] {
+                set values {}
+                dict for {name list} $tables {
+                    dict set values $name [lindex $list $point]
+                }
+                dict set memo [list [dict get $arc id] $index $slew $load] Y $values
+                incr point
+            }
+        }
+    }
+    return $memo
+}
+
+set firstState {cell_rise {100 200 300 400} rise_transition {50 60 70 80} rise_energy {1 2 3 4}
+    cell_fall {90 180 270 360} fall_transition {40 50 60 70} fall_energy {5 6 7 8}}
+set secondState {cell_rise {104.99 190.5 310 390} rise_transition {51 59 71 79} rise_energy {11 12 13 14}
+    cell_fall {89 185 265 370} fall_transition {41 52 58 72} fall_energy {15 16 17 18}}
+
+test charlib-8.1 {states within 5 percent merge into one table holding the slowest state at each point} -body {
+    set arc [two_state_arc {negative_unate negative_unate}]
+    set groups [olpadpath::libwrite::arc_groups $arc [two_state_memo $arc $firstState $secondState] Y]
+    list [llength $groups] [dict get [lindex $groups 0] when] [dict get [lindex $groups 0] sense] [dict get [lindex $groups 0] tables]
+} -result {1 {} negative_unate {cell_rise {{104.99 200} {310 400}} rise_transition {{51 60} {71 80}} rise_energy {{11 2} {13 4}} cell_fall {{90 185} {270 370}} fall_transition {{40 52} {60 72}} fall_energy {{5 16} {7 18}}}}
+
+test charlib-8.2 {the slowest state is picked whichever order the states come in} -body {
+    set arc [two_state_arc {negative_unate negative_unate}]
+    set one [dict get [lindex [olpadpath::libwrite::arc_groups $arc [two_state_memo $arc $firstState $secondState] Y] 0] tables]
+    set two [dict get [lindex [olpadpath::libwrite::arc_groups $arc [two_state_memo $arc $secondState $firstState] Y] 0] tables]
+    expr {$one eq $two}
+} -result 1
+
+test charlib-8.3 {a delay 5.01 percent apart keeps a table for each state under its when} -body {
+    set arc [two_state_arc {negative_unate negative_unate}]
+    set second $secondState
+    dict set second cell_rise {105.01 190.5 310 390}
+    set groups [olpadpath::libwrite::arc_groups $arc [two_state_memo $arc $firstState $second] Y]
+    lmap group $groups {
+        list [dict get $group when] [format %.2f [dict get $group spread]] [dict get $group tables cell_rise]
+    }
+} -result {{!A1&!A2 5.01 {{100 200} {300 400}}} {!A1&A2 5.01 {{105.01 190.5} {310 390}}}}
+
+test charlib-8.4 {a transition 5.01 percent apart also keeps the states apart} -body {
+    set arc [two_state_arc {negative_unate negative_unate}]
+    set second $firstState
+    dict set second fall_transition {40 50 60 73.507}
+    llength [olpadpath::libwrite::arc_groups $arc [two_state_memo $arc $firstState $second] Y]
+} -result 2
+
+test charlib-8.5 {states of unlike senses keep their own tables even when equal} -body {
+    set arc [two_state_arc {positive_unate negative_unate}]
+    lmap group [olpadpath::libwrite::arc_groups $arc [two_state_memo $arc $firstState $firstState] Y] {
+        list [dict get $group when] [dict get $group sense]
+    }
+} -result {{!A1&!A2 positive_unate} {!A1&A2 negative_unate}}
+
+test charlib-8.6 {flat tables become rows of the load count} -body {
+    list [olpadpath::libwrite::reshape {cell_rise {1 2 3 4 5 6} rise_transition {7 8 9 10 11 12}} 3] \
+        [olpadpath::libwrite::reshape {cell_rise {1 2 3 4 5 6}} 2]
+} -result {{cell_rise {{1 2 3} {4 5 6}} rise_transition {{7 8 9} {10 11 12}}} {cell_rise {{1 2} {3 4} {5 6}}}}
+
+test charlib-8.7 {a table group carries its own index and scaled values, one row a line} -body {
+    set lines [olpadpath::libwrite::table 8 cell_rise delay_2x3 {0.01 0.1} {0.001 0.002 0.004} {{1e-11 2e-11 3e-11} {4e-11 5e-11 6.123456e-11}} 1e9]
+    string map [list "\\\n" <continued>] [join $lines |]
+} -result {        cell_rise (delay_2x3) {|          index_1 ("0.01, 0.1");|          index_2 ("0.001, 0.002, 0.004");|          values ("0.01, 0.02, 0.03", <continued>            "0.04, 0.05, 0.061235");|        }}
+
+test charlib-8.8 {a table of one index has no index_2} -body {
+    join [olpadpath::libwrite::table 2 rise_constraint pulse_3 {0.01 0.02 0.03} "" {{1e-11 2e-11 3e-11}} 1e9] |
+} -result {  rise_constraint (pulse_3) {|    index_1 ("0.01, 0.02, 0.03");|    values ("0.01, 0.02, 0.03");|  }}
+
+# SECOND SIMULATION OF MAX_CAPACITANCE
+
+# The first transition of a cell's table, one attribute of a cell's pin and one of the header,
+# read from the committed sample
+proc sample_figure {text cell pattern} {
+    set start [string first "cell ($cell)" $text]
+    set end [string first "\n  cell (" $text [expr {$start + 1}]]
+    set body [string range $text $start [expr {$end < 0 ? "end" : $end}]]
+    if {$start < 0 || ![regexp $pattern $body -> value]} {
+        error "the sample has no '$pattern' in cell $cell"
+    }
+    return $value
+}
+
+test charlib-9.1 {a plain deck of the inverter at the sample's max_capacitance and smallest transition reaches max_transition} -body {
+    set text [read_text [file join $topDir liberty olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib]]
+    set load [expr {[sample_figure $text sg13g2_inv_1 {max_capacitance : ([0-9.eE+-]+);}] * 1e-12}]
+    set slew [expr {[sample_figure $text sg13g2_inv_1 {index_1 \("([0-9.eE+-]+),}] * 1e-9}]
+    regexp {default_max_transition : ([0-9.eE+-]+);} $text -> limit
+    set kit [olpadpath::kit::resolve ihp-sg13g2]
+    lassign [olpadpath::kit::device_corner $kit sg13_lv_nmos tt] library section
+    set ramp [expr {$slew / 0.6}]
+    set dir [scratch charlib-9.1]
+    set deck [join [list "* inverter at max_capacitance" ".lib $library $section" \
+        ".include [dict get $kit netlists stdcell]" ".temp 25" "vdd vdd 0 1.2" \
+        "va a 0 pwl(0 0 0.1n 0 [expr {0.1e-9 + $ramp}] 1.2 6n 1.2 [expr {6e-9 + $ramp}] 0)" \
+        "x1 y a vdd 0 sg13g2_inv_1" "cy y 0 $load" ".control" "tran 2p 12n" \
+        "meas tran fall trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1" \
+        "meas tran rise trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1" ".endc" ".end"] \n]
+    olpadpath::pool::prepare $dir $deck\n [dict get $kit spiceinit]
+    olpadpath::pool::run [list [dict create name inverter dir $dir outputs {}]] -workers 1 -quiet 1
+    set log [read_text [file join $dir ngspice.log]]
+    regexp -line {^fall\s*=\s*(\S+)} $log -> fall
+    regexp -line {^rise\s*=\s*(\S+)} $log -> rise
+    set worst [expr {max($fall, $rise) * 1e9}]
+    # max_capacitance is rounded down to three digits, so the transition lies just below the limit
+    list [expr {$worst <= $limit * 1.002}] [expr {$worst >= $limit * 0.97}]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,152 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set kitLiberty [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib]
+
+# LIBRARY CELLS
+
+test libcheck-1.1 {the cells of a Liberty file, quoted names included, and the flip-flops among them} -body {
+    set path [file join $casesDir libcheck_cells.lib]
+    list [olpadpath::libcheck::library_cells $path] [olpadpath::libcheck::flop_cells $path]
+} -result {{sg13g2_inv_1 sg13g2_nand2_1 sg13g2_dfrbp_1} sg13g2_dfrbp_1}
+
+test libcheck-1.2 {the kit's Liberty: dfrbp_1 is a flip-flop, nand2_1 is a cell and no flip-flop} -body {
+    set cells [olpadpath::libcheck::library_cells $kitLiberty]
+    set flops [olpadpath::libcheck::flop_cells $kitLiberty]
+    list [expr {"sg13g2_dfrbp_1" in $cells}] [expr {"sg13g2_dfrbp_1" in $flops}] \
+        [expr {"sg13g2_nand2_1" in $cells}] [expr {"sg13g2_nand2_1" in $flops}] \
+        [expr {[llength [lmap flop $flops {expr {$flop in $cells ? [continue] : $flop}}]] == 0}]
+} -result {1 1 1 0 1}
+
+test libcheck-1.3 {a Liberty file that is missing or holds no cell fails} -body {
+    set dir [scratch libcheck-empty]
+    set empty [write_text [file join $dir empty.lib] "library (empty) {\n  time_unit : \"1ns\";\n}\n"]
+    list [catch {olpadpath::libcheck::library_cells [file join $dir none.lib]} one] $one \
+        [catch {olpadpath::libcheck::library_cells $empty} two] $two
+} -result [list 1 "libcheck: Liberty file [file join $::scratchRoot libcheck-empty none.lib] does not exist; run liberty first" \
+    1 "libcheck: [file join $::scratchRoot libcheck-empty empty.lib] holds no cell"]
+
+# MAPPING
+
+test libcheck-2.1 {cell types of the top module of a Yosys JSON netlist, with their counts} -body {
+    olpadpath::libcheck::json_cells [file join $casesDir libcheck_mapped.json] libmap
+} -result {sg13g2_dfrbp_1 2 sg13g2_nand2_1 2 sg13g2_inv_1 1 {$_AND_} 1 sg13g2_xor2_1 1}
+
+test libcheck-2.2 {garbled JSON fails} -body {
+    olpadpath::libcheck::json_cells [file join $casesDir libcheck_garbled.json] libmap
+} -returnCodes error -match glob -result "libcheck: [file join $casesDir libcheck_garbled.json] is no JSON netlist: *"
+
+test libcheck-2.3 {a netlist without the top module fails} -body {
+    olpadpath::libcheck::json_cells [file join $casesDir libcheck_other_top.json] libmap
+} -returnCodes error -result "libcheck: [file join $casesDir libcheck_other_top.json] has no module libmap"
+
+test libcheck-2.4 {a netlist that Yosys did not write fails} -body {
+    olpadpath::libcheck::json_cells [file join [scratch libcheck-no-json] mapped.json] libmap
+} -returnCodes error -result "libcheck: Yosys wrote no netlist [file join $::scratchRoot libcheck-no-json mapped.json]"
+
+test libcheck-2.5 {a cell without a type fails; a top module without cells holds none} -body {
+    set dir [scratch libcheck-json]
+    set untyped [write_text [file join $dir untyped.json] {{"modules": {"libmap": {"cells": {"u1": {"type": "sg13g2_inv_1"}, "u2": {"connections": {}}}}}}}]
+    set bare [write_text [file join $dir bare.json] {{"modules": {"libmap": {"ports": {}}}}}]
+    list [catch {olpadpath::libcheck::json_cells $untyped libmap} message] $message [olpadpath::libcheck::json_cells $bare libmap]
+} -result [list 1 "libcheck: [file join $::scratchRoot libcheck-json untyped.json]: cell u2 of libmap has no type" {}]
+
+test libcheck-2.6 {Yosys's own gates and a kit cell the library lacks are counted as foreign} -body {
+    set counts [olpadpath::libcheck::json_cells [file join $casesDir libcheck_mapped.json] libmap]
+    set library [file join $casesDir libcheck_cells.lib]
+    olpadpath::libcheck::map_figures $counts [olpadpath::libcheck::library_cells $library] [olpadpath::libcheck::flop_cells $library]
+} -result {cells 7 foreign_cells 2 foreign {{$_AND_} 1 sg13g2_xor2_1 1} flop_cells 2}
+
+test libcheck-2.7 {a flip-flop from elsewhere is foreign and not one of our flip-flops} -body {
+    olpadpath::libcheck::map_figures {sg13g2_dfrbp_1 3 sg13g2_dfrbp_2 2} {sg13g2_dfrbp_1 sg13g2_inv_1} {sg13g2_dfrbp_1}
+} -result {cells 5 foreign_cells 2 foreign {sg13g2_dfrbp_2 2} flop_cells 3}
+
+test libcheck-2.8 {the signoff limit on foreign cells fails on one cell from elsewhere and holds on none} -body {
+    set text [read_text [file join $topDir signoff olpadpath_stdcell.toml]]
+    regexp {name = "map_foreign_cells"\s+figure = "map\.foreign_cells"\s+max = (\d+)} $text -> limit
+    set ours {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_dfrbp_1}
+    lmap counts {{sg13g2_inv_1 4 sg13g2_dfrbp_1 4} {sg13g2_inv_1 4 sg13g2_dfrbp_1 4 $_AND_ 1}} {
+        expr {[dict get [olpadpath::libcheck::map_figures $counts $ours {sg13g2_dfrbp_1}] foreign_cells] <= $limit}
+    }
+} -result {1 0}
+
+# STAGES
+
+# The stdcell stages of out16 and its pad stage, as OpenSTA and the direct ngspice run give them
+set staStages {
+    {stage 1 instance out16_reg cell sg13g2_dfrbp_1 library stdcell from_pin CLK to_pin Q sta_delay_ns 0.250000}
+    {stage 2 instance out16_nand cell sg13g2_a21oi_1 library stdcell from_pin A1 to_pin Y sta_delay_ns 0.050000}
+    {stage 3 instance out16_buf cell sg13g2_buf_8 library stdcell from_pin A to_pin X sta_delay_ns 0.100000}
+    {stage 4 instance out16_pad cell sg13g2_IOPadOut16mA library io from_pin c2p to_pin pad sta_delay_ns 2.000000}
+}
+set spiceRows {
+    {stage 1 instance out16_reg from_pin CLK to_pin Q ngspice_delay_ns 0.2}
+    {stage 2 instance out16_nand from_pin A1 to_pin Y ngspice_delay_ns 0.04}
+    {stage 3 instance out16_buf from_pin A to_pin X ngspice_delay_ns 0.08}
+    {stage 4 instance out16_pad from_pin c2p to_pin pad ngspice_delay_ns 1.5}
+}
+
+test libcheck-3.1 {only the stdcell stages are summed, and the error is in percent of ngspice} -body {
+    # 0.40 ns in OpenSTA against 0.32 ns in ngspice: +25 percent, where the pad stage would make it +31.9
+    set compared [olpadpath::libcheck::compare_stages out16_rise $staStages $spiceRows]
+    list [format %.4f [dict get $compared library_ns]] [format %.4f [dict get $compared ngspice_ns]] \
+        [format %.4f [dict get $compared error_pct]] [lmap stage [dict get $compared stages] {dict get $stage instance}]
+} -result {0.4000 0.3200 25.0000 {out16_reg out16_nand out16_buf}}
+
+test libcheck-3.2 {a compared stage keeps both delays and its place in the path} -body {
+    lindex [dict get [olpadpath::libcheck::compare_stages out16_rise $staStages $spiceRows] stages] 1
+} -result {instance out16_nand cell sg13g2_a21oi_1 from_pin A1 to_pin Y stage 2 library_ns 0.050000 ngspice_ns 0.04}
+
+test libcheck-3.3 {a stage whose instance or pins differ between OpenSTA and ngspice fails} -body {
+    set renamed [lreplace $spiceRows 1 1 {stage 2 instance out16_nor from_pin A1 to_pin Y ngspice_delay_ns 0.04}]
+    set repinned [lreplace $spiceRows 1 1 {stage 2 instance out16_nand from_pin A2 to_pin Y ngspice_delay_ns 0.04}]
+    list [catch {olpadpath::libcheck::compare_stages out16_rise $staStages $renamed} one] $one \
+        [catch {olpadpath::libcheck::compare_stages out16_rise $staStages $repinned} two] $two
+} -result {1 {libcheck: out16_rise: stage 2 is out16_nor A1->Y in ngspice and out16_nand A1->Y in OpenSTA} 1 {libcheck: out16_rise: stage 2 is out16_nand A2->Y in ngspice and out16_nand A1->Y in OpenSTA}}
+
+test libcheck-3.4 {stage counts that differ fail} -body {
+    olpadpath::libcheck::compare_stages out16_rise $staStages [lrange $spiceRows 0 2]
+} -returnCodes error -result {libcheck: out16_rise has 4 stages in OpenSTA and 3 in ngspice}
+
+test libcheck-3.5 {a path with no stdcell stage fails} -body {
+    olpadpath::libcheck::compare_stages out16_rise [lrange $staStages 3 3] [lrange $spiceRows 3 3]
+} -returnCodes error -result {libcheck: out16_rise has no stdcell stage with a positive ngspice delay}
+
+# COMMAND
+
+test libcheck-4.1 {an unknown kit fails} -body {
+    olpadpath::libcheck::run [dict create -kit nokit -corner typ_1p20V_25C -check map -lib "" -out [scratch libcheck-nokit]]
+} -returnCodes error -result {kit 'nokit' is not supported (supported: ihp-sg13g2)}
+
+test libcheck-4.2 {a check that is neither map nor stages fails} -body {
+    olpadpath::libcheck::run [dict create -kit ihp-sg13g2 -corner typ_1p20V_25C -check timing -lib "" -out [scratch libcheck-check]]
+} -returnCodes error -result {libcheck: -check is map or stages, not 'timing'}
+
+test libcheck-4.3 {with no -corner and no SIGNOFF_CORNER the check fails; a garbled corner fails} -setup {
+    set saved [array get ::env SIGNOFF_CORNER]
+    unset -nocomplain ::env(SIGNOFF_CORNER)
+} -body {
+    set options [dict create -kit ihp-sg13g2 -corner "" -check map -lib "" -out [scratch libcheck-corner]]
+    list [catch {olpadpath::libcheck::run $options} one] $one \
+        [catch {olpadpath::libcheck::run [dict replace $options -corner u_1p4V_60]} two] \
+        [string match {liberty: corner 'u_1p4V_60' is neither a shipped corner *} $two]
+} -cleanup {
+    array set ::env $saved
+    unset -nocomplain saved
+} -result {1 {libcheck: -corner is required (or SIGNOFF_CORNER)} 1 1}
+
+# YOSYS ON THE SAMPLE
+
+test libcheck-5.1 {Yosys maps the small design on the committed sample alone, its register on the sample's flip-flop} -body {
+    set dir [scratch libcheck-5.1]
+    set figures [olpadpath::libcheck::map [file join $topDir liberty olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib] \
+        [file join $casesDir libmap.v] libmap $dir]
+    list [dict get $figures foreign_cells] [dict get $figures flop_cells] [expr {[dict get $figures cells] > [dict get $figures flop_cells]}]
+} -result {0 4 1}
+
+test libcheck-5.2 {a design that Yosys cannot read fails the check} -body {
+    set dir [scratch libcheck-5.2]
+    olpadpath::libcheck::map [file join $topDir liberty olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib] \
+        [write_text [file join $dir broken.v] "module libmap (input a, output y);\n  assign y = ;\nendmodule\n"] libmap $dir
+} -returnCodes error -match glob -result {libcheck: yosys failed on *}
+
+cleanupTests

@@ -2,14 +2,14 @@
 
 olpadpath is a Tcl kit for integrators of the SG13G2 I/O library. It tells how a short core-to-pad or pad-to-core path times at a core supply and temperature that the shipped corners do not cover. The answer will be an OpenSTA path report on the kit's Liberty, correlated against ngspice runs of the same path, and scaled to the target corner through a device-current model built on the Idlow correlation of "On Idlow with Emphasis on Speculative SPICE Modeling" (Sections 2 and 3).
 
-This release holds the device step on `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` and `sg13_hv_pmos` (the sweep at any of the five process corners, the fit of Idlow/Idsat = f(X), and the held-out playback that signoff judges at tt), the paths step at the two shipped typical corners (OpenSTA on the kit's Liberty, the path decks bound for ngspice, their correlation with the kit's tables, and the pad drive check), and the derate step of the tt, ss and ff processes (stdcell stages scaled by CV/Ideff from the device tables, pad stages by a table of their own ngspice delays, written as `set_timing_derate` lines that OpenSTA reads on the nearest shipped corner). `signoff/pending` lists every part of the specification that is still open, and every model that misses with its measured error.
+This release holds the device step on `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` and `sg13_hv_pmos` (the sweep at any of the five process corners, the fit of Idlow/Idsat = f(X), and the held-out playback that signoff judges at tt), the paths step at the two shipped typical corners (OpenSTA on the kit's Liberty, the path decks bound for ngspice, their correlation with the kit's tables, and the pad drive check), the derate step of the tt, ss and ff processes (stdcell stages scaled by CV/Ideff from the device tables, pad stages by a table of their own ngspice delays, written as `set_timing_derate` lines that OpenSTA reads on the nearest shipped corner), and the stdcell part of the Liberty step (the seven stdcells of the slice characterised in ngspice at any signoff corner and written as a Liberty file that OpenSTA and Yosys read). `liberty/olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib` is a sample of that file, written by the command named at its head. `signoff/pending` lists every part of the specification that is still open, and every model that misses with its measured error.
 
 ```
 apt-get install -y tcl tcllib && bin/olpadpath sweep -kit ihp-sg13g2 -corner tt && bin/olpadpath fit -devices all -corner tt -out fits/ && bin/olpadpath paths && bin/olpadpath correlate -leave_out "in_fall io30_in_fall" && bin/olpadpath padtable && bin/olpadpath derate -vdd 1.40 -temp 60 -compare direct
 tclsh tests/all.tcl
 ```
 
-The first command sweeps the four devices at tt with the default grids and fits them, times the pad slice at both typical corners and correlates it with ngspice, tabulates the pad stage delays over core supply and temperature, and derates the slice to 1.40 V and 60 C, with the direct ngspice runs beside it. The second runs the unit tests. `bash .ci/run` does both, sweeps and fits all five process corners, times and correlates the slice at the slow and fast corners too and tabulates their pad stages, then runs signoff on each configuration under `signoff/` on what it has just built and prints the pending list. The three device models that miss at ff, fs and sf are listed on `signoff/pending` and kept out of `fits/`.
+The first command sweeps the four devices at tt with the default grids and fits them, times the pad slice at both typical corners and correlates it with ngspice, tabulates the pad stage delays over core supply and temperature, and derates the slice to 1.40 V and 60 C, with the direct ngspice runs beside it. The second runs the unit tests. `bash .ci/run` does both, sweeps and fits all five process corners, times and correlates the slice at the slow and fast corners too and tabulates their pad stages, characterises the stdcells at `typ_1p20V_25C` and `u_1p40V_60C`, then runs signoff on each configuration under `signoff/` on what it has just built and prints the pending list. The three device models that miss at ff, fs and sf are listed on `signoff/pending` and kept out of `fits/`.
 
 ## Tools
 
@@ -17,8 +17,9 @@ The first command sweeps the four devices at tt with the default grids and fits 
 |---|---|
 | ngspice 45 | every device sweep and playback run |
 | tclsh 8.6 with tcllib | the kit itself (`math::optimize`, `math::linearalgebra`, `json`, `tcltest`) |
-| `signoff` | the project's sign-off: `signoff run signoff/olpadpath.toml` for tt, and `signoff/olpadpath_ss.toml`, `_ff`, `_sf` and `_fs` for the playback of the other processes; only a last line of SIGNOFF PASS is signed off |
-| OpenSTA (`sta`) 3.1.0 | the paths step, `write_path_spice`, and the derated paths |
+| `signoff` | the project's sign-off: `signoff run signoff/olpadpath.toml` for tt, `signoff/olpadpath_ss.toml`, `_ff`, `_sf` and `_fs` for the other processes, and `signoff/olpadpath_stdcell.toml` for the written stdcell Liberty; only a last line of SIGNOFF PASS is signed off |
+| OpenSTA (`sta`) 3.1.0 | the paths step, `write_path_spice`, the derated paths, and the slice timed on the written Liberty |
+| Yosys 0.69 | the mapping check of the written stdcell Liberty (`dfflibmap` and `abc`) |
 | `script` (Debian's bsdutils) | the test that drives `sta` through a pseudo-terminal |
 | the ihp-sg13g2 kit in `$PDK_ROOT` | device corner libraries and the kit's `.spiceinit` |
 
@@ -39,6 +40,8 @@ Commands run from `tclsh` as `bin/olpadpath COMMAND ?options?`, or inside `sta` 
 | `direct` | the path runs of a shipped corner | the same decks run at another core supply (within the lv sweep grid) and temperature, the measured side of the derate step; `reports/direct_<target>.txt` |
 | `padtable` | the path runs of a shipped corner | `build/padtable/<process>.csv`, the pad stage delay of every kept path run on a grid of core supply and temperature (by default the decks of the process's corner of lowest supply, at 1.05 to 1.65 V with its shipped supplies added, and -40, 25 and 125 C) |
 | `derate` | the device tables and fits, `k.csv` and the path runs of the base corner, the pad stage table | `build/derate/derate_<process>_<vdd>_<temp>.sdc` and `reports/derate_<process>_<vdd>V_<temp>C.txt`; with `-compare direct`, the errors against direct ngspice runs (a signoff bench) |
+| `liberty` | the kit's stdcell netlist, and the pin names, functions and areas of its Liberty, Verilog and LEF | `build/liberty/olpadpath_sg13g2_stdcell_<corner>.lib`, its runs under `build/liberty/runs/<corner>/`, and `reports/liberty_<corner>.txt` (each cell's grids, error between grid points, max_capacitance and constraints); a cell that fails is left out and must stand on the pending list |
+| `libcheck` | a written stdcell Liberty | `-check map`: Yosys maps `tests/cases/libmap.v` on it alone; `-check stages`: OpenSTA times the slice's `out16` stdcell stages on it against direct ngspice runs, with the derated stages beside them at an unseen corner (`reports/liberty_stages_<corner>.txt`); both run by signoff as benches |
 | `pending` | `signoff/pending` | a check that every row parses and that no accuracy gate stands on it |
 
 The method, its figures and the runs that made them are in `doc/method.rst`. The studies that are run outside CI (convergence over the supported range, the grids between their points, the CV/Ideff check of the pad sub-stages, the derate benchmark, the sweep against xargs) are scripts in `tests/studies/`, each named there beside its figures. The design review table is in `doc/design_review.rst`.
