@@ -179,7 +179,8 @@ proc olpadpath::libcheck::run {options} {
             foreach cornerName $name {
                 set corner [olpadpath::charlib::corner $kit $cornerName]
                 set lib [library_path $options $corner [llength $name]]
-                set figures [map $lib [dict get $options -design] [dict get $options -top] [file join [dict get $options -out] $cornerName]]
+                # a folder of this process's own, since signoff may run the bench at every corner at once
+                set figures [map $lib [dict get $options -design] [dict get $options -top] [file join [dict get $options -out] map-[pid] $cornerName]]
                 dict for {type count} [dict get $figures foreign] {
                     puts "libcheck: $count cells of $type are not from [file tail $lib]"
                 }
