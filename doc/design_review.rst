@@ -262,3 +262,8 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - high
      - A combinational input is taken while it switches its output with no load, in the first side state that lets it. The flip-flop's inputs stay in a still state, where its clock inverters switch all the same. The same check then gives 6.48 percent at ``u_1p40V_60C``.
      - the ``stages`` bench of ``olpadpath_stdcell`` (``stdcell_stage_error_worst_pct``, at most 10 percent); signoff's capacitance items of the ``arcs`` check.
+   * - 51
+     - The first characteriser of the seven stdcells took about 26 minutes of CPU for one corner. Each transient was held to a 0.5 to 5 ps step over its whole window, which a fast input ramp set even where the output edge was slow, and every flip-flop run needed gmin stepping for its first operating point, so two corners would have taken the CI run far past its budget.
+     - high
+     - The step follows the output's estimated transition (2 to 20 ps), the flip-flop's runs start from its cleared state, side states that agree within 5 percent share one table, an interval is halved on the axis whose curvature makes the miss, the constraint brackets scale with the ramps, and the two CI corners run side by side on a core each. The grids and the 5 percent or 2 ps rule are unchanged.
+     - the CI time per part in the closing note: both corners in 608 s on 2 cores, the whole run 49 min 28 s with an empty cache.

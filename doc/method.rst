@@ -1116,7 +1116,7 @@ The steps of a characterisation are these:
 - **Index grids** start at five points per axis, geometric from the smallest transition to ``max_transition`` and from the smallest load to the output's ``max_capacitance``. Each grid and the centre of each of its cells are run. An interval whose centre misses bilinear interpolation of its four corners by more than 5 percent or 2 ps, on any delay or transition table of any side state, is halved on the axis whose curvature makes most of the miss (or both), and the grid is run again, until every centre holds. An axis may not pass 12 points, and a grid that would is a miss of its cell.
 - **Side states.** An input with several side states is first run in each of them at the grid's four corners and one centre. States within 5 percent of a slower one on every delay and transition there share one table, that of the slowest, under the ``when`` of the levels they share where no other state has those levels. Every other state keeps a table under its own ``when``, and states of unlike senses always do (``S`` of ``sg13g2_mux2_1``). An arc whose states all share one table has no ``when``.
 - **Internal power** of each output edge is the supply charge over the edge's window times the supply, less C V\ :sup:`2` of the load where the supply charges it and less the cell's mean leakage over the window. The flip-flop's clock and clear events switch both outputs at once, so their energy is written once, on ``Q``.
-- **Constraints.** Setup and hold of ``D`` and recovery and removal of ``RESET_B`` are found by bisection to 1 ps on the offset of the constrained pin's 50 percent point from the clock's. A setup, hold or recovery point passes when ``Q`` has crossed 50 percent at its reference ``CLK`` to ``Q`` delay (ample margin) plus 10 percent and is settled at the end, and a removal point passes when ``Q`` never reaches 50 percent. The first bracket is plus and minus 0.15 ns and a quarter of both ramps, doubled at most three times where its ends do not hold. The tables hold the smallest and the largest transition of the index on both axes. The minimum pulse width of ``CLK`` (high and low) and of ``RESET_B`` (low) is the narrowest pulse, between its 50 percent points, that still stores the new value. A pulse of a slow ramp that only just reaches the rail already stores it, so that width is written.
+- **Constraints.** Setup and hold of ``D`` and recovery and removal of ``RESET_B`` are found by bisection to 1 ps on the offset of the constrained pin's 50 percent point from the clock's. A setup, hold or recovery point passes when ``Q`` has crossed 50 percent at its reference ``CLK`` to ``Q`` delay (ample margin) plus 10 percent and is settled at the end, and a removal point passes when ``Q`` never reaches 50 percent. The first bracket is plus and minus 0.15 ns and a quarter of both ramps, doubled at most three times where its ends do not hold. The tables hold the smallest and the largest transition of the index on both axes, a size chosen to keep the two CI corners within the run's budget. The error of OpenSTA's interpolation between them is not measured. The minimum pulse width of ``CLK`` (high and low) and of ``RESET_B`` (low) is the narrowest pulse, between its 50 percent points, that still stores the new value. A pulse of a slow ramp that only just reaches the rail already stores it, so that width is written.
 
 The time step of a run is a twentieth of the output's estimated transition (before the probes, of the input ramp), from 2 to 20 ps. The input ramp is straight between breakpoints and needs no step of its own. Against runs at a 0.1 ps step on 24 points of the inverter's grid, a 2 ps step moved a delay or transition by 0.07 ps at most, 5 ps by 0.35 ps and 10 ps by 1.3 ps. A constraint or pulse run, whose reading is a level at a set time, takes 10 ps at most. A flip-flop's runs start their operating point from its cleared state, which removed the gmin stepping that each of its runs had needed.
 
@@ -1127,7 +1127,7 @@ signoff judges the written files in ``signoff/olpadpath_stdcell.toml``, kind ``m
 
 ``[[rebuilt]]`` holds the committed sample, ``liberty/olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib``, to the file CI has just built. The fault ``liberty_swapped_edges`` (a deliberate test bug in the writer that swaps the rising and falling delay tables of every combinational arc) must fail signoff's ``arcs`` check.
 
-The figures below come from ``bin/olpadpath liberty`` at ``typ_1p20V_25C`` and ``u_1p40V_60C``, run side by side with one worker each on 2 cores and an empty cache, with the code of this landing (``reports/liberty_typ_1p20V_25C.txt`` and ``reports/liberty_u_1p40V_60C.txt``). Each corner took 9 to 10 minutes. The smallest load is 1.714 fF and 1.741 fF (the ``D`` pin of the flip-flop), and the smallest transition 10.04 ps and 8.34 ps (``sg13g2_buf_8`` at that load). Every cell is written at both corners. The worst error between grid points of each cell is the one closest to the 5 percent or 2 ps rule over all its arcs, tables and side states.
+The figures below come from ``bin/olpadpath liberty`` at ``typ_1p20V_25C`` and ``u_1p40V_60C`` in the CI run of this landing (``reports/liberty_typ_1p20V_25C.txt`` and ``reports/liberty_u_1p40V_60C.txt``), where both corners ran side by side with one worker each on 2 cores and an empty cache, in 608 s. The same command run by hand before it wrote the same files byte for byte. The smallest load is 1.714 fF and 1.741 fF (the ``D`` pin of the flip-flop), and the smallest transition 10.04 ps and 8.34 ps (``sg13g2_buf_8`` at that load). Every cell is written at both corners. The worst error between grid points of each cell is the one closest to the 5 percent or 2 ps rule over all its arcs, tables and side states.
 
 .. list-table:: Worst error between grid points per cell, against direct runs at the centres of the final grids
    :header-rows: 1
@@ -1240,3 +1240,24 @@ On the written file OpenSTA gives the summed stdcell stages of ``out16`` 6.48 pe
      - -10.11 %
 
 The derated stages are those of the derated whole path, whose k was fitted on whole paths including the pad stage, so a single derated stage is not held to any bound.
+
+The other four tt corners of the signoff table are characterised outside CI with the same command (``bin/olpadpath liberty -corner NAME -workers 1``, four corners side by side on 4 cores, 9.6 to 10.2 minutes each, with the code of this landing). A configuration like ``olpadpath_stdcell.toml`` with these four corners, run by hand and not committed, gave PASS on ``liberty`` (100 items), ``logic`` (32), ``arcs`` (931), ``reference`` (``typ_1p50V_25C``, median error against the kit's tables 4.62 percent) and the three own rows.
+
+.. list-table:: The other tt corners, outside CI: the worst error between grid points over every cell, and the summed stdcell stages of ``out16`` on the written file against direct ngspice runs (rise, fall)
+   :header-rows: 1
+
+   * - Corner
+     - Worst between points
+     - Stdcell stages
+   * - ``typ_1p50V_25C``
+     - 4.97 % (8.86 ps), ``sg13g2_mux2_1`` A0
+     - -6.69 %, -5.77 %
+   * - ``u_1p10V_0C``
+     - 4.90 % (13.05 ps), ``sg13g2_buf_8`` A
+     - -4.90 %, -4.52 %
+   * - ``u_1p45V_100C``
+     - 4.93 % (10.41 ps), ``sg13g2_nor2_1`` A
+     - -6.26 %, -5.18 %
+   * - ``u_1p25V_m20C``
+     - 5.28 % (1.77 ps), ``sg13g2_nand2_1`` B
+     - -5.08 %, -4.87 %
