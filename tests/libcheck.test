@@ -61,7 +61,7 @@ test libcheck-2.7 {a flip-flop from elsewhere is foreign and not one of our flip
 } -result {cells 5 foreign_cells 2 foreign {sg13g2_dfrbp_2 2} flop_cells 3}
 
 test libcheck-2.8 {the signoff limit on foreign cells fails on one cell from elsewhere and holds on none} -body {
-    set text [read_text [file join $topDir signoff olpadpath_stdcell.toml]]
+    set text [read_text [file join $topDir signoff olpadpath_stdcell.limits.toml]]
     regexp {name = "map_foreign_cells"\s+figure = "map\.foreign_cells"\s+max = (\d+)} $text -> limit
     set ours {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_dfrbp_1}
     lmap counts {{sg13g2_inv_1 4 sg13g2_dfrbp_1 4} {sg13g2_inv_1 4 sg13g2_dfrbp_1 4 $_AND_ 1}} {
