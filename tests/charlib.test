@@ -44,12 +44,18 @@ test charlib-1.7 {an unknown kit fails before anything is read} -body {
     olpadpath::charlib::run [dict create -kit nokit -corner typ_1p20V_25C -max_transition 1.0 -cells sg13g2_inv_1]
 } -returnCodes error -result {kit 'nokit' is not supported (supported: ihp-sg13g2)}
 
-test charlib-1.8 {-max_transition of 10 ns is taken and 10.01 ns is not} -body {
-    lmap tmax {10 10.01 0} {
+test charlib-1.8 {-max_transition of 0.1 and 10 ns is taken, 0.0999 and 10.01 ns are not} -body {
+    lmap tmax {0.1 10 0.0999 10.01 0} {
         catch {olpadpath::charlib::run [dict create -kit ihp-sg13g2 -corner typ_1p20V_25C -max_transition $tmax -cells {}]} message
         set message
     }
-} -result {{liberty: -cells names no cell} {liberty: -max_transition '10.01' is not a time in ns above 0 and at most 10} {liberty: -max_transition '0' is not a time in ns above 0 and at most 10}}
+} -result {{liberty: -cells names no cell} {liberty: -cells names no cell} {liberty: -max_transition is '0.0999', but it must be a time in ns from 0.1 to 10, because every transition index runs from the fastest output transition of the cells (about 10 ps at typ_1p20V_25C) up to it, and the floor keeps that span near a decade} {liberty: -max_transition is '10.01', but it must be a time in ns from 0.1 to 10, because every transition index runs from the fastest output transition of the cells (about 10 ps at typ_1p20V_25C) up to it, and the floor keeps that span near a decade} {liberty: -max_transition is '0', but it must be a time in ns from 0.1 to 10, because every transition index runs from the fastest output transition of the cells (about 10 ps at typ_1p20V_25C) up to it, and the floor keeps that span near a decade}}
+
+test charlib-1.9 {a max_transition not above the fastest output transition fails in ps, with the value to give} -body {
+    set setting [dict create corner {name typ_1p20V_25C} max_transition 1e-12]
+    list [catch {olpadpath::charlib::check_transition_span $setting 16.18e-12} message] $message \
+        [olpadpath::charlib::check_transition_span [dict replace $setting max_transition 16.19e-12] 16.18e-12]
+} -result {1 {liberty: -max_transition 1 ps is not above the fastest output transition of the cells, 16.18 ps at typ_1p20V_25C, where every transition index starts; give -max_transition of at least 0.1618 ns, ten times that transition, so that the index spans a decade} {}}
 
 # STIMULUS
 
@@ -404,5 +410,197 @@ test charlib-9.1 {a plain deck of the inverter at the sample's max_capacitance a
     # max_capacitance is rounded down to three digits, so the transition lies just below the limit
     list [expr {$worst <= $limit * 1.002}] [expr {$worst >= $limit * 0.97}]
 } -result {1 1}
+
+# WRITING THE CORNER'S FILE
+
+# Options of a run whose files go to a scratch folder; the pending list holds the given keys
+proc liberty_options {dir cells pending args} {
+    write_text [file join $dir pending] [join [concat {{steps:jobs  not built yet}} [lmap key $pending {string cat $key "  left out"}]] \n]\n
+    return [dict merge [dict create -kit ihp-sg13g2 -corner typ_1p20V_25C -cells $cells -max_transition 1.0 \
+        -out [file join $dir out] -report [file join $dir reports] -name olpadpath_stdcell -pending [file join $dir pending] \
+        -per_deck 24 -cache [file join $dir cache] -workers 1] $args]
+}
+
+# The corner's file and report under a scratch folder
+proc liberty_file {dir} {
+    return [file join $dir out olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib]
+}
+
+proc liberty_report {dir} {
+    return [file join $dir reports liberty_typ_1p20V_25C.txt]
+}
+
+# Cell names of a library, in the order of its cell groups
+proc cells_of {path} {
+    lmap {whole name} [regexp -all -inline -line {^  cell \((\S+)\) \{$} [read_text $path]] {set name}
+}
+
+# The corner's file of an earlier run
+proc old_file {dir text} {
+    file mkdir [file join $dir out]
+    return [write_text [liberty_file $dir] $text]
+}
+
+# A small library holding cell groups of the given names
+proc liberty_text {cells} {
+    set lines [list "library (olpadpath_sg13g2_stdcell_typ_1p20V_25C) \{"]
+    foreach cell $cells {
+        lappend lines "  cell ($cell) \{" "    area : 1;" "  \}"
+    }
+    return [join [concat $lines "\}"] \n]\n
+}
+
+# Stand-ins for the characterisation and the library text: every cell in ::failing fails with its
+# reason, the others are kept, and each characterisation is counted in ::characterised
+proc stand_in {} {
+    rename olpadpath::charlib::characterise ::savedCharacterise
+    rename olpadpath::libwrite::text ::savedLibertyText
+    set ::characterised 0
+    set ::failing {}
+    proc olpadpath::charlib::characterise {setting} {
+        incr ::characterised
+        set cells {}
+        set failed {}
+        foreach cell [dict keys [dict get $setting facts]] {
+            if {[dict exists $::failing $cell]} {
+                dict set failed $cell [dict get $::failing $cell]
+            } else {
+                dict set cells $cell {max_capacitance {} arcs {}}
+            }
+        }
+        return [dict create cells $cells failed $failed lmin 1.714e-15 smin 10.04e-12 memo {} setting $setting]
+    }
+    proc olpadpath::libwrite::text {setting result memo command} {
+        liberty_text [lsort [dict keys [dict get $result cells]]]
+    }
+}
+
+proc stand_in_cleanup {} {
+    rename olpadpath::charlib::characterise {}
+    rename ::savedCharacterise olpadpath::charlib::characterise
+    rename olpadpath::libwrite::text {}
+    rename ::savedLibertyText olpadpath::libwrite::text
+}
+
+test charlib-10.1 {the cells of a written file are read from its cell lines} -body {
+    olpadpath::charlib::held_cells [file join $topDir liberty olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib]
+} -result {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_1 sg13g2_nor2_1}
+
+test charlib-10.2 {a run of one cell against the seven-cell file fails before any run and leaves the file as it was} -setup {
+    stand_in
+    set dir [scratch charlib-10.2]
+    file mkdir [file join $dir out]
+    file copy [file join $topDir liberty olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib] [liberty_file $dir]
+} -body {
+    set before [read_text [liberty_file $dir]]
+    set code [catch {olpadpath::charlib::run [liberty_options $dir sg13g2_inv_1 {}]} message]
+    list $code $message $::characterised [expr {[read_text [liberty_file $dir]] eq $before}] [file exists [liberty_report $dir]]
+} -cleanup {
+    stand_in_cleanup
+} -match glob -result {1 {liberty: */olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib holds sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_dfrbp_1, sg13g2_mux2_1, sg13g2_nand2_1, sg13g2_nor2_1, which -cells leaves out, and a corner's file is written whole from one run whose grids start at the least pin capacitance of its cells, so name every cell the file holds in -cells or give another -out} 0 1 0}
+
+test charlib-10.3 {a run that names every cell of the file and one more replaces the file} -setup {
+    stand_in
+    set dir [scratch charlib-10.3]
+    old_file $dir [liberty_text {sg13g2_nand2_1 sg13g2_inv_1}]
+} -body {
+    set result [olpadpath::charlib::run [liberty_options $dir {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1} {}]]
+    list [expr {$result eq [liberty_file $dir]}] $::characterised [cells_of [liberty_file $dir]] \
+        [file exists [liberty_report $dir]] [lsort [glob -nocomplain -tails -directory [file join $dir out] *]]
+} -cleanup {
+    stand_in_cleanup
+} -result {1 1 {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1} 1 olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib}
+
+test charlib-10.4 {a failed cell of the old file leaves the file and report as they were, and the run goes to .failed} -setup {
+    stand_in
+    set dir [scratch charlib-10.4]
+    old_file $dir [liberty_text {sg13g2_inv_1 sg13g2_nand2_1}]
+    file mkdir [file join $dir reports]
+    write_text [liberty_report $dir] "last good report\n"
+    set ::failing {sg13g2_nand2_1 {probe run probe_00001: measure p1_s1 is missing}}
+} -body {
+    set before [read_text [liberty_file $dir]]
+    set code [catch {olpadpath::charlib::run [liberty_options $dir {sg13g2_inv_1 sg13g2_nand2_1} {olpadpath_stdcell:liberty:sg13g2_nand2_1/typ_1p20V_25C/present}]} message]
+    list $code [string map [list $dir DIR] $message] [expr {[read_text [liberty_file $dir]] eq $before}] [read_text [liberty_report $dir]] \
+        [cells_of [liberty_file $dir].failed] [string match "*left out\n  sg13g2_nand2_1: probe run*" [read_text [liberty_report $dir].failed]]
+} -cleanup {
+    stand_in_cleanup
+} -result {1 {liberty: sg13g2_nand2_1 failed in this run, so DIR/out/olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib is left as it was; the run's output went to DIR/out/olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib.failed and DIR/reports/liberty_typ_1p20V_25C.txt.failed, and the report gives each reason under 'left out'} 1 {last good report
+} sg13g2_inv_1 1}
+
+test charlib-10.5 {a run in which every cell fails leaves the old file in place and writes only the report as .failed} -setup {
+    stand_in
+    set dir [scratch charlib-10.5]
+    old_file $dir [liberty_text sg13g2_inv_1]
+    # the .lib.failed of an earlier failed run
+    write_text [liberty_file $dir].failed [liberty_text sg13g2_nor2_1]
+    set ::failing {sg13g2_inv_1 {capacitance of A is not positive}}
+} -body {
+    set before [read_text [liberty_file $dir]]
+    set code [catch {olpadpath::charlib::run [liberty_options $dir sg13g2_inv_1 {olpadpath_stdcell:liberty:sg13g2_inv_1/typ_1p20V_25C/present}]} message]
+    list $code [string map [list $dir DIR] $message] [expr {[read_text [liberty_file $dir]] eq $before}] \
+        [file exists [liberty_file $dir].failed] [file exists [liberty_report $dir].failed] [file exists [liberty_report $dir]]
+} -cleanup {
+    stand_in_cleanup
+} -result {1 {liberty: sg13g2_inv_1 failed in this run, so DIR/out/olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib is left as it was; the run's output went to DIR/reports/liberty_typ_1p20V_25C.txt.failed, and the report gives each reason under 'left out'} 1 0 1 0}
+
+test charlib-10.6 {with no old file, the cells kept are written and a failed cell must stand on the pending list} -setup {
+    stand_in
+    set ::failing {sg13g2_nand2_1 {leakage in state A&B is not positive}}
+} -body {
+    set listed [scratch charlib-10.6-listed]
+    set unlisted [scratch charlib-10.6-unlisted]
+    olpadpath::charlib::run [liberty_options $listed {sg13g2_inv_1 sg13g2_nand2_1} {olpadpath_stdcell:liberty:sg13g2_nand2_1/typ_1p20V_25C/present}]
+    set code [catch {olpadpath::charlib::run [liberty_options $unlisted {sg13g2_inv_1 sg13g2_nand2_1} {}]} message]
+    list [cells_of [liberty_file $listed]] $code [string map [list $unlisted DIR] $message] \
+        [cells_of [liberty_file $unlisted]] [file exists [liberty_report $unlisted]] [file exists [liberty_file $unlisted].failed]
+} -cleanup {
+    stand_in_cleanup
+} -result {sg13g2_inv_1 1 {liberty: 1 cells were left out and are not on DIR/pending: olpadpath_stdcell:liberty:sg13g2_nand2_1/typ_1p20V_25C/present} sg13g2_inv_1 1 0}
+
+test charlib-10.7 {an existing file that holds no cell, or is a folder, fails before any run and stays} -setup {
+    stand_in
+    set dir [scratch charlib-10.7]
+    old_file $dir "library (empty) \{\n\}\n"
+    set folder [scratch charlib-10.7-folder]
+    file mkdir [liberty_file $folder]
+} -body {
+    set codes {}
+    set messages {}
+    foreach root [list $dir $folder] {
+        lappend codes [catch {olpadpath::charlib::run [liberty_options $root sg13g2_inv_1 {}]} message]
+        lappend messages [string map [list $root DIR] $message]
+    }
+    list $codes $messages $::characterised [read_text [liberty_file $dir]] [file isdirectory [liberty_file $folder]]
+} -cleanup {
+    stand_in_cleanup
+} -result {{1 1} {{liberty: DIR/out/olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib holds no cell (no 'cell (NAME)' line), so it is not taken as the corner's file; move it aside or give another -out} {liberty: DIR/out/olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib exists but is not a file, so it cannot be read for the cells it holds; move it aside or give another -out}} 0 {library (empty) {
+}
+} 1}
+
+test charlib-10.8 {a library text that fails to be made leaves the old file whole} -setup {
+    stand_in
+    set dir [scratch charlib-10.8]
+    old_file $dir [liberty_text sg13g2_inv_1]
+    proc olpadpath::libwrite::text {setting result memo command} {
+        error "stand-in library text: no text"
+    }
+} -body {
+    set before [read_text [liberty_file $dir]]
+    set code [catch {olpadpath::charlib::run [liberty_options $dir sg13g2_inv_1 {}]} message]
+    list $code $message [expr {[read_text [liberty_file $dir]] eq $before}] [glob -nocomplain -tails -directory [file join $dir out] *.part]
+} -cleanup {
+    stand_in_cleanup
+} -result {1 {stand-in library text: no text} 1 {}}
+
+test charlib-10.9 {-max_transition below the floor fails before any run of a named cell} -setup {
+    stand_in
+    set dir [scratch charlib-10.9]
+} -body {
+    set code [catch {olpadpath::charlib::run [liberty_options $dir sg13g2_inv_1 {} -max_transition 0.0999]} message]
+    list $code [string range $message 0 40] $::characterised [file exists [file join $dir out]]
+} -cleanup {
+    stand_in_cleanup
+} -result {1 {liberty: -max_transition is '0.0999', but} 0 0}
 
 cleanupTests

@@ -80,4 +80,59 @@ test cli-2.4 {an option without a default prints none} -body {
     option_line direct -vdd
 } -result {  -vdd       core supply in V, within the lv sweep grid (default: none)}
 
+# OPTIONS CHECKED BEFORE ANY RUN
+
+test cli-3.1 {an option given twice fails, naming both values} -body {
+    olpadpath::main {liberty -corner typ_1p20V_25C -workers 2 -workers 3}
+} -returnCodes error -match glob -result {olpadpath liberty: option -workers is given twice ('2' and '3'); give it once*}
+
+test cli-3.2 {-workers of 0, of a word or of a fraction fails in the parser; 1 is taken} -body {
+    list {*}[lmap workers {0 abc 1.5 -1} {
+        catch {olpadpath::parse liberty [list -corner typ_1p20V_25C -workers $workers]} message
+        set message
+    }] [dict get [olpadpath::parse liberty {-corner typ_1p20V_25C -workers 1}] -workers]
+} -result {{olpadpath liberty: -workers must be a whole number of at least 1, not '0'} {olpadpath liberty: -workers must be a whole number of at least 1, not 'abc'} {olpadpath liberty: -workers must be a whole number of at least 1, not '1.5'} {olpadpath liberty: -workers must be a whole number of at least 1, not '-1'} 1}
+
+test cli-3.3 {padtable -workers 0 fails before any run folder is prepared} -body {
+    set out [file join [scratch cli-padtable-workers] out]
+    list [catch {olpadpath::main [list padtable -workers 0 -out $out -paths [scratch cli-padtable-paths]]} message] $message [file exists $out]
+} -result {1 {olpadpath padtable: -workers must be a whole number of at least 1, not '0'} 0}
+
+test cli-3.4 {a -report folder that is a file, or lies under one, fails in the parser; a new folder under a writable one is taken} -body {
+    set dir [scratch cli-report]
+    set file [write_text [file join $dir taken] ""]
+    list [catch {olpadpath::parse liberty [list -corner typ_1p20V_25C -report $file]} one] $one \
+        [catch {olpadpath::parse liberty [list -corner typ_1p20V_25C -report [file join $file reports]]} two] $two \
+        [dict get [olpadpath::parse liberty [list -corner typ_1p20V_25C -report [file join $dir new reports]]] -report]
+} -match glob -result {1 {olpadpath liberty: -report */taken is a file, not a folder} 1 {olpadpath liberty: -report */taken/reports cannot be made, because */taken is a file, not a folder} */new/reports}
+
+test cli-3.5 {a derate SDC named where a folder stands fails in the parser} -body {
+    olpadpath::parse derate [list -vdd 1.4 -temp 60 -out [scratch cli-derate-out]]
+} -returnCodes error -match glob -result {olpadpath derate: -out */cli-derate-out is a folder, not a file}
+
+test cli-3.6 {the process is taken in either spelling, and other corner names pass unchanged} -body {
+    list [dict get [olpadpath::parse fit {-corner typ}] -corner] [dict get [olpadpath::parse sweep {-corner {typ slow fast sf}}] -corner] \
+        [dict get [olpadpath::parse derate {-corner tt}] -corner] [dict get [olpadpath::parse padtable {-corner ss}] -corner] \
+        [dict get [olpadpath::parse paths {-corner typ_1p20V_25C}] -corner] [dict get [olpadpath::parse correlate {-corner signoff}] -corner] \
+        [dict get [olpadpath::parse fit {-corner all}] -corner]
+} -result {tt {tt ss ff sf} typ slow typ_1p20V_25C signoff all}
+
+test cli-3.7 {fit -corner typ looks for the tt tables} -body {
+    olpadpath::main [list fit -corner typ -tables [scratch cli-typ-tables] -out [scratch cli-typ-fits]]
+} -returnCodes error -match glob -result {fit: no device table in */cli-typ-tables/tt; run sweep first}
+
+test cli-3.8 {a command run outside the kit's root says so and names the root; help still answers there} -body {
+    set dir [scratch cli-elsewhere]
+    set code [catch {exec sh -c {cd "$1" && tclsh "$2" derate -vdd 1.4 -temp 60} sh $dir $entry} message]
+    list $code [string match "olpadpath: the working folder $dir is not the root of the kit, $topDir;*" $message] \
+        [regexp {usage: olpadpath derate} [exec sh -c {cd "$1" && tclsh "$2" derate -help} sh $dir $entry]]
+} -result {1 1 1}
+
+test cli-3.9 {every report folder defaults to build/reports, so an ordinary run writes nothing committed} -body {
+    lsort -unique [concat {*}[lmap command [dict keys $olpadpath::commands] {
+        set line [option_line $command -report]
+        expr {$line eq "" ? [continue] : [regexp -inline {\(default: [^)]*\)} $line]}
+    }]]
+} -result {{(default: build/reports)}}
+
 cleanupTests

@@ -147,6 +147,16 @@ test libcheck-5.2 {a design that Yosys cannot read fails the check} -body {
     set dir [scratch libcheck-5.2]
     olpadpath::libcheck::map [file join $topDir liberty olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib] \
         [write_text [file join $dir broken.v] "module libmap (input a, output y);\n  assign y = ;\nendmodule\n"] libmap $dir
-} -returnCodes error -match glob -result {libcheck: yosys failed on *}
+} -returnCodes error -match glob -result {libcheck: yosys failed on *map.ys: *syntax error* (log *map.log)}
+
+test libcheck-5.3 {a library without a flip-flop fails with Yosys's own reason, and says that it holds none} -body {
+    set dir [scratch libcheck-5.3]
+    set text [read_text [file join $topDir liberty olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib]]
+    set first [string first "  cell (sg13g2_dfrbp_1)" $text]
+    set next [string first "\n  cell (" $text [expr {$first + 1}]]
+    set end [expr {$next < 0 ? [string last "\n\}" $text] : $next}]
+    set lib [write_text [file join $dir noflop.lib] [string replace $text $first $end]]
+    list [olpadpath::libcheck::flop_cells $lib] [catch {olpadpath::libcheck::map $lib [file join $casesDir libmap.v] libmap $dir} message] $message
+} -match glob -result {{} 1 {libcheck: yosys failed on *map.ys: FF * cannot be legalized: dffs with async set or reset are not supported; noflop.lib holds no flip-flop (no ff group) for dfflibmap (log *map.log)}}
 
 cleanupTests

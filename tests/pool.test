@@ -184,6 +184,121 @@ test pool-3.5 {a deck including a missing file fails before any run} -body {
     olpadpath::pool::run [list [dict create name missing dir [file join $dir run] outputs {}]] -workers 1 -quiet 1 -cache [file join $dir cache]
 } -returnCodes error -match glob -result {pool: included file *none.inc does not exist}
 
+# -done commands: one that notes each job's name, one that fails on every job
+proc ::collect {job} {
+    lappend ::delivered [dict get $job name]
+}
+
+proc ::refuse {job} {
+    error "reader: [dict get $job name] is garbled"
+}
+
+# refuses a job from the cache, as a reader refuses a cut table, and takes a fresh one
+proc ::refuse_cached {job} {
+    lappend ::delivered [dict get $job name]
+    if {[dict exists $job cached]} {
+        error "reader: [dict get $job name] came from the cache"
+    }
+}
+
+# A step into an RC load, whose delay between 50 percent points is a .measure of the deck
+set stepDeck {* step
+v1 1 0 pwl 0 0 1n 1
+r1 1 2 1k
+c1 2 0 1p
+.measure tran rc trig v(1) val=0.5 rise=1 targ v(2) val=0.5 rise=1
+.tran 1p 5n
+.end
+}
+
+proc step_job {dir} {
+    set spiceinit [file join $dir empty.spiceinit]
+    close [open $spiceinit w]
+    olpadpath::pool::prepare [file join $dir run] $::stepDeck $spiceinit
+    return [dict create name step dir [file join $dir run] outputs {}]
+}
+
+proc step_delay {job} {
+    regexp -line {^rc\s*=\s*(\S+)} [read_text [file join [dict get $job dir] ngspice.log]] -> value
+    return $value
+}
+
+# The cached log of the only entry, cut just before a pattern or just after it
+proc cut_cached_log {cache pattern after} {
+    set log [file join [lindex [glob -directory $cache *] 0] ngspice.log]
+    set text [read_text $log]
+    set at [string first $pattern $text]
+    if {$at < 0} {
+        error "the cached log holds no '$pattern'"
+    }
+    write_text $log [string range $text 0 [expr {$after ? $at + [string length $pattern] - 1 : $at - 1}]]
+}
+
+test pool-3.6 {a cached log cut before its measures is dropped and run again, with one line that says so} -body {
+    set dir [scratch pool-cache-cut]
+    set cache [file join $dir cache]
+    olpadpath::pool::run [list [step_job $dir]] -workers 1 -quiet 1 -cache $cache
+    cut_cached_log $cache "Measurements" 0
+    set job [step_job $dir]
+    olpadpath::pool::run [list $job] -workers 1 -quiet 1 -cache $cache
+    list [step_delay $job] [olpadpath::pool::log_complete [file join [lindex [glob -directory $cache *] 0] ngspice.log]]
+} -errorOutput {ngspice: cache entry * of step is damaged (the log ends before ngspice finished); it was dropped and the run starts again
+} -match glob -result {7.344721e-10 1}
+
+test pool-3.7 {a cached log cut inside a number is not read as that number} -body {
+    # 7.344721e-1 parses as 0.73 s, which the reader alone would take
+    set dir [scratch pool-cache-number]
+    set cache [file join $dir cache]
+    olpadpath::pool::run [list [step_job $dir]] -workers 1 -quiet 1 -cache $cache
+    cut_cached_log $cache "7.344721e-1" 1
+    set job [step_job $dir]
+    olpadpath::pool::run [list $job] -workers 1 -quiet 1 -cache $cache
+    step_delay $job
+} -errorOutput {ngspice: cache entry * of step is damaged (the log ends before ngspice finished); it was dropped and the run starts again
+} -match glob -result 7.344721e-10
+
+test pool-3.8 {a cached entry that -done refuses is dropped and run again; the fresh run's refusal stops the call} -body {
+    set dir [scratch pool-cache-reader-refuses]
+    set cache [file join $dir cache]
+    olpadpath::pool::run [list [step_job $dir]] -workers 1 -quiet 1 -cache $cache
+    set ::delivered {}
+    olpadpath::pool::run [list [step_job $dir]] -workers 1 -quiet 1 -cache $cache -done ::refuse_cached
+    set first $::delivered
+    set ::delivered {}
+    set code [catch {olpadpath::pool::run [list [step_job $dir]] -workers 1 -quiet 1 -cache $cache -done ::refuse} message]
+    list $first $code $message
+} -errorOutput {ngspice: cache entry * of step is damaged (reader: step came from the cache); it was dropped and the run starts again
+ngspice: cache entry * of step is damaged (reader: step is garbled); it was dropped and the run starts again
+} -match glob -result {{step step} 1 {reader: step is garbled}}
+
+# Faults of a finished run folder from a deck and a log written here
+proc faults_of {name deck log} {
+    set dir [scratch pool-faults-$name]
+    write_text [file join $dir deck.sp] $deck
+    if {$log ne ""} {
+        write_text [file join $dir ngspice.log] $log
+    }
+    return [olpadpath::pool::run_faults [dict create name $name dir $dir outputs {}]]
+}
+
+test pool-3.9 {a run is whole when its log ends as a batch or .control run ends and every measure reads as a number} -body {
+    set batchEnd "\nTotal analysis time (seconds) = 0.04\n\nTotal elapsed time (seconds) = 0.053 \n\nTotal DRAM available = 24103.859 MB.\n"
+    set controlDeck "* op\nv1 1 0 1\n.control\nop\nlet id = i(v1)\nprint id\n.endc\n.end\n"
+    list [faults_of batch $::stepDeck "Measurements for Transient Analysis\n\nrc                  =  7.344721e-10 targ=  1.234472e-09 trig=  5.000000e-10\n$batchEnd"] \
+        [faults_of control $controlDeck "id = -1.000000e-03\n\nNote: Simulation executed from .control section \n"] \
+        [faults_of cut $::stepDeck "Measurements for Transient Analysis\n\nrc                  =  7.344721e-1"] \
+        [faults_of failed $::stepDeck "rc                  =  failed\n$batchEnd"] \
+        [faults_of absent $::stepDeck "Measurements for Transient Analysis\n$batchEnd"] \
+        [faults_of control-cut $controlDeck "id = -1.000000e-03\n"] \
+        [faults_of nolog $::stepDeck ""]
+} -result {{} {} {{the log ends before ngspice finished}} {{measure rc is 'failed', not a number}} {{measure rc is missing}} {{the log ends before ngspice finished}} {{no log}}}
+
+test pool-3.10 {the measures of a deck: .measure and meas lines and printed scalars, not printed vectors} -body {
+    set dir [scratch pool-measures]
+    write_text [file join $dir deck.sp] "* m\n.measure tran Delay_1 trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1\n.meas tran slew_1 when v(b)=0.5\n* meas tran p9_comment find v(a) at=1n\n.control\nmeas tran p1_d1 find v(a) at=1n\nprint p1_q\nprint v(2)\nprint idsat\n.endc\n.end\n"
+    olpadpath::pool::deck_measures [file join $dir deck.sp]
+} -result {delay_1 idsat p1_d1 p1_q slew_1}
+
 # OUTPUT AS EACH RUN FINISHES
 
 # A transient of about 1 s, against the divider's operating point of a few ms
@@ -195,15 +310,6 @@ c1 2 0 1p
 tran 1p 150n
 .endc
 .end
-}
-
-# -done commands: one that notes each job's name, one that fails on every job
-proc ::collect {job} {
-    lappend ::delivered [dict get $job name]
-}
-
-proc ::refuse {job} {
-    error "reader: [dict get $job name] is garbled"
 }
 
 test pool-4.1 {-done gets every job once, fresh and from the cache} -body {
@@ -240,5 +346,59 @@ test pool-4.3 {a run that finishes is replaced while an earlier, longer run goes
     set ::delivered
 } -result {fast-a fast-b fast-c slow}
 
-unset dividerDeck slowDeck
+# A STOPPED COMMAND
+
+# A stand-in for ngspice that notes its process id in the run folder and waits
+proc waiting_ngspice {dir} {
+    file mkdir $dir
+    set path [file join $dir ngspice]
+    write_text $path "#!/bin/sh\necho \$\$ >> started\nexec sleep 600\n"
+    file attributes $path -permissions 0755
+    return $dir
+}
+
+# Process ids that the stand-in noted under a folder, once as many as wanted have started
+proc started_runs {dir wanted} {
+    for {set poll 0} {$poll < 400} {incr poll} {
+        set ids [concat {*}[lmap file [glob -nocomplain -directory $dir */*/started] {read_text $file}]]
+        if {[llength $ids] >= $wanted} {
+            return $ids
+        }
+        after 50
+    }
+    error "fewer than $wanted runs started under $dir"
+}
+
+# A process that is still running: one that has ended but waits to be reaped is not
+proc running {id} {
+    if {[catch {open /proc/$id/stat r} channel]} {
+        return 0
+    }
+    set stat [read $channel]
+    close $channel
+    return [expr {[lindex [string range $stat [string last ")" $stat]+1 end] 0] ne "Z"}]
+}
+
+foreach {number signal status} {5.1 TERM 143 5.2 INT 130} {
+    test pool-$number "SIG$signal ends the runs under way, and the command exits with $status" -body {
+        set dir [scratch pool-signal-$signal]
+        set fake [waiting_ngspice [file join $dir bin]]
+        set command [open |[list env PATH=$fake:$::env(PATH) tclsh [file join $topDir bin olpadpath] drive -dir [file join $dir runs] -workers 2 2>@1] r]
+        set ids [started_runs [file join $dir runs] 2]
+        exec kill -$signal [pid $command]
+        set output [read $command]
+        set code [catch {close $command} message options]
+        # a signal is taken at once, but the process may still be exiting
+        for {set poll 0} {$poll < 100} {incr poll} {
+            set alive [lmap id $ids {expr {[running $id] ? $id : [continue]}}]
+            if {[llength $alive] == 0} {
+                break
+            }
+            after 20
+        }
+        list [llength $ids] [lindex [dict get $options -errorcode] end] [string trim $output] $alive
+    } -result [list 2 $status "drive: stopped by SIG$signal; the 2 runs under way were ended, and 0 of 4 runs had finished" {}]
+}
+
+unset dividerDeck slowDeck stepDeck
 cleanupTests

@@ -8,6 +8,10 @@ namespace eval olpadpath::charlib {
     # The time an output is given after an input ramp ends: fixed part and multiple of the estimated
     # transition (an exponential settles within 2 percent 2.3 transitions after its 50 percent point)
     variable window {fixed 0.2e-9 transitions 4}
+    # Least and largest -max_transition in ns. Every transition index runs from the fastest output
+    # transition of the cells (about 10 ps at typ_1p20V_25C) up to max_transition, and the floor
+    # keeps that span near a decade.
+    variable max_transition_range {0.1 10}
 }
 
 # CORNERS
@@ -1095,6 +1099,7 @@ proc olpadpath::charlib::characterise {setting} {
         error "liberty: no cell has a measured output transition:\n[join [lmap {c r} $failed {string cat "  $c: " $r}] \n]"
     }
     set smin [round4 [tcl::mathfunc::min {*}$fastest]]
+    check_transition_span $setting $smin
     dict for {cell delay} [flop_delays $jobs $memo $fast $lmin $failed] {
         dict set setting intrinsic $cell $delay
     }
@@ -1175,6 +1180,18 @@ proc olpadpath::charlib::characterise {setting} {
     # Constraints and pulse widths of the flip-flops
     lassign [constraints $setting $figures $failed memo] figures failed
     return [dict create cells $figures failed $failed lmin $lmin smin $smin memo $memo setting $setting]
+}
+
+# Every transition index runs from the fastest output transition up to max_transition. The floor
+# of -max_transition keeps this about a decade wide at typ_1p20V_25C (10 ps fastest), but a slow
+# corner can still bring the fastest transition up to max_transition.
+proc olpadpath::charlib::check_transition_span {setting smin} {
+    set tmax [dict get $setting max_transition]
+    if {$tmax > $smin} {
+        return
+    }
+    error [format "liberty: -max_transition %.4g ps is not above the fastest output transition of the cells, %.4g ps at %s, where every transition index starts; give -max_transition of at least %.4g ns, ten times that transition, so that the index spans a decade" \
+        [expr {$tmax * 1e12}] [expr {$smin * 1e12}] [dict get $setting corner name] [expr {10 * $smin * 1e9}]]
 }
 
 proc olpadpath::charlib::range {count} {
@@ -1811,44 +1828,65 @@ proc olpadpath::charlib::facts_library {kit process} {
 }
 
 proc olpadpath::charlib::run {options} {
+    variable max_transition_range
     set start [clock milliseconds]
     set kit [olpadpath::kit::resolve [dict get $options -kit]]
     if {[dict get $options -corner] eq ""} {
         error "liberty: -corner is required (a shipped corner such as typ_1p20V_25C, or an unseen one such as u_1p40V_60C)"
     }
     set corner [corner $kit [dict get $options -corner]]
+
+    # Options, before any run
     set tmax [dict get $options -max_transition]
-    if {![olpadpath::is_number $tmax] || $tmax <= 0 || $tmax > 10} {
-        error "liberty: -max_transition '$tmax' is not a time in ns above 0 and at most 10"
+    lassign $max_transition_range least most
+    if {![olpadpath::is_number $tmax] || $tmax < $least || $tmax > $most} {
+        error "liberty: -max_transition is '$tmax', but it must be a time in ns from $least to $most, because every transition index runs from the fastest output transition of the cells (about 10 ps at typ_1p20V_25C) up to it, and the floor keeps that span near a decade"
     }
     set cells [dict get $options -cells]
     if {[llength $cells] == 0} {
         error "liberty: -cells names no cell"
     }
+    foreach cell $cells {
+        if {[llength [lsearch -all -exact $cells $cell]] > 1} {
+            error "liberty: cell $cell is named twice in -cells"
+        }
+    }
+    set perDeck [dict get $options -per_deck]
+    if {![string is integer -strict $perDeck] || $perDeck < 1} {
+        error "liberty: -per_deck must be a whole number of at least 1"
+    }
+    set out [dict get $options -out]
+    set libPath [file join $out "olpadpath_sg13g2_stdcell_[dict get $corner name].lib"]
+    set reportPath [file join [dict get $options -report] "liberty_[dict get $corner name].txt"]
+
+    # Cells of the corner's existing file
+    set held {}
+    if {[file exists $libPath]} {
+        set held [held_cells $libPath]
+        set absent [lmap cell $held {expr {$cell in $cells ? [continue] : $cell}}]
+        if {[llength $absent] > 0} {
+            error "liberty: $libPath holds [join $absent {, }], which -cells leaves out, and a corner's file is written whole from one run whose grids start at the least pin capacitance of its cells, so name every cell the file holds in -cells or give another -out"
+        }
+    }
+
     set source [facts_library $kit [dict get $corner process]]
     set facts {}
     foreach cell $cells {
-        if {[dict exists $facts $cell]} {
-            error "liberty: cell $cell is named twice in -cells"
-        }
         dict set facts $cell [olpadpath::cellfacts::read $kit $cell $source]
     }
     set pendingRows [olpadpath::pending::check [dict get $options -pending]]
-    set out [dict get $options -out]
     set work [file normalize [file join $out runs [dict get $corner name]]]
     set setting [dict create kit $kit corner $corner vdd [dict get $corner vdd] \
         models [olpadpath::kit::corner_lines $kit [dict get $corner process]] netlist [dict get $kit netlists stdcell] \
         spiceinit [dict get $kit spiceinit] work $work cache [file normalize [dict get $options -cache]] \
-        workers [dict get $options -workers] per_deck [dict get $options -per_deck] quiet 0 facts $facts \
+        workers [dict get $options -workers] per_deck $perDeck quiet 0 facts $facts \
         max_transition [expr {$tmax * 1e-9}]]
-    if {![string is integer -strict [dict get $setting per_deck]] || [dict get $setting per_deck] < 1} {
-        error "liberty: -per_deck must be a whole number of at least 1"
-    }
     puts "liberty: [llength $cells] cells at [dict get $corner name] (process [dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C), facts from [file tail $source]"
     set note [olpadpath::extrapolation_note [list [dict get $corner temp]]]
     if {$note ne ""} {
         puts "liberty: $note"
     }
+
     set result [characterise $setting]
     # the setting gains each cell's leakage and the axes' ends while characterising
     set setting [dict get $result setting]
@@ -1857,30 +1895,22 @@ proc olpadpath::charlib::run {options} {
     set kept [dict filter [dict get $result cells] script {cell info} {expr {$cell ni [dict keys $failed]}}]
     dict set result cells $kept
 
-    file mkdir $out
+    # Texts of the run
     set command "bin/olpadpath liberty -corner [dict get $corner name] -cells {$cells} -max_transition $tmax"
-    set libPath [file join $out "olpadpath_sg13g2_stdcell_[dict get $corner name].lib"]
-    set written {}
+    set libText ""
     if {[dict size $kept] > 0} {
-        set channel [open $libPath w]
-        puts -nonewline $channel [olpadpath::libwrite::text $setting $result $memo $command]
-        close $channel
-        lappend written $libPath
-    } else {
-        file delete $libPath
+        set libText [olpadpath::libwrite::text $setting $result $memo $command]
     }
-    set reportPath [file join [dict get $options -report] "liberty_[dict get $corner name].txt"]
-    file mkdir [file dirname $reportPath]
-    set channel [open $reportPath w]
-    puts $channel [join [report_lines $setting $result $command] \n]
-    close $channel
-    lappend written $reportPath
+    set reportText [join [report_lines $setting $result $command] \n]\n
+    dict for {cell reason} $failed {
+        puts "liberty: $cell left out of [file tail $libPath]: $reason"
+    }
+    set written [write_outputs $held [dict keys $kept] $failed $libPath $libText $reportPath $reportText]
 
     # a cell left out must stand on the pending list
     set keys [lmap row $pendingRows {lindex $row 0}]
     set missing {}
-    dict for {cell reason} $failed {
-        puts "liberty: $cell left out of [file tail $libPath]: $reason"
+    foreach cell [dict keys $failed] {
         set key "[dict get $options -name]:liberty:$cell/[dict get $corner name]/present"
         if {$key ni $keys} {
             lappend missing $key
@@ -1891,6 +1921,80 @@ proc olpadpath::charlib::run {options} {
         error "liberty: [llength $missing] cells were left out and are not on [dict get $options -pending]: [join $missing {, }]"
     }
     return $libPath
+}
+
+# Cells of an existing Liberty file, by its cell (NAME) lines
+proc olpadpath::charlib::held_cells {path} {
+    if {![file isfile $path]} {
+        error "liberty: $path exists but is not a file, so it cannot be read for the cells it holds; move it aside or give another -out"
+    }
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        error "liberty: $path cannot be read for the cells it holds ($message); restore it, move it aside or give another -out"
+    }
+    set cells [lmap {whole name} [regexp -all -inline -line {^\s*cell\s*\(\s*"?([^\s()"]+)"?\s*\)} $text] {set name}]
+    if {[llength $cells] == 0} {
+        error "liberty: $path holds no cell (no 'cell (NAME)' line), so it is not taken as the corner's file; move it aside or give another -out"
+    }
+    return $cells
+}
+
+# Write the corner's Liberty file and report of a run. The file is replaced only when the run kept
+# every cell the old file held (held is empty when there was none). Otherwise the old file and
+# report stay, the run's texts go beside them with .failed appended, and the command fails.
+proc olpadpath::charlib::write_outputs {held kept failed libPath libText reportPath reportText} {
+    set lost [lmap cell $held {expr {$cell in $kept ? [continue] : $cell}}]
+    file mkdir [file dirname $libPath] [file dirname $reportPath]
+
+    # Old file kept
+    if {[llength $lost] > 0} {
+        # the suffix keeps these texts out of every *.lib glob, and a stale one of an earlier run goes first
+        file delete $libPath.failed $reportPath.failed
+        set saved {}
+        if {[llength $kept] > 0} {
+            write_whole $libPath.failed $libText
+            lappend saved $libPath.failed
+        }
+        write_whole $reportPath.failed $reportText
+        lappend saved $reportPath.failed
+        set names [dict keys $failed]
+        foreach cell $lost {
+            if {$cell ni $names} {
+                lappend names $cell
+            }
+        }
+        error "liberty: [join $names {, }] failed in this run, so $libPath is left as it was; the run's output went to [join $saved { and }], and the report gives each reason under 'left out'"
+    }
+
+    # File replaced
+    set written {}
+    if {[llength $kept] > 0} {
+        write_whole $libPath $libText
+        lappend written $libPath
+    }
+    write_whole $reportPath $reportText
+    lappend written $reportPath
+    file delete $libPath.failed $reportPath.failed
+    return $written
+}
+
+# Write a file under a temporary name in its own folder and rename it into place, so that an
+# interrupted write leaves the last whole file
+proc olpadpath::charlib::write_whole {path text} {
+    set temporary $path.[pid].part
+    if {[catch {
+        set channel [open $temporary w]
+        puts -nonewline $channel $text
+        close $channel
+    } message options]} {
+        catch {close $channel}
+        file delete $temporary
+        return -options $options $message
+    }
+    file rename -force $temporary $path
 }
 
 # Report of a characterisation: the axes' ends, each cell's grid and worst error between points,

@@ -83,10 +83,30 @@ proc olpadpath::libcheck::map {lib design top dir} {
         "stat -liberty [file normalize $lib]" "write_json [file normalize $json]"] \n]
     close $channel
     set log [file join $dir map.log]
-    if {[catch {exec yosys -q -l $log -s $script >& [file join $dir yosys.out]} message]} {
-        error "libcheck: yosys failed on $script (log $log): $message"
+    set out [file join $dir yosys.out]
+    if {[catch {exec yosys -q -l $log -s $script >& $out} message]} {
+        set reason [yosys_reason [list $out $log] $message]
+        if {[llength $flops] == 0} {
+            append reason "; [file tail $lib] holds no flip-flop (no ff group) for dfflibmap"
+        }
+        error "libcheck: yosys failed on $script: $reason (log $log)"
     }
     return [map_figures [json_cells $json $top] $ours $flops]
+}
+
+# Yosys's own reason for a failed run, its first ERROR line with the place it names, else what the
+# exit gave
+proc olpadpath::libcheck::yosys_reason {files fallback} {
+    foreach file $files {
+        if {[file readable $file]} {
+            foreach line [split [read_text $file] \n] {
+                if {[regexp {^(.*?)ERROR: (.*)$} $line -> place reason]} {
+                    return $place$reason
+                }
+            }
+        }
+    }
+    return $fallback
 }
 
 # Cells of a Liberty file that hold an ff group

@@ -26,7 +26,7 @@ namespace eval olpadpath {
                 -form cubic "form of f(X): quadratic, cubic, quartic, logquadratic, logcubic"
                 -tables build/devices "folder of the device tables"
                 -out fits "folder of the fits"
-                -report reports "folder of the fit report"
+                -report build/reports "folder of the fit report"
                 -pending signoff/pending "the pending list; a device and process listed there as a miss is written under -listed"
                 -listed build/fits_listed "folder of the fits of listed misses, kept out of -out"
             }
@@ -64,7 +64,7 @@ namespace eval olpadpath {
                 -corner typ "shipped corners: a process, one corner name, or signoff for SIGNOFF_CORNER"
                 -paths build/paths "folder of the path runs"
                 -sdc "" "constraints of the slice, for the port loads (default: slice.sdc, the copy that paths keeps in the corner's folder)"
-                -report reports "folder of the correlation report"
+                -report build/reports "folder of the correlation report"
                 -cache build/cache "folder of the ngspice result cache"
                 -leave_out "" "path runs (NAME_EDGE) kept out of the figures and of k, each listed on the pending list as paths:NAME/EDGE"
                 -pending signoff/pending "the pending list, which must hold every run left out"
@@ -82,7 +82,7 @@ namespace eval olpadpath {
                 -paths build/paths "folder of the path runs"
                 -sdc "" "constraints of the slice, for the port loads (default: slice.sdc, the copy that paths keeps in the corner's folder)"
                 -cache build/cache "folder of the ngspice result cache"
-                -report reports "folder of the direct report, direct_PROCESS_VDDV_TEMPC.txt"
+                -report build/reports "folder of the direct report, direct_PROCESS_VDDV_TEMPC.txt"
                 -workers "" "parallel ngspice runs (default: number of cores)"
             }
         }
@@ -103,7 +103,7 @@ namespace eval olpadpath {
                 -leave_out "in_fall io30_in_fall" "path runs (NAME_EDGE) left out, each listed on the pending list as paths:NAME/EDGE"
                 -pending signoff/pending "the pending list"
                 -out "" "the derate SDC (default: build/derate/derate_PROCESS_VDD_TEMP.sdc)"
-                -report reports "folder of the derate report"
+                -report build/reports "folder of the derate report"
                 -compare none "direct: also run the same decks in ngspice at the target and print the errors"
                 -cache build/cache "folder of the ngspice result cache"
                 -workers "" "parallel ngspice runs (default: number of cores)"
@@ -142,9 +142,9 @@ namespace eval olpadpath {
                 -kit ihp-sg13g2 "kit name"
                 -corner "" "signoff corner: a shipped one (typ_1p20V_25C) or an unseen one (u_1p40V_60C, u_ss_1p25V_0C)"
                 -cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_buf_8 sg13g2_dfrbp_1} "stdcells to characterise"
-                -max_transition 1.0 "the library's max_transition in ns, the top of every transition index; each output's max_capacitance is the load that reaches it"
+                -max_transition 1.0 "the library's max_transition in ns, from 0.1 to 10, the top of every transition index, which starts at the fastest output transition of the cells (about 10 ps at typ_1p20V_25C); each output's max_capacitance is the load that reaches it"
                 -out build/liberty "folder of the Liberty file, olpadpath_sg13g2_stdcell_CORNER.lib, and of its runs"
-                -report reports "folder of the report, liberty_CORNER.txt"
+                -report build/reports "folder of the report, liberty_CORNER.txt"
                 -name olpadpath_stdcell "signoff configuration name of the pending rows of cells left out (NAME:liberty:CELL/CORNER/present)"
                 -pending signoff/pending "the pending list, which must hold every cell left out"
                 -per_deck 24 "most points per ngspice run; a round of fewer points is spread over every worker"
@@ -169,7 +169,7 @@ namespace eval olpadpath {
                 -padtable build/padtable "folder of the pad stage delay tables, for the derated stages"
                 -pending signoff/pending "the pending list"
                 -out build/libcheck "folder of the check's scripts and logs"
-                -report reports "folder of the stage report, liberty_stages_CORNER.txt"
+                -report build/reports "folder of the stage report, liberty_stages_CORNER.txt"
                 -cache build/cache "folder of the ngspice result cache"
                 -workers "" "parallel ngspice runs (default: number of cores)"
             }
@@ -183,9 +183,36 @@ namespace eval olpadpath {
             }
         }
     }
+
+    # Process spellings each command takes in the other spelling
+    variable spellings {
+        sweep {typ tt slow ss fast ff}
+        fit {typ tt slow ss fast ff}
+        playback {typ tt slow ss fast ff}
+        paths {tt typ ss slow ff fast}
+        correlate {tt typ ss slow ff fast}
+        direct {tt typ ss slow ff fast}
+        derate {tt typ ss slow ff fast}
+        padtable {tt typ ss slow ff fast}
+    }
+
+    # Options that name what a command writes
+    variable written {
+        sweep {-out folder -cache folder -benchmark file}
+        fit {-out folder -report folder -listed folder}
+        playback {-dir folder}
+        paths {-out folder}
+        correlate {-report folder -cache folder}
+        direct {-report folder -cache folder}
+        derate {-out file -report folder -cache folder}
+        padtable {-out folder -cache folder}
+        drive {-dir folder}
+        liberty {-out folder -report folder -cache folder}
+        libcheck {-out folder -report folder -cache folder}
+        pending {}
+    }
 }
 
-# A finite number; Tcl also takes nan and inf as doubles
 # A finite number: Tcl reads nan, inf and a value past the double range (1e400) as doubles, and
 # refuses each of them in arithmetic
 proc olpadpath::is_number {value} {
@@ -255,16 +282,21 @@ proc olpadpath::shown_default {command name default} {
     return [expr {$default eq "" ? "none" : $default}]
 }
 
-# Option pairs over their defaults; an odd count or an unknown name fails
+# Option pairs over their defaults; an odd count, an unknown name or a name given twice fails
 proc olpadpath::options {label defaults arguments {help ""}} {
     if {[llength $arguments] % 2 != 0} {
         error "$label: options come in pairs, got '$arguments'$help"
     }
     set options $defaults
+    set given {}
     foreach {name value} $arguments {
         if {![dict exists $options $name]} {
             error "$label: unknown option '$name' (options: [join [dict keys $defaults] {, }])$help"
         }
+        if {[dict exists $given $name]} {
+            error "$label: option $name is given twice ('[dict get $given $name]' and '$value'); give it once"
+        }
+        dict set given $name $value
         dict set options $name $value
     }
     return $options
@@ -276,11 +308,78 @@ proc olpadpath::parse {command arguments} {
     foreach {name default text} [dict get $commands $command options] {
         dict set defaults $name $default
     }
-    set options [olpadpath::options "olpadpath $command" $defaults $arguments "\n[usage $command]"]
-    if {[dict exists $options -workers] && [dict get $options -workers] eq ""} {
-        dict set options -workers [olpadpath::pool::cores]
+    set label "olpadpath $command"
+    set options [olpadpath::options $label $defaults $arguments "\n[usage $command]"]
+    if {[dict exists $options -workers]} {
+        set workers [dict get $options -workers]
+        if {$workers eq ""} {
+            dict set options -workers [olpadpath::pool::cores]
+        } elseif {![string is integer -strict $workers] || $workers < 1} {
+            error "$label: -workers must be a whole number of at least 1, not '$workers'"
+        }
     }
+    if {[dict exists $options -corner]} {
+        dict set options -corner [process_spelling $command [dict get $options -corner]]
+    }
+    check_writable $label $command $options
     return $options
+}
+
+# Process names as each command takes them: the device steps name the model sections (tt, ss,
+# ff, sf, fs), the path steps the kit's Liberty corners (typ, slow, fast). Either spelling is taken.
+proc olpadpath::process_spelling {command value} {
+    variable spellings
+    if {![dict exists $spellings $command]} {
+        return $value
+    }
+    set map [dict get $spellings $command]
+    return [lmap word $value {expr {[dict exists $map $word] ? [dict get $map $word] : $word}}]
+}
+
+# Folders and files that a command writes must be writable before any run: the path itself where
+# it exists, else the nearest folder above it that does
+proc olpadpath::check_writable {label command options} {
+    variable written
+    foreach {name kind} [dict get $written $command] {
+        set path [dict get $options $name]
+        if {$path eq ""} {
+            continue
+        }
+        set probe [file normalize $path]
+        if {[file exists $probe]} {
+            if {$kind eq "folder" && ![file isdirectory $probe]} {
+                error "$label: $name $path is a file, not a folder"
+            }
+            if {$kind eq "file" && [file isdirectory $probe]} {
+                error "$label: $name $path is a folder, not a file"
+            }
+            if {![file writable $probe]} {
+                error "$label: $name $path cannot be written"
+            }
+            continue
+        }
+        set parent [file dirname $probe]
+        while {![file exists $parent]} {
+            set parent [file dirname $parent]
+        }
+        if {![file isdirectory $parent]} {
+            error "$label: $name $path cannot be made, because $parent is a file, not a folder"
+        }
+        if {![file writable $parent]} {
+            error "$label: $name $path cannot be made, because $parent cannot be written"
+        }
+    }
+}
+
+# The working folder must be the kit's root, because every default names a file or folder relative
+# to it (build/, fits/, signoff/pending, tests/cases/)
+proc olpadpath::check_root {} {
+    variable home
+    set here [pwd]
+    if {[catch {file stat $here heres; file stat $home homes}] ||
+            $heres(dev) != $homes(dev) || $heres(ino) != $homes(ino)} {
+        error "olpadpath: the working folder $here is not the root of the kit, $home; every default path is relative to that root, so change to it first (cd $home)"
+    }
 }
 
 proc olpadpath::main {arguments} {
@@ -298,6 +397,7 @@ proc olpadpath::main {arguments} {
         puts [usage $command]
         return
     }
+    check_root
     set options [parse $command $rest]
     switch -- $command {
         sweep {return [olpadpath::sweep::run $options]}

@@ -1,5 +1,6 @@
 namespace eval olpadpath::pool {
     variable state
+    variable guard ""
     variable digests
     variable closures
     variable version ""
@@ -57,6 +58,71 @@ proc olpadpath::pool::log_faults {log} {
     return $faults
 }
 
+# A batch run ends with ngspice's time summary, or, where a .control section ran the analyses,
+# with the note that says so; a log without either was cut before ngspice finished
+proc olpadpath::pool::log_complete {log} {
+    if {![file readable $log]} {
+        return 0
+    }
+    set channel [open $log r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[regexp {^\s*Note: Simulation executed from \.control section} [lindex $lines end]]} {
+        return 1
+    }
+    return [expr {[lsearch -regexp $lines {^\s*Total elapsed time}] >= 0}]
+}
+
+# Names of the measures and printed scalars of a deck, in lower case as ngspice prints them
+proc olpadpath::pool::deck_measures {deck} {
+    set channel [open $deck r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach {whole name} [regexp -all -inline -nocase -line {^[ \t]*\.?meas(?:ure)?[ \t]+\w+[ \t]+(\w+)} $text] {
+        lappend names [string tolower $name]
+    }
+    foreach {whole name} [regexp -all -inline -nocase -line {^[ \t]*print[ \t]+(\w+)[ \t]*$} $text] {
+        lappend names [string tolower $name]
+    }
+    return [lsort -unique $names]
+}
+
+# What voids a finished run, fresh or from the cache: a fault line of the log, a log that was cut,
+# a measure of the deck that is missing or is no number, or a declared output that is missing
+proc olpadpath::pool::run_faults {job} {
+    set dir [dict get $job dir]
+    set log [file join $dir ngspice.log]
+    set faults [log_faults $log]
+    if {[llength $faults] > 0 && [lindex $faults 0] eq "no log"} {
+        return $faults
+    }
+    if {![log_complete $log]} {
+        lappend faults "the log ends before ngspice finished"
+    }
+    set channel [open $log r]
+    set text [string tolower [read $channel]]
+    close $channel
+    foreach name [deck_measures [file join $dir deck.sp]] {
+        set values [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" $text]
+        if {[llength $values] == 0} {
+            lappend faults "measure $name is missing"
+        }
+        foreach {whole value} $values {
+            if {![olpadpath::is_number $value]} {
+                lappend faults "measure $name is '$value', not a number"
+                break
+            }
+        }
+    }
+    foreach output [dict get $job outputs] {
+        if {![file exists [file join $dir $output]]} {
+            lappend faults "no output $output"
+        }
+    }
+    return $faults
+}
+
 # Run ngspice on every job; a job is a dict with name, dir and outputs (files the run must leave).
 # Workers and attempts are counts; there is no wall-clock limit.
 #
@@ -65,6 +131,12 @@ proc olpadpath::pool::log_faults {log} {
 # the -done command, which is called with every job whose output is ready (fresh or from the
 # cache), wait until no run needs starting. The first error of a cache key, a store or the -done
 # command stops the queue, and is raised as it is once the runs under way have finished.
+#
+# A cache entry is checked as a fresh run is, and -done is called on it as on a fresh run; an entry
+# that fails either is dropped and run again, once, with one line that says so.
+#
+# SIGINT, SIGTERM and SIGHUP end every run under way, each by its own process group, and the
+# call then fails with the error code {OLPADPATH STOPPED SIGNAL}.
 proc olpadpath::pool::run {jobs args} {
     variable state
     set options [dict merge [dict create -workers [cores] -label ngspice -attempts 2 -quiet 0 -done ""] $args]
@@ -75,6 +147,11 @@ proc olpadpath::pool::run {jobs args} {
     if {[auto_execok ngspice] eq ""} {
         error "pool: ngspice is not on PATH"
     }
+    foreach tool {setsid kill} {
+        if {[auto_execok $tool] eq ""} {
+            error "pool: $tool is not on PATH"
+        }
+    }
     if {[dict exists $options -cache]} {
         # Digests and include closures live for one call only, because a file rewritten within
         # the same second keeps its modification time.
@@ -84,13 +161,23 @@ proc olpadpath::pool::run {jobs args} {
         array unset closures
     }
     set state [dict create queue $jobs running 0 settling 0 done 0 hits 0 failed {} total [llength $jobs] \
-        attempts {} options $options finished 0 stop "" keyed 0 ahead ""]
-    fill
-    while {![dict get $state finished]} {
-        vwait olpadpath::pool::state
+        attempts {} options $options finished 0 stop "" keyed 0 ahead "" pipes {} signal ""]
+    trap_signals
+    try {
+        fill
+        while {![dict get $state finished]} {
+            vwait olpadpath::pool::state
+        }
+    } finally {
+        release_signals
     }
     if {[dict get $state ahead] ne ""} {
         after cancel [dict get $state ahead]
+    }
+    if {[dict get $state signal] ne ""} {
+        set signal [dict get $state signal]
+        return -code error -errorcode [list OLPADPATH STOPPED $signal] \
+            "[dict get $options -label]: stopped by $signal; the [llength [dict get $state ended]] runs under way were ended, and [dict get $state done] of [llength $jobs] runs had finished"
     }
     set hits [dict get $state hits]
     if {$hits > 0 && ![dict get $options -quiet]} {
@@ -125,10 +212,12 @@ proc olpadpath::pool::fill {} {
             start $job
         } elseif {[catch {cache_fetch [dict get $options -cache] $job} hit]} {
             halt $hit $::errorInfo $::errorCode
+        } elseif {$hit && [llength [set faults [run_faults $job]]] > 0} {
+            drop $job [lindex $faults 0]
         } elseif {$hit} {
             dict incr state done
             dict incr state hits
-            settle_later $job 0
+            settle_later [dict replace $job cached 1] 0
         } else {
             start $job
         }
@@ -209,10 +298,27 @@ proc olpadpath::pool::settle {job store} {
     }
     set command [dict get $options -done]
     if {$command ne "" && [dict get $state stop] eq "" && [catch {uplevel #0 [linsert $command end $job]} message]} {
-        halt $message $::errorInfo $::errorCode
+        if {[dict exists $job cached] && [dict get $state signal] eq ""} {
+            # the reader refused what the cache held: that entry, not the run, is suspect
+            dict incr state done -1
+            dict incr state hits -1
+            drop [dict remove $job cached] [lindex [split $message \n] 0]
+        } else {
+            halt $message $::errorInfo $::errorCode
+        }
     }
     dict incr state settling -1
     check_finished
+}
+
+# A cache entry that a fresh run would fail on is removed and its job run again
+proc olpadpath::pool::drop {job reason} {
+    variable state
+    set options [dict get $state options]
+    set name [dict get $job name]
+    file delete -force [file join [dict get $options -cache] [dict get $job key]]
+    puts stderr "[dict get $options -label]: cache entry [dict get $job key] of $name is damaged ($reason); it was dropped and the run starts again"
+    start $job
 }
 
 proc olpadpath::pool::start {job} {
@@ -225,8 +331,10 @@ proc olpadpath::pool::start {job} {
     # The shell stays until ngspice ends, holding the pipe: with 'exec ngspice >ngspice.log' the
     # pipe closed as the run began, and the close that followed waited for that one run, so no
     # other finished run was seen and replaced until it ended.
-    set command [list sh -c {cd "$1" && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 ngspice -b deck.sp >ngspice.log 2>&1} sh $dir]
+    # Each run leads a process group of its own, so that a stop can end the shell and ngspice together.
+    set command [list setsid sh -c {cd "$1" && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 ngspice -b deck.sp >ngspice.log 2>&1} sh $dir]
     set pipe [open |$command r]
+    dict set state pipes $pipe [pid $pipe]
     dict incr state running
     dict set state attempts [dict get $job name] [expr {[dict exists $state attempts [dict get $job name]] ? [dict get $state attempts [dict get $job name]] + 1 : 1}]
     fconfigure $pipe -blocking 0
@@ -244,23 +352,24 @@ proc olpadpath::pool::finish {pipe job} {
     if {[catch {close $pipe} message]} {
         set exitFault "ngspice exited with an error"
     }
+    dict unset state pipes $pipe
     dict incr state running -1
 
     set dir [dict get $job dir]
     set log [file join $dir ngspice.log]
     # the first fault line of the log names the cause; the exit status only backs it up
-    set faults [log_faults $log]
+    set faults [run_faults $job]
     if {$exitFault ne ""} {
         lappend faults $exitFault
-    }
-    foreach output [dict get $job outputs] {
-        if {![file exists [file join $dir $output]]} {
-            lappend faults "no output $output"
-        }
     }
 
     set name [dict get $job name]
     set options [dict get $state options]
+    if {[dict get $state signal] ne ""} {
+        check_finished
+        set state $state
+        return
+    }
     if {[llength $faults] > 0 && [dict get $state attempts $name] < [dict get $options -attempts]} {
         start $job
         return
@@ -278,6 +387,46 @@ proc olpadpath::pool::finish {pipe job} {
     # the next run starts before this one's output is stored or read
     fill
     # wake the waiting caller
+    set state $state
+}
+
+# SIGNALS
+
+# Tclx traps the signals in an interpreter of its own, so that its commands stay out of the
+# caller's namespace; the trap holds only while a pool runs
+proc olpadpath::pool::trap_signals {} {
+    variable guard
+    if {$guard eq ""} {
+        set guard [interp create]
+        if {[catch {$guard eval {package require Tclx}} message]} {
+            interp delete $guard
+            set guard ""
+            error "pool: Tclx is needed to end the runs when a command is stopped, and it cannot be loaded: $message (Debian package tclx8.4)"
+        }
+        interp alias $guard stopped {} olpadpath::pool::stopped
+    }
+    $guard eval {signal trap {SIGINT SIGTERM SIGHUP} {stopped %S}}
+}
+
+proc olpadpath::pool::release_signals {} {
+    variable guard
+    if {$guard ne ""} {
+        $guard eval {signal default {SIGINT SIGTERM SIGHUP}}
+    }
+}
+
+# End every run under way, by its process group, and let the call finish with the signal's name
+proc olpadpath::pool::stopped {signal} {
+    variable state
+    if {[dict get $state signal] eq ""} {
+        dict set state signal $signal
+        dict set state ended [dict values [dict get $state pipes]]
+        halt "stopped by $signal" "" NONE
+    }
+    dict for {pipe id} [dict get $state pipes] {
+        catch {exec kill -TERM -- -$id}
+    }
+    check_finished
     set state $state
 }
 
