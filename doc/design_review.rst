@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, rows 40 to 42 while timing the slice at the slow and fast corners, rows 43 to 45 while adding the per-process configurations and derate at ss and ff, rows 46 to 48 while measuring the pool against xargs, and rows 49 to 51 while building the stdcell part of the Liberty step. Rows 40, 43 and 44 are rows 17, 15 and 18 of the review of the slow and fast processes in the design review of the plan. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
+The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, rows 40 to 42 while timing the slice at the slow and fast corners, rows 43 to 45 while adding the per-process configurations and derate at ss and ff, rows 46 to 48 while measuring the pool against xargs, rows 49 to 51 while building the stdcell part of the Liberty step, and rows 52 to 60 by running every command with 73 inputs, most of them bad, as a new user would type them. Rows 40, 43 and 44 are rows 17, 15 and 18 of the review of the slow and fast processes in the design review of the plan. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +267,48 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - high
      - The step follows the output's estimated transition (2 to 20 ps), the flip-flop's runs start from its cleared state, side states that agree within 5 percent share one table, an interval is halved on the axis whose curvature makes the miss, the constraint brackets scale with the ramps, and the two CI corners run side by side on a core each. The grids and the 5 percent or 2 ps rule are unchanged.
      - the CI time per part in the closing note: both corners in 608 s on 2 cores, the whole run 49 min 28 s with an empty cache.
+   * - 52
+     - ``liberty -corner typ_1p20V_25C -cells sg13g2_inv_1`` replaced the corner's seven-cell file with a one-cell file, and a run whose only cell failed deleted the corner's file.
+     - high
+     - A run that leaves out a cell of the corner's file is refused before any run, because every grid of the file starts at the least pin capacitance of its run's cells. The file is replaced only when every cell it held was kept; otherwise it stays, and the run's file and report go beside it with ``.failed`` appended. Every write goes through a temporary name.
+     - ``charlib-10.1`` to ``charlib-10.9``.
+   * - 53
+     - Ordinary runs of ``fit``, ``correlate``, ``direct``, ``derate``, ``liberty`` and ``libcheck`` wrote into the committed ``reports/``.
+     - medium
+     - Every ``-report`` defaults to ``build/reports``; only an explicit ``-report reports`` writes a committed sample.
+     - ``cli-3.9``.
+   * - 54
+     - The cache trusted what it held. A cached log cut before its measures failed every rerun with "measure path is missing" and no word of the cache, and a log cut inside a number (``2.248226e-0``) was read as a delay, so ``derate -compare direct`` exited 0 with an error of -100 percent.
+     - high
+     - A cache entry is checked as a fresh run is (the log ends as a finished run ends, every measure of the deck is there and reads as a number), and so is the reader's reading of it. An entry that fails is dropped and run again, with one line that says so.
+     - ``pool-3.6`` to ``pool-3.10``.
+   * - 55
+     - ``derate`` with a missing or empty ``-fits`` folder, or at ss before any ss fit, wrote into the SDC that the fit "misses (signoff/pending)", which was false.
+     - high
+     - A missing fits record is an error unless its device and process stand on the pending list, and the SDC gives that row's key and measured figure.
+     - ``derate-6.9`` (a listed device: the SDC gives the row's key and figure), ``derate-7.1`` to ``derate-7.3`` (a record missing and not listed, a row of another process or of ``tt_cold``, a missing or empty ``-fits`` folder).
+   * - 56
+     - Hints sent the user the wrong way: ``derate -corner tt`` said to run ``padtable``, ``fit -corner typ`` said to run ``sweep``, a command run outside the kit's root blamed a missing table, and ``derate -corner slow`` named its missing inputs one at a time, one of them only after a six-minute ``padtable``.
+     - medium
+     - ``-corner`` takes a process in either spelling. A command fails at once outside the kit's root, naming it. ``derate`` lists every missing input, with the command that writes each, before any run.
+     - ``cli-3.6``, ``cli-3.7``, ``cli-3.8``; ``derate-7.4`` and ``derate-7.5`` (every missing input listed at once, nothing run or written), ``derate-7.6`` (a garbled table still fails where it is read), ``libcheck-4.4`` (the derate inputs of the stage check looked for before its own runs).
+   * - 57
+     - ``-workers 0`` and ``-workers abc`` gave raw Tcl errors, ``padtable -workers 0`` failed after preparing 144 run folders, ``liberty`` ran its whole characterisation before finding that its ``-report`` folder could not be written, ``-max_transition 0.001`` failed after the probe runs with two raw floats, and an option given twice took the last value.
+     - medium
+     - The parser checks ``-workers``, refuses an option given twice and checks that every folder or file a command writes can be written, all before any run. ``-max_transition`` is held to 0.1 to 10 ns before any run, and the late check gives its times in ps and what to give instead.
+     - ``cli-3.1`` to ``cli-3.5``; ``charlib-1.8``, ``charlib-1.9`` and ``charlib-10.9``.
+   * - 58
+     - Killing a command by its process id left its ngspice runs going.
+     - medium
+     - Each run leads a process group of its own, and while a pool runs a Tclx trap of SIGINT, SIGTERM and SIGHUP ends every group under way; the command exits with 128 plus the signal's number. A SIGKILL cannot be trapped.
+     - ``pool-5.1`` and ``pool-5.2``.
+   * - 59
+     - ``libcheck -check map`` on a library without a flip-flop failed with "child process exited abnormally".
+     - low
+     - The message gives Yosys's first ``ERROR`` line with its place, and says when the library holds no flip-flop.
+     - ``libcheck-5.2`` and ``libcheck-5.3``.
+   * - 60
+     - Each configuration carried its own copy of the specification's bounds, which could drift from the specification.
+     - medium
+     - Each configuration includes its locked limits file, an equal copy of the shared lock, and keeps only the rows that follow the implementation.
+     - signoff's ``lock`` check in every ``signoff run``; ``libcheck-2.8`` reads the foreign-cell limit from the locked file.

@@ -491,7 +491,7 @@ Derate
 
 ``bin/olpadpath derate -vdd V -temp T`` writes ``set_timing_derate`` lines that carry the paths of a shipped corner of the tt, ss or ff process (``-corner typ``, ``slow`` or ``fast``) to the target core supply and temperature. The I/O supply stays at the base corner's. The base is the shipped corner whose lv CV/Ideff is closest to the target's (the geometric mean of the NMOS and PMOS ratios, ties to the lower supply). Each stage of a path gets k of its path and endpoint edge, from ``correlate`` at the base, times its own ratio r, so that at the base itself the derated path equals its ngspice run.
 
-- A stdcell stage takes r = (V_target / Ideff_target) / (V_base / Ideff_base) of ``sg13_lv_nmos`` for a falling output and ``sg13_lv_pmos`` for a rising one, at 0.13 um. Idsat, Idhigh and Vtsat are interpolated from the device tables (ln I by monotone cubic in Vdd at each table temperature, then quadratic in T), and Idlow comes from f(X) unless the target or the base is in weak inversion, or ``fits/`` holds no record of the device at that process because its fit misses (``sg13_lv_nmos`` at ff), where the table's Idlow is used and the SDC says so for each point.
+- A stdcell stage takes r = (V_target / Ideff_target) / (V_base / Ideff_base) of ``sg13_lv_nmos`` for a falling output and ``sg13_lv_pmos`` for a rising one, at 0.13 um. Idsat, Idhigh and Vtsat are interpolated from the device tables (ln I by monotone cubic in Vdd at each table temperature, then quadratic in T), and Idlow comes from f(X) unless the target or the base is in weak inversion, or ``fits/`` holds no record of the device at that process because its fit misses (``sg13_lv_nmos`` at ff), where the table's Idlow is used and the SDC gives, for each point, the pending row (``devices:DEVICE/PROCESS``) and its measured error. A missing record whose device and process stand on no such row is an error. Before any run, ``derate`` looks for every input it reads (the slice and its path list, the lv device tables, the fits records, the path runs, ``slice.sdc`` and ``k.csv`` of each corner that can be the base, the pad stage table, and with ``-compare direct`` the path decks) and fails once, listing each missing one with the command that writes it.
 - A pad stage takes r from the pad stage table of ``bin/olpadpath padtable -corner PROCESS``: the pad stage's own ngspice delay in the path decks of the process's shipped corner of lowest supply (``typ_1p20V_25C``, ``slow_1p08V_125C``, ``fast_1p32V_m40C``) at 1.05, 1.08, 1.12, 1.16, 1.20, 1.35, 1.50 and 1.65 V, with the supplies of the process's shipped corners added (1.32 V at ff), and at -40, 25 and 125 C, interpolated in the same way on the delay itself. The grid holds every shipped corner of the process, so r is exactly 1 at either base, and no unseen signoff supply or temperature (``playback-5.1``).
 - OpenSTA keys ``-rise`` and ``-fall`` on the input edge, so an inverting arc takes its output-fall factor under ``-rise``. The register's two output edges share the clock's rising key and take the mean of their factors, with both printed.
 
@@ -1261,3 +1261,14 @@ The other four tt corners of the signoff table are characterised outside CI with
    * - ``u_1p25V_m20C``
      - 5.28 % (1.77 ps), ``sg13g2_nand2_1`` B
      - -5.08 %, -4.87 %
+
+The corner's file is written whole from one run, because every grid of it starts at the least pin capacitance of that run's cells, so a run of fewer cells cannot be merged into it. A run whose ``-cells`` leaves out a cell that the corner's file holds is therefore refused before any run. After the run the file is replaced only when every cell it held was kept. Where such a cell failed, the file and its report stay as they were, the run's own file and report are written beside them with ``.failed`` appended, and the command fails naming the cells. Every file is written under a temporary name and renamed into place, so an interrupted write leaves the last whole file. ``-max_transition`` is held to 0.1 to 10 ns before any run, and a corner whose fastest output transition reaches ``max_transition`` fails as soon as the probes have measured it.
+
+Runs, cache and stops
+---------------------
+
+Every ngspice run of the kit goes through one pool, which starts each run in a folder of its own as the leader of a process group of its own (``setsid``). A run is whole when its log ends as a finished batch run ends (with ngspice's time summary, or with the note that a ``.control`` section ran the analyses), no line of the log reports an error, a time step too small or an aborted analysis, every ``.measure``, ``meas`` and printed scalar of the deck is there and reads as a number, and every output the step declares exists. A fresh run that is not whole is run once more and then fails the step with its log.
+
+The cache holds raw ngspice output, keyed by the deck, every file it includes and the ngspice version. An entry is held to the same check before any reader sees it, because a log cut inside a number (``7.344721e-1`` of ``7.344721e-10``) still reads as a number. An entry that fails the check, or that the step's reader refuses, is dropped and run again, and the command prints one line that names the entry and the reason (``pool-3.6`` to ``pool-3.9``).
+
+While a pool runs, Tclx traps SIGINT, SIGTERM and SIGHUP. The trap sends SIGTERM to the process group of every run under way, so the shell and ngspice end together, and the command fails with the signal's name and exits with 128 plus its number (``pool-5.1`` and ``pool-5.2``, with a stand-in for ngspice that waits). A SIGKILL cannot be trapped and leaves the runs going.

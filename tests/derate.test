@@ -191,8 +191,9 @@ test derate-5.5 {a lone factor past 2.0 is refused too} -body {
 
 # THE COMMAND ON THE SLICE
 
-# A shipped corner's path runs, a k.csv of unequal factors, synthetic lv tables and a synthetic pad
-# stage table whose delays rise as the supply falls and the temperature rises, all corners unequal
+# A shipped corner's path runs, a k.csv of unequal factors, synthetic lv tables with the test's fits
+# record of each device, and a synthetic pad stage table whose delays rise as the supply falls and
+# the temperature rises, all corners unequal
 proc derate_setup {name} {
     global casesDir
     set dir [scratch $name]
@@ -224,6 +225,9 @@ proc derate_setup {name} {
     olpadpath::padtable::write [file join $dir padtable typ.csv] $rows [list "synthetic table of the derate tests"]
     foreach {device scale} {sg13_lv_nmos 1.0 sg13_lv_pmos 0.45} {
         olpadpath::sweep::write_table [olpadpath::sweep::table_path [file join $dir devices] tt $device] $device tt [device_rows $device $scale]
+        file mkdir [file join $dir fits]
+        write_text [olpadpath::fit::record_path [file join $dir fits] $device tt] \
+            [string map [list sg13_lv_nmos $device] [read_text [file join $casesDir fits_record.json]]]
     }
     set pending [file join $dir pending]
     set channel [open $pending w]
@@ -326,16 +330,18 @@ test derate-6.8 {an sf or fs target is refused with the missing base named} -bod
     }
 } -result {{1 {derate: the sf process ships no Liberty, so it has no base corner to derate from; its device fits are played back at corners of its own}} {1 {derate: the fs process ships no Liberty, so it has no base corner to derate from; its device fits are played back at corners of its own}}}
 
-test derate-6.9 {a device with no record in fits/ takes Idlow from the table at the target and the base, and the SDC names both points; a device with a record does not} -body {
+test derate-6.9 {a device with no record in the fits folder that stands on the pending list at the process takes Idlow from the table at the target and the base, and the SDC names both points with the pending key and the measured error; a device with a record does not} -body {
     set options [derate_setup derate-no-record]
-    file mkdir [dict get $options -fits]
-    file copy [file join $casesDir fits_record.json] [file join [dict get $options -fits] sg13_lv_nmos.tt.json]
+    set dir [file dirname [dict get $options -fits]]
+    file delete [olpadpath::fit::record_path [dict get $options -fits] sg13_lv_pmos tt]
+    set pending [dict get $options -pending]
+    write_text $pending "[read_text $pending]devices:sg13_lv_pmos/tt measured 7.10 % worst Idlow error at 0.90 V, 125 C (bound 5 %); playback on the full sweep outside CI\n"
     olpadpath::derate::run [dict merge $options [dict create -vdd 1.35 -temp 60]]
-    set text [read_text [dict get $options -out]]
+    set text [string map [list $dir DIR] [read_text [dict get $options -out]]]
     list [regexp -all -inline -line {^# Idlow of .*$} $text] \
         [regexp -all -inline -line {^#   out16_buf .*\)$} $text] \
         [regexp -line {sg13_lv_nmos, Idlow from the table} $text]
-} -result {{{# Idlow of sg13_lv_pmos at 1.35 V, 60 C from the interpolated table: fits/ holds no record of it at tt, whose fit misses (signoff/pending)} {# Idlow of sg13_lv_pmos at 1.20 V, 25 C from the interpolated table: fits/ holds no record of it at tt, whose fit misses (signoff/pending)}} {{#   out16_buf    sg13g2_buf_8 A->X out fall r 0.9363 (CV/Ideff sg13_lv_nmos)} {#   out16_buf    sg13g2_buf_8 A->X out rise r 0.9434 (CV/Ideff sg13_lv_pmos, Idlow from the table)}} 0}
+} -result {{{# Idlow of sg13_lv_pmos at 1.35 V, 60 C from the interpolated table: DIR/fits holds no record of it at tt, where it stands on DIR/pending as devices:sg13_lv_pmos/tt, measured 7.10 % worst Idlow error at 0.90 V, 125 C (bound 5 %)} {# Idlow of sg13_lv_pmos at 1.20 V, 25 C from the interpolated table: DIR/fits holds no record of it at tt, where it stands on DIR/pending as devices:sg13_lv_pmos/tt, measured 7.10 % worst Idlow error at 0.90 V, 125 C (bound 5 %)}} {{#   out16_buf    sg13g2_buf_8 A->X out fall r 0.9363 (CV/Ideff sg13_lv_nmos)} {#   out16_buf    sg13g2_buf_8 A->X out rise r 0.9434 (CV/Ideff sg13_lv_pmos, Idlow from the table)}} 0}
 
 test derate-6.10 {the report and the SDC give the target's temperature distance from the base, with its sign} -body {
     set options [derate_setup derate-distance]
@@ -343,5 +349,115 @@ test derate-6.10 {the report and the SDC give the target's temperature distance 
     list [regexp -inline {[-+]\d+ C from its temperature} [read_text [dict get $options -out]]] \
         [regexp -inline {is [-+]\d+ C from the base's temperature} [read_text [file join [dict get $options -report] derate_tt_1.35V_-20C.txt]]]
 } -result {{{-45 C from its temperature}} {{is -45 C from the base's temperature}}}
+
+# MISSING INPUTS
+
+# A derate with the ngspice pool and the OpenSTA runner replaced by stubs that note each call, as
+# {code message calls}
+proc derate_stubbed {options} {
+    rename olpadpath::pool::run pool_run_saved
+    rename olpadpath::paths::run_sta run_sta_saved
+    set ::stubCalls {}
+    proc olpadpath::pool::run {args} {
+        lappend ::stubCalls pool::run
+    }
+    proc olpadpath::paths::run_sta {args} {
+        lappend ::stubCalls paths::run_sta
+    }
+    try {
+        set code [catch {olpadpath::derate::run $options} message]
+    } finally {
+        rename olpadpath::pool::run {}
+        rename olpadpath::paths::run_sta {}
+        rename pool_run_saved olpadpath::pool::run
+        rename run_sta_saved olpadpath::paths::run_sta
+    }
+    return [list $code $message $::stubCalls]
+}
+
+proc append_pending {options text} {
+    set pending [dict get $options -pending]
+    write_text $pending "[read_text $pending]$text"
+}
+
+test derate-7.1 {a missing fits record whose device stands on no pending row fails before any run, naming the record and fit} -body {
+    set options [derate_setup derate-no-fit]
+    set dir [file dirname [dict get $options -fits]]
+    file delete [olpadpath::fit::record_path [dict get $options -fits] sg13_lv_pmos tt]
+    lassign [derate_stubbed [dict merge $options [dict create -vdd 1.35 -temp 60]]] code message calls
+    list $code [string map [list $dir DIR] $message] $calls [file exists [dict get $options -out]]
+} -result {1 {derate: 1 input of typ at 1.35 V, 60 C is missing, so nothing was run or written. Each is listed with the command that writes it, in the order the commands must run:
+  DIR/fits/sg13_lv_pmos.tt.json, the fits record of sg13_lv_pmos at tt, which DIR/pending does not list as a miss (bin/olpadpath fit -corner tt)} {} 0}
+
+test derate-7.2 {a pending row of the device at another process, or at tt_cold, does not excuse its missing tt record} -body {
+    set options [derate_setup derate-other-row]
+    set dir [file dirname [dict get $options -fits]]
+    file delete [olpadpath::fit::record_path [dict get $options -fits] sg13_lv_nmos tt]
+    append_pending $options "devices:sg13_lv_nmos/ff measured 6.86 % worst Idlow error at 1.50 V, 25 C (bound 5 %)\ndevices:sg13_lv_nmos/tt_cold measured 9.66 % Idlow error of f(X) at 1.125 V, -40 C (bound 5 %)\n"
+    lassign [derate_stubbed [dict merge $options [dict create -vdd 1.35 -temp 60]]] code message calls
+    list $code [lindex [split [string map [list $dir DIR] $message] \n] end] $calls [file exists [dict get $options -out]]
+} -result {1 {  DIR/fits/sg13_lv_nmos.tt.json, the fits record of sg13_lv_nmos at tt, which DIR/pending does not list as a miss (bin/olpadpath fit -corner tt)} {} 0}
+
+test derate-7.3 {a fits folder that does not exist, or that holds no record, fails naming the folder and fit, even where a device is listed} -body {
+    set options [dict merge [derate_setup derate-no-fits] [dict create -vdd 1.35 -temp 60]]
+    set dir [file dirname [dict get $options -fits]]
+    append_pending $options "devices:sg13_lv_pmos/tt measured 7.10 % worst Idlow error at 0.90 V, 125 C (bound 5 %)\n"
+    file delete -force [dict get $options -fits]
+    set absent [derate_stubbed $options]
+    file mkdir [dict get $options -fits]
+    write_text [file join [dict get $options -fits] screening.csv] "device,corner\n"
+    set empty [derate_stubbed $options]
+    lmap result [list $absent $empty] {
+        lassign $result code message calls
+        list $code [lindex [split [string map [list $dir DIR] $message] \n] end] $calls
+    }
+} -result {{1 {  DIR/fits, the fits folder, which does not exist (bin/olpadpath fit -corner tt)} {}} {1 {  DIR/fits, the fits folder, which holds no fits record (bin/olpadpath fit -corner tt)} {}}}
+
+test derate-7.4 {at slow with nothing built, one error lists every missing input with the command that writes it, in that command's spelling of the process, and nothing was run or written} -body {
+    set dir [scratch derate-nothing]
+    file mkdir [file join $dir fits]
+    file copy [file join $casesDir fits_record.json] [file join $dir fits sg13_lv_nmos.tt.json]
+    write_text [file join $dir pending] "paths:in/fall      listed\npaths:io30_in/fall listed\n"
+    set options [dict create -kit ihp-sg13g2 -corner slow -vdd 1.20 -temp 60 -base "" -paths [file join $dir paths] \
+        -tables [file join $dir devices] -fits [file join $dir fits] -padtable [file join $dir padtable] \
+        -netlist [file join $casesDir padslice.v] -sdc "" -leave_out {in_fall io30_in_fall} -pending [file join $dir pending] \
+        -out [file join $dir derate.sdc] -report [file join $dir reports] -compare direct -cache [file join $dir cache] -workers 1]
+    lassign [derate_stubbed $options] code message calls
+    list $code [string map [list $dir DIR] $message] $calls [lsort [lmap path [glob -directory $dir *] {file tail $path}]]
+} -result {1 {derate: 9 inputs of slow at 1.20 V, 60 C are missing, so nothing was run or written. Each is listed with the command that writes it, in the order the commands must run:
+  DIR/devices/ss/sg13_lv_nmos.csv, the device table of sg13_lv_nmos at ss (bin/olpadpath sweep -corner ss)
+  DIR/devices/ss/sg13_lv_pmos.csv, the device table of sg13_lv_pmos at ss (bin/olpadpath sweep -corner ss)
+  DIR/fits/sg13_lv_nmos.ss.json, the fits record of sg13_lv_nmos at ss, which DIR/pending does not list as a miss (bin/olpadpath fit -corner ss)
+  DIR/fits/sg13_lv_pmos.ss.json, the fits record of sg13_lv_pmos at ss, which DIR/pending does not list as a miss (bin/olpadpath fit -corner ss)
+  DIR/paths/slow_1p08V_125C, the path runs of slow_1p08V_125C (bin/olpadpath paths -corner slow)
+  DIR/paths/slow_1p35V_125C, the path runs of slow_1p35V_125C (bin/olpadpath paths -corner slow)
+  DIR/paths/slow_1p08V_125C/k.csv, the correlation factors of slow_1p08V_125C (bin/olpadpath correlate -corner slow)
+  DIR/paths/slow_1p35V_125C/k.csv, the correlation factors of slow_1p35V_125C (bin/olpadpath correlate -corner slow)
+  DIR/padtable/slow.csv, the pad stage table of slow (bin/olpadpath padtable -corner slow)} {} {fits pending}}
+
+test derate-7.5 {only the corners that can be the base are asked for, and with -compare direct the decks of kept runs at the corner whose decks run} -body {
+    set options [derate_setup derate-partial]
+    set dir [file dirname [dict get $options -fits]]
+    set folder [file join [dict get $options -paths] typ_1p20V_25C]
+    file delete [file join $folder k.csv] [file join $folder slice.sdc] [file join $folder out16_rise emitted.sp] \
+        [file join $folder in_fall emitted.sp] [file join $dir padtable typ.csv]
+    set result {}
+    foreach {base sdc vdd temp compare} [list typ_1p20V_25C "" 1.35 25 none "" "" 1.35 25 direct \
+            typ_1p20V_25C [file join $dir none.sdc] 1.50 25 direct] {
+        lassign [derate_stubbed [dict merge $options [dict create -base $base -sdc $sdc -vdd $vdd -temp $temp -compare $compare]]] code message calls
+        lappend result [list $code [lrange [split [string map [list $dir DIR] $message] \n] 1 end] $calls]
+    }
+    lappend result [file exists [dict get $options -out]]
+    join $result \n
+} -result {1 {{  DIR/paths/typ_1p20V_25C/slice.sdc, the SDC that the path runs of typ_1p20V_25C were timed with (bin/olpadpath paths -corner typ)} {  DIR/paths/typ_1p20V_25C/k.csv, the correlation factors of typ_1p20V_25C (bin/olpadpath correlate -corner typ)} {  DIR/padtable/typ.csv, the pad stage table of typ (bin/olpadpath padtable -corner typ)}} {}
+1 {{  DIR/paths/typ_1p20V_25C/slice.sdc, the SDC that the path runs of typ_1p20V_25C were timed with (bin/olpadpath paths -corner typ)} {  DIR/paths/typ_1p20V_25C/out16_rise/emitted.sp, the path deck that the direct runs bind (bin/olpadpath paths -corner typ)} {  DIR/paths/typ_1p50V_25C, the path runs of typ_1p50V_25C (bin/olpadpath paths -corner typ)} {  DIR/paths/typ_1p20V_25C/k.csv, the correlation factors of typ_1p20V_25C (bin/olpadpath correlate -corner typ)} {  DIR/paths/typ_1p50V_25C/k.csv, the correlation factors of typ_1p50V_25C (bin/olpadpath correlate -corner typ)} {  DIR/padtable/typ.csv, the pad stage table of typ (bin/olpadpath padtable -corner typ)}} {}
+1 {{  DIR/none.sdc, the SDC given with -sdc} {  DIR/paths/typ_1p50V_25C, the path runs of typ_1p50V_25C (bin/olpadpath paths -corner typ)} {  DIR/paths/typ_1p20V_25C/k.csv, the correlation factors of typ_1p20V_25C (bin/olpadpath correlate -corner typ)} {  DIR/padtable/typ.csv, the pad stage table of typ (bin/olpadpath padtable -corner typ)}} {}
+0}
+
+test derate-7.6 {a pad stage table that is there but garbled still fails where it is read, with its own message} -body {
+    set options [derate_setup derate-garbled-table]
+    write_text [file join [dict get $options -padtable] typ.csv] "path,edge\n"
+    olpadpath::derate::run [dict merge $options [dict create -vdd 1.35 -temp 25]]
+} -returnCodes error -match glob -result {padtable: */padtable/typ.csv is not a pad stage table; its first line is 'path,edge'}
 
 cleanupTests

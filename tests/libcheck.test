@@ -134,6 +134,32 @@ test libcheck-4.3 {with no -corner and no SIGNOFF_CORNER the check fails; a garb
     unset -nocomplain saved
 } -result {1 {libcheck: -corner is required (or SIGNOFF_CORNER)} 1 1}
 
+test libcheck-4.4 {at an unseen corner the derate's missing inputs fail before OpenSTA or ngspice runs} -setup {
+    rename olpadpath::libcheck::sta_stages ::savedStaStages
+    rename olpadpath::direct::measure ::savedMeasure
+    set ::calls 0
+    proc olpadpath::libcheck::sta_stages {args} {incr ::calls}
+    proc olpadpath::direct::measure {args} {incr ::calls}
+} -body {
+    set dir [scratch libcheck-derate-inputs]
+    set paths [file join $dir paths]
+    file mkdir [file join $paths typ_1p50V_25C]
+    write_text [file join $paths typ_1p50V_25C slice.sdc] ""
+    set options [dict create -kit ihp-sg13g2 -check stages -corner u_1p40V_60C \
+        -lib [file join $topDir liberty olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib] -netlist [file join $casesDir padslice.v] \
+        -runs {out16_rise out16_fall} -paths $paths -tables [file join $dir devices] -fits [file join $dir fits] \
+        -padtable [file join $dir padtable] -pending [file join $topDir signoff pending] -out [file join $dir out] \
+        -report [file join $dir reports] -cache [file join $dir cache] -workers 1]
+    list [catch {olpadpath::libcheck::run $options} message] [string match {derate: * of typ at 1.40 V, 60 C are missing, so nothing was run or written.*} $message] \
+        [string match "*[file join $dir devices tt sg13_lv_nmos.csv]*" $message] $::calls
+} -cleanup {
+    rename olpadpath::libcheck::sta_stages {}
+    rename olpadpath::direct::measure {}
+    rename ::savedStaStages olpadpath::libcheck::sta_stages
+    rename ::savedMeasure olpadpath::direct::measure
+    unset -nocomplain ::calls
+} -result {1 1 1 0}
+
 # YOSYS ON THE SAMPLE
 
 test libcheck-5.1 {Yosys maps the small design on the committed sample alone, its register on the sample's flip-flop} -body {

@@ -2,6 +2,7 @@ namespace eval olpadpath::derate {
     # OpenSTA warns (STA-0469) on a derate factor above this, and the step allows no warning
     variable factorLimit 2.0
     variable shippedTemperatures {-40 125}
+    variable lvDevices {n sg13_lv_nmos p sg13_lv_pmos}
 }
 
 # Base corner: the least scaling, |ln s|, from candidates {name vdd scale}; a tie goes to the lower supply
@@ -112,16 +113,26 @@ proc olpadpath::derate::stage_ratio {models edge base target} {
     return [dict create ratio $ratio target $here base $there]
 }
 
-# Device models of the stdcell stages: the lv NMOS and PMOS at their nominal length, with
-# their fits records where fits/ holds one
-proc olpadpath::derate::lv_models {kit process tables fits} {
+# Device models of the stdcell stages: the lv NMOS and PMOS at their nominal length, with their
+# fits records. A device without a record must be in listed (from listed_misses), and then takes
+# Idlow from its table.
+proc olpadpath::derate::lv_models {kit process tables fits {listed {}}} {
+    variable lvDevices
     set models {}
-    foreach {polarity device} {n sg13_lv_nmos p sg13_lv_pmos} {
+    foreach {polarity device} $lvDevices {
         set rows [olpadpath::sweep::read_table [olpadpath::sweep::table_path $tables $process $device]]
         set recordPath [olpadpath::fit::record_path $fits $device $process]
-        set record [expr {[file exists $recordPath] ? [olpadpath::fit::read_record $recordPath] : ""}]
+        set miss {}
+        if {[file exists $recordPath]} {
+            set record [olpadpath::fit::read_record $recordPath]
+        } elseif {[dict exists $listed $device]} {
+            set record ""
+            set miss [dict get $listed $device]
+        } else {
+            error "derate: fits record $recordPath does not exist, and $device stands on no pending row devices:$device/$process; run bin/olpadpath fit -corner $process"
+        }
         set length [lindex [dict get $olpadpath::sweep::grids lv lengths] 0]
-        dict set models $polarity [dict create device $device rows $rows record $record length $length]
+        dict set models $polarity [dict create device $device rows $rows record $record length $length listed $miss]
     }
     return $models
 }
@@ -194,13 +205,168 @@ proc olpadpath::derate::partial_lines {instance sense ratios} {
     return [list [format "set_timing_derate -cell_delay -late -%s %.6f \[get_cells %s\]" $key $ratio $instance]]
 }
 
+# INPUTS
+
+# Devices that stand on the pending list as a miss at exactly this process (devices:DEVICE/PROCESS),
+# as device -> {key reason}; a row of another process or of a suffixed one (tt_cold) is no such row
+proc olpadpath::derate::listed_misses {rows process} {
+    set listed {}
+    foreach row $rows {
+        lassign $row key reason
+        if {[regexp {^devices:([^/]+)/([^/]+)$} $key -> device at] && $at eq $process} {
+            dict set listed $device [list $key $reason]
+        }
+    }
+    return $listed
+}
+
+# Pad stage table of the process, as padtable -corner writes it
+proc olpadpath::derate::table_path {options} {
+    return [file join [dict get $options -padtable] [dict get $options -corner].csv]
+}
+
+# Path list that OpenSTA reports the derated runs to
+proc olpadpath::derate::path_list {netlist} {
+    return [file rootname $netlist].paths
+}
+
+# Shipped corner at the target's own supply and temperature, or ""
+proc olpadpath::derate::own_corner {shipped vdd temp} {
+    dict for {name corner} $shipped {
+        if {abs([dict get $corner vdd] - $vdd) < 1e-9 && abs([dict get $corner temp] - $temp) < 1e-9} {
+            return $name
+        }
+    }
+    return ""
+}
+
+# Every input of a derate that does not exist yet, as lines that name it and the command that
+# writes it, in the order the commands must run. Only presence is looked at here, so that a
+# garbled input still fails where it is read.
+proc olpadpath::derate::missing_inputs {options shipped process listed} {
+    set name [dict get $options -corner]
+    set compare [dict get $options -compare]
+    set own [own_corner $shipped [dict get $options -vdd] [dict get $options -temp]]
+    set commands [list "" "bin/olpadpath sweep -corner $process" "bin/olpadpath fit -corner $process" \
+        "bin/olpadpath paths -corner $name" "bin/olpadpath correlate -corner $name" "bin/olpadpath padtable -corner $name"]
+    set items {}
+
+    # slice sources
+    set netlist [dict get $options -netlist]
+    if {![file readable $netlist]} {
+        lappend items [list 0 "$netlist, the slice netlist given with -netlist"]
+    }
+    if {![file readable [path_list $netlist]]} {
+        lappend items [list 0 "[path_list $netlist], the path list of the slice netlist"]
+    }
+    set sdc [dict get $options -sdc]
+    if {$sdc ne "" && ![file readable $sdc]} {
+        lappend items [list 0 "$sdc, the SDC given with -sdc"]
+    }
+
+    # device tables and fits
+    variable lvDevices
+    foreach {polarity device} $lvDevices {
+        set path [olpadpath::sweep::table_path [dict get $options -tables] $process $device]
+        if {![file readable $path]} {
+            lappend items [list 1 "$path, the device table of $device at $process"]
+        }
+    }
+    set fits [dict get $options -fits]
+    if {![file isdirectory $fits]} {
+        lappend items [list 2 "$fits, the fits folder, which does not exist"]
+    } elseif {[llength [glob -nocomplain -directory $fits -type f *.json]] == 0} {
+        lappend items [list 2 "$fits, the fits folder, which holds no fits record"]
+    } else {
+        foreach {polarity device} $lvDevices {
+            set path [olpadpath::fit::record_path $fits $device $process]
+            if {![file exists $path] && ![dict exists $listed $device]} {
+                lappend items [list 2 "$path, the fits record of $device at $process, which [dict get $options -pending] does not list as a miss"]
+            }
+        }
+    }
+
+    # path runs of every corner that can be the base, and of the one whose decks a direct check runs
+    set base [dict get $options -base]
+    if {$base ne ""} {
+        set bases [list $base]
+    } else {
+        set bases [lmap corner [dict keys $shipped] {expr {$corner eq $own && $compare eq "direct" ? [continue] : $corner}}]
+    }
+    set decks {}
+    if {$compare eq "direct"} {
+        set decks [expr {$own ne "" ? [list $own] : $bases}]
+    }
+    foreach corner [dict keys $shipped] {
+        if {$corner ni $bases && $corner ni $decks} {
+            continue
+        }
+        set folder [file join [dict get $options -paths] $corner]
+        if {![file isdirectory $folder]} {
+            lappend items [list 3 "$folder, the path runs of $corner"]
+        } else {
+            set runs [glob -nocomplain -directory $folder -type d *_rise *_fall]
+            if {[llength $runs] == 0} {
+                lappend items [list 3 "$folder, which holds no path run"]
+            }
+            if {[catch {olpadpath::paths::run_sdc $folder $sdc}]} {
+                lappend items [list 3 "[file join $folder slice.sdc], the SDC that the path runs of $corner were timed with"]
+            }
+            if {$corner in $decks} {
+                foreach run [lsort $runs] {
+                    set deck [file join $run emitted.sp]
+                    if {[file tail $run] ni [dict get $options -leave_out] && ![file readable $deck]} {
+                        lappend items [list 3 "$deck, the path deck that the direct runs bind"]
+                    }
+                }
+            }
+        }
+        if {$corner in $bases && ![file readable [file join $folder k.csv]]} {
+            lappend items [list 4 "[file join $folder k.csv], the correlation factors of $corner"]
+        }
+    }
+
+    # pad stage table
+    if {![file readable [table_path $options]]} {
+        lappend items [list 5 "[table_path $options], the pad stage table of $name"]
+    }
+
+    return [lmap item [lsort -integer -index 0 $items] {
+        lassign $item rank text
+        expr {$rank == 0 ? $text : "$text ([lindex $commands $rank])"}
+    }]
+}
+
+# Kit, shipped corners, process and listed misses of a derate whose inputs are all there; a missing
+# input fails with every other one that is missing, before anything runs
+proc olpadpath::derate::check_inputs {options} {
+    set kit [olpadpath::kit::resolve [dict get $options -kit]]
+    set shipped [olpadpath::paths::corners_of $kit [dict get $options -corner]]
+    set process [dict get [lindex [dict values $shipped] 0] process]
+    set base [dict get $options -base]
+    if {$base ne "" && ![dict exists $shipped $base]} {
+        error "derate: -base $base is not a shipped corner of [dict get $options -corner] ([join [dict keys $shipped] {, }])"
+    }
+    set compare [dict get $options -compare]
+    if {$compare ni {direct none}} {
+        error "derate: -compare is 'direct' or 'none', not '$compare'"
+    }
+    set listed [listed_misses [olpadpath::pending::read_list [dict get $options -pending]] $process]
+    set missing [missing_inputs $options $shipped $process $listed]
+    if {[llength $missing] > 0} {
+        set verb [expr {[llength $missing] == 1 ? "is" : "are"}]
+        error "derate: [olpadpath::sweep::count [llength $missing] input] of [dict get $options -corner] at [dict get $options -vdd] V, [dict get $options -temp] C $verb missing, so nothing was run or written. Each is listed with the command that writes it, in the order the commands must run:\n  [join $missing "\n  "]"
+    }
+    return [list $kit $shipped $process $listed]
+}
+
 # RUN
 
 # OpenSTA on the base corner's Liberty, the slice, its SDC and the derate file: stage tables per path and edge
 proc olpadpath::derate::sta_paths {corner options derateFile runs dir} {
     set netlist [dict get $options -netlist]
     lassign [olpadpath::paths::netlist_cells $netlist] top cells
-    set endpoints [olpadpath::paths::read_paths [file rootname $netlist].paths]
+    set endpoints [olpadpath::paths::read_paths [path_list $netlist]]
     set setup [list "read_liberty [list [dict get $corner stdcell]]" "read_liberty [list [dict get $corner io]]" \
         "read_verilog [list [file normalize $netlist]]" "link_design $top" \
         "read_sdc [list [file normalize [dict get $options -sdc]]]" "set_wire_load_model -name Zero" \
@@ -233,7 +399,14 @@ proc olpadpath::derate::run {options} {
     if {[dict get $options -corner] in {sf fs}} {
         error "derate: the [dict get $options -corner] process ships no Liberty, so it has no base corner to derate from; its device fits are played back at corners of its own"
     }
-    set tablePath [file join [dict get $options -padtable] [dict get $options -corner].csv]
+
+    # inputs, every missing one named at once before anything runs
+    lassign [check_inputs $options] kit shipped process listed
+    set base [dict get $options -base]
+    set compare [dict get $options -compare]
+    set pending [dict get $options -pending]
+
+    set tablePath [table_path $options]
     set padRows [olpadpath::padtable::read $tablePath]
     set supplies [lsort -real -unique [lmap row $padRows {dict get $row vdd_v}]]
     set low [lindex $supplies 0]
@@ -249,16 +422,14 @@ proc olpadpath::derate::run {options} {
     }
 
     # base corner
-    set kit [olpadpath::kit::resolve [dict get $options -kit]]
-    set shipped [olpadpath::paths::corners_of $kit [dict get $options -corner]]
-    set process [dict get [lindex [dict values $shipped] 0] process]
-    set models [lv_models $kit $process [dict get $options -tables] [dict get $options -fits]]
+    set models [lv_models $kit $process [dict get $options -tables] [dict get $options -fits] $listed]
     set target [dict create vdd $vdd temp $temp]
-    set base [dict get $options -base]
     if {$base eq ""} {
-        set base [choose_base $models $shipped $target [dict get $options -compare]]
-    } elseif {![dict exists $shipped $base]} {
-        error "derate: -base $base is not a shipped corner of [dict get $options -corner] ([join [dict keys $shipped] {, }])"
+        set base [choose_base $models $shipped $target $compare]
+    }
+    set own [own_corner $shipped $vdd $temp]
+    if {$compare eq "direct" && $own eq $base} {
+        error "derate: the target is the base corner $base itself, which is no evidence; name another -base"
     }
     set baseCorner [dict get $shipped $base]
     set scale [scaling $models $baseCorner $target]
@@ -311,7 +482,8 @@ proc olpadpath::derate::run {options} {
                             set how "CV/Ideff $device, Idlow from the table"
                         }
                         "table, no fit" {
-                            dict set flagged "$device $point" "Idlow of $device at $at from the interpolated table: fits/ holds no record of it at $process, whose fit misses (signoff/pending)"
+                            lassign [dict get $models [expr {$outEdge eq "fall" ? "n" : "p"}] listed] key reason
+                            dict set flagged "$device $point" "Idlow of $device at $at from the interpolated table: [dict get $options -fits] holds no record of it at $process, where it stands on $pending as $key, [string trim [lindex [split $reason {;}] 0]]"
                             set how "CV/Ideff $device, Idlow from the table"
                         }
                     }
@@ -385,21 +557,9 @@ proc olpadpath::derate::run {options} {
 
     # direct ngspice runs of the same decks at the target
     set results {}
-    set compare [dict get $options -compare]
     if {$compare eq "direct"} {
-        set own ""
-        dict for {name corner} $shipped {
-            if {abs([dict get $corner vdd] - $vdd) < 1e-9 && abs([dict get $corner temp] - $temp) < 1e-9} {
-                set own $name
-            }
-        }
-        if {$own eq $base} {
-            error "derate: the target is the base corner $base itself, which is no evidence; name another -base"
-        }
         set deckBase [expr {$own eq "" ? $base : $own}]
         set results [olpadpath::direct::measure $kit $deckBase $vdd $temp [dict merge $options [dict create -skip $leaveOut]]]
-    } elseif {$compare ne "none"} {
-        error "derate: -compare is 'direct' or 'none', not '$compare'"
     }
 
     set errors {}

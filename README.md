@@ -5,7 +5,7 @@ olpadpath is a Tcl kit for integrators of the SG13G2 I/O library. It tells how a
 This release holds the device step on `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` and `sg13_hv_pmos` (the sweep at any of the five process corners, the fit of Idlow/Idsat = f(X), and the held-out playback that signoff judges at tt), the paths step at the two shipped typical corners (OpenSTA on the kit's Liberty, the path decks bound for ngspice, their correlation with the kit's tables, and the pad drive check), the derate step of the tt, ss and ff processes (stdcell stages scaled by CV/Ideff from the device tables, pad stages by a table of their own ngspice delays, written as `set_timing_derate` lines that OpenSTA reads on the nearest shipped corner), and the stdcell part of the Liberty step (the seven stdcells of the slice characterised in ngspice at any signoff corner and written as a Liberty file that OpenSTA and Yosys read). `liberty/olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib` is a sample of that file, written by the command named at its head. `signoff/pending` lists every part of the specification that is still open, and every model that misses with its measured error.
 
 ```
-apt-get install -y tcl tcllib && bin/olpadpath sweep -kit ihp-sg13g2 -corner tt && bin/olpadpath fit -devices all -corner tt -out fits/ && bin/olpadpath paths && bin/olpadpath correlate -leave_out "in_fall io30_in_fall" && bin/olpadpath padtable && bin/olpadpath derate -vdd 1.40 -temp 60 -compare direct
+apt-get install -y tcl tcllib tclx8.4 && bin/olpadpath sweep -kit ihp-sg13g2 -corner tt && bin/olpadpath fit -devices all -corner tt -out fits/ && bin/olpadpath paths && bin/olpadpath correlate -leave_out "in_fall io30_in_fall" && bin/olpadpath padtable && bin/olpadpath derate -vdd 1.40 -temp 60 -compare direct
 tclsh tests/all.tcl
 ```
 
@@ -17,31 +17,35 @@ The first command sweeps the four devices at tt with the default grids and fits 
 |---|---|
 | ngspice 45 | every device sweep and playback run |
 | tclsh 8.6 with tcllib | the kit itself (`math::optimize`, `math::linearalgebra`, `json`, `tcltest`) |
-| `signoff` | the project's sign-off: `signoff run signoff/olpadpath.toml` for tt, `signoff/olpadpath_ss.toml`, `_ff`, `_sf` and `_fs` for the other processes, and `signoff/olpadpath_stdcell.toml` for the written stdcell Liberty; only a last line of SIGNOFF PASS is signed off |
+| Tclx 8.4 (Debian's `tclx8.4`) | the signal trap that ends a stopped command's ngspice runs |
+| `setsid` (util-linux) and `kill` (procps) | one process group per ngspice run, so that a stop ends the shell and ngspice together |
+| `signoff` | the project's sign-off: `signoff run signoff/olpadpath.toml` for tt, `signoff/olpadpath_ss.toml`, `_ff`, `_sf` and `_fs` for the other processes, and `signoff/olpadpath_stdcell.toml` for the written stdcell Liberty, each including its locked limits file `signoff/NAME.limits.toml` (the specification's bounds, an equal copy of the project's lock, never edited here); only a last line of SIGNOFF PASS is signed off |
 | OpenSTA (`sta`) 3.1.0 | the paths step, `write_path_spice`, the derated paths, and the slice timed on the written Liberty |
 | Yosys 0.69 | the mapping check of the written stdcell Liberty (`dfflibmap` and `abc`) |
 | `script` (Debian's bsdutils) | the test that drives `sta` through a pseudo-terminal |
 | the ihp-sg13g2 kit in `$PDK_ROOT` | device corner libraries and the kit's `.spiceinit` |
 
-Every ngspice run sets `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1` and gets a copy of the kit's `.spiceinit` in its own run folder, with `set num_threads=1` added because ngspice otherwise sets two OpenMP threads of its own. Path runs are cached under `build/cache/` by the SHA-256 of the deck, every file it includes and the ngspice version; the cache holds raw ngspice output only.
+Every ngspice run sets `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1` and gets a copy of the kit's `.spiceinit` in its own run folder, with `set num_threads=1` added because ngspice otherwise sets two OpenMP threads of its own. Path runs are cached under `build/cache/` by the SHA-256 of the deck, every file it includes and the ngspice version; the cache holds raw ngspice output only. A run from the cache is checked as a fresh run is (its log ends as a finished ngspice run ends, and every measure of the deck is there and reads as a number), and an entry that fails the check, or that a reader refuses, is dropped and run again with one line that says so. A command stopped by SIGINT, SIGTERM or SIGHUP ends the ngspice runs under way and exits with 128 plus the signal's number; a SIGKILL cannot be trapped and leaves them running.
 
 ## Commands
 
-Commands run from `tclsh` as `bin/olpadpath COMMAND ?options?`, or inside `sta` as `olpadpath COMMAND ?options?` after `source bin/olpadpath.tcl`. `-help` on any command lists its options and defaults. Each long command ends with the files it wrote and its elapsed time. A temperature outside -40 to 125 C is accepted and marked as extrapolated on the screen and in every file it reaches.
+Commands run from `tclsh` as `bin/olpadpath COMMAND ?options?`, or inside `sta` as `olpadpath COMMAND ?options?` after `source bin/olpadpath.tcl`, with the kit's root as the working folder, because every default path is relative to it. `-help` on any command lists its options and defaults. Every option is checked before any run: an option given twice, a `-workers` that is not a whole number of at least 1, or a folder to be written that cannot be written fails at once. `-corner` takes a process in either spelling (`tt` or `typ`, `ss` or `slow`, `ff` or `fast`). Each long command ends with the files it wrote and its elapsed time. A temperature outside -40 to 125 C is accepted and marked as extrapolated on the screen and in every file it reaches.
+
+Reports go to `build/reports/` unless `-report` names another folder. The reports under `reports/` are committed samples, and only an explicit `-report reports` writes them again.
 
 | Command | Reads | Writes |
 |---|---|---|
 | `sweep` | the kit's device corner libraries | `build/devices/<corner>/<device>.csv`, raw runs under `build/devices/<corner>/raw/` |
-| `fit` | the device tables, `signoff/pending` | `fits/<device>.<corner>.json`, `fits/screening.csv`, `reports/fit_<corner>.txt`; a device and process listed as a miss goes to `build/fits_listed/` instead |
+| `fit` | the device tables, `signoff/pending` | `fits/<device>.<corner>.json`, `fits/screening.csv`, `build/reports/fit_<corner>.txt`; a device and process listed as a miss goes to `build/fits_listed/` instead |
 | `playback` | the fits and tables, a model header deck | figures on standard output; run by signoff as a bench |
 | `paths` | the slice netlist, the SDC and path list of the corner's process (`tests/cases/padslice.sdc` at tt, `padslice_ss.sdc` and `padslice_ff.sdc`, and `padslice_ss.paths` without `io30_out`), the kit's Liberty | `build/paths/<corner>/` (OpenSTA log, report, stage table and emitted deck per path and edge, and `slice.sdc`, the SDC it timed with, whose loads `correlate`, `direct`, `padtable` and `derate` take), replaced only when the corner succeeds; a failed run is left in `build/paths/<corner>.failed/` |
-| `correlate` | the path runs, `signoff/pending` | bound decks under each path run, `build/paths/<corner>/k.csv`, `reports/correlate_<corner>.txt`; every run left out must stand on the pending list |
+| `correlate` | the path runs, `signoff/pending` | bound decks under each path run, `build/paths/<corner>/k.csv`, `build/reports/correlate_<corner>.txt`; every run left out must stand on the pending list |
 | `drive` | the kit's pad netlist and Liberty | pad sink and source currents against `drive_current`; run by signoff as a bench |
-| `direct` | the path runs of a shipped corner | the same decks run at another core supply (within the lv sweep grid) and temperature, the measured side of the derate step; `reports/direct_<target>.txt` |
+| `direct` | the path runs of a shipped corner | the same decks run at another core supply (within the lv sweep grid) and temperature, the measured side of the derate step; `build/reports/direct_<target>.txt` |
 | `padtable` | the path runs of a shipped corner | `build/padtable/<process>.csv`, the pad stage delay of every kept path run on a grid of core supply and temperature (by default the decks of the process's corner of lowest supply, at 1.05 to 1.65 V with its shipped supplies added, and -40, 25 and 125 C) |
-| `derate` | the device tables and fits, `k.csv` and the path runs of the base corner, the pad stage table | `build/derate/derate_<process>_<vdd>_<temp>.sdc` and `reports/derate_<process>_<vdd>V_<temp>C.txt`; with `-compare direct`, the errors against direct ngspice runs (a signoff bench) |
-| `liberty` | the kit's stdcell netlist, and the pin names, functions and areas of its Liberty, Verilog and LEF | `build/liberty/olpadpath_sg13g2_stdcell_<corner>.lib`, its runs under `build/liberty/runs/<corner>/`, and `reports/liberty_<corner>.txt` (each cell's grids, error between grid points, max_capacitance and constraints); a cell that fails is left out and must stand on the pending list |
-| `libcheck` | a written stdcell Liberty | `-check map`: Yosys maps `tests/cases/libmap.v` on it alone; `-check stages`: OpenSTA times the slice's `out16` stdcell stages on it against direct ngspice runs, with the derated stages beside them at an unseen corner (`reports/liberty_stages_<corner>.txt`); both run by signoff as benches |
+| `derate` | the device tables and fits, `k.csv` and the path runs of the base corner, the pad stage table, `signoff/pending`; every missing input is listed at once, with the command that writes it, before any run | `build/derate/derate_<process>_<vdd>_<temp>.sdc` and `build/reports/derate_<process>_<vdd>V_<temp>C.txt`; with `-compare direct`, the errors against direct ngspice runs (a signoff bench) |
+| `liberty` | the kit's stdcell netlist, and the pin names, functions and areas of its Liberty, Verilog and LEF | `build/liberty/olpadpath_sg13g2_stdcell_<corner>.lib`, its runs under `build/liberty/runs/<corner>/`, and `build/reports/liberty_<corner>.txt` (each cell's grids, error between grid points, max_capacitance and constraints); a cell that fails is left out and must stand on the pending list. A run never loses a cell of the corner's file: a run that leaves out a cell the file holds is refused before any run, and a run in which such a cell fails leaves the file in place and puts its own output beside it with `.failed` appended |
+| `libcheck` | a written stdcell Liberty | `-check map`: Yosys maps `tests/cases/libmap.v` on it alone; `-check stages`: OpenSTA times the slice's `out16` stdcell stages on it against direct ngspice runs, with the derated stages beside them at an unseen corner (`build/reports/liberty_stages_<corner>.txt`); both run by signoff as benches |
 | `pending` | `signoff/pending` | a check that every row parses and that no accuracy gate stands on it |
 
 The method, its figures and the runs that made them are in `doc/method.rst`. The studies that are run outside CI (convergence over the supported range, the grids between their points, the CV/Ideff check of the pad sub-stages, the derate benchmark, the sweep against xargs) are scripts in `tests/studies/`, each named there beside its figures. The design review table is in `doc/design_review.rst`.
