@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, rows 40 to 42 while timing the slice at the slow and fast corners, rows 43 to 45 while adding the per-process configurations and derate at ss and ff, rows 46 to 48 while measuring the pool against xargs, rows 49 to 51 while building the stdcell part of the Liberty step, and rows 52 to 60 by running every command with 73 inputs, most of them bad, as a new user would type them. Rows 40, 43 and 44 are rows 17, 15 and 18 of the review of the slow and fast processes in the design review of the plan. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
+The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, rows 40 to 42 while timing the slice at the slow and fast corners, rows 43 to 45 while adding the per-process configurations and derate at ss and ff, rows 46 to 48 while measuring the pool against xargs, rows 49 to 51 while building the stdcell part of the Liberty step, rows 52 to 60 by running every command with 73 inputs, most of them bad, as a new user would type them, and rows 61 to 63 while making room in the CI run for the pad cells. Rows 61 and 62 are rows 20 and 21 of the review of the CI sample in the design review of the plan. Rows 40, 43 and 44 are rows 17, 15 and 18 of the review of the slow and fast processes in the design review of the plan. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -312,3 +312,18 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - medium
      - Each configuration includes its locked limits file, an equal copy of the shared lock, and keeps only the rows that follow the implementation.
      - signoff's ``lock`` check in every ``signoff run``; ``libcheck-2.8`` reads the foreign-cell limit from the locked file.
+   * - 61
+     - The committed ss and ff pad stage tables would carry deck digests, but a bound deck names every file by its absolute path, so every digest differs on a clone at another path; with the paths stripped, a digest no longer covers a changed model card, a new ngspice or a changed reader, any of which leaves the committed table stale while the derate benches still pass.
+     - high
+     - Each row carries a stamp built as the pool builds its cache key, with the kit's root and ``$PDK_ROOT`` written as tokens, covering every included file, the OSDI binaries, the ngspice version and the Tcl files that read the run. ``.ci/run`` writes the decks again with ``padtable -check``, runs none, and fails naming the table when a stamp differs. A row made with the fallback deck carries that deck's stamp.
+     - ``padtable-6.1`` to ``padtable-6.4``; ``pool-7.1`` to ``pool-7.3`` (one byte of a copied model file, one line of a reader, the same decks under two roots); the ``padtable -check`` lines of ``.ci/run``, run on a clone at another path than the one the tables were built in.
+   * - 62
+     - The CI budget did not close: the run stood at 44 to 49.5 minutes on 2 cores before the pad cells of the Liberty step, which add more.
+     - high
+     - The ss and ff pad stage tables leave the CI sample (row 61), Liberty decks set each point with ``alter`` instead of ``alterparam`` and ``reset``, and path decks stop at the launch edge plus twice the STA path delay plus 1 ns, with the old stop as a fallback. One timing group of ``sg13g2_IOPadOut16mA`` was timed on 2 cores before the pads join, and the pads' share of CI is worked out from it.
+     - the CI time per part in the closing note of the landing; ``tests/studies/pad_group_timing.tcl``; ``reports/ci_time_benchmark.txt``.
+   * - 63
+     - A study that copies a bound path job and rewrites its deck keeps the job's fallback deck, which is the deck bound for the original folder; a rewritten deck that missed a measure would then run as the unrewritten one, with no error.
+     - low
+     - A script that rewrites a bound deck rewrites its fallback deck too. The only such script is ``tests/studies/preset_settling.tcl``, which moves both.
+     - ``tests/studies/preset_settling.tcl``.

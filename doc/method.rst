@@ -246,7 +246,7 @@ The slice (``tests/cases/padslice.v``) holds four short paths, each through its 
 
 ``paths`` reads both kit Liberty files of a shipped corner into OpenSTA, sets the ``Zero`` wire load, fails on any max_capacitance or max_slew violator and on any OpenSTA warning, and times every path to a rising and a falling endpoint. For each it writes the report, a stage table (thresholds, supplies and slews taken from each pin's own library header and ``related_power_pin``), and the deck of ``write_path_spice``, which gets a stub file of the kit cells for port order only.
 
-``write_path_spice`` places each gate in its own subcircuit, loaded by the Liberty pin capacitances of the next stage and feeding it through a unity voltage source, so each stage sees the ngspice waveform of the one before it and the load that the kit's table lookup sees. The bind step turns this deck into a runnable one. It puts the antenna shim ahead of the corner libraries, includes the kit netlists in place of the stubs, sets ``.temp`` and ties ``sub!``. It drives a pad input to its pin's own supply with the STA slew at that pin, presets the launching register through a first clock cycle, replaces the output port load with the SDC load, raises any pi resistance below 10 mOhm to 10 mOhm, drops what ``write_path_spice`` adds on a driving pin, and writes one delay and one slew measure per stage at the pin's own threshold and supply. The step cap is 10 ps.
+``write_path_spice`` places each gate in its own subcircuit, loaded by the Liberty pin capacitances of the next stage and feeding it through a unity voltage source, so each stage sees the ngspice waveform of the one before it and the load that the kit's table lookup sees. The bind step turns this deck into a runnable one. It puts the antenna shim ahead of the corner libraries, includes the kit netlists in place of the stubs, sets ``.temp`` and ties ``sub!``. It drives a pad input to its pin's own supply with the STA slew at that pin, presets the launching register through a first clock cycle, replaces the output port load with the SDC load, raises any pi resistance below 10 mOhm to 10 mOhm, drops what ``write_path_spice`` adds on a driving pin, and writes one delay and one slew measure per stage at the pin's own threshold and supply. The step cap is 10 ps. The run stops at the launch edge plus twice the STA path delay plus 1 ns. Over the pad stage grids that stop left at least 1.12 ns after the last crossing at typ, 1.38 ns at ss and 0.37 ns at ff (``out16`` fall at 1.05 V, 125 C), read from the runs of ``bin/olpadpath padtable -corner typ`` and of the committed ss and ff tables, and every pad stage delay of the three tables came out equal to the last digit (1 fs) to the tables built with the stop before it, at the launch edge plus three STA path delays plus 2 ns. A run that misses a measure there runs once more with the same deck stopped at the launch edge plus three STA path delays plus 2 ns (``pool-6.1`` to ``pool-6.3``, and ``correlate-2.9``, where an ``out16`` deck stopped too early gives through its fallback exactly the figures of the longer deck).
 
 ``correlate`` runs the bound decks through the pool and its cache, and compares every stage and whole path with OpenSTA on the kit's tables. The correlation factor k of a path and edge is the ngspice path delay over the STA path delay.
 
@@ -336,6 +336,57 @@ Convergence over the supported range
 Every path deck runs at any core supply of the lv sweep grid and any temperature. ``tests/studies/convergence.sh`` runs ``bin/olpadpath direct`` on all eight path decks at a fixed list of 25 points, every 0.05 V from 1.05 to 1.65 V at 40 C and every 15 C from -40 to 125 C at 1.20 V. It is run outside CI, and CI keeps the point that first failed (1.20 V, 40 C).
 
 Before the bind step raised the pi resistances of ``write_path_spice`` below 10 mOhm to 10 mOhm, 2 of the 8 decks stopped at the first transient point at 17 of the 25 points: both ``io30_out`` decks at 16 points, and both ``out16`` decks at 1.20 V and -25 C. With it, the study ran all 25 points with no failed run (``tests/studies/convergence.sh -workers 3`` on the ``typ_1p20V_25C`` and ``typ_1p50V_25C`` decks). The path delays at both typical corners and of ``direct`` at 1.15 V and 25 C moved by 0.0015 percent at most.
+
+Settling before the launch edge
+-------------------------------
+
+A register path deck presets its register on the first rising clock edge (2.0 ns) and launches on the second (22.0 ns), so most of each run comes before the launch. ``tests/studies/preset_settling.tcl`` binds the four register path runs of ``typ_1p20V_25C`` (``out16`` and ``io30_out``, both edges) at 1.05 and 1.65 V and at -40 and 125 C, and moves the launch edge of each bound deck. The preset edge and every ramp are kept, the falling clock edge and the switch of ``D`` stay midway between the two rising edges, and the measures and the stop move with the launch. Every stage delay, stage slew and path delay is compared with the same run at the 22 ns launch, and the run time is the ngspice elapsed time summed over the 16 decks of each launch. The decks stop at the launch plus twice the STA path delay plus 1 ns.
+
+.. list-table:: Largest change against the 22 ns launch over every run and point (launches of 16, 12 and 8 ns from ``taskset -c 4,5 tclsh tests/studies/preset_settling.tcl -workers 2``, and of 32, 42 and 62 ns from the same command with ``-launches "32 42 62"``)
+   :header-rows: 1
+
+   * - Launch (ns)
+     - ngspice elapsed (s)
+     - Stage delay
+     - Stage slew
+     - Path delay
+   * - 8
+     - 75.6
+     - -0.649 ps, -0.79 % (``sg13g2_a21oi_1`` A1 to Y, ``io30_out`` rise, 1.05 V, 125 C)
+     - -0.076 ps, -0.42 % (``sg13g2_buf_8``, ``out16`` fall, 1.65 V, -40 C)
+     - -3.863 ps, -0.115 % (``io30_out`` rise, 1.05 V, 125 C)
+   * - 12
+     - 90.2
+     - -0.341 ps, -0.42 % (``sg13g2_a21oi_1`` A1 to Y, ``out16`` rise, 1.05 V, 125 C)
+     - -0.042 ps, -0.23 % (``sg13g2_buf_8``, ``out16`` fall, 1.65 V, -40 C)
+     - -0.478 ps, -0.019 % (``io30_out`` rise, 1.05 V, -40 C)
+   * - 16
+     - 104.7
+     - -0.163 ps, -0.20 % (``sg13g2_a21oi_1`` A1 to Y, ``io30_out`` rise, 1.05 V, 125 C)
+     - -0.021 ps, -0.12 % (``sg13g2_buf_8``, ``out16`` fall, 1.65 V, -40 C)
+     - -0.241 ps, -0.009 % (``io30_out`` rise, 1.05 V, -40 C)
+   * - 22
+     - 129.9
+     - reference
+     - reference
+     - reference
+   * - 32
+     - 206.5
+     - +0.180 ps, +0.22 % (``sg13g2_a21oi_1`` A1 to Y, ``io30_out`` rise, 1.05 V, -40 C)
+     - +0.024 ps, +0.13 % (``sg13g2_buf_8``, ``out16`` fall, 1.65 V, -40 C)
+     - +0.262 ps, +0.010 % (``io30_out`` rise, 1.05 V, -40 C)
+   * - 42
+     - 250.7
+     - +0.307 ps, +0.38 % (same stage and point)
+     - +0.040 ps, +0.22 % (same stage and point)
+     - +0.441 ps, +0.017 % (same run and point)
+   * - 62
+     - 348.1
+     - +0.483 ps, +0.60 % (same stage and point)
+     - +0.062 ps, +0.34 % (same stage and point)
+     - +0.681 ps, +0.026 % (same run and point)
+
+The preset is shortened only where every figure stays within 0.1 percent, so it is not shortened. At a 16 ns launch the A1 to Y delay of ``sg13g2_a21oi_1`` already moves by 0.20 percent, for a run time 1.24 times shorter. A longer preset moves the same figures the other way, and at -40 C the change still grows between 42 and 62 ns, so the figures at the 22 ns launch are not settled to 0.1 percent on that stage either. The path delays move by 0.026 percent at most, except at 8 ns.
 
 Stage ratios between the typical corners
 ----------------------------------------
@@ -886,7 +937,9 @@ The device fits of every process are played back by signoff in configurations of
 Derate at ss and ff
 -------------------
 
-``bin/olpadpath derate -corner slow`` and ``-corner fast`` work as at typ, from the two shipped corners of the process, with k from ``correlate`` there and the pad stage table of the process (``bin/olpadpath padtable -corner slow`` and ``-corner fast``, from the ``slow_1p08V_125C`` and ``fast_1p32V_m40C`` decks). iovdd stays at the base corner's, 3.0 V at ss and 3.6 V at ff. Both ss corners sit at 125 C and both ff corners at -40 C, so a cold ss target or a hot ff target is derated across up to 125 or 140 C. The SDC's first line and the report give that distance with its sign. ``fits/`` holds no ``sg13_lv_nmos`` record at ff, so at ff the falling stdcell stages take Idlow from the interpolated table, at the target and at the base, and the SDC says so for each point. The falling-endpoint input paths stay out of the pad stage tables and of derate at every process, as their pending rows say. At ss they stay in the correlation figures, where they are within the 25 percent bound. ``io30_out`` is not timed at ss at all.
+``bin/olpadpath derate -corner slow`` and ``-corner fast`` work as at typ, from the two shipped corners of the process, with k from ``correlate`` there and the pad stage table of the process (``bin/olpadpath padtable -corner slow -out padtable`` and ``-corner fast``, from the ``slow_1p08V_125C`` and ``fast_1p32V_m40C`` decks). These two tables are built outside CI and committed as ``padtable/slow.csv`` and ``padtable/fast.csv``, which the ss and ff derate benches read.
+
+Every row of a pad stage table carries the stop of the deck that gave it and a stamp built as the pool builds its cache key: the deck text with the kit's root and ``$PDK_ROOT`` written as tokens (a bound deck names every file by its absolute path, so a plain digest would differ on every clone at another path), the digest of every file the deck includes with the OSDI binaries that the ``.spiceinit`` loads, the ngspice version, and the digest of the Tcl files that read the run (``bind.tcl``, ``correlate.tcl`` and ``padtable.tcl``). ``.ci/run`` writes the ss and ff decks again with ``padtable -check``, runs none of them, and fails, naming the table, when a run of the grid has no row, a row has no run, or a stamp differs, so a change to a deck, the kit, ngspice or the reader forces a rebuild and a new commit wherever the clone lies (``padtable-6.1`` to ``padtable-6.4``, ``pool-7.1`` to ``pool-7.3``; a copied model file with one byte changed, a reader with one line changed, and the same decks under two roots). The direct ngspice runs of the ss and ff derate benches still run at their corners on every landing, so the committed tables are judged there. iovdd stays at the base corner's, 3.0 V at ss and 3.6 V at ff. Both ss corners sit at 125 C and both ff corners at -40 C, so a cold ss target or a hot ff target is derated across up to 125 or 140 C. The SDC's first line and the report give that distance with its sign. ``fits/`` holds no ``sg13_lv_nmos`` record at ff, so at ff the falling stdcell stages take Idlow from the interpolated table, at the target and at the base, and the SDC says so for each point. The falling-endpoint input paths stay out of the pad stage tables and of derate at every process, as their pending rows say. At ss they stay in the correlation figures, where they are within the 25 percent bound. ``io30_out`` is not timed at ss at all.
 
 The ``derate`` bench of ``signoff/olpadpath_ss.toml`` and ``olpadpath_ff.toml`` holds ``derated_error_worst_pct`` to 10 percent at all four corners of each process. A shipped corner is derated from the other one. The figures below come from the ``derate`` bench of ``signoff run signoff/olpadpath_ss.toml`` and ``olpadpath_ff.toml`` in the same CI run (36 min 42 s on 2 cores), and the same command run by hand at the eight corners gave the same figures. The worst error is 1.15 percent at ss (``out16`` fall at ``u_ss_1p25V_0C``, 125 C below its base) and 1.30 percent at ff (``out16`` fall at ``u_ff_1p45V_100C``, 140 C above its base).
 
@@ -1106,7 +1159,7 @@ Liberty step
 
 ``bin/olpadpath liberty -corner NAME`` characterises the seven stdcells of the slice (``sg13g2_inv_1``, ``sg13g2_nand2_1``, ``sg13g2_nor2_1``, ``sg13g2_a21oi_1``, ``sg13g2_mux2_1``, ``sg13g2_buf_8`` and ``sg13g2_dfrbp_1``) in ngspice at one signoff corner and writes ``build/liberty/olpadpath_sg13g2_stdcell_NAME.lib``. A corner is a shipped one (``typ_1p20V_25C``) or an unseen one written ``u_1p40V_60C`` (tt) or ``u_ss_1p25V_0C``. Every run goes through the pool and cache with one thread. The file's header is our own: 50 percent delay thresholds, 20 and 80 percent slew thresholds with ``slew_derate_from_library`` 1, ns, pF, V, uA, nW, and a ``voltage_map`` for ``VDD`` and ``VSS``. Every pin has its ``related_power_pin`` and ``related_ground_pin``. Pin names, directions, functions and the ``ff`` group are read from the kit's Liberty, the ports from its Verilog and the area from the LEF ``SIZE``. No value of a kit table, capacitance, power or limit is read.
 
-The decks come from one template per kind of run under ``templates/`` (``liberty_combinational.sp``, ``liberty_clock.sp``, ``liberty_clear.sp``, ``liberty_constraint.sp``, ``liberty_pulse.sp``, ``liberty_capacitance.sp``, ``liberty_state.sp``, ``liberty_leakage.sp``). Each input is a piecewise-linear source of straight ramps between the rails, sized so that the time between the slew thresholds is the table index. One deck holds up to 24 points, each set by ``alterparam`` and run by its own ``tran``. A run whose measure is missing fails its cell at that corner, and the cell is left out of the file and must stand on ``signoff/pending`` as ``olpadpath_stdcell:liberty:CELL/CORNER/present``.
+The decks come from one template per kind of run under ``templates/`` (``liberty_combinational.sp``, ``liberty_clock.sp``, ``liberty_clear.sp``, ``liberty_constraint.sp``, ``liberty_pulse.sp``, ``liberty_capacitance.sp``, ``liberty_state.sp``, ``liberty_leakage.sp``). Each input is a piecewise-linear source of straight ramps between the rails, sized so that the time between the slew thresholds is the table index. One deck holds up to 24 points. Each point sets every input source and every load with ``alter`` and runs its own ``tran``, with no ``reset``, which took 1.41 times less CPU than ``alterparam`` and ``reset`` over a whole corner (``reports/ci_time_benchmark.txt``). A point gives the same figures whether it runs first or second in its deck (``charlib-7.9``). The charge windows start exactly at a ramp's corner, so a start time one unit in the last place away decides whether ngspice counts the first time step. Moving from ``alterparam`` to ``alter`` moved such start times by one unit, Regenerating the committed sample with ``alter`` (``bin/olpadpath liberty -corner typ_1p20V_25C -report reports``) and comparing it point by point with the sample before moved pin capacitances by up to 0.38 percent and energies near zero by up to 3.49 percent, and no delay or transition by more than 0.14 percent or 0.56 ps. A run whose measure is missing fails its cell at that corner, and the cell is left out of the file and must stand on ``signoff/pending`` as ``olpadpath_stdcell:liberty:CELL/CORNER/present``.
 
 The steps of a characterisation are these:
 

@@ -2,14 +2,15 @@
 * Clocked arcs of a flip-flop: the clear pin releases, data is 1 at the first rising clock edge and
 * 0 at the second, so each output makes one edge of each direction; every output carries the load.
 * Each input is a piecewise-linear source: a level, then up to four straight ramps between the
-* rails, each a start time, a full-swing time and the level it ends at (parameters w_PIN_*).
+* rails, each a start time, a full-swing time and the level it ends at; an unused slot K is a 1 ps
+* ramp at K seconds that keeps the last level, past any run.
 * A ramp's time between the slew thresholds (@SLEW_LOW@ and @SLEW_HIGH@ percent) is the table index.
+* Each point sets every input source and every load with alter before its analysis; the source and
+* load lines below hold the values before the first point (every input low, every load 0).
 @MODELS@
 .include @NETLIST@
 .temp @TEMP@
-.param vdd=@VDD@
-@PARAMS@
-vvdd vdd_ 0 {vdd}
+vvdd vdd_ 0 @VDD@
 vvss vss_ 0 0
 @SOURCES@
 x1 @PORTS@ @CELL@

@@ -253,13 +253,14 @@ set deckSetting [dict create corner {name typ_1p20V_25C temp 25} vdd 1.2 models 
 set inverterArc [lindex [olpadpath::cellfacts::combinational_arcs $inverterFacts] 0]
 set inverterPoint [olpadpath::charlib::arc_point $deckSetting $inverterFacts $inverterArc [lindex [dict get $inverterArc states] 0] 60e-12 5e-15]
 
-test charlib-7.1 {an arc deck holds the ramp source of A, the load c_Y and the point's own values} -body {
+test charlib-7.1 {an arc deck holds the ramp source of A and the load c_Y in plain numbers, and sets the point's own values} -body {
     set text [olpadpath::charlib::deck $deckSetting combinational $inverterFacts [list $inverterPoint]]
-    list [regexp -line {^vin_A A 0 pwl\(0 \{w_A_l0\*vdd\} .*\{w_A_l4\*vdd\}\)$} $text] \
-        [regexp -line {^c_Y Y 0 \{c_Y\}$} $text] [regexp -all -line {^alterparam c_Y = 5\.000000e-15$} $text] \
-        [regexp -all -line {^alterparam c_Y } $text] [regexp -inline -line {^alterparam w_A_r1 = .*$} $text] \
+    list [regexp -inline -line {^vin_A A 0 pwl\(.*$} $text] \
+        [regexp -line {^c_Y Y 0 0$} $text] [regexp -all -line {^alter c_Y = 5e-15$} $text] \
+        [regexp -all -line {^alter c_Y } $text] [regexp -inline -line {^alter @vin_A\[pwl\] = .*$} $text] \
+        [regexp -line {^vvdd vdd_ 0 1\.2$} $text] \
         [regexp -line {^x1 Y A vdd_ vss_ sg13g2_inv_1$} $text] [regexp -line {^\.temp 25$} $text] [regexp -line {^\.lib X mos_tt$} $text]
-} -result {1 1 1 1 {{alterparam w_A_r1 = 1.000000e-10}} 1 1 1}
+} -result {{{vin_A A 0 pwl(0 0 1 0 1.000000000001 0 2 0 2.000000000001 0 3 0 3.000000000001 0 4 0 4.000000000001 0)}} 1 1 1 {{alter @vin_A[pwl] = [ 0 0 5e-11 0 1.5e-10 1.2 7.5e-10 1.2 8.5e-10 0 3 0 3.000000000001 0 4 0 4.000000000001 0 ]}} 1 1 1 1}
 
 test charlib-7.2 {an arc deck runs one transient past the point's stop, with every measure named p1_} -body {
     set text [olpadpath::charlib::deck $deckSetting combinational $inverterFacts [list $inverterPoint]]
@@ -289,6 +290,81 @@ test charlib-7.5 {a point that leaves an input without a waveform, or drives a p
     list [catch {olpadpath::charlib::deck $deckSetting leakage $inverterFacts [list $bare]} one] $one \
         [catch {olpadpath::charlib::deck $deckSetting leakage $inverterFacts [list $stray]} two] $two
 } -result {1 {liberty: a point of cell sg13g2_inv_1 gives input A no waveform} 1 {liberty: cell sg13g2_inv_1 has no input Y}}
+
+# Lines of the control section of a deck, and those lines split at each analysis (tran or op)
+# into the lines that set each point up
+proc deck_points {text} {
+    regexp {\n\.control\n(.*)\n\.endc\n} $text -> control
+    set points {}
+    set lines {}
+    foreach line [split $control \n] {
+        if {[regexp {^(tran |op$)} $line]} {
+            lappend points $lines
+            set lines {}
+        } elseif {![regexp {^(set |meas |let |print |destroy all$)} $line]} {
+            lappend lines $line
+        }
+    }
+    return $points
+}
+
+set flopFacts [olpadpath::cellfacts::read $kit sg13g2_dfrbp_1 $kitLiberty]
+set flopRoles [olpadpath::cellfacts::flop_roles $flopFacts]
+
+test charlib-7.6 {a deck holds no alterparam, .param or reset, and each point sets every source and every load with alter} -body {
+    set points [list [olpadpath::charlib::clock_point $deckSetting $flopFacts $flopRoles 30e-12 3e-15] \
+        [olpadpath::charlib::clock_point $deckSetting $flopFacts $flopRoles 400e-12 60e-15]]
+    set text [olpadpath::charlib::deck [dict replace $deckSetting facts [dict create sg13g2_dfrbp_1 $flopFacts]] clock $flopFacts $points]
+    set setups [deck_points $text]
+    list [regexp -all -line {^alterparam } $text] [regexp -all -line {^\.param } $text] [regexp -all -line {^reset$} $text] \
+        [regexp -all -line {^(vin_|c_|vvdd).*\{} $text] [llength $setups] \
+        [lmap setup $setups {join [lsort [lmap line $setup {lindex [regexp -inline {^alter (\S+) = } $line] 1}]]}] \
+        [lmap setup $setups {lsearch -all -inline -not -regexp $setup {^alter }}] \
+        [lmap line [lindex $setups 1] {expr {[string match {alter c_*} $line] ? $line : [continue]}}]
+} -result {0 0 0 0 2 {{@vin_CLK[pwl] @vin_D[pwl] @vin_RESET_B[pwl] c_Q c_Q_N} {@vin_CLK[pwl] @vin_D[pwl] @vin_RESET_B[pwl] c_Q c_Q_N}} {{} {}} {{alter c_Q = 6e-14} {alter c_Q_N = 6e-14}}}
+
+test charlib-7.7 {a point's PWL values are its waveform's times and levels times the supply, the unused slots one second apart} -body {
+    set point [dict create waves {A {1 {{1e-9 2e-11 0}}} B {0 {{5e-11 1e-10 1} {7.5e-10 1.23456789e-10 0}}}} \
+        loads {Y 1.23456789e-15} op 1 measures {i "i(vvdd)"}]
+    set facts [olpadpath::cellfacts::read $kit sg13g2_nand2_1 $kitLiberty]
+    set text [olpadpath::charlib::deck [dict replace $deckSetting vdd 1.65] leakage $facts [list $point]]
+    set values {}
+    foreach pin {A B} {
+        regexp -line "^alter @vin_$pin\\\[pwl\\\] = \\\[ (.*) \\\]$" $text -> list
+        lappend values [lmap value $list {format %.13g $value}]
+    }
+    list {*}$values [regexp -inline -line {^alter c_Y = .*$} $text] [regexp -inline -line {^vin_B B 0 .*$} $text]
+} -result {{0 1.65 1e-09 1.65 1.02e-09 0 2 0 2.000000000001 0 3 0 3.000000000001 0 4 0 4.000000000001 0} {0 0 5e-11 0 1.5e-10 1.65 7.5e-10 1.65 8.734568e-10 0 3 0 3.000000000001 0 4 0 4.000000000001 0} {{alter c_Y = 1.234568e-15}} {{vin_B B 0 pwl(0 0 1 0 1.000000000001 0 2 0 2.000000000001 0 3 0 3.000000000001 0 4 0 4.000000000001 0)}}}
+
+test charlib-7.8 {a point that leaves an output without a load, or loads a pin that is no output, fails} -body {
+    set bare [dict create waves {A {0 {}}} loads {} op 1 measures {i "i(vvdd)"}]
+    set stray [dict create waves {A {0 {}}} loads {Y 0 A 0} op 1 measures {i "i(vvdd)"}]
+    list [catch {olpadpath::charlib::deck $deckSetting leakage $inverterFacts [list $bare]} one] $one \
+        [catch {olpadpath::charlib::deck $deckSetting leakage $inverterFacts [list $stray]} two] $two
+} -result {1 {liberty: a point of cell sg13g2_inv_1 gives output Y no load} 1 {liberty: cell sg13g2_inv_1 has no output A}}
+
+test charlib-7.9 {in ngspice, a point of a two-point inverter deck gives the same figures whether it comes first or second} -body {
+    set setting [dict create corner {name typ_1p20V_25C temp 25} vdd 1.20 models [olpadpath::kit::corner_lines $kit tt] \
+        netlist [dict get $kit netlists stdcell] facts [dict create sg13g2_inv_1 $inverterFacts]]
+    set state [lindex [dict get $inverterArc states] 0]
+    # a fast ramp into a light load, and a slow one into a heavy load
+    set fast [olpadpath::charlib::arc_point $setting $inverterFacts $inverterArc $state 30e-12 2e-15]
+    set slow [olpadpath::charlib::arc_point $setting $inverterFacts $inverterArc $state 400e-12 60e-15]
+    set jobs {}
+    set texts {}
+    foreach order {forward backward} points [list [list $fast $slow] [list $slow $fast]] {
+        set dir [scratch charlib-7.9-$order]
+        set text [olpadpath::charlib::deck $setting combinational $inverterFacts $points]
+        lappend texts $text
+        olpadpath::pool::prepare $dir $text [dict get $kit spiceinit]
+        lappend jobs [dict create name $order dir $dir outputs {} points $points]
+    }
+    olpadpath::pool::run $jobs -workers 2 -quiet 1
+    lassign [lmap job $jobs {olpadpath::charlib::read_points [dict get $job dir] [dict get $job points]}] forward backward
+    list [lmap text $texts {list [regexp -all -line {^reset$} $text] [regexp -all -line {^alter } $text]}] \
+        [dict size [lindex $forward 0]] [expr {[lindex $forward 0] eq [lindex $backward 1]}] \
+        [expr {[lindex $forward 1] eq [lindex $backward 0]}] [expr {[lindex $forward 0] ne [lindex $forward 1]}]
+} -result {{{0 4} {0 4}} 8 1 1 1}
 
 # TABLES OF THE WRITTEN FILE
 

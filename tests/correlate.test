@@ -31,6 +31,14 @@ proc synthetic {runs} {
     return $results
 }
 
+# Stage and path delays of a run, as read for the correlation
+proc figures_of {job} {
+    set result [olpadpath::correlate::figures $job]
+    return [dict create path [dict get $result ngspice_path_ns] rows [lmap row [dict get $result rows] {
+        list [dict get $row ngspice_delay_ns] [dict get $row ngspice_slew_ns]
+    }]]
+}
+
 proc gate {results leaveOut} {
     lassign [olpadpath::correlate::report typ $results $leaveOut] text stageErrors
     set figures [olpadpath::correlate::gate_figures $results $stageErrors $leaveOut]
@@ -187,6 +195,25 @@ test correlate-2.8 {a stimulus that keeps the library slew but not the pad's sup
     olpadpath::pool::run [list $job] -workers 1 -quiet 1
     olpadpath::correlate::figures $job
 } -returnCodes error -result {correlate: in_fall stimulus max is 1.2 V, but sg13g2_IOPadIn/pad is on iovdd at 3.3 V}
+
+test correlate-2.9 {a path deck that misses a measure at a too short stop gives the full stop's figures through its fallback} -setup {
+    set savedStops $olpadpath::bind::stops
+    # half the STA path delay after the launch edge, so the pad stage cannot have crossed
+    dict set olpadpath::bind::stops short {0.5 0}
+} -body {
+    set dir [scratch correlate-fallback]
+    set stages [olpadpath::paths::read_stages [file join $fixturesDir stages_out16_rise.csv]]
+    set emitted [read_text [file join $fixturesDir emitted_out16_rise.sp]]
+    set job [olpadpath::correlate::bind_job $kit $typ [file join $dir out16_rise] [file join $dir out16_rise short] $emitted $stages [setting $dir]]
+    olpadpath::pool::prepare [file join $dir full] [olpadpath::bind::deck $emitted $stages [dict replace [setting $dir] stop full]] [dict get $kit spiceinit]
+    set full [dict create name out16_rise_full dir [file join $dir full] outputs {}]
+    olpadpath::pool::run [list $job $full] -workers 2 -quiet 1
+    set fellBack [figures_of $job]
+    set direct [figures_of [dict merge $job $full]]
+    list [expr {$fellBack eq $direct}] [llength [dict get $direct rows]]
+} -cleanup {
+    set olpadpath::bind::stops $savedStops
+} -errorOutput {*out16_rise missed a measure*it runs again with its fallback deck*} -match glob -result {1 5}
 
 # SUB! TIE
 

@@ -214,7 +214,8 @@ proc derate_setup {name} {
                 foreach temp {-40 25 125} {
                     lappend rows [dict merge [dict filter $stage key instance cell from_pin to_pin in_edge out_edge] \
                         [dict create path $path edge $edge vdd_v $vdd temp_c $temp \
-                        delay_ns [format %.6f [expr {(1.0 + 0.1 * $index) * (1.0 + 0.002 * ($temp - 25)) * pow(1.2 / $vdd, 1.5)}]]]]
+                        delay_ns [format %.6f [expr {(1.0 + 0.1 * $index) * (1.0 + 0.002 * ($temp - 25)) * pow(1.2 / $vdd, 1.5)}]] \
+                        stop short stamp [string repeat 5a 32]]]
                 }
             }
         }
@@ -222,7 +223,7 @@ proc derate_setup {name} {
     set channel [open [file join $paths typ_1p20V_25C k.csv] w]
     puts $channel [join $lines \n]
     close $channel
-    olpadpath::padtable::write [file join $dir padtable typ.csv] $rows [list "synthetic table of the derate tests"]
+    olpadpath::padtable::write [file join $dir padtable typ.csv] $rows [list "bin/olpadpath padtable -corner typ: synthetic table of the derate tests"]
     foreach {device scale} {sg13_lv_nmos 1.0 sg13_lv_pmos 0.45} {
         olpadpath::sweep::write_table [olpadpath::sweep::table_path [file join $dir devices] tt $device] $device tt [device_rows $device $scale]
         file mkdir [file join $dir fits]

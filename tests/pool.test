@@ -346,6 +346,93 @@ test pool-4.3 {a run that finishes is replaced while an earlier, longer run goes
     set ::delivered
 } -result {fast-a fast-b fast-c slow}
 
+# FALLBACK DECK
+
+# The step deck stopped at 0.5 ns, before its output crosses 50 percent, with the whole deck as fallback
+proc short_step_job {dir} {
+    set job [step_job $dir]
+    write_text [file join [dict get $job dir] deck.sp] [string map {".tran 1p 5n" ".tran 1p 0.5n"} $::stepDeck]
+    return [dict replace $job fallback $::stepDeck]
+}
+
+test pool-6.1 {a run that misses a measure runs again with its fallback deck and gives the whole deck's figure} -body {
+    set job [short_step_job [scratch pool-fallback]]
+    olpadpath::pool::run [list $job] -workers 1 -quiet 1
+    list [step_delay $job] [expr {[read_text [file join [dict get $job dir] deck.sp]] eq $::stepDeck}]
+} -errorOutput "ngspice: step missed a measure (Error: measure  rc  trig(TARG) : out of interval); it runs again with its fallback deck\n" \
+    -result {7.344721e-10 1}
+
+test pool-6.2 {with the cache, the fallback deck's entry serves the next call} -body {
+    set dir [scratch pool-fallback-cache]
+    set cache [file join $dir cache]
+    olpadpath::pool::run [list [short_step_job $dir]] -workers 1 -quiet 1 -cache $cache
+    set job [short_step_job $dir]
+    set runs [olpadpath::pool::run [list $job] -workers 1 -quiet 0 -cache $cache]
+    list [llength [glob -directory $cache *]] [step_delay $job]
+} -errorOutput {*ngspice: 1 of 1 runs from the cache*} -match glob -result {1 7.344721e-10}
+
+test pool-6.3 {a fault other than a measure never takes the fallback, and a fallback that misses too fails} -body {
+    set dir [scratch pool-fallback-broken]
+    set broken [step_job $dir]
+    write_text [file join [dict get $broken dir] deck.sp] [string map {"c1 2 0 1p" "c1 2 0 1p\nzz9 2 0 bogus 5"} $::stepDeck]
+    set code [catch {olpadpath::pool::run [list [dict replace $broken fallback $::stepDeck]] -workers 1 -quiet 1} message]
+    set short [short_step_job [scratch pool-fallback-short]]
+    set codeShort [catch {olpadpath::pool::run [list [dict replace $short fallback [string map {".tran 1p 5n" ".tran 1p 0.6n"} $::stepDeck]]] -workers 1 -quiet 1} messageShort]
+    list $code [string match "*zz9*" [read_text [file join [dict get $broken dir] deck.sp]]] $codeShort [string match "*step: Error: measure  rc *" $messageShort]
+} -result {1 1 1 1}
+
+# STAMPS
+
+# A run folder under a root whose deck includes a copy of one of the kit's model files, by its
+# absolute path under that root, and the kit's own diode library by its path under PDK_ROOT
+proc stamped_run {root {deckText ""}} {
+    file mkdir [file join $root models]
+    set model [file join $root models diodes.lib]
+    if {![file exists $model]} {
+        file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models diodes.lib] $model
+    }
+    if {$deckText eq ""} {
+        set deckText "* stamped\n.include $model\n.include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_esd.lib]\nv1 1 0 1\nr1 1 0 1k\n.op\n.end\n"
+    }
+    set spiceinit [file join $root empty.spiceinit]
+    close [open $spiceinit w]
+    olpadpath::pool::prepare [file join $root build run] $deckText $spiceinit
+    return [file join $root build run]
+}
+
+test pool-7.1 {a run's stamp is the same under another root, and its deck text counts} -body {
+    set readers [list [file join $topDir lib olpadpath padtable.tcl]]
+    set first [scratch pool-stamp-root-a]
+    set second [scratch pool-stamp-root-b-at-another-depth/inner]
+    set a [olpadpath::pool::stamps [list [stamped_run $first]] $readers $first]
+    set b [olpadpath::pool::stamps [list [stamped_run $second]] $readers $second]
+    set deck [read_text [file join $second build run deck.sp]]
+    set c [olpadpath::pool::stamps [list [stamped_run $second [string map {"r1 1 0 1k" "r1 1 0 2k"} $deck]]] $readers $second]
+    list [expr {$a eq $b}] [expr {$a eq $c}] [regexp {^[0-9a-f]{64}$} $a]
+} -result {1 0 1}
+
+test pool-7.2 {one byte changed in a copied model file changes the stamp} -body {
+    set root [scratch pool-stamp-model]
+    set readers [list [file join $topDir lib olpadpath padtable.tcl]]
+    set before [olpadpath::pool::stamps [list [stamped_run $root]] $readers $root]
+    set model [file join $root models diodes.lib]
+    set text [read_text $model]
+    set at [string first "0" $text]
+    write_text $model [string replace $text $at $at 1]
+    set after [olpadpath::pool::stamps [list [stamped_run $root]] $readers $root]
+    expr {$before ne $after}
+} -result 1
+
+test pool-7.3 {one line changed in a reader changes the stamp, and a missing reader fails} -body {
+    set root [scratch pool-stamp-reader]
+    set reader [file join $root padtable.tcl]
+    file copy [file join $topDir lib olpadpath padtable.tcl] $reader
+    set before [olpadpath::pool::stamps [list [stamped_run $root]] [list $reader] $root]
+    write_text $reader [string map {"# FILE" "# TABLE FILE"} [read_text $reader]]
+    set after [olpadpath::pool::stamps [list [stamped_run $root]] [list $reader] $root]
+    list [expr {$before ne $after}] [catch {olpadpath::pool::stamps [list [stamped_run $root]] [list [file join $root none.tcl]] $root} message] $message
+} -match glob -result {1 1 {pool: reader file */none.tcl does not exist}}
+
 # A STOPPED COMMAND
 
 # A stand-in for ngspice that notes its process id in the run folder and waits

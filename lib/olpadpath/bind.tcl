@@ -2,6 +2,10 @@ namespace eval olpadpath::bind {
     variable stepCap 10e-12
     variable settle 1e-9
     variable piFloor 10e-3
+    # Stop after the launch edge, as multiples of the STA path delay and a fixed time. The short
+    # stop left at least 1.12, 1.38 and 0.37 ns after the last crossing over the pad stage grids of
+    # typ, ss and ff; a run that misses a measure there runs again at the full stop.
+    variable stops {short {2.0 1e-9} full {3.0 2e-9}}
 }
 
 # Instance and pin separators of OpenSTA become double underscores, because ngspice
@@ -125,7 +129,13 @@ proc olpadpath::bind::deck {emitted stages setting} {
         lappend lines "* input port driven to its pad pin's supply, ramp from the STA slew at that pin"
         lappend lines [format "v1 %s 0 pwl(0 %g %g %g %g %g)" [node $sourceNode] $from $launch $from [expr {$launch + $ramp}] $to]
     }
-    set stop [expr {$launch + 3.0 * $totalDelay + 2e-9}]
+    variable stops
+    set kind [expr {[dict exists $setting stop] ? [dict get $setting stop] : "short"}]
+    if {![dict exists $stops $kind]} {
+        error "bind: the stop is short or full, not '$kind'"
+    }
+    lassign [dict get $stops $kind] multiple fixed
+    set stop [expr {$launch + $multiple * $totalDelay + $fixed}]
 
     # stages, with port loads from the SDC and the register preset
     set loads [dict get $setting loads]

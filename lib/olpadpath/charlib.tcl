@@ -39,8 +39,8 @@ proc olpadpath::charlib::corner {kit name} {
 
 # STIMULUS
 
-# A waveform is a start level (0 or 1) and up to four ramps {start fullSwingTime level}; the
-# parameters of a pin are w_PIN_l0, then w_PIN_tK, w_PIN_rK, w_PIN_lK for each slot K.
+# A waveform is a start level (0 or 1) and up to four ramps {start fullSwingTime level}; its slots
+# are named w_PIN_l0, then w_PIN_tK, w_PIN_rK, w_PIN_lK for each slot K.
 proc olpadpath::charlib::wave_params {pin wave} {
     variable slots
     lassign $wave level ramps
@@ -69,15 +69,42 @@ proc olpadpath::charlib::wave_params {pin wave} {
     return $params
 }
 
-proc olpadpath::charlib::source_line {pin} {
+# Points {t0 v0 t1 v1 ...} of the PWL source of a waveform at a supply: the start level at 0, then
+# for each slot the level held until the slot's start and the slot's level at its end. Each slot
+# value is first rounded to seven significant digits, and every point is written in the fewest
+# digits that read back as its double.
+proc olpadpath::charlib::wave_points {pin wave vdd} {
     variable slots
-    set points [list 0 "{w_${pin}_l0*vdd}"]
-    set level "w_${pin}_l0"
+    set values [dict map {name value} [wave_params $pin $wave] {expr {double([format %.6e $value])}}]
+    set level [dict get $values w_${pin}_l0]
+    set points [list 0.0 [expr {$level * $vdd}]]
     for {set k 1} {$k <= $slots} {incr k} {
-        lappend points "{w_${pin}_t$k}" "{$level*vdd}" "{w_${pin}_t$k+w_${pin}_r$k}" "{w_${pin}_l$k*vdd}"
-        set level "w_${pin}_l$k"
+        set start [dict get $values w_${pin}_t$k]
+        lappend points $start [expr {$level * $vdd}] [expr {$start + [dict get $values w_${pin}_r$k]}]
+        set level [dict get $values w_${pin}_l$k]
+        lappend points [expr {$level * $vdd}]
     }
-    return "vin_$pin $pin 0 pwl([join $points { }])"
+    return [lmap point $points {plain $point}]
+}
+
+# The shortest %g text of a number that reads back as the same double
+proc olpadpath::charlib::plain {value} {
+    for {set digits 1} {$digits < 17} {incr digits} {
+        set text [format %.*g $digits $value]
+        if {$text == $value} {
+            return $text
+        }
+    }
+    return [format %.17g $value]
+}
+
+# The alter line that sets a pin's PWL source to a waveform, and the one that sets a load
+proc olpadpath::charlib::source_alter {pin wave vdd} {
+    return "alter @vin_$pin\[pwl\] = \[ [join [wave_points $pin $wave $vdd] { }] \]"
+}
+
+proc olpadpath::charlib::load_alter {output farad} {
+    return "alter c_$output = [plain [format %.6e $farad]]"
 }
 
 # Full-swing time of a ramp whose time between the slew thresholds is the index
@@ -95,20 +122,16 @@ proc olpadpath::charlib::level {setting pct} {
 
 # Deck text of a list of points of one cell. A point is a dict: waves {PIN wave}, loads {OUTPUT farad},
 # stop (s), step (s) and measures {NAME line}, each line a measure without 'meas tran NAME'.
+# Each point sets every input source and every load with alter before its analysis, so that no
+# value of the point before it is carried over; the sources and loads hold plain numbers.
 proc olpadpath::charlib::deck {setting kind facts points} {
     set cell [dict get $facts name]
+    set vdd [dict get $setting vdd]
     set inputs [dict keys [dict filter [dict get $facts pins] script {name pin} {expr {[dict get $pin direction] eq "input"}}]]
     set outputs [dict keys [dict filter [dict get $facts pins] script {name pin} {expr {[dict get $pin direction] eq "output"}}]]
-    set params {}
-    foreach pin $inputs {
-        lappend params {*}[wave_params $pin [list 0 {}]]
-    }
-    foreach output $outputs {
-        lappend params c_$output 0
-    }
-    set paramLines [lmap {name value} $params {format ".param %s=%s" $name $value}]
-    set sources [lmap pin $inputs {source_line $pin}]
-    set loads [lmap output $outputs {format "c_%s %s 0 {c_%s}" $output $output $output}]
+    # before the first point's alter lines: every input low and every load 0
+    set sources [lmap pin $inputs {format "vin_%s %s 0 pwl(%s)" $pin $pin [join [wave_points $pin [list 0 {}] $vdd] { }]}]
+    set loads [lmap output $outputs {format "c_%s %s 0 0" $output $output}]
     set ports [lmap port [dict get $facts ports] {
         expr {$port eq "VDD" ? "vdd_" : $port eq "VSS" ? "vss_" : $port}
     }]
@@ -117,25 +140,28 @@ proc olpadpath::charlib::deck {setting kind facts points} {
     set index 0
     foreach point $points {
         incr index
-        set values {}
         dict for {pin wave} [dict get $point waves] {
             if {$pin ni $inputs} {
                 error "liberty: cell $cell has no input $pin"
             }
-            lappend values {*}[wave_params $pin $wave]
         }
         foreach pin $inputs {
             if {![dict exists $point waves $pin]} {
                 error "liberty: a point of cell $cell gives input $pin no waveform"
             }
+            lappend lines [source_alter $pin [dict get $point waves $pin] $vdd]
         }
         dict for {output farad} [dict get $point loads] {
-            lappend values c_$output $farad
+            if {$output ni $outputs} {
+                error "liberty: cell $cell has no output $output"
+            }
         }
-        foreach {name value} $values {
-            lappend lines [format "alterparam %s = %.6e" $name $value]
+        foreach output $outputs {
+            if {![dict exists $point loads $output]} {
+                error "liberty: a point of cell $cell gives output $output no load"
+            }
+            lappend lines [load_alter $output [dict get $point loads $output]]
         }
-        lappend lines reset
         if {[dict exists $point op]} {
             # an operating point: each measure is an expression of its vectors
             lappend lines op
@@ -181,7 +207,7 @@ proc olpadpath::charlib::deck {setting kind facts points} {
     return [string map [list @CELL@ $cell @CORNER@ [dict get $setting corner name] \
         @SLEW_LOW@ [dict get $thresholds slew_low] @SLEW_HIGH@ [dict get $thresholds slew_high] \
         @MODELS@ [join [dict get $setting models] \n] @NETLIST@ [dict get $setting netlist] \
-        @TEMP@ [dict get $setting corner temp] @VDD@ [dict get $setting vdd] @PARAMS@ [join $paramLines \n] \
+        @TEMP@ [dict get $setting corner temp] @VDD@ $vdd \
         @SOURCES@ [join $sources \n] @PORTS@ [join $ports { }] @LOADS@ [join $loads \n] \
         @POINTS@ [join $lines \n]] $text]
 }

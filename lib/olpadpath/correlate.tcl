@@ -56,8 +56,10 @@ proc olpadpath::correlate::bind_job {kit corner pathDir runDir emitted stages se
         dict set setting stimulus $stimulus
     }
     olpadpath::pool::prepare $runDir [olpadpath::bind::deck $emitted $stages $setting] [dict get $kit spiceinit]
+    set fallback [olpadpath::bind::deck $emitted $stages [dict replace $setting stop full]]
     regexp {^(.*)_(rise|fall)$} [file tail $pathDir] -> name edge
-    return [dict create name [file tail $pathDir] dir $runDir outputs {} path $name edge $edge stages $stages stimulus $stimulus]
+    return [dict create name [file tail $pathDir] dir $runDir outputs {} path $name edge $edge stages $stages stimulus $stimulus \
+        fallback $fallback]
 }
 
 # Bound decks of every path and edge of one corner, as pool jobs

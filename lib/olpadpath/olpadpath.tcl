@@ -122,6 +122,7 @@ namespace eval olpadpath {
                 -paths build/paths "folder of the path runs"
                 -sdc "" "constraints of the slice, for the port loads (default: slice.sdc, the copy that paths keeps in the corner's folder)"
                 -out build/padtable "folder of the table, PROCESS.csv"
+                -check "" "a committed table whose stamps are held to the decks written now, with no run (padtable/slow.csv)"
                 -cache build/cache "folder of the ngspice result cache"
                 -workers "" "parallel ngspice runs (default: number of cores)"
             }

@@ -135,6 +135,9 @@ proc olpadpath::pool::run_faults {job} {
 # A cache entry is checked as a fresh run is, and -done is called on it as on a fresh run; an entry
 # that fails either is dropped and run again, once, with one line that says so.
 #
+# A job may hold a fallback deck text. A run of it whose only faults are missed measures is run
+# once more with that deck in its folder, which then names the deck that gave the result.
+#
 # SIGINT, SIGTERM and SIGHUP end every run under way, each by its own process group, and the
 # call then fails with the error code {OLPADPATH STOPPED SIGNAL}.
 proc olpadpath::pool::run {jobs args} {
@@ -161,7 +164,7 @@ proc olpadpath::pool::run {jobs args} {
         array unset closures
     }
     set state [dict create queue $jobs running 0 settling 0 done 0 hits 0 failed {} total [llength $jobs] \
-        attempts {} options $options finished 0 stop "" keyed 0 ahead "" pipes {} signal ""]
+        attempts {} options $options finished 0 stop "" keyed 0 ahead "" pipes {} signal "" fellback {}]
     trap_signals
     try {
         fill
@@ -311,6 +314,52 @@ proc olpadpath::pool::settle {job store} {
     check_finished
 }
 
+# Faults that are all missed or failed measures, which a later stop can cure
+proc olpadpath::pool::measures_only {faults} {
+    foreach fault $faults {
+        if {![regexp {^(Error: measure |measure \S+ is )} $fault]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# A job whose deck missed a measure runs its fallback deck in the same folder, from the cache
+# where that deck has an entry
+proc olpadpath::pool::fall_back {job reason} {
+    variable state
+    set options [dict get $state options]
+    set name [dict get $job name]
+    dict set state fellback $name 1
+    dict set state attempts $name 0
+    set dir [dict get $job dir]
+    set channel [open [file join $dir deck.sp] w]
+    puts -nonewline $channel [dict get $job fallback]
+    close $channel
+    puts stderr "[dict get $options -label]: $name missed a measure ($reason); it runs again with its fallback deck"
+    if {![dict exists $options -cache]} {
+        start $job
+        return
+    }
+    if {[catch {
+        dict set job key [lindex [cache_keys [list $dir]] 0]
+        set hit [cache_fetch [dict get $options -cache] $job]
+    } message]} {
+        dict incr state done
+        halt $message $::errorInfo $::errorCode
+        return
+    }
+    if {$hit && [llength [set faults [run_faults $job]]] == 0} {
+        dict incr state done
+        dict incr state hits
+        settle_later [dict replace $job cached 1] 0
+    } elseif {$hit} {
+        drop $job [lindex $faults 0]
+    } else {
+        start $job
+    }
+}
+
 # A cache entry that a fresh run would fail on is removed and its job run again
 proc olpadpath::pool::drop {job reason} {
     variable state
@@ -367,6 +416,13 @@ proc olpadpath::pool::finish {pipe job} {
     set options [dict get $state options]
     if {[dict get $state signal] ne ""} {
         check_finished
+        set state $state
+        return
+    }
+    if {[llength $faults] > 0 && [dict exists $job fallback] && ![dict exists $state fellback $name]
+            && [measures_only $faults]} {
+        fall_back $job [lindex $faults 0]
+        fill
         set state $state
         return
     }
@@ -518,6 +574,62 @@ proc olpadpath::pool::cache_keys {dirs} {
     }
     set digests [own_digests $keyFiles]
     return [lmap keyFile $keyFiles {dict get $digests $keyFile}]
+}
+
+# Stamps of prepared run folders, which stand for their results wherever the kit's root and the
+# PDK lie: each is the cache key with the deck's own digest taken over its text with the root and
+# $PDK_ROOT written as tokens (a bound deck names every file by its absolute path), and with the
+# digest of every reader file, the Tcl that turns the raw output into figures, added.
+proc olpadpath::pool::stamps {dirs readers {root ""}} {
+    if {$root eq ""} {
+        set root $olpadpath::home
+    }
+    set tokens [list [file normalize $root] {$ROOT}]
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        lappend tokens [file normalize $::env(PDK_ROOT)] {$PDK_ROOT}
+    }
+    # the longer path first, so that one inside the other is written as its own token
+    set tokens [concat {*}[lsort -decreasing -command {apply {{a b} {expr {[string length [lindex $a 0]] - [string length [lindex $b 0]]}}}} \
+        [lmap {path token} $tokens {list $path $token}]]]
+    foreach reader $readers {
+        if {![file readable $reader]} {
+            error "pool: reader file $reader does not exist"
+        }
+    }
+    set readerLines [lmap {path digest} [own_digests [lmap reader $readers {file normalize $reader}]] {
+        string cat "reader " [file tail $path] " " $digest
+    }]
+    cache_keys $dirs
+    set stampFiles {}
+    set texts {}
+    foreach dir $dirs {
+        set channel [open [file join $dir deck.sp] r]
+        set deck [string map $tokens [read $channel]]
+        close $channel
+        set deckFile [file normalize [file join $dir stamp.deck]]
+        set channel [open $deckFile w]
+        puts -nonewline $channel $deck
+        close $channel
+        lappend texts $deckFile
+    }
+    set deckDigests [own_digests $texts]
+    foreach dir $dirs deckFile $texts {
+        set channel [open [file join $dir cache.key] r]
+        set lines [split [read $channel] \n]
+        close $channel
+        set index [lsearch -glob $lines "deck.sp *"]
+        if {$index < 0} {
+            error "pool: the cache key of $dir names no deck"
+        }
+        lset lines $index "deck.sp [dict get $deckDigests $deckFile]"
+        set stampFile [file normalize [file join $dir stamp.key]]
+        set channel [open $stampFile w]
+        puts -nonewline $channel [join [concat $lines $readerLines] \n]
+        close $channel
+        lappend stampFiles $stampFile
+    }
+    set digests [own_digests $stampFiles]
+    return [lmap stampFile $stampFiles {dict get $digests $stampFile}]
 }
 
 # sha256sum digests of files read once, {path digest ...}, from one call of the command for each
