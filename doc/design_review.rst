@@ -320,8 +320,8 @@ The rows below are the failing cases found in the plan, with the fix taken and t
    * - 62
      - The CI budget did not close: the run stood at 44 to 49.5 minutes on 2 cores before the pad cells of the Liberty step, which add more.
      - high
-     - The ss and ff pad stage tables leave the CI sample (row 61), Liberty decks set each point with ``alter`` instead of ``alterparam`` and ``reset``, and path decks stop at the launch edge plus twice the STA path delay plus 1 ns, with the old stop as a fallback. One timing group of ``sg13g2_IOPadOut16mA`` was timed on 2 cores before the pads join, and the pads' share of CI is worked out from it.
-     - the CI time per part in the closing note of the landing; ``tests/studies/pad_group_timing.tcl``; ``reports/ci_time_benchmark.txt``.
+     - The ss and ff pad stage tables leave the CI sample (row 61), and so does the stdcell Liberty of ``u_1p40V_60C``, committed with a stamp of its command's inputs that ``liberty -check`` holds it to before signoff judges it. Liberty decks set each point with ``alter`` instead of ``alterparam`` and ``reset``, and path decks stop at the launch edge plus twice the STA path delay plus 1 ns, with the old stop as a fallback. One timing group of ``sg13g2_IOPadOut16mA`` was timed on 2 cores before the pads join, and the pads' share of CI is worked out from it.
+     - the CI time per part in the closing note of the landing; ``tests/studies/pad_group_timing.tcl``; ``reports/ci_time_benchmark.txt``; ``charlib-11.1`` to ``charlib-11.3``.
    * - 63
      - A study that copies a bound path job and rewrites its deck keeps the job's fallback deck, which is the deck bound for the original folder; a rewritten deck that missed a measure would then run as the unrewritten one, with no error.
      - low

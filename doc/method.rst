@@ -1173,7 +1173,7 @@ The steps of a characterisation are these:
 
 The time step of a run is a twentieth of the output's estimated transition (before the probes, of the input ramp), from 2 to 20 ps. The input ramp is straight between breakpoints and needs no step of its own. Against runs at a 0.1 ps step on 24 points of the inverter's grid, a 2 ps step moved a delay or transition by 0.07 ps at most, 5 ps by 0.35 ps and 10 ps by 1.3 ps. A constraint or pulse run, whose reading is a level at a set time, takes 10 ps at most. A flip-flop's runs start their operating point from its cleared state, which removed the gmin stepping that each of its runs had needed.
 
-signoff judges the written files in ``signoff/olpadpath_stdcell.toml``, kind ``models``, whose ``[library]`` holds the seven cells and whose corners are ``typ_1p20V_25C`` and ``u_1p40V_60C``, each with the file that CI has just written. Its own ``liberty``, ``logic``, ``arcs`` and ``reference`` checks read the files, run every table at one grid point and one point between, run each constraint at one grid point, and compare pin capacitance, leakage and energy. The configuration adds the checks that signoff leaves to us, as benches:
+signoff judges the written files in ``signoff/olpadpath_stdcell.toml``, kind ``models``, whose ``[library]`` holds the seven cells and whose corners are ``typ_1p20V_25C``, with the file that CI has just written, and ``u_1p40V_60C``, with the committed file ``liberty/olpadpath_sg13g2_stdcell_u_1p40V_60C.lib``. The unseen corner is characterised outside CI with the command on the file's first line. Its header carries a stamp built as the pool builds its cache key, over a deck of the command's model sections and netlist with the kit's root and ``$PDK_ROOT`` as tokens, every file that deck includes, the OSDI binaries, the ngspice version, the deck templates, the Tcl of the characteriser and the kit's files that the pin facts come from. The decks of the later rounds follow from these and the first results, so none of them is needed for the stamp. ``.ci/run`` holds the file to that stamp with ``bin/olpadpath liberty -corner u_1p40V_60C -check FILE``, which runs nothing and puts the file in ``build/liberty`` where it holds, so that signoff's own runs judge every table of it as before (``charlib-11.1`` to ``charlib-11.3``). The packing of points into decks depends on ``-workers``, so a stamp cannot come from the decks themselves. The ``typ_1p20V_25C`` sample written again with 4 workers instead of 2 came out the same byte for byte apart from its header, which then gained the stamp line, and both corners' reports came out the same byte for byte. Its own ``liberty``, ``logic``, ``arcs`` and ``reference`` checks read the files, run every table at one grid point and one point between, run each constraint at one grid point, and compare pin capacitance, leakage and energy. The configuration adds the checks that signoff leaves to us, as benches:
 
 - ``map``: Yosys maps ``tests/cases/libmap.v`` (a register bank with an active-low clear, a mux, an adder and some random logic) with ``dfflibmap`` and ``abc`` on each written file alone. No cell may come from elsewhere (``map_foreign_cells``, at most 0), and the register must map to the file's flip-flop (``map_flop_cells``, at least 1).
 - ``stages``: OpenSTA times ``out16`` on the written file and the kit's I/O Liberty of the nearest shipped corner, and the sum of its stdcell stages must lie within 10 percent of the same stages of the direct ngspice run of the path decks at the corner (``stdcell_stage_error_worst_pct``). At an unseen corner the report sets the derated stages beside them.

@@ -494,7 +494,7 @@ proc liberty_options {dir cells pending args} {
     write_text [file join $dir pending] [join [concat {{steps:jobs  not built yet}} [lmap key $pending {string cat $key "  left out"}]] \n]\n
     return [dict merge [dict create -kit ihp-sg13g2 -corner typ_1p20V_25C -cells $cells -max_transition 1.0 \
         -out [file join $dir out] -report [file join $dir reports] -name olpadpath_stdcell -pending [file join $dir pending] \
-        -per_deck 24 -cache [file join $dir cache] -workers 1] $args]
+        -per_deck 24 -check "" -cache [file join $dir cache] -workers 1] $args]
 }
 
 # The corner's file and report under a scratch folder
@@ -585,7 +585,7 @@ test charlib-10.3 {a run that names every cell of the file and one more replaces
         [file exists [liberty_report $dir]] [lsort [glob -nocomplain -tails -directory [file join $dir out] *]]
 } -cleanup {
     stand_in_cleanup
-} -result {1 1 {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1} 1 olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib}
+} -result {1 1 {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1} 1 {olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib runs}}
 
 test charlib-10.4 {a failed cell of the old file leaves the file and report as they were, and the run goes to .failed} -setup {
     stand_in
@@ -678,5 +678,67 @@ test charlib-10.9 {-max_transition below the floor fails before any run of a nam
 } -cleanup {
     stand_in_cleanup
 } -result {1 {liberty: -max_transition is '0.0999', but} 0 0}
+
+# STAMPS
+
+# The setting of a liberty run at a corner, as run builds it, with its work folder in scratch
+proc stamp_setting {dir corner} {
+    set kit [olpadpath::kit::resolve ihp-sg13g2]
+    set info [olpadpath::charlib::corner $kit $corner]
+    return [dict create kit $kit corner $info vdd [dict get $info vdd] \
+        models [olpadpath::kit::corner_lines $kit [dict get $info process]] netlist [dict get $kit netlists stdcell] \
+        spiceinit [dict get $kit spiceinit] work $dir per_deck 24]
+}
+
+test charlib-11.1 {the stamp repeats, and a template line, the command or the corner's models change it} -body {
+    set dir [scratch charlib-stamp]
+    set template [file join $dir liberty_combinational.sp]
+    file copy [file join $topDir templates liberty_combinational.sp] $template
+    set setting [stamp_setting [file join $dir work] typ_1p20V_25C]
+    set command "bin/olpadpath liberty -corner typ_1p20V_25C -cells {sg13g2_inv_1} -max_transition 1.0"
+    set first [olpadpath::charlib::stamp $setting $command "" [list $template]]
+    set again [olpadpath::charlib::stamp $setting $command "" [list $template]]
+    set other [olpadpath::charlib::stamp $setting [string map {1.0 0.9} $command] "" [list $template]]
+    set ss [olpadpath::charlib::stamp [stamp_setting [file join $dir work] u_ss_1p25V_0C] $command "" [list $template]]
+    write_text $template [string map {"@MODELS@" "@MODELS@\n* one more line"} [read_text $template]]
+    set edited [olpadpath::charlib::stamp $setting $command "" [list $template]]
+    list [expr {$first eq $again}] [expr {$first ne $other}] [expr {$first ne $ss}] [expr {$first ne $edited}]
+} -result {1 1 1 1}
+
+# Options of a check of the committed file of u_1p40V_60C
+proc check_options {dir file} {
+    return [dict create -kit ihp-sg13g2 -corner u_1p40V_60C -cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_buf_8 sg13g2_dfrbp_1} \
+        -max_transition 1.0 -out [file join $dir out] -report [file join $dir reports] -name olpadpath_stdcell \
+        -pending [file join $::topDir signoff pending] -per_deck 24 -check $file -cache [file join $dir cache] -workers 1]
+}
+
+test charlib-11.2 {the committed unseen-corner file holds its stamp and becomes the corner's file, with no run} -setup {
+    rename olpadpath::charlib::characterise ::savedCharacterise
+    set ::characterised 0
+    proc olpadpath::charlib::characterise {setting} {incr ::characterised}
+} -body {
+    set dir [scratch charlib-check]
+    set committed [file join $topDir liberty olpadpath_sg13g2_stdcell_u_1p40V_60C.lib]
+    set written [olpadpath::charlib::run [check_options $dir $committed]]
+    list [file tail $written] [expr {[read_text $written] eq [read_text $committed]}] $::characterised
+} -cleanup {
+    rename olpadpath::charlib::characterise {}
+    rename ::savedCharacterise olpadpath::charlib::characterise
+} -match glob -output "liberty: the stamp of *olpadpath_sg13g2_stdcell_u_1p40V_60C.lib holds\n*" -result {olpadpath_sg13g2_stdcell_u_1p40V_60C.lib 1 0}
+
+test charlib-11.3 {a stale stamp, no stamp, another command, or no file fails, and nothing is put in place} -body {
+    set dir [scratch charlib-check-bad]
+    set text [read_text [file join $topDir liberty olpadpath_sg13g2_stdcell_u_1p40V_60C.lib]]
+    regexp -line {^ \* stamp ([0-9a-f]{64})} $text -> stamp
+    set stale [write_text [file join $dir stale.lib] [string map [list $stamp [string repeat 0 64]] $text]]
+    set bare [write_text [file join $dir bare.lib] [regsub -line {^ \* stamp .*$} $text { *}]]
+    set other [write_text [file join $dir other.lib] [string map {"-max_transition 1.0" "-max_transition 0.9"} $text]]
+    set results {}
+    foreach file [list $stale $bare $other [file join $dir none.lib]] {
+        catch {olpadpath::charlib::run [check_options $dir $file]} message
+        lappend results $message
+    }
+    lappend results [file exists [file join $dir out olpadpath_sg13g2_stdcell_u_1p40V_60C.lib]]
+} -match glob -result {{liberty: */stale.lib is stale: its stamp differs from the one its command gives now, *} {liberty: */bare.lib holds no stamp line} {liberty: */other.lib was written by 'bin/olpadpath liberty -corner u_1p40V_60C -cells {*} -max_transition 0.9', not by '* -max_transition 1.0'; check it with that command's options} {liberty: */none.lib does not exist, so there is no committed file to check} 0}
 
 cleanupTests

@@ -125,8 +125,9 @@ proc olpadpath::libwrite::text {setting result memo command} {
         " * at [dict get $corner name] (process [dict get $corner process], core [format %.2f $vdd] V, [format %g $temp] C): every table," \
         " * capacitance, power and max_capacitance is from ngspice runs of the kit's transistor netlists," \
         " * and max_transition is the command's own limit; pins, functions and areas are read from the" \
-        " * kit's Liberty, Verilog and LEF. */" \
-        "library ($name) {"]
+        " * kit's Liberty, Verilog and LEF." \
+        " * stamp [dict get $setting stamp] (the command's model sections, kit files, ngspice and characteriser)" \
+        " */" "library ($name) {"]
     lappend lines "  delay_model : table_lookup;" "  technology (cmos);"
     lappend lines "  time_unit : \"[lindex [dict get $units time] 0]\";" "  voltage_unit : \"[lindex [dict get $units voltage] 0]\";" \
         "  current_unit : \"[lindex [dict get $units current] 0]\";" "  pulling_resistance_unit : \"1kohm\";" \

@@ -147,6 +147,7 @@ namespace eval olpadpath {
                 -out build/liberty "folder of the Liberty file, olpadpath_sg13g2_stdcell_CORNER.lib, and of its runs"
                 -report build/reports "folder of the report, liberty_CORNER.txt"
                 -name olpadpath_stdcell "signoff configuration name of the pending rows of cells left out (NAME:liberty:CELL/CORNER/present)"
+                -check "" "a committed file held to the stamp of this command's inputs, with no run, and copied to -out as the corner's file where it holds"
                 -pending signoff/pending "the pending list, which must hold every cell left out"
                 -per_deck 24 "most points per ngspice run; a round of fewer points is spread over every worker"
                 -cache build/cache "folder of the ngspice result cache"
