@@ -1180,7 +1180,7 @@ signoff judges the written files in ``signoff/olpadpath_stdcell.toml``, kind ``m
 
 ``[[rebuilt]]`` holds the committed sample, ``liberty/olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib``, to the file CI has just built. The fault ``liberty_swapped_edges`` (a deliberate test bug in the writer that swaps the rising and falling delay tables of every combinational arc) must fail signoff's ``arcs`` check.
 
-The figures below come from ``bin/olpadpath liberty`` at ``typ_1p20V_25C`` and ``u_1p40V_60C`` in the CI run of this landing (``reports/liberty_typ_1p20V_25C.txt`` and ``reports/liberty_u_1p40V_60C.txt``), where both corners ran side by side with one worker each on 2 cores and an empty cache, in 608 s. The same command run by hand before it wrote the same files byte for byte. The smallest load is 1.714 fF and 1.741 fF (the ``D`` pin of the flip-flop), and the smallest transition 10.04 ps and 8.34 ps (``sg13g2_buf_8`` at that load). Every cell is written at both corners. The worst error between grid points of each cell is the one closest to the 5 percent or 2 ps rule over all its arcs, tables and side states.
+The figures below come from ``bin/olpadpath liberty -corner typ_1p20V_25C -report reports`` and ``-corner u_1p40V_60C -report reports`` with decks set by ``alter`` (``reports/liberty_typ_1p20V_25C.txt`` and ``reports/liberty_u_1p40V_60C.txt``), run by hand with 2 and then 4 workers, which wrote the same reports byte for byte. The smallest load is 1.718 fF and 1.745 fF (the ``D`` pin of the flip-flop), and the smallest transition 10.05 ps and 8.352 ps (``sg13g2_buf_8`` at that load). Every cell is written at both corners. The worst error between grid points of each cell is the one closest to the 5 percent or 2 ps rule over all its arcs, tables and side states.
 
 .. list-table:: Worst error between grid points per cell, against direct runs at the centres of the final grids
    :header-rows: 1
@@ -1191,36 +1191,36 @@ The figures below come from ``bin/olpadpath liberty`` at ``typ_1p20V_25C`` and `
      - max_capacitance (pF)
    * - ``sg13g2_inv_1``
      - 3.09 % (1.06 ps), A, 8x9
-     - 2.69 % (1.11 ps), A, 8x9
+     - 2.73 % (1.12 ps), A, 8x9
      - 0.248, 0.302
    * - ``sg13g2_nand2_1``
-     - 5.12 % (1.87 ps), B, 7x9
-     - 4.37 % (2.02 ps), B, 8x8
+     - 5.11 % (1.87 ps), B, 7x9
+     - 4.36 % (2.01 ps), B, 8x8
      - 0.182, 0.230
    * - ``sg13g2_nor2_1``
-     - 3.28 % (0.77 ps), A, 8x7
+     - 3.29 % (0.77 ps), A, 8x7
      - 4.95 % (10.95 ps), A, 7x7
      - 0.122, 0.151
    * - ``sg13g2_a21oi_1``
-     - 4.72 % (2.03 ps), A1, 6x5
-     - 4.90 % (5.88 ps), A1, 6x5
+     - 4.72 % (2.04 ps), A1, 6x5
+     - 4.88 % (5.87 ps), A1, 6x5
      - 0.120, 0.149
    * - ``sg13g2_mux2_1``
      - 3.92 % (2.33 ps), A0, 5x5
-     - 4.60 % (7.55 ps), A0, 5x5
+     - 4.59 % (7.54 ps), A0, 5x5
      - 0.247, 0.302
    * - ``sg13g2_buf_8``
-     - 4.96 % (5.80 ps), A, 6x5
+     - 5.00 % (10.72 ps), A, 5x5
      - 4.98 % (7.55 ps), A, 5x5
      - 1.98, 2.42
    * - ``sg13g2_dfrbp_1``
-     - 1.71 % (0.77 ps), CLK, 5x5
-     - 1.73 % (0.63 ps), CLK, 5x5
+     - 1.70 % (0.77 ps), CLK, 5x5
+     - 1.74 % (0.64 ps), CLK, 5x5
      - 0.248 (``Q``), 0.247 (``Q_N``); 0.302, 0.301
 
 The side states of ``B1`` of ``sg13g2_a21oi_1`` differ by up to 73 percent and those of ``A0`` and ``A1`` of ``sg13g2_mux2_1`` by up to 34 percent, so each keeps a table. The four side states of the clear arcs of ``sg13g2_dfrbp_1`` fall into two tables, one per level of ``CLK``.
 
-On the written file OpenSTA gives the summed stdcell stages of ``out16`` 6.48 percent (rise) and 5.42 percent (fall) below the direct ngspice run at ``u_1p40V_60C``, and 4.94 and 4.57 percent below at ``typ_1p20V_25C`` (``reports/liberty_stages_u_1p40V_60C.txt`` and ``reports/liberty_stages_typ_1p20V_25C.txt``). The register's stage is the largest part, 8.6 to 8.9 percent fast at ``u_1p40V_60C``. Its table was taken with a straight ramp on ``CLK``, while the path deck drives ``CLK`` from its own source; that difference has not been measured apart. The derated stages sum to 8.97 and 10.11 percent below the same runs.
+On the written file OpenSTA gives the summed stdcell stages of ``out16`` 6.42 percent (rise) and 5.38 percent (fall) below the direct ngspice run at ``u_1p40V_60C``, and 4.88 and 4.53 percent below at ``typ_1p20V_25C``, in the ``stages`` bench of the CI run that added ``alter`` to the decks (``reports/liberty_stages_u_1p40V_60C.txt`` and ``reports/liberty_stages_typ_1p20V_25C.txt``). The register's stage is the largest part, 8.6 to 8.9 percent fast at ``u_1p40V_60C``. Its table was taken with a straight ramp on ``CLK``, while the path deck drives ``CLK`` from its own source; that difference has not been measured apart. The derated stages sum to 8.97 and 10.11 percent below the same runs.
 
 .. list-table:: Stdcell stages of ``out16`` at ``u_1p40V_60C`` (ps): OpenSTA on the written file, the direct ngspice run, and derate
    :header-rows: 1
@@ -1234,67 +1234,67 @@ On the written file OpenSTA gives the summed stdcell stages of ``out16`` 6.48 pe
    * - rise, ``out16_reg`` CLK->Q
      - 119.9
      - 131.6
-     - -8.90 %
+     - -8.88 %
      - 120.6
      - -8.38 %
    * - rise, ``out16_nand`` A1->Y
-     - 48.2
+     - 48.3
      - 50.4
-     - -4.26 %
+     - -4.17 %
      - 45.8
      - -9.15 %
    * - rise, ``out16_mux`` A0->X
-     - 92.4
+     - 92.5
      - 96.5
-     - -4.27 %
+     - -4.18 %
      - 82.1
      - -14.94 %
    * - rise, ``out16_buf`` A->X
      - 60.2
      - 64.4
-     - -6.57 %
+     - -6.52 %
      - 63.7
      - -1.10 %
    * - rise, stdcell stages
-     - 320.7
+     - 320.9
      - 342.9
-     - -6.48 %
+     - -6.42 %
      - 312.1
      - -8.97 %
    * - fall, ``out16_reg`` CLK->Q
      - 133.3
      - 145.8
-     - -8.59 %
+     - -8.58 %
      - 132.2
      - -9.33 %
    * - fall, ``out16_nand`` A1->Y
      - 40.9
      - 40.7
-     - +0.59 %
+     - +0.68 %
      - 36.1
      - -11.20 %
    * - fall, ``out16_mux`` A0->X
      - 103.8
      - 108.6
-     - -4.50 %
+     - -4.43 %
      - 92.5
      - -14.85 %
    * - fall, ``out16_buf`` A->X
      - 64.8
      - 67.2
-     - -3.68 %
+     - -3.65 %
      - 64.9
      - -3.45 %
    * - fall, stdcell stages
-     - 342.7
+     - 342.9
      - 362.4
-     - -5.42 %
+     - -5.38 %
      - 325.7
      - -10.11 %
 
 The derated stages are those of the derated whole path, whose k was fitted on whole paths including the pad stage, so a single derated stage is not held to any bound.
 
-The other four tt corners of the signoff table are characterised outside CI with the same command (``bin/olpadpath liberty -corner NAME -workers 1``, four corners side by side on 4 cores, 9.6 to 10.2 minutes each, with the code of this landing). A configuration like ``olpadpath_stdcell.toml`` with these four corners, run by hand and not committed, gave PASS on ``liberty`` (100 items), ``logic`` (32), ``arcs`` (931), ``reference`` (``typ_1p50V_25C``, median error against the kit's tables 4.62 percent) and the three own rows.
+The other four tt corners of the signoff table are characterised outside CI with the same command (``bin/olpadpath liberty -corner NAME -workers 1``, four corners side by side on 4 cores, 9.6 to 10.2 minutes each, with the code of the landing that added the stdcells, whose decks still set each point with ``alterparam`` and ``reset``; they have not been run again since). A configuration like ``olpadpath_stdcell.toml`` with these four corners, run by hand and not committed, gave PASS on ``liberty`` (100 items), ``logic`` (32), ``arcs`` (931), ``reference`` (``typ_1p50V_25C``, median error against the kit's tables 4.62 percent) and the three own rows.
 
 .. list-table:: The other tt corners, outside CI: the worst error between grid points over every cell, and the summed stdcell stages of ``out16`` on the written file against direct ngspice runs (rise, fall)
    :header-rows: 1
