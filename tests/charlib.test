@@ -741,4 +741,40 @@ test charlib-11.3 {a stale stamp, no stamp, another command, or no file fails, a
     lappend results [file exists [file join $dir out olpadpath_sg13g2_stdcell_u_1p40V_60C.lib]]
 } -match glob -result {{liberty: */stale.lib is stale: its stamp differs from the one its command gives now, *} {liberty: */bare.lib holds no stamp line} {liberty: */other.lib was written by 'bin/olpadpath liberty -corner u_1p40V_60C -cells {*} -max_transition 0.9', not by '* -max_transition 1.0'; check it with that command's options} {liberty: */none.lib does not exist, so there is no committed file to check} 0}
 
+test charlib-11.4 {the stamp reads every Tcl file of the charlib folder and five others, and one line changed in a copy of any of them changes it} -setup {
+    proc ::note_readers {call op} {
+        set ::stampReaders [lindex $call 2]
+    }
+    trace add execution olpadpath::pool::stamps enter ::note_readers
+} -body {
+    set dir [scratch charlib-stamp-parts]
+    set setting [stamp_setting [file join $dir work] typ_1p20V_25C]
+    set command "bin/olpadpath liberty -corner typ_1p20V_25C -cells {sg13g2_inv_1} -max_transition 1.0"
+    set parts [lsort [glob -directory [file join $topDir lib olpadpath charlib] *.tcl]]
+    set others [lmap name {libwrite cellfacts liberty pool kit} {file join $topDir lib olpadpath $name.tcl}]
+    olpadpath::charlib::stamp $setting $command [olpadpath::charlib::facts_library [dict get $setting kit] tt]
+    set named [lsearch -all -inline -glob $::stampReaders *.tcl]
+
+    set copies {}
+    foreach part $parts {
+        file copy $part [file join $dir [file tail $part]]
+        lappend copies [file join $dir [file tail $part]]
+    }
+    set first [olpadpath::charlib::stamp $setting $command "" $copies]
+    set changed {}
+    foreach copy $copies {
+        set text [read_text $copy]
+        set lines [split $text \n]
+        lset lines 0 "[lindex $lines 0] # one line changed"
+        write_text $copy [join $lines \n]
+        lappend changed [expr {[olpadpath::charlib::stamp $setting $command "" $copies] ne $first}]
+        write_text $copy $text
+    }
+    set again [olpadpath::charlib::stamp $setting $command "" $copies]
+    list [expr {$named eq [concat $parts $others]}] [expr {[llength $parts] > 1}] [lsort -unique $changed] [expr {$again eq $first}]
+} -cleanup {
+    trace remove execution olpadpath::pool::stamps enter ::note_readers
+    rename ::note_readers {}
+} -result {1 1 1 1}
+
 cleanupTests

@@ -251,7 +251,9 @@ proc olpadpath::csv_rows {what lines columns} {
     return $rows
 }
 
-foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate shim drive interp derate direct padtable stagemap cellfacts charlib libwrite libcheck} {
+foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate shim drive interp derate direct padtable stagemap cellfacts
+        charlib/decks charlib/runs charlib/arcs charlib/constraints charlib/capacitance charlib/power charlib/grids charlib/states
+        charlib/characterise charlib/command libwrite libcheck} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
