@@ -487,5 +487,16 @@ foreach {number signal status} {5.1 TERM 143 5.2 INT 130} {
     } -result [list 2 $status "drive: stopped by SIG$signal; the 2 runs under way were ended, and 0 of 4 runs had finished" {}]
 }
 
+test pool-5.3 {a job taken off the queue after a stop is never started} -body {
+    set job [pool_job after-stop $dividerDeck {}]
+    set olpadpath::pool::state [dict create running 0 settling 0 queue {} stop "" signal SIGTERM pipes {} attempts {} \
+        options [dict create -workers 1 -label ngspice] finished 0]
+    olpadpath::pool::start $job
+    list [dict get $olpadpath::pool::state running] [dict size [dict get $olpadpath::pool::state pipes]] \
+        [file exists [file join [dict get $job dir] ngspice.log]]
+} -cleanup {
+    file delete -force [file dirname [dict get $job dir]]
+} -result {0 0 0}
+
 unset dividerDeck slowDeck stepDeck
 cleanupTests

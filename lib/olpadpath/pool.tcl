@@ -372,6 +372,10 @@ proc olpadpath::pool::drop {job reason} {
 
 proc olpadpath::pool::start {job} {
     variable state
+    # the trap runs at the next safe point, which can fall between taking a job and starting it
+    if {[dict get $state signal] ne ""} {
+        return
+    }
     set dir [dict get $job dir]
     foreach output [dict get $job outputs] {
         file delete -force [file join $dir $output]
