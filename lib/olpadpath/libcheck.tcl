@@ -194,6 +194,11 @@ proc olpadpath::libcheck::run {options} {
     set written {}
     switch -- [dict get $options -check] {
         map {
+            foreach {option value} {-design tests/cases/libmap.v -top libmap} {
+                if {[dict get $options $option] eq ""} {
+                    dict set options $option $value
+                }
+            }
             # every corner named is mapped; the figures are the worst over them
             set worst {}
             foreach cornerName $name {
@@ -231,8 +236,28 @@ proc olpadpath::libcheck::run {options} {
             close $channel
             lappend written $path
         }
+        paths {
+            if {[llength $name] != 1} {
+                error "libcheck: -check paths takes one corner, not '$name'"
+            }
+            set corner [olpadpath::charlib::corner $kit $name]
+            set lib [library_path $options $corner 1]
+            foreach {option value} {-design tests/cases/fanout.v -top fanout} {
+                if {[dict get $options $option] eq ""} {
+                    dict set options $option $value
+                }
+            }
+            set dir [file join [dict get $options -out] paths [dict get $corner name]]
+            set lines [olpadpath::designpaths::bench $kit $corner $lib $options $dir]
+            set path [file join [dict get $options -report] "liberty_paths_[dict get $corner name].txt"]
+            file mkdir [file dirname $path]
+            set channel [open $path w]
+            puts $channel [join $lines \n]
+            close $channel
+            lappend written $path
+        }
         default {
-            error "libcheck: -check is map or stages, not '[dict get $options -check]'"
+            error "libcheck: -check is map, stages or paths, not '[dict get $options -check]'"
         }
     }
     olpadpath::report::done libcheck $written $start

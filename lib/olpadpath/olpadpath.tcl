@@ -155,14 +155,19 @@ namespace eval olpadpath {
             }
         }
         libcheck {
-            summary "the project's own checks of a written stdcell Liberty: Yosys mapping, and the slice's stdcell stages in OpenSTA against ngspice"
+            summary "the project's own checks of a written stdcell Liberty: Yosys mapping, the slice's stdcell stages and a mapped design's whole paths in OpenSTA against ngspice"
             options {
                 -kit ihp-sg13g2 "kit name"
-                -check map "map: Yosys maps -design on the library alone; stages: OpenSTA on the library against direct ngspice runs of the path decks"
+                -check map "map: Yosys maps -design on the library alone; stages: OpenSTA on the library against direct ngspice runs of the path decks; paths: -design mapped on the library, its worst paths and the worst path through each heavy net timed in OpenSTA against ngspice runs with real load cells"
                 -corner "" "signoff corner of the library, or with -check map a list of them (default: SIGNOFF_CORNER)"
                 -lib "" "the Liberty file (default: build/liberty/olpadpath_sg13g2_stdcell_CORNER.lib)"
-                -design tests/cases/libmap.v "design that Yosys maps"
-                -top libmap "its top module"
+                -design "" "design that Yosys maps (default: tests/cases/libmap.v for map, tests/cases/fanout.v for paths)"
+                -top "" "its top module (default: libmap for map, fanout for paths)"
+                -clock clk "clock port of -design, for paths"
+                -clock_transition 0.05 "clock transition in ns, for paths; within the input transitions of every table of the library"
+                -input_transition 0.05 "transition of every other input in ns, for paths; within the same range"
+                -worst 5 "number of worst register-to-register paths, one per endpoint, for paths"
+                -heavy 16 "nets of at least this many load pins, each with the worst path through its driver, for paths"
                 -netlist tests/cases/padslice.v "Verilog netlist of the slice"
                 -runs {out16_rise out16_fall} "path runs (NAME_EDGE) whose stdcell stages are compared"
                 -paths build/paths "folder of the path runs"
@@ -253,7 +258,7 @@ proc olpadpath::csv_rows {what lines columns} {
 
 foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate shim drive interp derate direct padtable stagemap cellfacts
         charlib/decks charlib/runs charlib/arcs charlib/constraints charlib/capacitance charlib/power charlib/grids charlib/states
-        charlib/characterise charlib/command libwrite libcheck} {
+        charlib/characterise charlib/command libwrite designpaths libcheck} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
