@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, rows 40 to 42 while timing the slice at the slow and fast corners, rows 43 to 45 while adding the per-process configurations and derate at ss and ff, rows 46 to 48 while measuring the pool against xargs, rows 49 to 51 while building the stdcell part of the Liberty step, rows 52 to 60 by running every command with 73 inputs, most of them bad, as a new user would type them, and rows 61 to 63 while making room in the CI run for the pad cells. Rows 61 and 62 are rows 20 and 21 of the review of the CI sample in the design review of the plan. Rows 40, 43 and 44 are rows 17, 15 and 18 of the review of the slow and fast processes in the design review of the plan. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
+The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, rows 40 to 42 while timing the slice at the slow and fast corners, rows 43 to 45 while adding the per-process configurations and derate at ss and ff, rows 46 to 48 while measuring the pool against xargs, rows 49 to 51 while building the stdcell part of the Liberty step, rows 52 to 60 by running every command with 73 inputs, most of them bad, as a new user would type them, rows 61 to 63 while making room in the CI run for the pad cells, and rows 64 to 67 while building the whole-path bench of the written stdcell Liberty. Rows 61 and 62 are rows 20 and 21 of the review of the CI sample in the design review of the plan, and row 64 is row 24 of its first table. Rows 40, 43 and 44 are rows 17, 15 and 18 of the review of the slow and fast processes in the design review of the plan. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +327,23 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - low
      - A script that rewrites a bound deck rewrites its fallback deck too. The only such script is ``tests/studies/preset_settling.tcl``, which moves both.
      - ``tests/studies/preset_settling.tcl``.
+   * - 64
+     - ``write_path_spice`` puts every off-path load pin behind an ideal voltage-controlled source loaded by the pin capacitance of the file being timed, so a timed-path check of the written file on such decks cannot see its own pin-capacitance error. The written files define no wire load, and ``set_wire_load_model -name Zero`` stops on them with Error 480.
+     - medium
+     - The whole-path bench sets no wire load. With none, OpenSTA 3.1.0 places the cell of every load pin itself, but ties its side inputs to 0, leaves its outputs open and places nothing at the endpoint. The bench's bind step gives each load cell side inputs under which it switches with the net, loads each of its outputs with the kit's pin capacitances of the net it drives, places the capturing register at the endpoint, and refuses a deck whose load pins sit behind controlled sources. A file that names a default wire load is refused before any run.
+     - ``designpaths-4.3`` to ``designpaths-4.5``, ``designpaths-2.3``; ``libcheck -check paths`` at both CI corners (signoff bench ``paths``); ``designpaths-5.1``, where the bench's run of the path through the 32-pin select net and a deck of the same path written by hand agree within 1 percent.
+   * - 65
+     - ``write_path_spice`` ties the clear of the launching register to 0 unless the clear's net holds a constant, so on a design with a reset port the register is held in reset and never launches (every run of the first bench missed its measures).
+     - high
+     - The bind step ties the clear of every register of the path inactive.
+     - ``designpaths-4.3``.
+   * - 66
+     - ``write_path_spice`` ties a gate's side inputs without regard to the edge or to the arc that OpenSTA timed. A mux select was tied for the other sense, so the path never switched, and ``sg13g2_a21oi_1`` B1 was tied with A1 and A2 low while OpenSTA took the arc of A1 high and A2 low, the worst of the three. Tied as OpenSTA timed it, that stage's table delay came from 98 to 34 percent above its ngspice delay (``libcheck -check paths -corner typ_1p20V_25C``).
+     - high
+     - Each gate takes the condition of the arc that OpenSTA timed it by, found by its delay among the arcs that OpenSTA lists for the pin pair; a gate whose arc has no condition keeps ties that pass the STA edges, and takes the first side state that does otherwise.
+     - ``designpaths-3.4``, ``designpaths-3.5``, ``designpaths-4.1``, ``designpaths-4.2``.
+   * - 67
+     - ``write_path_spice`` joins the pins of a net without parasitics by 0.1 mOhm resistors, and a deck with a few hundred of them failed its operating point.
+     - medium
+     - Pin-to-pin resistances below 10 mOhm are raised to it, as the path decks of the slice raise their pi resistances.
+     - ``designpaths-4.3``.

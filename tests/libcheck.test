@@ -117,9 +117,9 @@ test libcheck-4.1 {an unknown kit fails} -body {
     olpadpath::libcheck::run [dict create -kit nokit -corner typ_1p20V_25C -check map -lib "" -out [scratch libcheck-nokit]]
 } -returnCodes error -result {kit 'nokit' is not supported (supported: ihp-sg13g2)}
 
-test libcheck-4.2 {a check that is neither map nor stages fails} -body {
+test libcheck-4.2 {a check that is not map, stages or paths fails} -body {
     olpadpath::libcheck::run [dict create -kit ihp-sg13g2 -corner typ_1p20V_25C -check timing -lib "" -out [scratch libcheck-check]]
-} -returnCodes error -result {libcheck: -check is map or stages, not 'timing'}
+} -returnCodes error -result {libcheck: -check is map, stages or paths, not 'timing'}
 
 test libcheck-4.3 {with no -corner and no SIGNOFF_CORNER the check fails; a garbled corner fails} -setup {
     set saved [array get ::env SIGNOFF_CORNER]

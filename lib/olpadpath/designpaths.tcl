@@ -706,24 +706,20 @@ proc olpadpath::designpaths::clock_ramps {lines first} {
     if {[llength $moved] == 0 || [lindex $times 0] <= 0 || [lsort -real $times] ne $times} {
         error "libcheck: the clock of the emitted deck cannot take a ramp of [format %.1f [expr {$ramp * 1e12}]] ps"
     }
-    set source [list [lindex $lines $start] [format "+%.4e %.4e" 0.0 [lindex $points 1]]]
+    set source [list [lindex $lines $start] [format "+%.6e %.4e" 0.0 [lindex $points 1]]]
     foreach {t v} $moved {
-        lappend source [format "+%.4e %.4e" $t $v]
+        lappend source [format "+%.6e %.4e" $t $v]
     }
-    lappend source [format "+%.4e %.4e" [lindex $points end-1] [lindex $points end]] "+)"
+    lappend source [format "+%.6e %.4e" [lindex $points end-1] [lindex $points end]] "+)"
     return [concat [lrange $lines 0 [expr {$start - 1}]] $source [lrange $lines [expr {$end + 1}] end]]
 }
 
 # BENCH
 
-# A design mapped on a written stdcell file, timed in OpenSTA on it, and its worst paths and the
-# worst path through each heavy net run in ngspice at the file's corner with real load cells; at a
-# shipped corner the kit's own file is timed on the same paths. Report lines, figures printed.
-proc olpadpath::designpaths::bench {kit corner lib options dir} {
-    set dir [file normalize $dir]
-    set name [dict get $corner name]
-    set vdd [dict get $corner vdd]
-    set temp [dict get $corner temp]
+# The bench's options and library checked before any run: the transitions lie within every
+# table of the file, the counts are whole, and the file is the corner's and defines no default wire
+# load; the file's time unit in ns
+proc olpadpath::designpaths::check_library {lib name vdd options} {
     foreach option {-clock_transition -input_transition} {
         set value [dict get $options $option]
         if {![olpadpath::is_number $value] || $value <= 0} {
@@ -741,7 +737,10 @@ proc olpadpath::designpaths::bench {kit corner lib options dir} {
     }
     set header [olpadpath::liberty::read_header $lib stdcell]
     if {abs([olpadpath::liberty::supply $header] - $vdd) > 1e-6} {
-        error "libcheck: [file tail $lib] is characterised at [olpadpath::liberty::supply $header] V, not at the $vdd V of $name"
+        error [format "libcheck: %s is characterised at %.2f V, not at the %.2f V of %s" [file tail $lib] [olpadpath::liberty::supply $header] $vdd $name]
+    }
+    if {[regexp -line {^\s*default_wire_load\s*:} [olpadpath::libcheck::read_text $lib]]} {
+        error "libcheck: [file tail $lib] names a default wire load, which would give the nets parasitics; the bench times with none"
     }
     set unit [expr {[dict get $header time_unit_s] / 1e-9}]
     lassign [transition_range $lib] low high
@@ -752,6 +751,18 @@ proc olpadpath::designpaths::bench {kit corner lib options dir} {
                 $option [dict get $options $option] [file tail $lib] [expr {$low * $unit}] [expr {$high * $unit}]]
         }
     }
+    return $unit
+}
+
+# A design mapped on a written stdcell file, timed in OpenSTA on it, and its worst paths and the
+# worst path through each heavy net run in ngspice at the file's corner with real load cells; at a
+# shipped corner the kit's own file is timed on the same paths. Report lines, figures printed.
+proc olpadpath::designpaths::bench {kit corner lib options dir} {
+    set dir [file normalize $dir]
+    set name [dict get $corner name]
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    check_library $lib $name $vdd $options
 
     # kit files of the process: the shipped corner, else the nearest one
     set shipped [olpadpath::kit::shipped_corner $kit $name]

@@ -195,7 +195,7 @@ proc olpadpath::libcheck::run {options} {
     switch -- [dict get $options -check] {
         map {
             foreach {option value} {-design tests/cases/libmap.v -top libmap} {
-                if {[dict get $options $option] eq ""} {
+                if {![dict exists $options $option] || [dict get $options $option] eq ""} {
                     dict set options $option $value
                 }
             }
@@ -243,7 +243,7 @@ proc olpadpath::libcheck::run {options} {
             set corner [olpadpath::charlib::corner $kit $name]
             set lib [library_path $options $corner 1]
             foreach {option value} {-design tests/cases/fanout.v -top fanout} {
-                if {[dict get $options $option] eq ""} {
+                if {![dict exists $options $option] || [dict get $options $option] eq ""} {
                     dict set options $option $value
                 }
             }
