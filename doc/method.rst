@@ -1220,7 +1220,7 @@ The figures below come from ``bin/olpadpath liberty -corner typ_1p20V_25C -repor
 
 The side states of ``B1`` of ``sg13g2_a21oi_1`` differ by up to 73 percent and those of ``A0`` and ``A1`` of ``sg13g2_mux2_1`` by up to 34 percent, so each keeps a table. The four side states of the clear arcs of ``sg13g2_dfrbp_1`` fall into two tables, one per level of ``CLK``.
 
-On the written file OpenSTA gives the summed stdcell stages of ``out16`` 6.42 percent (rise) and 5.38 percent (fall) below the direct ngspice run at ``u_1p40V_60C``, and 4.88 and 4.53 percent below at ``typ_1p20V_25C``, in the ``stages`` bench of the CI run that added ``alter`` to the decks (``reports/liberty_stages_u_1p40V_60C.txt`` and ``reports/liberty_stages_typ_1p20V_25C.txt``). The register's stage is the largest part, 8.6 to 8.9 percent fast at ``u_1p40V_60C``. Its table was taken with a straight ramp on ``CLK``, while the path deck drives ``CLK`` from its own source; that difference has not been measured apart. The derated stages sum to 8.97 and 10.11 percent below the same runs.
+On the written file OpenSTA gives the summed stdcell stages of ``out16`` 6.42 percent (rise) and 5.38 percent (fall) below the direct ngspice run at ``u_1p40V_60C``, and 4.88 and 4.53 percent below at ``typ_1p20V_25C``, in the ``stages`` bench of the CI run that added ``alter`` to the decks (``reports/liberty_stages_u_1p40V_60C.txt`` and ``reports/liberty_stages_typ_1p20V_25C.txt``). The register's stage is the largest part, 8.6 to 8.9 percent fast at ``u_1p40V_60C``. At ``typ_1p20V_25C`` most of the register's error is the clock transition of the path decks, which the slice's SDC does not give OpenSTA (see Clock transition of the register paths). It has not been measured apart at ``u_1p40V_60C``. The derated stages sum to 8.97 and 10.11 percent below the same runs.
 
 .. list-table:: Stdcell stages of ``out16`` at ``u_1p40V_60C`` (ps): OpenSTA on the written file, the direct ngspice run, and derate
    :header-rows: 1
@@ -1316,6 +1316,115 @@ The other four tt corners of the signoff table are characterised outside CI with
      - -5.08 %, -4.87 %
 
 The corner's file is written whole from one run, because every grid of it starts at the least pin capacitance of that run's cells, so a run of fewer cells cannot be merged into it. A run whose ``-cells`` leaves out a cell that the corner's file holds is therefore refused before any run. After the run the file is replaced only when every cell it held was kept. Where such a cell failed, the file and its report stay as they were, the run's own file and report are written beside them with ``.failed`` appended, and the command fails naming the cells. Every file is written under a temporary name and renamed into place, so an interrupted write leaves the last whole file. ``-max_transition`` is held to 0.1 to 10 ns before any run, and a corner whose fastest output transition reaches ``max_transition`` fails as soon as the probes have measured it.
+
+Clock transition of the register paths
+--------------------------------------
+
+The slice's SDC sets no clock transition, and OpenSTA reads CLK to Q of ``sg13g2_dfrbp_1`` at a transition of 0, below the first index of the table (10.05 ps on our file at ``typ_1p20V_25C``, 18.6 ps on the kit's). The path decks do not start from a step. Where the clock pin has no slew, ``write_path_spice`` ramps every clock edge over the first transition index of the kit's CLK to Q table, 18.6 ps or 31 ps from rail to rail. It prints times with four significant digits, and at 22 ns that widens the launch edge to run from 21.98 to 22.02 ns. The register is therefore launched in 40 ps from rail to rail, 24.0 ps between 20 and 80 percent. Only the preset edge at 2 ns keeps its 31 ps.
+
+``tests/studies/clock_transition.tcl`` times the register stage of ``out16`` on our file and on the kit's with ``set_clock_transition`` in copies of the corner's SDC under ``build/``. It also runs the bound decks in ngspice with the launch ramp set to each transition, a 0.1 ps ramp standing in for 0. The figures below come from ``taskset -c 4,5 tclsh tests/studies/clock_transition.tcl -workers 2`` at ``typ_1p20V_25C``, on the file of ``bin/olpadpath liberty -corner typ_1p20V_25C``, which came out the same byte for byte as the committed sample. The deck as bound gives 170.5 ps (``Q`` falling, ``out16`` rise) and 191.4 ps (``Q`` rising, ``out16`` fall).
+
+.. list-table:: CLK to Q of ``out16_reg`` at ``typ_1p20V_25C`` (ps): OpenSTA on our file and on the kit's at each clock transition, the deck run with its launch ramp at that transition, and the errors of OpenSTA against the deck as bound and against the run at the same ramp
+   :header-rows: 1
+
+   * - Q edge, clock transition
+     - Ours
+     - Kit
+     - ngspice, same ramp
+     - Ours against the deck
+     - Kit against the deck
+     - Ours against the same ramp
+   * - fall, 0
+     - 157.2
+     - 168.9
+     - 161.1
+     - -7.78 %
+     - -0.92 %
+     - -2.40 %
+   * - fall, 10.05
+     - 161.5
+     - 173.8
+     - 164.3
+     - -5.26 %
+     - +1.94 %
+     - -1.69 %
+   * - fall, 18.6
+     - 165.2
+     - 177.9
+     - 168.0
+     - -3.11 %
+     - +4.36 %
+     - -1.66 %
+   * - fall, 24.0
+     - 167.5
+     - 180.5
+     - 170.5
+     - -1.75 %
+     - +5.90 %
+     - -1.75 %
+   * - rise, 0
+     - 177.0
+     - 186.6
+     - 182.0
+     - -7.54 %
+     - -2.48 %
+     - -2.76 %
+   * - rise, 10.05
+     - 181.3
+     - 191.5
+     - 185.2
+     - -5.29 %
+     - +0.07 %
+     - -2.14 %
+   * - rise, 18.6
+     - 184.9
+     - 195.7
+     - 188.9
+     - -3.38 %
+     - +2.25 %
+     - -2.09 %
+   * - rise, 24.0
+     - 187.2
+     - 198.3
+     - 191.4
+     - -2.17 %
+     - +3.62 %
+     - -2.17 %
+
+Of the -7.78 and -7.54 percent of the stage check, the clock transition makes 6.03 and 5.37 points. Read at the deck's 24.0 ps, our stage is 1.75 and 2.17 percent fast. Of the 10.3 and 10.2 ps that OpenSTA adds between 0 and 24.0 ps, 4.3 ps lie below the first index and are extrapolated, and the rest is interpolated inside the table. The ngspice stage grows by 9.4 ps from the 0.1 ps ramp to 24.0 ps.
+
+What is left is an offset of the table against the path deck, and the extrapolation plays no part in it. Our stage is 1.69 and 2.14 percent fast at the first index, where no extrapolation enters, and 1.66 to 2.17 percent fast at every transition inside the table. Read at 0, the extrapolation adds 0.7 and 0.6 points against the 0.1 ps ramp. Note that OpenSTA loads ``Q`` with our ``A1`` capacitance of ``sg13g2_a21oi_1`` (3.591 fF), while the deck holds the kit's (3.445 fF). By the load slope of the table that difference is worth about +0.35 ps, and at equal load the offset would be 0.2 points larger.
+
+The kit's file agrees with the deck at a transition of 0 (-0.92 and -2.48 percent) only because OpenSTA reads its table there, 18.6 ps below its first index. At the deck's 24.0 ps it is 5.90 and 3.62 percent slow.
+
+``write_path_spice`` takes no slew from ``set_clock_transition`` on the ideal clock. With ``set_clock_transition 0.024`` added to ``tests/cases/padslice.sdc`` and the ss and ff files written again by ``tests/cases/padslice_sdc.tcl``, in a working copy that is not committed, ``bin/olpadpath paths`` wrote all 44 emitted decks of the six shipped corners the same byte for byte. The STA path delay of each register path grows by 11.6 to 11.7 ps at ``typ_1p20V_25C``. A bound deck stops at the launch plus twice its STA path delay plus 1 ns, and the register decks stop 23 ps later with no ngspice figure moved. ``bin/olpadpath correlate -corner typ -leave_out "in_fall io30_in_fall"`` and ``bin/olpadpath libcheck -check stages -corner typ_1p20V_25C`` gave these figures with and without the line:
+
+.. list-table:: The stage check and correlate, with the slice's SDC as committed and with a 24 ps clock transition
+   :header-rows: 1
+
+   * - Figure
+     - No clock transition
+     - 24 ps
+   * - Stage check at ``typ_1p20V_25C``, ``out16_reg`` CLK->Q (rise, fall)
+     - -7.78 %, -7.54 %
+     - -1.75 %, -2.17 %
+   * - Stage check, stdcell stages of ``out16`` (rise, fall)
+     - -4.88 %, -4.53 %
+     - -2.53 %, -2.35 %
+   * - Correlate, ``out16_reg`` CLK->Q against the kit's file (rise, fall)
+     - +0.92 %, +2.54 %
+     - -5.57 %, -3.50 %
+   * - Correlate, whole paths ``out16`` and ``io30_out`` (rise, fall)
+     - -6.64, -7.97, -7.52, -8.44 %
+     - -7.10, -8.48, -7.93, -8.88 %
+   * - Correlate at ``typ_1p20V_25C``, stage median and worst path
+     - 3.38 %, 8.44 %
+     - 3.52 %, 8.88 %
+   * - Correlate at ``typ_1p50V_25C``, stage median and worst path
+     - 5.39 %, 9.46 %
+     - 5.39 %, 9.83 %
+
+Correlate's errors are ngspice against OpenSTA, and the stage check's OpenSTA against ngspice.
 
 Runs, cache and stops
 ---------------------

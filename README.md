@@ -48,4 +48,4 @@ Reports go to `build/reports/` unless `-report` names another folder. The report
 | `libcheck` | a written stdcell Liberty | `-check map`: Yosys maps `tests/cases/libmap.v` on it alone; `-check stages`: OpenSTA times the slice's `out16` stdcell stages on it against direct ngspice runs, with the derated stages beside them at an unseen corner (`build/reports/liberty_stages_<corner>.txt`); both run by signoff as benches |
 | `pending` | `signoff/pending` | a check that every row parses and that no accuracy gate stands on it |
 
-The method, its figures and the runs that made them are in `doc/method.rst`. The studies that are run outside CI (convergence over the supported range, the grids between their points, the CV/Ideff check of the pad sub-stages, the derate benchmark, the sweep against xargs, the settling before a path's launch edge, the timing of one pad cell's timing group) are scripts in `tests/studies/`, each named there beside its figures. The design review table is in `doc/design_review.rst`.
+The method, its figures and the runs that made them are in `doc/method.rst`. The studies that are run outside CI (convergence over the supported range, the grids between their points, the CV/Ideff check of the pad sub-stages, the derate benchmark, the sweep against xargs, the settling before a path's launch edge, the timing of one pad cell's timing group, the clock transition of the register stage) are scripts in `tests/studies/`, each named there beside its figures. The design review table is in `doc/design_review.rst`.
