@@ -1220,7 +1220,7 @@ The figures below come from ``bin/olpadpath liberty -corner typ_1p20V_25C -repor
 
 The side states of ``B1`` of ``sg13g2_a21oi_1`` differ by up to 73 percent and those of ``A0`` and ``A1`` of ``sg13g2_mux2_1`` by up to 34 percent, so each keeps a table. The four side states of the clear arcs of ``sg13g2_dfrbp_1`` fall into two tables, one per level of ``CLK``.
 
-On the written file OpenSTA gives the summed stdcell stages of ``out16`` 6.42 percent (rise) and 5.38 percent (fall) below the direct ngspice run at ``u_1p40V_60C``, and 4.88 and 4.53 percent below at ``typ_1p20V_25C``, in the ``stages`` bench of the CI run that added ``alter`` to the decks (``reports/liberty_stages_u_1p40V_60C.txt`` and ``reports/liberty_stages_typ_1p20V_25C.txt``). The register's stage is the largest part, 8.6 to 8.9 percent fast at ``u_1p40V_60C``. At ``typ_1p20V_25C`` most of the register's error is the clock transition of the path decks, which the slice's SDC does not give OpenSTA (see Clock transition of the register paths). It has not been measured apart at ``u_1p40V_60C``. The derated stages sum to 8.97 and 10.11 percent below the same runs.
+On the written file OpenSTA gives the summed stdcell stages of ``out16`` 6.42 percent (rise) and 5.38 percent (fall) below the direct ngspice run at ``u_1p40V_60C``, and 4.88 and 4.53 percent below at ``typ_1p20V_25C``, in the ``stages`` bench of the CI run that added ``alter`` to the decks (``reports/liberty_stages_u_1p40V_60C.txt`` and ``reports/liberty_stages_typ_1p20V_25C.txt``). The register's stage is the largest part, 8.6 to 8.9 percent fast at ``u_1p40V_60C``. At ``typ_1p20V_25C`` most of the register's error was the clock transition of the path decks, which the slice's SDC did not then give OpenSTA (see Clock transition of the register paths). It has not been measured apart at ``u_1p40V_60C``. The derated stages sum to 8.97 and 10.11 percent below the same runs.
 
 .. list-table:: Stdcell stages of ``out16`` at ``u_1p40V_60C`` (ps): OpenSTA on the written file, the direct ngspice run, and derate
    :header-rows: 1
@@ -1397,7 +1397,7 @@ What is left is an offset of the table against the path deck, and the extrapolat
 
 The kit's file agrees with the deck at a transition of 0 (-0.92 and -2.48 percent) only because OpenSTA reads its table there, 18.6 ps below its first index. At the deck's 24.0 ps it is 5.90 and 3.62 percent slow.
 
-``write_path_spice`` takes no slew from ``set_clock_transition`` on the ideal clock. With ``set_clock_transition 0.024`` added to ``tests/cases/padslice.sdc`` and the ss and ff files written again by ``tests/cases/padslice_sdc.tcl``, in a working copy that is not committed, ``bin/olpadpath paths`` wrote all 44 emitted decks of the six shipped corners the same byte for byte. The STA path delay of each register path grows by 11.6 to 11.7 ps at ``typ_1p20V_25C``. A bound deck stops at the launch plus twice its STA path delay plus 1 ns, and the register decks stop 23 ps later with no ngspice figure moved. ``bin/olpadpath correlate -corner typ -leave_out "in_fall io30_in_fall"`` and ``bin/olpadpath libcheck -check stages -corner typ_1p20V_25C`` gave these figures with and without the line:
+The slice's SDC therefore gives the clock the deck's launch transition: ``set_clock_transition 0.024`` follows ``create_clock`` in ``tests/cases/padslice.sdc``, and ``tests/cases/padslice_sdc.tcl`` writes it into the ss and ff files. ``write_path_spice`` takes no slew from ``set_clock_transition`` on the ideal clock, and with the line ``bin/olpadpath paths`` wrote all 44 emitted decks of the six shipped corners the same byte for byte. The STA path delay of each register path grows by 11.6 to 11.7 ps at ``typ_1p20V_25C``. A bound deck stops at the launch plus twice its STA path delay plus 1 ns, and the register decks stop 23 ps later with no ngspice figure moved. ``bin/olpadpath correlate -corner typ -leave_out "in_fall io30_in_fall"`` and ``bin/olpadpath libcheck -check stages -corner typ_1p20V_25C`` gave these figures with and without the line:
 
 .. list-table:: The stage check and correlate, with the slice's SDC as committed and with a 24 ps clock transition
    :header-rows: 1
@@ -1425,6 +1425,8 @@ The kit's file agrees with the deck at a transition of 0 (-0.92 and -2.48 percen
      - 5.39 %, 9.83 %
 
 Correlate's errors are ngspice against OpenSTA, and the stage check's OpenSTA against ngspice.
+
+The later stop changes the stamp of every register deck, so the committed ss and ff pad stage tables were written again (``bin/olpadpath padtable -corner slow -base slow_1p08V_125C -out padtable`` and ``-corner fast -base fast_1p32V_m40C -out padtable``). Every delay and stop of both tables came out the same, and only the stamps of the 48 and 108 register rows changed. The k of ``typ_1p20V_25C`` moves from 0.9336 to 0.9290, because the register paths' STA delays grow. The derate figures given in earlier sections come from runs before the line was added, and the CI run of the landing that added it gives them afresh.
 
 Runs, cache and stops
 ---------------------

@@ -30,12 +30,12 @@ test bind-1.1 {the shim comes before the corner libraries, the kit netlists repl
 } -result {1 0 1 0}
 
 test bind-1.2 {temperature, sub! and the step cap are set, and no node keeps a slash} -body {
-    # launch at 22.0 ns, STA path 2.339556 ns: stop at 22.0 + 2 x 2.339556 + 1 = 27.6791 ns
+    # launch at 22.0 ns, STA path 2.351174 ns: stop at 22.0 + 2 x 2.351174 + 1 = 27.7023 ns
     set text [bound out16_rise]
     list [llength [lines_matching $text {^\.temp 25$}]] [llength [lines_matching $text {^\.global sub!$}]] \
         [llength [lines_matching $text {^vsub sub! 0 0$}]] [lines_matching $text {^\.tran}] \
         [llength [lines_matching $text {^[^.*].*[A-Za-z0-9_]/[A-Za-z0-9_]}]]
-} -result {1 1 1 {{.tran 1p 2.76791e-08 0 1e-11}} 0}
+} -result {1 1 1 {{.tran 1p 2.77023e-08 0 1e-11}} 0}
 
 test bind-1.2.1 {the full stop is the launch edge plus three STA path delays plus 2 ns; another stop fails} -body {
     global fixturesDir kit casesDir
@@ -45,7 +45,7 @@ test bind-1.2.1 {the full stop is the launch edge plus three STA path delays plu
     set stages [olpadpath::paths::read_stages [file join $fixturesDir stages_out16_rise.csv]]
     list [lines_matching [olpadpath::bind::deck $emitted $stages [dict replace $setting stop full]] {^\.tran}] \
         [catch {olpadpath::bind::deck $emitted $stages [dict replace $setting stop long]} message] $message
-} -result {{{.tran 1p 3.10187e-08 0 1e-11}} 1 {bind: the stop is short or full, not 'long'}}
+} -result {{{.tran 1p 3.10535e-08 0 1e-11}} 1 {bind: the stop is short or full, not 'long'}}
 
 test bind-1.3 {the launching register is preset to the opposite state before the second clock edge} -body {
     # clock edges at 1.9995 and 22.0 ns, so D changes half way, at 11.99975 ns

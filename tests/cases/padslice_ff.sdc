@@ -4,6 +4,10 @@
 
 # Clock and side inputs
 create_clock -name clk -period 20 [get_ports clk]
+# write_path_spice does not take this transition. It ramps each clock edge of a register deck over
+# the kit's least input transition of CLK (18.6 ps, 31 ps from rail to rail), and its times, printed to
+# four significant digits, widen the launch edge at 22 ns to 40 ps, 24 ps between 20 and 80 percent.
+set_clock_transition 0.024 [get_clocks clk]
 set_case_analysis 1 [get_ports {rst_n a2_high en_high}]
 set_case_analysis 0 [get_ports {b1_low sel_low en_low c2p_low}]
 
