@@ -1317,6 +1317,218 @@ The other four tt corners of the signoff table are characterised outside CI with
 
 The corner's file is written whole from one run, because every grid of it starts at the least pin capacitance of that run's cells, so a run of fewer cells cannot be merged into it. A run whose ``-cells`` leaves out a cell that the corner's file holds is therefore refused before any run. After the run the file is replaced only when every cell it held was kept. Where such a cell failed, the file and its report stay as they were, the run's own file and report are written beside them with ``.failed`` appended, and the command fails naming the cells. Every file is written under a temporary name and renamed into place, so an interrupted write leaves the last whole file. ``-max_transition`` is held to 0.1 to 10 ns before any run, and a corner whose fastest output transition reaches ``max_transition`` fails as soon as the probes have measured it.
 
+Pin capacitance of the combinational inputs
+-------------------------------------------
+
+OpenSTA sums the pin capacitance of every load on a net into one lumped load, and the driver's tables give both its delay and its output slew at that load. A real input draws its charge unevenly. It draws little while its transistors are off, most near its own switching point, where the swing of its output couples back through the gate-drain overlap, and some after its edge has ended, while its inner nodes and its output settle. One figure per edge stands for all of it. We measured the twelve inputs of the six combinational stdcells by several methods at ``typ_1p20V_25C`` and ``u_1p40V_60C``, wrote each method into a copy of the committed Liberty file, and let both benches of the written file judge every copy.
+
+``tests/studies/pin_capacitance.tcl`` builds each point with the characteriser's own ``capacitance_point`` (and ``quiet_state`` for the still state) and runs it through the capacitance deck template, so the netlist, models, ramp and time step are those of the characteriser. Each point adds its charge windows to the characteriser's own measures. A copy differs from the committed file only in ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` of those twelve inputs. The flip-flop's pins and every table stay as they are. The study's switching run gives the committed figures within 0.001 percent. It then runs ``bin/olpadpath libcheck -check paths`` and ``-check stages`` with ``-lib`` on each copy at its corner. Yosys mapped ``tests/cases/fanout.v`` to the same netlist on every copy, so the paths bench judged one netlist throughout and only its worst paths moved.
+
+The figures below come from ``OMP_NUM_THREADS=1 PDK=ihp-sg13g2 taskset -c 0,1 tclsh tests/studies/pin_capacitance.tcl -report reports/pin_capacitance.txt`` (2 workers), with the path runs, device tables, pad stage tables and derate inputs of an earlier CI run copied into ``build/``. ``reports/pin_capacitance.txt`` holds every pin at both corners.
+
+.. list-table:: Methods. Every ramp is 100 ps between the slew thresholds unless given, and every figure is the charge of the pin's source over the window divided by the window's swing.
+   :header-rows: 1
+
+   * - Method
+     - Side state and output load
+     - Charge window
+   * - still
+     - the first still state in the order of the kit's pins, no load (``sg13g2_inv_1`` and ``sg13g2_buf_8`` have none and switch their output, as in the characteriser's earlier method)
+     - whole ramp and 1 ns after
+   * - switching
+     - the first side state that switches the output, no load (the characteriser's method and the committed files)
+     - whole ramp and 1 ns after
+   * - half
+     - as switching
+     - up to the ramp's 50 percent point
+   * - half_slow
+     - as switching, on a 400 ps ramp
+     - up to the ramp's 50 percent point
+   * - upper
+     - as switching
+     - up to the ramp's 80 percent point
+   * - ramp
+     - as switching
+     - the ramp alone
+   * - ramp_2fF, ramp_4fF, ramp_10fF
+     - as switching, with 2, 4 or 10 fF on the output
+     - the ramp alone
+
+Every method writes ``rise_capacitance`` from the rising ramp and ``fall_capacitance`` from the falling one. ``switching_shared``, ``upper_shared`` and ``ramp_4fF_shared`` write the mean of both on both edges instead, to show what the split by edge is worth.
+
+.. list-table:: Pin capacitance at ``typ_1p20V_25C`` (fF, rising and falling ramp), against the kit's ``rise_capacitance`` and ``fall_capacitance`` of the same corner
+   :header-rows: 1
+
+   * - Method
+     - ``inv_1`` A
+     - ``nand2_1`` A
+     - ``nor2_1`` B
+     - ``a21oi_1`` A1
+     - ``mux2_1`` A0
+     - ``mux2_1`` S
+     - ``buf_8`` A
+   * - kit
+     - 2.919, 2.816
+     - 2.928, 2.844
+     - 2.993, 2.845
+     - 2.986, 3.042
+     - 2.823, 2.738
+     - 5.097, 5.004
+     - 8.709, 8.423
+   * - still
+     - 3.777, 3.763
+     - 2.248, 2.380
+     - 2.199, 2.197
+     - 2.248, 2.380
+     - 1.995, 2.127
+     - 5.507, 5.415
+     - 9.682, 9.712
+   * - switching
+     - 3.777, 3.763
+     - 3.750, 3.744
+     - 3.747, 3.753
+     - 3.591, 3.591
+     - 3.515, 3.523
+     - 6.137, 6.055
+     - 9.682, 9.712
+   * - half
+     - 2.777, 2.692
+     - 2.732, 2.661
+     - 2.706, 2.611
+     - 2.716, 2.606
+     - 2.474, 2.447
+     - 4.563, 4.462
+     - 7.233, 6.945
+   * - half_slow
+     - 2.969, 2.870
+     - 2.894, 2.856
+     - 2.971, 2.744
+     - 2.853, 2.793
+     - 2.637, 2.561
+     - 4.944, 4.751
+     - 7.554, 7.185
+   * - upper
+     - 4.021, 3.894
+     - 3.389, 3.635
+     - 3.820, 3.154
+     - 2.984, 3.085
+     - 2.699, 2.606
+     - 5.467, 5.228
+     - 8.294, 7.904
+   * - ramp
+     - 3.762, 3.739
+     - 3.706, 3.718
+     - 3.730, 3.591
+     - 3.371, 3.432
+     - 2.966, 2.814
+     - 5.879, 5.678
+     - 9.003, 8.668
+   * - ramp_4fF
+     - 3.714, 3.605
+     - 3.267, 3.533
+     - 3.674, 3.000
+     - 3.010, 3.182
+     - 2.969, 2.814
+     - 5.879, 5.677
+     - 9.088, 8.734
+
+The switching figures lie 11 to 34 percent above the kit's at ``typ_1p20V_25C`` over all twelve inputs and both edges (``sg13g2_inv_1`` A 3.777 fF against 2.919 fF rising, where the kit's ``rise_capacitance_range`` of that pin runs from 2.576 to 3.266 fF). ``ramp_4fF`` lies 1 percent below to 28 percent above them. The kit has no file of ``u_1p40V_60C``, and the report sets its ``typ_1p50V_25C`` file beside our figures of that corner.
+
+.. list-table:: Worst error of each bench (percent, at most 10), with the sign of the worst path or stage sum. Paths is ``liberty_path_error_worst_pct`` and stages is ``stdcell_stage_error_worst_pct``.
+   :header-rows: 1
+
+   * - Method
+     - Paths, ``typ_1p20V_25C``
+     - Paths, ``u_1p40V_60C``
+     - Stages, ``typ_1p20V_25C``
+     - Stages, ``u_1p40V_60C``
+   * - still
+     - 11.45 (-)
+     - 10.87 (-)
+     - 8.99 (-)
+     - 10.56 (-)
+   * - switching
+     - 10.37 (+)
+     - 10.58 (+)
+     - 4.88 (-)
+     - 6.42 (-)
+   * - switching_shared
+     - 10.35 (+)
+     - 10.54 (+)
+     - 4.86 (-)
+     - 6.42 (-)
+   * - half
+     - 15.80 (-)
+     - 14.42 (-)
+     - 10.36 (-)
+     - 11.51 (-)
+   * - half_slow
+     - 11.83 (-)
+     - 9.64 (-)
+     - 9.54 (-)
+     - 10.34 (-)
+   * - upper
+     - 6.39 (-)
+     - 9.03 (+)
+     - 8.42 (-)
+     - 8.70 (-)
+   * - upper_shared
+     - 7.64 (-)
+     - 8.74 (+)
+     - 8.76 (-)
+     - 9.13 (-)
+   * - ramp
+     - 8.26 (+)
+     - 9.15 (+)
+     - 6.86 (-)
+     - 7.48 (-)
+   * - ramp_2fF
+     - 6.51 (+)
+     - 8.24 (+)
+     - 6.93 (-)
+     - 7.48 (-)
+   * - ramp_4fF
+     - 4.60 (+)
+     - 6.86 (+)
+     - 6.96 (-)
+     - 7.55 (-)
+   * - ramp_10fF
+     - 5.67 (-)
+     - 2.85 (+)
+     - 6.94 (-)
+     - 7.64 (-)
+   * - ramp_4fF_shared
+     - 4.35 (+)
+     - 6.56 (+)
+     - 7.37 (-)
+     - 8.11 (-)
+
+The kit's own file gives 6.73 percent on the same mapped netlist at ``typ_1p20V_25C`` (``en_buf_X_fall``, through ``en_strong``), and 4.16 percent on the path through ``shift_q[1]``, which is the worst path of the switching copy at both corners.
+
+What the study shows:
+
+- The charge of the whole window is the difference between two settled states, so a load on the output does not move it (within 1.07 percent at 2, 4 and 10 fF). A load changes a figure only through a window that ends before the output has settled. On a 400 ps ramp every output settles within the ramp, and the ramp window gives the whole window within 1.49 percent.
+- No lumped load fits a heavy net. On ``shift_q[1]`` at ``typ_1p20V_25C`` the 23 pins sum to 85.1 fF by the switching method, and the register's CLK->Q comes out 420.6 ps with a 348.6 ps slew against 381.2 ps and 410.6 ps in ngspice. On the written CLK->Q table the ngspice delay belongs to a lumped 70.8 fF and the ngspice slew to 100.6 fF. ``sel_q`` (32 pins) gives 171.8 and 228.0 fF against 196.4 fF, and ``u_1p40V_60C`` the same picture (73.2 and 103.7 fF against 87.2 fF on ``shift_q[1]``).
+- The charge up to the 50 percent point sets the driver's delay, and on the net's own slow edge it comes close (``half_slow`` sums to 68.2 fF on ``shift_q[1]``, against the 70.8 fF that the delay wants). It leaves the slew short and every later stage fast. ``half`` misses both benches at both corners, and ``half_slow`` misses the paths bench at ``typ_1p20V_25C`` and the stages bench at ``u_1p40V_60C``.
+- The still state misses the paths bench at both corners and the stages bench at ``u_1p40V_60C``. It drops the Miller charge of the state in which the bench's load cells switch, and it takes ``mux2_1`` A0 down to 2.0 fF.
+- The switching method misses the paths bench by 0.37 and 0.58 points. It counts the charge that arrives after the pin's edge has ended, 16 and 20 percent of ``mux2_1`` A0 (rising and falling ramp) and 7 and 11 percent of ``buf_8`` A, whose inner stages switch late.
+- Sharing one figure between the edges changes the switching method by 0.04 points at most, because its edges differ by 2.3 percent at most. The windows that end with the ramp split the edges by up to 22 percent (``nor2_1`` B under 4 fF, 3.674 and 3.000 fF), and there the split moves the benches by 0.25 to 1.25 points, not always the same way.
+
+Every method that ends its window with the ramp passes both benches at both corners. We recommend ``ramp_4fF``, the charge of the pin's source during its own ramp alone (100 ps between the slew thresholds), in the first side state that switches the output, with 4 fF on every output, and ``rise_capacitance`` and ``fall_capacitance`` each from its own ramp. Its worst figure is 7.55 percent (the stages at ``u_1p40V_60C``), against 9.03 for ``upper`` and 9.15 for ``ramp``.
+
+- Charge that reaches a pin after its edge has ended is supplied while its driver already holds the rail, so it moves neither the 50 percent delay nor the 20 to 80 percent slew that OpenSTA reads from the lumped load. The ramp window leaves it out.
+- The output load stands for the cell's own fanout. It slows the output's swing, and with it the charge that the swing couples back, past the end of the input's edge, as in a design. 4 fF is about one input of ``inv_1``, ``nand2_1``, ``nor2_1``, ``a21oi_1`` or a data input of ``mux2_1`` (3.5 to 3.8 fF by the switching method). ``mux2_1`` drives its output from an inner stage, so its inputs do not see the load at all.
+- The choice of load does not decide the verdict. Without a load and at 2 and 10 fF the same window passes both benches, with a worst figure of 9.15, 8.24 and 7.64 percent.
+- Five to seven of the twelve inputs differ by more than 5 percent between their edges under this method, so both figures are written.
+
+What it leaves:
+
+- The register stage on a heavy net stays slow (``shift_q[1]``, +4.0 percent at ``typ_1p20V_25C`` and +6.1 percent at ``u_1p40V_60C``), because ``ramp_4fF`` sums to 76.4 fF where the delay wants 70.8 fF.
+- On the same path the ``sg13g2_a21oi_1`` B1 stage after ``sg13g2_nor2_1`` ``_644_`` stays 22 to 36 percent slow in every copy that reports the path, and 24.6 percent slow on the kit's file. On the switching copy at ``typ_1p20V_25C`` OpenSTA gives the nor2's output a slew of 80 ps (the kit's file 70 ps) where ngspice gives 35 ps. That is the input waveform of the nor2, not the pin capacitance.
+- The stage sums of ``out16`` stay 6.8 to 7.6 percent fast, led by the register's CLK->Q (9.1 to 9.3 percent fast at ``u_1p40V_60C``), whose clock ramps in the path deck and not in OpenSTA.
+- The flip-flop's pins were not measured with the new window. Its ``D`` input drives the open master latch with the clock low, so its charge may also run past the edge.
+- signoff's own capacitance items (charge over swing, within a factor of 1.35) were not run on the copies.
+
 Runs, cache and stops
 ---------------------
 
