@@ -161,17 +161,36 @@ proc olpadpath::libwrite::text {setting result memo command} {
                 "    index_1 ([quoted [olpadpath::charlib::range $rows]]);" "    index_2 ([quoted [olpadpath::charlib::range $columns]]);" "  }"
         }
     }
-    set count [dict get $olpadpath::charlib::bisection points]
-    set index [quoted [olpadpath::charlib::range $count]]
-    lappend lines "  lu_table_template (constraint_${count}x$count) {" "    variable_1 : constrained_pin_transition;" \
-        "    variable_2 : related_pin_transition;" "    index_1 ($index);" "    index_2 ($index);" "  }" \
-        "  lu_table_template (pulse_$count) {" "    variable_1 : constrained_pin_transition;" "    index_1 ($index);" "  }"
+    lappend lines {*}[constraint_templates $cells]
 
     foreach cell $written {
         lappend lines {*}[cell_lines $setting $cell [dict get $cells $cell] $memo]
     }
     lappend lines "}"
     return [join $lines \n]\n
+}
+
+# Templates of the constraint tables of every size the cells' tables take, and of the pulse widths
+proc olpadpath::libwrite::constraint_templates {cells} {
+    set sizes {}
+    dict for {cell info} $cells {
+        if {[dict exists $info constraint_tables]} {
+            foreach table [dict get $info constraint_tables] {
+                dict set sizes "[llength [dict get $table constrained]]x[llength [dict get $table related]]" 1
+            }
+        }
+    }
+    set lines {}
+    foreach size [lsort [dict keys $sizes]] {
+        lassign [split $size x] rows columns
+        lappend lines "  lu_table_template (constraint_$size) {" "    variable_1 : constrained_pin_transition;" \
+            "    variable_2 : related_pin_transition;" "    index_1 ([quoted [olpadpath::charlib::range $rows]]);" \
+            "    index_2 ([quoted [olpadpath::charlib::range $columns]]);" "  }"
+    }
+    set count [dict get $olpadpath::charlib::bisection points]
+    lappend lines "  lu_table_template (pulse_$count) {" "    variable_1 : constrained_pin_transition;" \
+        "    index_1 ([quoted [olpadpath::charlib::range $count]]);" "  }"
+    return $lines
 }
 
 proc olpadpath::libwrite::cell_lines {setting cell info memo} {
@@ -349,11 +368,10 @@ proc olpadpath::libwrite::event_power {arc memo pin related size slews loads edg
     return $lines
 }
 
-# Setup, hold, recovery, removal and pulse-width groups of one input pin
+# Setup, hold, recovery, removal and pulse-width groups of one input pin. Each constraint table
+# takes its own index from its points, which must fill its grid.
 proc olpadpath::libwrite::constraint_lines {setting pin constraints} {
     set lines {}
-    set slews [lsort -real -unique [lmap item $constraints {dict get $item constrained}]]
-    set index [lmap s $slews {ns $s}]
     set byType {}
     foreach item $constraints {
         if {[dict get $item kind] eq "pulse"} {
@@ -362,13 +380,12 @@ proc olpadpath::libwrite::constraint_lines {setting pin constraints} {
             }
             continue
         }
-        set target [expr {[dict get $item type] in {setup hold} ? [dict get [dict get $setting facts [dict get $item cell]] ff next_state] : \
-            [string trim [string map {! ""} [dict get [dict get $setting facts [dict get $item cell]] ff clear]]]}]
+        set ff [dict get [dict get $setting facts [dict get $item cell]] ff]
+        set target [expr {[dict get $item type] in {setup hold} ? [dict get $ff next_state] : [string trim [string map {! ""} [dict get $ff clear]]]}]
         if {$target ne $pin} {
             continue
         }
-        set clock [dict get [dict get $setting facts [dict get $item cell]] ff clocked_on]
-        dict set byType [dict get $item type]_rising related $clock
+        dict set byType [dict get $item type]_rising related [dict get $ff clocked_on]
         dict set byType [dict get $item type]_rising [dict get $item edge] [list [dict get $item constrained] [dict get $item related]] [dict get $item value]
     }
     dict for {type entry} $byType {
@@ -376,8 +393,9 @@ proc olpadpath::libwrite::constraint_lines {setting pin constraints} {
             lappend lines "        timing () {" "          related_pin : \"$pin\";" "          timing_type : min_pulse_width;"
             foreach edge {rise fall} {
                 if {[dict exists $entry $edge]} {
+                    set slews [lsort -real [dict keys [dict get $entry $edge]]]
                     set row [lmap s $slews {dict get $entry $edge $s}]
-                    lappend lines {*}[table 10 ${edge}_constraint pulse_[llength $slews] $index "" [list $row] 1e9]
+                    lappend lines {*}[table 10 ${edge}_constraint pulse_[llength $slews] [lmap s $slews {ns $s}] "" [list $row] 1e9]
                 }
             }
             lappend lines "        }"
@@ -385,10 +403,18 @@ proc olpadpath::libwrite::constraint_lines {setting pin constraints} {
         }
         lappend lines "        timing () {" "          related_pin : \"[dict get $entry related]\";" "          timing_type : $type;"
         foreach edge {rise fall} {
-            if {[dict exists $entry $edge]} {
-                set rows [lmap c $slews {lmap r $slews {dict get $entry $edge [list $c $r]}}]
-                lappend lines {*}[table 10 ${edge}_constraint constraint_[llength $slews]x[llength $slews] $index $index $rows 1e9]
+            if {![dict exists $entry $edge]} {
+                continue
             }
+            set points [dict get $entry $edge]
+            set constrained [lsort -real -unique [lmap point [dict keys $points] {lindex $point 0}]]
+            set related [lsort -real -unique [lmap point [dict keys $points] {lindex $point 1}]]
+            if {[dict size $points] != [llength $constrained] * [llength $related]} {
+                error "liberty: the $type $edge table of $pin holds [dict size $points] points, which do not fill its [llength $constrained]x[llength $related] grid"
+            }
+            set rows [lmap c $constrained {lmap r $related {dict get $points [list $c $r]}}]
+            lappend lines {*}[table 10 ${edge}_constraint constraint_[llength $constrained]x[llength $related] \
+                [lmap s $constrained {ns $s}] [lmap s $related {ns $s}] $rows 1e9]
         }
         lappend lines "        }"
     }

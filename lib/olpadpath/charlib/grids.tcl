@@ -99,11 +99,10 @@ proc olpadpath::charlib::between_check {job slews loads memo} {
                             set alongLoads [curvature_error $loads $j [lmap a [list $i [expr {$i + 1}]] {
                                 lmap b [range [llength $loads]] {dict get $memo [list $id $index [lindex $slews $a] [lindex $loads $b]] $output $table}
                             }]]
-                            set sum [expr {$alongSlews + $alongLoads}]
-                            if {($sum <= 0 || $alongSlews >= 0.25 * $sum) && $i ni $splitSlews} {
+                            if {[curved $alongSlews $alongLoads] && $i ni $splitSlews} {
                                 lappend splitSlews $i
                             }
-                            if {($sum <= 0 || $alongLoads >= 0.25 * $sum) && $j ni $splitLoads} {
+                            if {[curved $alongLoads $alongSlews] && $j ni $splitLoads} {
                                 lappend splitLoads $j
                             }
                         }
@@ -145,6 +144,13 @@ proc olpadpath::charlib::curvature_error {axis i lines} {
         set largest [expr {max($largest, abs($parabola - ([lindex $ys 0] + [lindex $ys 1]) / 2.0))}]
     }
     return $largest
+}
+
+# Whether an axis is split for a miss: it makes at least a quarter of the curvature error of both
+# axes, or neither axis shows any
+proc olpadpath::charlib::curved {along other} {
+    set sum [expr {$along + $other}]
+    return [expr {$sum <= 0 || $along >= 0.25 * $sum}]
 }
 
 proc olpadpath::charlib::describe_error {worst} {

@@ -44,7 +44,7 @@ Reports go to `build/reports/` unless `-report` names another folder. The report
 | `direct` | the path runs of a shipped corner | the same decks run at another core supply (within the lv sweep grid) and temperature, the measured side of the derate step; `build/reports/direct_<target>.txt` |
 | `padtable` | the path runs of a shipped corner | `build/padtable/<process>.csv`, the pad stage delay of every kept path run on a grid of core supply and temperature (by default the decks of the process's corner of lowest supply, at 1.05 to 1.65 V with its shipped supplies added, and -40, 25 and 125 C), each row with the stop of the deck that gave it and a stamp of that deck; with `-check FILE`, no run, but every row of a committed table held to the stamp of the deck written now |
 | `derate` | the device tables and fits, `k.csv` and the path runs of the base corner, the pad stage table, `signoff/pending`; every missing input is listed at once, with the command that writes it, before any run | `build/derate/derate_<process>_<vdd>_<temp>.sdc` and `build/reports/derate_<process>_<vdd>V_<temp>C.txt`; with `-compare direct`, the errors against direct ngspice runs (a signoff bench) |
-| `liberty` | the kit's stdcell netlist, and the pin names, functions and areas of its Liberty, Verilog and LEF | `build/liberty/olpadpath_sg13g2_stdcell_<corner>.lib`, its runs under `build/liberty/runs/<corner>/`, and `build/reports/liberty_<corner>.txt` (each cell's grids, error between grid points, max_capacitance and constraints); a cell that fails is left out and must stand on the pending list. With `-check FILE` it runs nothing, holds a committed file to the stamp of its command's inputs and puts it in `-out` where it holds. A run never loses a cell of the corner's file: a run that leaves out a cell the file holds is refused before any run, and a run in which such a cell fails leaves the file in place and puts its own output beside it with `.failed` appended |
+| `liberty` | the kit's stdcell netlist, and the pin names, functions and areas of its Liberty, Verilog and LEF | `build/liberty/olpadpath_sg13g2_stdcell_<corner>.lib`, its runs under `build/liberty/runs/<corner>/`, and `build/reports/liberty_<corner>.txt` (each cell's grids, error between grid points, max_capacitance and constraints, and each constraint table's direct runs between its points against its written values); a cell that fails is left out and must stand on the pending list. With `-check FILE` it runs nothing, holds a committed file to the stamp of its command's inputs and puts it in `-out` where it holds. A run never loses a cell of the corner's file: a run that leaves out a cell the file holds is refused before any run, and a run in which such a cell fails leaves the file in place and puts its own output beside it with `.failed` appended |
 | `libcheck` | a written stdcell Liberty | `-check map`: Yosys maps `tests/cases/libmap.v` on it alone; `-check stages`: OpenSTA times the slice's `out16` stdcell stages on it against direct ngspice runs, with the derated stages beside them at an unseen corner (`build/reports/liberty_stages_<corner>.txt`); both run by signoff as benches |
 | `pending` | `signoff/pending` | a check that every row parses and that no accuracy gate stands on it |
 
