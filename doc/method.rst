@@ -1169,9 +1169,58 @@ The steps of a characterisation are these:
 - **Index grids** start at five points per axis, geometric from the smallest transition to ``max_transition`` and from the smallest load to the output's ``max_capacitance``. Each grid and the centre of each of its cells are run. An interval whose centre misses bilinear interpolation of its four corners by more than 5 percent or 2 ps, on any delay or transition table of any side state, is halved on the axis whose curvature makes most of the miss (or both), and the grid is run again, until every centre holds. An axis may not pass 12 points, and a grid that would is a miss of its cell.
 - **Side states.** An input with several side states is first run in each of them at the grid's four corners and one centre. States within 5 percent of a slower one on every delay and transition there share one table, that of the slowest, under the ``when`` of the levels they share where no other state has those levels. Every other state keeps a table under its own ``when``, and states of unlike senses always do (``S`` of ``sg13g2_mux2_1``). An arc whose states all share one table has no ``when``.
 - **Internal power** of each output edge is the supply charge over the edge's window times the supply, less C V\ :sup:`2` of the load where the supply charges it and less the cell's mean leakage over the window. The flip-flop's clock and clear events switch both outputs at once, so their energy is written once, on ``Q``.
-- **Constraints.** Setup and hold of ``D`` and recovery and removal of ``RESET_B`` are found by bisection to 1 ps on the offset of the constrained pin's 50 percent point from the clock's. A setup, hold or recovery point passes when ``Q`` has crossed 50 percent at its reference ``CLK`` to ``Q`` delay (ample margin) plus 10 percent and is settled at the end, and a removal point passes when ``Q`` never reaches 50 percent. The first bracket is plus and minus 0.15 ns and a quarter of both ramps, doubled at most three times where its ends do not hold. The tables hold the smallest and the largest transition of the index on both axes, a size chosen to keep the two CI corners within the run's budget. The error of OpenSTA's interpolation between them is not measured. The minimum pulse width of ``CLK`` (high and low) and of ``RESET_B`` (low) is the narrowest pulse, between its 50 percent points, that still stores the new value. A pulse of a slow ramp that only just reaches the rail already stores it, so that width is written.
+- **Constraints.** Setup and hold of ``D`` and recovery and removal of ``RESET_B`` are found by bisection to 1 ps on the offset of the constrained pin's 50 percent point from the clock's. A setup, hold or recovery point passes when ``Q`` has crossed 50 percent at its reference ``CLK`` to ``Q`` delay (ample margin) plus 10 percent and is settled at the end, and a removal point passes when ``Q`` never reaches 50 percent. The first bracket is plus and minus 0.15 ns and a quarter of both ramps, doubled at most three times where its ends do not hold. Each table starts on the smallest and the largest transition of the index on both axes and gains points where OpenSTA's interpolation misses between them (see below). The minimum pulse width of ``CLK`` (high and low) and of ``RESET_B`` (low) is the narrowest pulse, between its 50 percent points, that still stores the new value. A pulse of a slow ramp that only just reaches the rail already stores it, so that width is written.
 
 The time step of a run is a twentieth of the output's estimated transition (before the probes, of the input ramp), from 2 to 20 ps. The input ramp is straight between breakpoints and needs no step of its own. Against runs at a 0.1 ps step on 24 points of the inverter's grid, a 2 ps step moved a delay or transition by 0.07 ps at most, 5 ps by 0.35 ps and 10 ps by 1.3 ps. A constraint or pulse run, whose reading is a level at a set time, takes 10 ps at most. A flip-flop's runs start their operating point from its cleared state, which removed the gmin stepping that each of its runs had needed.
+
+OpenSTA interpolates a constraint table bilinearly between its points, so every setup, hold, recovery and removal table is checked there. Each table is run by the same bisection at its centre and at three quarters of both intervals of its last cell, and the written table is looked up at those points as OpenSTA looks it up, bilinear in the cell that holds the point (``charlib-12.2`` has OpenSTA report a setup time off the grid and finds the same value). A point misses when the written value differs from the direct one by more than both 5 percent of the direct value and 2 ps, because a percentage of a value near zero means nothing. A table that misses gains the geometric mean of the interval that brackets the missed point, on the index whose curvature makes most of the miss, or on both while an index has two points. The index is geometric and the hold tables bend most at its fast end. In a run of the same command at ``typ_1p20V_25C`` that split at the arithmetic mean, checked the centre of every new cell and allowed six rounds, the hold rise table still missed by 2.3 ps (5.82 percent) in its sixth round, on 7x6 points.
+
+In the next round every point run so far is checked again on the grown table, and the centre of each new cell that holds a missed point is run as well. A grid point added in a later round starts its bracket at the table's value plus and minus 32 ps. Its clock is never placed earlier than for the first bracket, because an earlier clock brings the edges that set the state up closer to it, which moved one hold point by 16 ps. A check point always starts from the first bracket, so its direct value does not depend on the table. A table that still misses in its fifth round fails its cell, which is left out and listed like any other failed cell. The report gives each table's size, the points it gained, its worst point in each round and every point run between its points. ``charlib-12.17`` compares the direct value at the centre of the hold rise table at ``typ_1p20V_25C`` with a plain deck of our own, which must store the new value with the data edge 5 ps later and fail 5 ps earlier.
+
+The figures below come from ``bin/olpadpath liberty -corner typ_1p20V_25C -report reports -workers 2`` and ``-corner u_1p40V_60C`` (``reports/liberty_typ_1p20V_25C.txt`` and ``reports/liberty_u_1p40V_60C.txt``). The worst point is the one closest to the rule, and every point has the same transition on the constrained and the related pin. Every table holds, so the flip-flop is written at both corners.
+
+.. list-table:: Constraint tables of ``sg13g2_dfrbp_1``, written against direct values between their points: the worst point on the first 2x2 table, and the final table with its worst point
+   :header-rows: 1
+
+   * - Table
+     - ``typ_1p20V_25C`` on 2x2
+     - final
+     - ``u_1p40V_60C`` on 2x2
+     - final
+   * - setup rise
+     - -4.2 ps (2.19 %) at 505 ps
+     - 2x2
+     - -5.1 ps (3.50 %) at 504.2 ps
+     - 2x2
+   * - setup fall
+     - -2.0 ps (1.02 %) at 752.5 ps
+     - 2x2
+     - -5.7 ps (3.97 %) at 504.2 ps
+     - 2x2
+   * - hold rise
+     - +27.9 ps (21.77 %) at 505 ps
+     - 5x5, +2.2 ps (1.82 %) at 439.5 ps
+     - +24.4 ps (23.81 %) at 504.2 ps
+     - 5x5, +1.5 ps (1.61 %) at 426 ps
+   * - hold fall
+     - +15.4 ps (19.67 %) at 505 ps
+     - 5x5, +1.3 ps (1.91 %) at 439.5 ps
+     - +16.2 ps (21.10 %) at 504.2 ps
+     - 5x5, +1.3 ps (1.66 %) at 504.2 ps
+   * - recovery rise
+     - -0.4 ps (0.18 %) at 505 ps
+     - 2x2
+     - +2.3 ps (1.56 %) at 504.2 ps
+     - 2x2
+   * - removal rise
+     - +5.5 ps (3.04 %) at 505 ps
+     - 2x2
+     - +1.9 ps (1.37 %) at 504.2 ps
+     - 2x2
+
+Both hold tables end on 0.01005, 0.1002, 0.3165, 0.5626 and 1 ns on both axes after four rounds, 21 points added each, and the other four tables hold on their first points. On 2x2 points the hold tables lay 15 to 28 ps (20 to 24 percent) above the direct value at the centre, which is pessimistic for hold.
+
+The check costs CI time at ``typ_1p20V_25C``. On 2 cores with an empty cache, ``bin/olpadpath liberty -corner typ_1p20V_25C -workers 2`` took 284.1 s before and 444.3 s after (+160 s). Its constraint runs went from 80 s to 248 s, 39 s more for the 12 check points of the first round and 129 s for the three later rounds of the two hold tables. The regeneration above took 513.7 s on a busier machine, whose other steps were 13 percent slower too. At ``u_1p40V_60C``, which CI holds to its stamp and does not run, the constraint runs went from 74 s to 286 s on that busier machine (277.8 s and 540.7 s for the whole command).
 
 signoff judges the written files in ``signoff/olpadpath_stdcell.toml``, kind ``models``, whose ``[library]`` holds the seven cells and whose corners are ``typ_1p20V_25C``, with the file that CI has just written, and ``u_1p40V_60C``, with the committed file ``liberty/olpadpath_sg13g2_stdcell_u_1p40V_60C.lib``. The unseen corner is characterised outside CI with the command on the file's first line. Its header carries a stamp built as the pool builds its cache key, over a deck of the command's model sections and netlist with the kit's root and ``$PDK_ROOT`` as tokens, every file that deck includes, the OSDI binaries, the ngspice version, the deck templates, the Tcl of the characteriser and the kit's files that the pin facts come from. The decks of the later rounds follow from these and the first results, so none of them is needed for the stamp. ``.ci/run`` holds the file to that stamp with ``bin/olpadpath liberty -corner u_1p40V_60C -check FILE``, which runs nothing and puts the file in ``build/liberty`` where it holds, so that signoff's own runs judge every table of it as before (``charlib-11.1`` to ``charlib-11.3``). The packing of points into decks depends on ``-workers``, so a stamp cannot come from the decks themselves. The ``typ_1p20V_25C`` sample written again with 4 workers instead of 2 came out the same byte for byte apart from its header, which then gained the stamp line, and both corners' reports came out the same byte for byte. Its own ``liberty``, ``logic``, ``arcs`` and ``reference`` checks read the files, run every table at one grid point and one point between, run each constraint at one grid point, and compare pin capacitance, leakage and energy. The configuration adds the checks that signoff leaves to us, as benches:
 
