@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, rows 40 to 42 while timing the slice at the slow and fast corners, rows 43 to 45 while adding the per-process configurations and derate at ss and ff, rows 46 to 48 while measuring the pool against xargs, rows 49 to 51 while building the stdcell part of the Liberty step, rows 52 to 60 by running every command with 73 inputs, most of them bad, as a new user would type them, rows 61 to 63 while making room in the CI run for the pad cells, and rows 64 to 67 while building the whole-path bench of the written stdcell Liberty. Rows 61 and 62 are rows 20 and 21 of the review of the CI sample in the design review of the plan, and row 64 is row 24 of its first table. Rows 40, 43 and 44 are rows 17, 15 and 18 of the review of the slow and fast processes in the design review of the plan. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
+The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, rows 40 to 42 while timing the slice at the slow and fast corners, rows 43 to 45 while adding the per-process configurations and derate at ss and ff, rows 46 to 48 while measuring the pool against xargs, rows 49 to 51 while building the stdcell part of the Liberty step, rows 52 to 60 by running every command with 73 inputs, most of them bad, as a new user would type them, rows 61 to 63 while making room in the CI run for the pad cells, and rows 64 to 68 while building the whole-path bench of the written stdcell Liberty. Rows 61 and 62 are rows 20 and 21 of the review of the CI sample in the design review of the plan, and row 64 is row 24 of its first table. Rows 40, 43 and 44 are rows 17, 15 and 18 of the review of the slow and fast processes in the design review of the plan. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -347,3 +347,8 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - medium
      - Pin-to-pin resistances below 10 mOhm are raised to it, as the path decks of the slice raise their pi resistances.
      - ``designpaths-4.3``.
+   * - 68
+     - Pin capacitance taken over the whole window of a switching input with no output load counts the charge that arrives after the pin's edge has ended (16 to 20 percent of ``sg13g2_mux2_1`` A0), while the driver already holds the rail. On the whole-path bench it left the path through the 23-pin ``shift_q[1]`` 10.37 and 10.58 percent slow at ``typ_1p20V_25C`` and ``u_1p40V_60C``; the still-state figures missed the bench too (11.45 and 10.87 percent) and the stage check at ``u_1p40V_60C`` (10.56 percent).
+     - high
+     - Pin capacitance is the charge during the pin's own ramp, with 4 fF on every output, written per edge. The method was chosen among seven by both benches at both corners.
+     - ``tests/studies/pin_capacitance.tcl`` (method notes, Pin capacitance of the combinational inputs); ``libcheck -check paths`` and ``-check stages`` at both CI corners on the committed files.

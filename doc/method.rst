@@ -1163,7 +1163,7 @@ The decks come from one template per kind of run under ``templates/`` (``liberty
 
 The steps of a characterisation are these:
 
-- **Pin capacitance** is the charge of the pin's source over a 100 ps ramp, divided by the swing, for the rising and the falling ramp. A combinational input switches its output with no load, in the first side state that lets it, so that the charge holds what the output couples back, as a driver in a path sees it. The flip-flop's inputs move in a still state, where the clock's own inverters switch all the same. The least pin capacitance of the characterised cells is the smallest load of every grid.
+- **Pin capacitance** is the charge that the pin's source gives while a 100 ps ramp lasts, divided by the swing, for the rising and the falling ramp, each written as ``rise_capacitance`` and ``fall_capacitance``. A combinational input switches its output into 4 fF, in the first side state that lets it, so that the charge holds what the output's swing couples back during the edge, as a driver in a path sees it. Charge drawn after the edge is left out, because the driver then already holds the rail. The flip-flop's inputs move in a still state, where the clock's own inverters switch all the same. The method was chosen by the study in Pin capacitance of the combinational inputs. The least pin capacitance of the characterised cells is the smallest load of every grid.
 - **Leakage** is taken in every input state, and for the flip-flop in every stored state as well (12 states). A transient stores the state, and the operating point that follows starts every internal net at the level that run left it at. The supply current of that point times the supply is the leakage.
 - **max_capacitance** of each output is the load at which its worst transition, at the smallest transition of the index, reaches the library's ``max_transition`` (``-max_transition``, 1.0 ns by default). It is found by the secant on runs at two loads and then at each estimate, until within 1 percent, and rounded down to three digits. The smallest transition of the index is the fastest output transition of the cells at the smallest load.
 - **Index grids** start at five points per axis, geometric from the smallest transition to ``max_transition`` and from the smallest load to the output's ``max_capacitance``. Each grid and the centre of each of its cells are run. An interval whose centre misses bilinear interpolation of its four corners by more than 5 percent or 2 ps, on any delay or transition table of any side state, is halved on the axis whose curvature makes most of the miss (or both), and the grid is run again, until every centre holds. An axis may not pass 12 points, and a grid that would is a miss of its cell.
@@ -1177,7 +1177,7 @@ OpenSTA interpolates a constraint table bilinearly between its points, so every 
 
 In the next round every point run so far is checked again on the grown table, and the centre of each new cell that holds a missed point is run as well. A grid point added in a later round starts its bracket at the table's value plus and minus 32 ps. Its clock is never placed earlier than for the first bracket, because an earlier clock brings the edges that set the state up closer to it, which moved one hold point by 16 ps. A check point always starts from the first bracket, so its direct value does not depend on the table. A table that still misses in its fifth round fails its cell, which is left out and listed like any other failed cell. The report gives each table's size, the points it gained, its worst point in each round and every point run between its points. ``charlib-12.17`` compares the direct value at the centre of the hold rise table at ``typ_1p20V_25C`` with a plain deck of our own, which must store the new value with the data edge 5 ps later and fail 5 ps earlier.
 
-The figures below come from ``bin/olpadpath liberty -corner typ_1p20V_25C -report reports -workers 2`` and ``-corner u_1p40V_60C`` (``reports/liberty_typ_1p20V_25C.txt`` and ``reports/liberty_u_1p40V_60C.txt``). The worst point is the one closest to the rule, and every point has the same transition on the constrained and the related pin. Every table holds, so the flip-flop is written at both corners.
+The figures below come from ``bin/olpadpath liberty -corner typ_1p20V_25C -report reports -workers 2`` and ``-corner u_1p40V_60C``, run for the landing that also took pin capacitance during the ramp (``reports/liberty_typ_1p20V_25C.txt`` and ``reports/liberty_u_1p40V_60C.txt``). The worst point of a round is the one that the report names, and every point has the same transition on the constrained and the related pin. Every table holds, so the flip-flop is written at both corners.
 
 .. list-table:: Constraint tables of ``sg13g2_dfrbp_1``, written against direct values between their points: the worst point on the first 2x2 table, and the final table with its worst point
    :header-rows: 1
@@ -1188,48 +1188,49 @@ The figures below come from ``bin/olpadpath liberty -corner typ_1p20V_25C -repor
      - ``u_1p40V_60C`` on 2x2
      - final
    * - setup rise
-     - -4.2 ps (2.19 %) at 505 ps
+     - -4.5 ps (2.36 %) at 504.6 ps
      - 2x2
-     - -5.1 ps (3.50 %) at 504.2 ps
+     - -5.5 ps (3.79 %) at 503.9 ps
      - 2x2
    * - setup fall
-     - -2.0 ps (1.02 %) at 752.5 ps
+     - -2.0 ps (1.01 %) at 752.3 ps
      - 2x2
-     - -5.7 ps (3.97 %) at 504.2 ps
+     - -5.7 ps (3.99 %) at 503.9 ps
      - 2x2
    * - hold rise
-     - +27.9 ps (21.77 %) at 505 ps
-     - 5x5, +2.2 ps (1.82 %) at 439.5 ps
-     - +24.4 ps (23.81 %) at 504.2 ps
-     - 5x5, +1.5 ps (1.61 %) at 426 ps
+     - +28.5 ps (22.21 %) at 504.6 ps
+     - 5x5, +1.5 ps (1.22 %) at 433.7 ps
+     - +24.4 ps (23.82 %) at 503.9 ps
+     - 5x5, +1.3 ps (1.41 %) at 421.2 ps
    * - hold fall
-     - +15.4 ps (19.67 %) at 505 ps
-     - 5x5, +1.3 ps (1.91 %) at 439.5 ps
-     - +16.2 ps (21.10 %) at 504.2 ps
-     - 5x5, +1.3 ps (1.66 %) at 504.2 ps
+     - +15.1 ps (19.50 %) at 504.6 ps
+     - 5x5, +1.4 ps (1.98 %) at 433.7 ps
+     - +16.5 ps (21.47 %) at 503.9 ps
+     - 5x5, +1.4 ps (1.99 %) at 421.2 ps
    * - recovery rise
-     - -0.4 ps (0.18 %) at 505 ps
+     - -0.8 ps (0.42 %) at 504.6 ps
      - 2x2
-     - +2.3 ps (1.56 %) at 504.2 ps
+     - +2.6 ps (1.73 %) at 503.9 ps
      - 2x2
    * - removal rise
-     - +5.5 ps (3.04 %) at 505 ps
+     - +5.2 ps (2.90 %) at 504.6 ps
      - 2x2
-     - +1.9 ps (1.37 %) at 504.2 ps
+     - +1.6 ps (1.18 %) at 503.9 ps
      - 2x2
 
-Both hold tables end on 0.01005, 0.1002, 0.3165, 0.5626 and 1 ns on both axes after four rounds, 21 points added each, and the other four tables hold on their first points. On 2x2 points the hold tables lay 15 to 28 ps (20 to 24 percent) above the direct value at the centre, which is pessimistic for hold.
+Both hold tables end on five points per axis after four rounds, 21 points added each (0.009271, 0.09629, 0.3103, 0.557 and 1 ns at ``typ_1p20V_25C``), and the other four tables hold on their first points. On 2x2 points the hold tables lay 15 to 29 ps (19 to 24 percent) above the direct value at the centre, which is pessimistic for hold.
 
-The check costs CI time at ``typ_1p20V_25C``. On 2 cores with an empty cache, ``bin/olpadpath liberty -corner typ_1p20V_25C -workers 2`` took 284.1 s before and 444.3 s after (+160 s). Its constraint runs went from 80 s to 248 s, 39 s more for the 12 check points of the first round and 129 s for the three later rounds of the two hold tables. The regeneration above took 513.7 s on a busier machine, whose other steps were 13 percent slower too. At ``u_1p40V_60C``, which CI holds to its stamp and does not run, the constraint runs went from 74 s to 286 s on that busier machine (277.8 s and 540.7 s for the whole command).
+The check costs CI time at ``typ_1p20V_25C``. In the run of the same command before pin capacitance was taken during the ramp, on 2 cores with an empty cache, ``bin/olpadpath liberty -corner typ_1p20V_25C -workers 2`` took 284.1 s before and 444.3 s after (+160 s). Its constraint runs went from 80 s to 248 s, 39 s more for the 12 check points of the first round and 129 s for the three later rounds of the two hold tables. At ``u_1p40V_60C``, which CI holds to its stamp and does not run, the constraint runs went from 74 s to 286 s on a busier machine (277.8 s and 540.7 s for the whole command). The regeneration that wrote the committed files ran both corners side by side on 2 cores each and took 476.9 s and 473.5 s.
 
 signoff judges the written files in ``signoff/olpadpath_stdcell.toml``, kind ``models``, whose ``[library]`` holds the seven cells and whose corners are ``typ_1p20V_25C``, with the file that CI has just written, and ``u_1p40V_60C``, with the committed file ``liberty/olpadpath_sg13g2_stdcell_u_1p40V_60C.lib``. The unseen corner is characterised outside CI with the command on the file's first line. Its header carries a stamp built as the pool builds its cache key, over a deck of the command's model sections and netlist with the kit's root and ``$PDK_ROOT`` as tokens, every file that deck includes, the OSDI binaries, the ngspice version, the deck templates, the Tcl of the characteriser and the kit's files that the pin facts come from. The decks of the later rounds follow from these and the first results, so none of them is needed for the stamp. ``.ci/run`` holds the file to that stamp with ``bin/olpadpath liberty -corner u_1p40V_60C -check FILE``, which runs nothing and puts the file in ``build/liberty`` where it holds, so that signoff's own runs judge every table of it as before (``charlib-11.1`` to ``charlib-11.3``). The packing of points into decks depends on ``-workers``, so a stamp cannot come from the decks themselves. The ``typ_1p20V_25C`` sample written again with 4 workers instead of 2 came out the same byte for byte apart from its header, which then gained the stamp line, and both corners' reports came out the same byte for byte. Its own ``liberty``, ``logic``, ``arcs`` and ``reference`` checks read the files, run every table at one grid point and one point between, run each constraint at one grid point, and compare pin capacitance, leakage and energy. The configuration adds the checks that signoff leaves to us, as benches:
 
 - ``map``: Yosys maps ``tests/cases/libmap.v`` (a register bank with an active-low clear, a mux, an adder and some random logic) with ``dfflibmap`` and ``abc`` on each written file alone. No cell may come from elsewhere (``map_foreign_cells``, at most 0), and the register must map to the file's flip-flop (``map_flop_cells``, at least 1).
 - ``stages``: OpenSTA times ``out16`` on the written file and the kit's I/O Liberty of the nearest shipped corner, and the sum of its stdcell stages must lie within 10 percent of the same stages of the direct ngspice run of the path decks at the corner (``stdcell_stage_error_worst_pct``). At an unseen corner the report sets the derated stages beside them.
+- ``paths``: Yosys maps ``tests/cases/fanout.v`` on the written file alone, OpenSTA times it, and its worst paths and the worst path through each net of 16 or more pins run in ngspice at the corner with real load cells. The worst whole-path error must be at most 10 percent (``liberty_path_error_worst_pct``, a row of the configuration itself, since the locked limits file has none). See Whole paths on the written files.
 
 ``[[rebuilt]]`` holds the committed sample, ``liberty/olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib``, to the file CI has just built. The fault ``liberty_swapped_edges`` (a deliberate test bug in the writer that swaps the rising and falling delay tables of every combinational arc) must fail signoff's ``arcs`` check.
 
-The figures below come from ``bin/olpadpath liberty -corner typ_1p20V_25C -report reports`` and ``-corner u_1p40V_60C -report reports`` with decks set by ``alter`` (``reports/liberty_typ_1p20V_25C.txt`` and ``reports/liberty_u_1p40V_60C.txt``), run by hand with 2 and then 4 workers, which wrote the same reports byte for byte. The smallest load is 1.718 fF and 1.745 fF (the ``D`` pin of the flip-flop), and the smallest transition 10.05 ps and 8.352 ps (``sg13g2_buf_8`` at that load). Every cell is written at both corners. The worst error between grid points of each cell is the one closest to the 5 percent or 2 ps rule over all its arcs, tables and side states.
+The figures below come from ``bin/olpadpath liberty -corner typ_1p20V_25C -report reports -workers 2`` and ``-corner u_1p40V_60C -report reports -workers 2``, run for the landing that took pin capacitance during the ramp and checked the constraint tables between their points (``reports/liberty_typ_1p20V_25C.txt`` and ``reports/liberty_u_1p40V_60C.txt``). The smallest load is 1.448 fF and 1.531 fF (the ``D`` pin of the flip-flop), and the smallest transition, the fastest output at that load, 9.271 ps and 7.798 ps. Every cell is written at both corners. The worst error between grid points of each cell is the one closest to the 5 percent or 2 ps rule over all its arcs, tables and side states.
 
 .. list-table:: Worst error between grid points per cell, against direct runs at the centres of the final grids
    :header-rows: 1
@@ -1239,37 +1240,37 @@ The figures below come from ``bin/olpadpath liberty -corner typ_1p20V_25C -repor
      - ``u_1p40V_60C``
      - max_capacitance (pF)
    * - ``sg13g2_inv_1``
-     - 3.09 % (1.06 ps), A, 8x9
-     - 2.73 % (1.12 ps), A, 8x9
+     - 3.27 % (1.03 ps), A, 8x9
+     - 2.87 % (1.10 ps), A, 8x9
      - 0.248, 0.302
    * - ``sg13g2_nand2_1``
-     - 5.11 % (1.87 ps), B, 7x9
-     - 4.36 % (2.01 ps), B, 8x8
+     - 4.59 % (2.15 ps), B, 7x8
+     - 4.49 % (1.97 ps), B, 8x8
      - 0.182, 0.230
    * - ``sg13g2_nor2_1``
-     - 3.29 % (0.77 ps), A, 8x7
-     - 4.95 % (10.95 ps), A, 7x7
+     - 2.76 % (1.08 ps), B, 8x9
+     - 4.89 % (1.91 ps), B, 7x9
      - 0.122, 0.151
    * - ``sg13g2_a21oi_1``
-     - 4.72 % (2.04 ps), A1, 6x5
-     - 4.88 % (5.87 ps), A1, 6x5
+     - 4.91 % (1.99 ps), A1, 6x6
+     - 4.65 % (1.69 ps), A1, 7x6
      - 0.120, 0.149
    * - ``sg13g2_mux2_1``
-     - 3.92 % (2.33 ps), A0, 5x5
-     - 4.59 % (7.54 ps), A0, 5x5
+     - 4.24 % (2.46 ps), A0, 5x5
+     - 4.82 % (9.48 ps), A0, 5x5
      - 0.247, 0.302
    * - ``sg13g2_buf_8``
-     - 5.00 % (10.72 ps), A, 5x5
-     - 4.98 % (7.55 ps), A, 5x5
+     - 4.66 % (6.23 ps), A, 6x6
+     - 4.74 % (4.59 ps), A, 6x5
      - 1.98, 2.42
    * - ``sg13g2_dfrbp_1``
-     - 1.70 % (0.77 ps), CLK, 5x5
-     - 1.74 % (0.64 ps), CLK, 5x5
+     - 1.45 % (0.62 ps), CLK, 5x5
+     - 1.55 % (0.55 ps), CLK, 5x5
      - 0.248 (``Q``), 0.247 (``Q_N``); 0.302, 0.301
 
-The side states of ``B1`` of ``sg13g2_a21oi_1`` differ by up to 73 percent and those of ``A0`` and ``A1`` of ``sg13g2_mux2_1`` by up to 34 percent, so each keeps a table. The four side states of the clear arcs of ``sg13g2_dfrbp_1`` fall into two tables, one per level of ``CLK``.
+In the run before these two changes, the side states of ``B1`` of ``sg13g2_a21oi_1`` differed by up to 73 percent and those of ``A0`` and ``A1`` of ``sg13g2_mux2_1`` by up to 34 percent, so each kept a table. The four side states of the clear arcs of ``sg13g2_dfrbp_1`` fell into two tables, one per level of ``CLK``.
 
-On the written file OpenSTA gives the summed stdcell stages of ``out16`` 6.42 percent (rise) and 5.38 percent (fall) below the direct ngspice run at ``u_1p40V_60C``, and 4.88 and 4.53 percent below at ``typ_1p20V_25C``, in the ``stages`` bench of the CI run that added ``alter`` to the decks (``reports/liberty_stages_u_1p40V_60C.txt`` and ``reports/liberty_stages_typ_1p20V_25C.txt``). The register's stage is the largest part, 8.6 to 8.9 percent fast at ``u_1p40V_60C``. At ``typ_1p20V_25C`` most of the register's error was the clock transition of the path decks, which the slice's SDC did not then give OpenSTA (see Clock transition of the register paths). It has not been measured apart at ``u_1p40V_60C``. The derated stages sum to 8.97 and 10.11 percent below the same runs.
+On the written file OpenSTA gives the summed stdcell stages of ``out16`` 4.95 percent (rise) and 4.74 percent (fall) below the direct ngspice run at ``u_1p40V_60C``, and 4.59 and 4.63 percent below at ``typ_1p20V_25C`` (``bin/olpadpath libcheck -check stages -corner NAME -report reports``, on the committed files, ``reports/liberty_stages_u_1p40V_60C.txt`` and ``reports/liberty_stages_typ_1p20V_25C.txt``). The slice's SDC now gives the clock the deck's launch transition (see Clock transition of the register paths), and the register's stage is 2.6 and 3.1 percent fast at ``u_1p40V_60C``, where it was 8.6 to 8.9 percent fast without it. The derated stages sum to 7.00 and 8.29 percent below the same runs.
 
 .. list-table:: Stdcell stages of ``out16`` at ``u_1p40V_60C`` (ps): OpenSTA on the written file, the direct ngspice run, and derate
    :header-rows: 1
@@ -1281,65 +1282,65 @@ On the written file OpenSTA gives the summed stdcell stages of ``out16`` 6.42 pe
      - Derated
      - Error
    * - rise, ``out16_reg`` CLK->Q
-     - 119.9
+     - 128.2
      - 131.6
-     - -8.88 %
-     - 120.6
-     - -8.38 %
+     - -2.57 %
+     - 128.0
+     - -2.72 %
    * - rise, ``out16_nand`` A1->Y
-     - 48.3
+     - 46.6
      - 50.4
-     - -4.17 %
-     - 45.8
-     - -9.15 %
+     - -7.48 %
+     - 45.6
+     - -9.48 %
    * - rise, ``out16_mux`` A0->X
-     - 92.5
+     - 91.1
      - 96.5
-     - -4.18 %
-     - 82.1
-     - -14.94 %
+     - -5.61 %
+     - 81.8
+     - -15.25 %
    * - rise, ``out16_buf`` A->X
-     - 60.2
+     - 60.0
      - 64.4
-     - -6.52 %
-     - 63.7
-     - -1.10 %
+     - -6.84 %
+     - 63.5
+     - -1.45 %
    * - rise, stdcell stages
-     - 320.9
+     - 325.9
      - 342.9
-     - -6.42 %
-     - 312.1
-     - -8.97 %
+     - -4.95 %
+     - 318.9
+     - -7.00 %
    * - fall, ``out16_reg`` CLK->Q
-     - 133.3
+     - 141.3
      - 145.8
-     - -8.58 %
-     - 132.2
-     - -9.33 %
+     - -3.08 %
+     - 139.7
+     - -4.19 %
    * - fall, ``out16_nand`` A1->Y
-     - 40.9
+     - 38.5
      - 40.7
-     - +0.68 %
-     - 36.1
-     - -11.20 %
+     - -5.22 %
+     - 35.9
+     - -11.61 %
    * - fall, ``out16_mux`` A0->X
-     - 103.8
+     - 101.1
      - 108.6
-     - -4.43 %
-     - 92.5
-     - -14.85 %
+     - -6.98 %
+     - 92.1
+     - -15.25 %
    * - fall, ``out16_buf`` A->X
-     - 64.8
+     - 64.3
      - 67.2
-     - -3.65 %
-     - 64.9
-     - -3.45 %
+     - -4.41 %
+     - 64.6
+     - -3.91 %
    * - fall, stdcell stages
-     - 342.9
+     - 345.2
      - 362.4
-     - -5.38 %
-     - 325.7
-     - -10.11 %
+     - -4.74 %
+     - 332.3
+     - -8.29 %
 
 The derated stages are those of the derated whole path, whose k was fitted on whole paths including the pad stage, so a single derated stage is not held to any bound.
 
@@ -1476,6 +1477,53 @@ The slice's SDC therefore gives the clock the deck's launch transition: ``set_cl
 Correlate's errors are ngspice against OpenSTA, and the stage check's OpenSTA against ngspice.
 
 The later stop changes the stamp of every register deck, so the committed ss and ff pad stage tables were written again (``bin/olpadpath padtable -corner slow -base slow_1p08V_125C -out padtable`` and ``-corner fast -base fast_1p32V_m40C -out padtable``). Every delay and stop of both tables came out the same, and only the stamps of the 48 and 108 register rows changed. The k of ``typ_1p20V_25C`` moves from 0.9336 to 0.9290, because the register paths' STA delays grow. The derate figures given in earlier sections come from runs before the line was added, and the CI run of the landing that added it gives them afresh.
+
+Whole paths on the written files
+--------------------------------
+
+signoff's ``arcs`` check drives every arc with a straight ramp into a lumped load. A design adds what those runs leave out, real input waveforms and real fanout gates, so ``bin/olpadpath libcheck -check paths -corner NAME`` runs a design of our own on the written file as an integrator would.
+
+- ``tests/cases/fanout.v`` holds a register on the selects of 32 muxes, an inverter on 16 gates, ``sg13g2_buf_8`` on 32 pins, a net of 4 pins and a chain of every cell twice over, all placed as cells so that abc keeps them, and an adder and a rotator that abc maps. Yosys maps it with ``dfflibmap`` and ``abc`` on the written file alone, reading the same file with ``read_liberty -lib`` for the placed cells, and ``rename -unescape`` leaves every name fit to stand as a SPICE node. At both CI corners it maps to 537 cells, 179 of them flip-flops, and abc adds nets of 23 and 24 pins (``shift_q[1]`` and ``shift_q[2]``).
+- OpenSTA times it with no wire load, because the written files define none and ``set_wire_load_model -name Zero`` stops on them. The clock has a 50 ps transition and every other input 50 ps, both checked to lie inside every table of the file. The bench takes the five worst register-to-register paths, one per endpoint, and the worst register-to-register path through the driver of each net of 16 or more load pins. A path found twice runs once. A path that ends on the register it starts from would have its data pin tied in the deck, so it is named on the screen and in the report and not run.
+- Each path is reported again by every pin and edge, and ``write_path_spice`` emits its deck. With no wire load OpenSTA 3.1.0 places the cell of every load pin of a net itself, joined by 0.1 mOhm. The bench's bind step ties each load cell's side inputs so that it switches with the net, except where the load cell is also a gate of the path, which keeps the path's side inputs and its path input before the path's edge. Every output of a load cell drives the cells of its own net from the kit's netlist, with their other inputs low and their outputs open, and the capturing register is placed at the endpoint with its clock low and its clear inactive. Each gate of the path is tied to the condition of the arc that OpenSTA timed it by, the launching register's clear is tied inactive, the pin resistors are raised to 10 mOhm and the clock ramps at the STA transition over the slew thresholds (rows 64 to 67 of the design review). The deck is then bound and run as a path deck of the slice is, through the pool and cache, and its error is OpenSTA against ngspice over the whole path.
+- At a shipped corner the kit's own file times the same pins of the same netlist, and its errors against the same runs stand beside ours. The kit's file is not timed at an unseen corner.
+- ``designpaths-5.1`` runs the bench on the path through the 32-pin select net at ``typ_1p20V_25C`` and a deck of the same path written by hand (``tests/cases/fanout_select_path.sp``). The two agree within 1 percent (1003.8 and 1003.9 ps when it was written).
+
+The figures below come from ``bin/olpadpath libcheck -check paths -corner NAME -report reports`` on the committed files (``reports/liberty_paths_typ_1p20V_25C.txt`` and ``reports/liberty_paths_u_1p40V_60C.txt``, which give every stage). The five worst paths share their first 18 of 20 stages and give the same figures, so one row stands for them.
+
+.. list-table:: Whole paths of ``tests/cases/fanout.v`` on the written files, OpenSTA against ngspice
+   :header-rows: 1
+
+   * - Path
+     - Our file, ``typ_1p20V_25C``
+     - Kit's file, ``typ_1p20V_25C``
+     - Our file, ``u_1p40V_60C``
+   * - five worst, 20 stages
+     - -1.77 %
+     - -0.02 %
+     - +1.60 %
+   * - through ``en_n`` (16 pins)
+     - -1.23 %
+     - +3.26 %
+     - +1.77 %
+   * - through ``en_strong`` (32 pins)
+     - -1.41 %
+     - +6.45 %
+     - -0.65 %
+   * - through ``sel_q`` (32 pins)
+     - -2.24 %
+     - +1.34 %
+     - -1.91 %
+   * - through ``shift_q[1]`` (23 pins)
+     - +4.40 %
+     - +4.07 %
+     - +6.76 %
+   * - through ``shift_q[2]`` (24 pins)
+     - +1.54 %
+     - +1.60 %
+     - +4.01 %
+
+The worst path of our files is the one through ``shift_q[1]``, 4.40 and 6.76 percent slow, within the 10 percent of the specification at both corners, so no cell is left out. Before pin capacitance was taken during the ramp it was 10.37 and 10.58 percent slow, on an earlier form of the bench. Single stages miss by far more than whole paths. On that path the ``sg13g2_a21oi_1`` B1 stage ``_645_`` is 30.0 percent slow on our file and 24.5 percent slow on the kit's, and the ``sg13g2_nor2_1`` that the heavy net drives (``_640_``) 11.0 percent fast. The pin capacitance study below traced ``_645_`` to its input waveform: on the study's copies OpenSTA gave ``_644_``, the nor2 before it, an output slew of 80 ps where ngspice gave 35 ps.
 
 Pin capacitance of the combinational inputs
 -------------------------------------------
@@ -1688,6 +1736,8 @@ What it leaves:
 - The stage sums of ``out16`` stay 6.8 to 7.6 percent fast, led by the register's CLK->Q (9.1 to 9.3 percent fast at ``u_1p40V_60C``), whose clock ramps in the path deck and not in OpenSTA.
 - The flip-flop's pins were not measured with the new window. Its ``D`` input drives the open master latch with the clock low, so its charge may also run past the edge.
 - signoff's own capacitance items (charge over swing, within a factor of 1.35) were not run on the copies.
+
+The characteriser takes ``ramp_4fF`` since the landing that added the whole-path bench (``lib/olpadpath/charlib/capacitance.tcl``), for the flip-flop's pins as well, whose still state draws no charge after its edge. The study ran before two changes to that bench, after which a load cell that is also a gate of the path keeps the path's side inputs, and each load cell's outputs drive the cells of their own nets instead of the kit's pin capacitances. It also ran before the slice's SDC gave the clock its transition. Its figures are therefore those of the earlier bench and SDC. The files written with the method give 4.40 and 6.76 percent on the paths bench and 4.63 and 4.95 percent on the stages bench at ``typ_1p20V_25C`` and ``u_1p40V_60C`` (Whole paths on the written files, and the Liberty step above).
 
 Runs, cache and stops
 ---------------------

@@ -1,6 +1,7 @@
 * olpadpath liberty capacitance @CELL@ at @CORNER@
-* Pin capacitance: the pin rises and falls in a state where no output switches, where the cell has
-* one; the charge of the pin's source over each ramp, divided by the swing.
+* Pin capacitance: the pin rises and falls, a combinational input switching its output into a small
+* load and a flip-flop's input in a still state; the charge of the pin's source during each ramp,
+* divided by the swing.
 * Each input is a piecewise-linear source: a level, then up to four straight ramps between the
 * rails, each a start time, a full-swing time and the level it ends at; an unused slot K is a 1 ps
 * ramp at K seconds that keeps the last level, past any run.

@@ -2,6 +2,7 @@ namespace eval olpadpath::designpaths {
     variable period 5.0 ;# ns, long enough for every path of the bench to settle inside one cycle
     variable fields {slew cap input_pins}
     variable wireFloor 10e-3 ;# ohm
+    variable fanoutCount 0
 }
 
 # MAPPING
@@ -134,28 +135,6 @@ proc olpadpath::designpaths::heavy_nets {netlist minimum} {
     return [lsort -index 0 $heavy]
 }
 
-# Load on an output pin: the summed capacitance of the pins its net drives, in farads, from a
-# table of pin capacitances in picofarads
-proc olpadpath::designpaths::net_load {netlist instance pin capacitances} {
-    if {![dict exists $netlist instances $instance pins $pin]} {
-        return 0.0
-    }
-    set net [dict get $netlist instances $instance pins $pin]
-    if {$net eq "" || ![dict exists $netlist nets $net loads]} {
-        return 0.0
-    }
-    set load 0.0
-    foreach loadPin [dict get $netlist nets $net loads] {
-        lassign $loadPin other otherPin
-        set cell [dict get $netlist instances $other cell]
-        if {![dict exists $capacitances $cell $otherPin]} {
-            error "libcheck: pin $otherPin of $cell has no capacitance in the kit's Liberty"
-        }
-        set load [expr {$load + [dict get $capacitances $cell $otherPin] * 1e-12}]
-    }
-    return $load
-}
-
 # LIBRARY
 
 # Pins of every cell of a Liberty file, with their direction and capacitance
@@ -165,27 +144,6 @@ proc olpadpath::designpaths::library_pins {path} {
         dict set cells $cell [olpadpath::liberty::read_cell $path $cell]
     }
     return $cells
-}
-
-# Capacitance of each input pin in pF, as a table {CELL {PIN C}}; the larger of rise and fall
-# where both are given, as OpenSTA takes for a max path
-proc olpadpath::designpaths::pin_capacitances {cellPins} {
-    set table {}
-    dict for {cell pins} $cellPins {
-        dict for {pin info} $pins {
-            if {[dict get $info direction] ne "input"} {
-                continue
-            }
-            set values [lmap field {capacitance rise_capacitance fall_capacitance} {
-                expr {[dict exists $info $field] ? [dict get $info $field] : [continue]}
-            }]
-            if {[llength $values] == 0} {
-                error "libcheck: pin $pin of $cell has no capacitance"
-            }
-            dict set table $cell $pin [tcl::mathfunc::max {*}$values]
-        }
-    }
-    return $table
 }
 
 # Input transitions that every table of a Liberty file spans: the largest first and the least
@@ -470,8 +428,8 @@ proc olpadpath::designpaths::side_levels {facts pin} {
 }
 
 # Lines of one cell instance with its supplies, side inputs and output loads, named as
-# write_path_spice names the pins of a load
-proc olpadpath::designpaths::instance_lines {instance facts pin levels netlist capacitances vdd} {
+# write_path_spice names the pins of a load. Each output drives the cells of its own net.
+proc olpadpath::designpaths::instance_lines {instance facts pin levels netlist allFacts vdd} {
     set cell [dict get $facts name]
     set nodes [lmap port [dict get $facts ports] {string cat $instance / $port}]
     set lines [list "x$instance [join $nodes { }] $cell"]
@@ -489,10 +447,45 @@ proc olpadpath::designpaths::instance_lines {instance facts pin levels netlist c
             }
             lappend lines [format "vb%s_%d %s/%s 0 %.3f" $instance $count $instance $port [expr {[dict get $levels $port] * $vdd}]]
         } else {
-            set load [net_load $netlist $instance $port $capacitances]
-            if {$load > 0} {
-                lappend lines [format "cb%s_%d %s/%s 0 %g" $instance $count $instance $port $load]
+            lappend lines {*}[fanout_lines $instance/$port [output_loads $netlist $instance $port] $netlist $allFacts $vdd]
+        }
+    }
+    return $lines
+}
+
+# Load pins {INSTANCE PIN} of the net on an output; none where the output is open
+proc olpadpath::designpaths::output_loads {netlist instance pin} {
+    if {![dict exists $netlist instances $instance pins $pin]} {
+        return {}
+    }
+    set net [dict get $netlist instances $instance pins $pin]
+    if {$net eq "" || ![dict exists $netlist nets $net loads]} {
+        return {}
+    }
+    return [dict get $netlist nets $net loads]
+}
+
+# The cells on one node, one per load pin, placed from the kit's netlist with their other inputs
+# tied low and their outputs open, and numbered through the deck (fanN)
+proc olpadpath::designpaths::fanout_lines {node loads netlist allFacts vdd} {
+    variable fanoutCount
+    set lines {}
+    foreach load $loads {
+        lassign $load other otherPin
+        set cell [dict get $netlist instances $other cell]
+        if {![dict exists $allFacts $cell]} {
+            error "libcheck: load cell $cell of $other has no facts"
+        }
+        set facts [dict get $allFacts $cell]
+        set name fan[incr fanoutCount]
+        set nodes [lmap port [dict get $facts ports] {expr {$port eq $otherPin ? $node : "$name/$port"}}]
+        lappend lines "x$name [join $nodes { }] $cell"
+        set count 0
+        foreach port [dict get $facts ports] {
+            if {$port eq $otherPin || ($port ni {VDD VSS} && [dict get $facts pins $port direction] ne "input")} {
+                continue
             }
+            lappend lines [format "v%s_%d %s/%s 0 %.3f" $name [incr count] $name $port [expr {$port eq "VDD" ? $vdd : 0.0}]]
         }
     }
     return $lines
@@ -501,10 +494,10 @@ proc olpadpath::designpaths::instance_lines {instance facts pin levels netlist c
 # A path deck with the bench's own load pins. write_path_spice places the cell of every load pin
 # of a net without parasitics, but ties its side inputs to 0, leaves its outputs open and places
 # nothing at the endpoint. Each load cell is given side inputs under which it switches with the
-# net and its own load on every output, the capturing cell is placed at the endpoint, and the
-# clock ramps at the STA clock transition. A deck whose load pins sit behind controlled sources,
-# as they do where a wire load gives the nets parasitics, is refused.
-proc olpadpath::designpaths::bind_loads {emitted stages timed endpoint netlist facts capacitances vdd} {
+# net, each of its outputs drives the cells of its own net, the capturing cell is placed at the
+# endpoint, and the clock ramps at the STA clock transition. A deck whose load pins sit behind
+# controlled sources, as they do where a wire load gives the nets parasitics, is refused.
+proc olpadpath::designpaths::bind_loads {emitted stages timed endpoint netlist facts vdd} {
     variable wireFloor
     set lines [split $emitted \n]
     foreach line $lines {
@@ -513,7 +506,19 @@ proc olpadpath::designpaths::bind_loads {emitted stages timed endpoint netlist f
         }
     }
 
+    variable fanoutCount 0
     set levels [gate_levels $lines $stages $timed $facts]
+
+    # A load cell that is also a gate of the path is that gate as the net finds it: its side inputs
+    # as the path holds them and its path input before the path's edge.
+    set onPath {}
+    foreach stage $stages {
+        set gate [dict get $stage instance]
+        if {[dict exists $levels $gate]} {
+            dict set onPath $gate [dict merge [dict get $levels $gate] \
+                [dict create [dict get $stage from_pin] [expr {[dict get $stage in_edge] eq "rise" ? 0 : 1}]]]
+        }
+    }
 
     # load cells, with the side inputs that make them switch
     set out {}
@@ -554,7 +559,7 @@ proc olpadpath::designpaths::bind_loads {emitted stages timed endpoint netlist f
                 dict lappend group tied $port
                 continue
             }
-            lappend out {*}[load_lines $group $facts $netlist $capacitances $vdd]
+            lappend out {*}[load_lines $group $onPath $facts $netlist $vdd]
             set group ""
         }
         if {[string match "\\* Load pins*" $line]} {
@@ -576,7 +581,7 @@ proc olpadpath::designpaths::bind_loads {emitted stages timed endpoint netlist f
         lappend out $line
     }
     if {$group ne ""} {
-        lappend out {*}[load_lines $group $facts $netlist $capacitances $vdd]
+        lappend out {*}[load_lines $group $onPath $facts $netlist $vdd]
     }
 
     # capturing cell at the endpoint
@@ -585,7 +590,7 @@ proc olpadpath::designpaths::bind_loads {emitted stages timed endpoint netlist f
     if {[llength $ends] == 0} {
         error "libcheck: the emitted deck has no stage subcircuit"
     }
-    set capture [instance_lines $instance [dict get $facts $cell] $pin [side_levels [dict get $facts $cell] $pin] $netlist $capacitances $vdd]
+    set capture [instance_lines $instance [dict get $facts $cell] $pin [side_levels [dict get $facts $cell] $pin] $netlist $facts $vdd]
     set out [linsert $out [lindex $ends end] "* Capturing cell" {*}$capture]
     return [join [clock_ramps $out [lindex $stages 0]] \n]
 }
@@ -665,7 +670,7 @@ proc olpadpath::designpaths::gate_levels {lines stages timed facts} {
 }
 
 # Lines of one load cell of the emitted deck: the pin on the net is its one input without a source
-proc olpadpath::designpaths::load_lines {group facts netlist capacitances vdd} {
+proc olpadpath::designpaths::load_lines {group onPath facts netlist vdd} {
     set instance [dict get $group instance]
     set cellFacts [dict get $facts [dict get $group cell]]
     set tied [dict get $group tied]
@@ -676,7 +681,12 @@ proc olpadpath::designpaths::load_lines {group facts netlist capacitances vdd} {
         error "libcheck: load $instance has [llength $open] inputs without a source in the emitted deck ([join $open {, }]), where one is on the net"
     }
     set pin [lindex $open 0]
-    return [instance_lines $instance $cellFacts $pin [side_levels $cellFacts $pin] $netlist $capacitances $vdd]
+    if {[dict exists $onPath $instance]} {
+        set levels [dict remove [dict get $onPath $instance] $pin]
+    } else {
+        set levels [side_levels $cellFacts $pin]
+    }
+    return [instance_lines $instance $cellFacts $pin $levels $netlist $facts $vdd]
 }
 
 # The clock source with each edge ramped at the STA transition of the launching clock pin, taken
@@ -806,14 +816,11 @@ proc olpadpath::designpaths::bench {kit corner lib options dir} {
         set kitPins [report_paths [setup $kitLib $netlistPath $top $sdc] $paths $dir kit]
     }
 
-    # facts and pin capacitances of the load cells, from the kit's file
+    # facts of the cells, from the kit's file
     set facts {}
-    set kitPinTable {}
     foreach cell $used {
         dict set facts $cell [olpadpath::cellfacts::read $kit $cell $kitLib]
-        dict set kitPinTable $cell [olpadpath::liberty::read_cell $kitLib $cell]
     }
-    set capacitances [pin_capacitances $kitPinTable]
 
     # decks
     set shim [olpadpath::shim::write $kit [file join $dir antenna_shim.lib]]
@@ -836,14 +843,14 @@ proc olpadpath::designpaths::bench {kit corner lib options dir} {
             }
             dict set timed [dict get $stage instance] [timed_state [dict get $emitted $run arcs [dict get $stage instance]] $stage]
         }
-        set deck [bind_loads [emitted_deck $folder] $stages $timed $endpoint $netlist $facts $capacitances $vdd]
+        set deck [bind_loads [emitted_deck $folder] $stages $timed $endpoint $netlist $facts $vdd]
         lappend jobs [olpadpath::correlate::bind_job $kit $ourCorner $folder [file join $folder run] $deck $stages $setting]
     }
     olpadpath::pool::run $jobs -workers [dict get $options -workers] -label libcheck -cache [dict get $options -cache]
 
     # figures
     set kitCorner [dict create stdcell $kitLib io [dict get $baseInfo io]]
-    set lines [list "# generated by bin/olpadpath libcheck -check paths -corner $name: [file tail $design] mapped by Yosys on [file tail $lib] alone, timed in OpenSTA on it with no wire load (the file defines none), a clock transition of [dict get $options -clock_transition] ns and input transitions of [dict get $options -input_transition] ns, against ngspice runs of the same paths at $vdd V, $temp C with the kit's netlist of every load cell" \
+    set lines [list "# generated by bin/olpadpath libcheck -check paths -corner $name: [file tail $design] mapped by Yosys on [file tail $lib] alone, timed in OpenSTA on it with no wire load (the file defines none), a clock transition of [dict get $options -clock_transition] ns and input transitions of [dict get $options -input_transition] ns, against ngspice runs of the same paths at $vdd V, $temp C with the kit's netlist of every load cell, of the cells that each load drives and of the capturing register" \
         "# error = (OpenSTA - ngspice) / ngspice; a path through a heavy net names the net and its load pins"]
     if {$shipped ne ""} {
         lappend lines "# kit = OpenSTA on [file tail $kitLib] for the same pins, against the same runs"
