@@ -228,13 +228,8 @@ proc olpadpath::libcheck::run {options} {
             set corner [olpadpath::charlib::corner $kit $name]
             set lib [library_path $options $corner 1]
             set dir [file join [dict get $options -out] [dict get $corner name]]
-            set lines [stages $kit $corner $lib $options $dir]
-            set path [file join [dict get $options -report] "liberty_stages_[dict get $corner name].txt"]
-            file mkdir [file dirname $path]
-            set channel [open $path w]
-            puts $channel [join $lines \n]
-            close $channel
-            lappend written $path
+            lappend written [write_report [dict get $options -report] liberty_stages_[dict get $corner name].txt \
+                [stages $kit $corner $lib $options $dir]]
         }
         paths {
             if {[llength $name] != 1} {
@@ -248,13 +243,8 @@ proc olpadpath::libcheck::run {options} {
                 }
             }
             set dir [file join [dict get $options -out] paths [dict get $corner name]]
-            set lines [olpadpath::designpaths::bench $kit $corner $lib $options $dir]
-            set path [file join [dict get $options -report] "liberty_paths_[dict get $corner name].txt"]
-            file mkdir [file dirname $path]
-            set channel [open $path w]
-            puts $channel [join $lines \n]
-            close $channel
-            lappend written $path
+            lappend written [write_report [dict get $options -report] liberty_paths_[dict get $corner name].txt \
+                [olpadpath::designpaths::bench $kit $corner $lib $options $dir]]
         }
         default {
             error "libcheck: -check is map, stages or paths, not '[dict get $options -check]'"
@@ -262,6 +252,16 @@ proc olpadpath::libcheck::run {options} {
     }
     olpadpath::report::done libcheck $written $start
     return
+}
+
+# A report of lines written in a folder; its path
+proc olpadpath::libcheck::write_report {folder name lines} {
+    set path [file join $folder $name]
+    file mkdir $folder
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
 }
 
 # The Liberty file of a corner: -lib where one corner is named, else the one liberty writes
