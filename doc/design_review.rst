@@ -330,7 +330,7 @@ The rows below are the failing cases found in the plan, with the fix taken and t
    * - 64
      - ``write_path_spice`` puts every off-path load pin behind an ideal voltage-controlled source loaded by the pin capacitance of the file being timed, so a timed-path check of the written file on such decks cannot see its own pin-capacitance error. The written files define no wire load, and ``set_wire_load_model -name Zero`` stops on them with Error 480.
      - medium
-     - The whole-path bench sets no wire load. With none, OpenSTA 3.1.0 places the cell of every load pin itself, but ties its side inputs to 0, leaves its outputs open and places nothing at the endpoint. The bench's bind step gives each load cell side inputs under which it switches with the net, loads each of its outputs with the kit's pin capacitances of the net it drives, places the capturing register at the endpoint, and refuses a deck whose load pins sit behind controlled sources. A file that names a default wire load is refused before any run.
+     - The whole-path bench sets no wire load. With none, OpenSTA 3.1.0 places the cell of every load pin itself, but ties its side inputs to 0, leaves its outputs open and places nothing at the endpoint. The bench's bind step gives each load cell side inputs under which it switches with the net (a gate of the path keeps the path's own), loads each of its outputs with the pin capacitance of the net it drives, places the capturing register at the endpoint, and refuses a deck whose load pins sit behind controlled sources. A file that names a default wire load is refused before any run.
      - ``designpaths-4.3`` to ``designpaths-4.5``, ``designpaths-2.3``; ``libcheck -check paths`` at both CI corners (signoff bench ``paths``); ``designpaths-5.1``, where the bench's run of the path through the 32-pin select net and a deck of the same path written by hand agree within 1 percent.
    * - 65
      - ``write_path_spice`` ties the clear of the launching register to 0 unless the clear's net holds a constant, so on a design with a reset port the register is held in reset and never launches (every run of the first bench missed its measures).

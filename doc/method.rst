@@ -1485,9 +1485,9 @@ signoff's ``arcs`` check drives every arc with a straight ramp into a lumped loa
 
 - ``tests/cases/fanout.v`` holds a register on the selects of 32 muxes, an inverter on 16 gates, ``sg13g2_buf_8`` on 32 pins, a net of 4 pins and a chain of every cell twice over, all placed as cells so that abc keeps them, and an adder and a rotator that abc maps. Yosys maps it with ``dfflibmap`` and ``abc`` on the written file alone, reading the same file with ``read_liberty -lib`` for the placed cells, and ``rename -unescape`` leaves every name fit to stand as a SPICE node. At both CI corners it maps to 537 cells, 179 of them flip-flops, and abc adds nets of 23 and 24 pins (``shift_q[1]`` and ``shift_q[2]``).
 - OpenSTA times it with no wire load, because the written files define none and ``set_wire_load_model -name Zero`` stops on them. The clock has a 50 ps transition and every other input 50 ps, both checked to lie inside every table of the file. The bench takes the five worst register-to-register paths, one per endpoint, and the worst register-to-register path through the driver of each net of 16 or more load pins. A path found twice runs once. A path that ends on the register it starts from would have its data pin tied in the deck, so it is named on the screen and in the report and not run.
-- Each path is reported again by every pin and edge, and ``write_path_spice`` emits its deck. With no wire load OpenSTA 3.1.0 places the cell of every load pin of a net itself, joined by 0.1 mOhm. The bench's bind step ties each load cell's side inputs so that it switches with the net, except where the load cell is also a gate of the path, which keeps the path's side inputs and its path input before the path's edge. Every output of a load cell drives the cells of its own net from the kit's netlist, with their other inputs low and their outputs open, and the capturing register is placed at the endpoint with its clock low and its clear inactive. Each gate of the path is tied to the condition of the arc that OpenSTA timed it by, the launching register's clear is tied inactive, the pin resistors are raised to 10 mOhm and the clock ramps at the STA transition over the slew thresholds (rows 64 to 67 of the design review). The deck is then bound and run as a path deck of the slice is, through the pool and cache, and its error is OpenSTA against ngspice over the whole path.
+- Each path is reported again by every pin and edge, and ``write_path_spice`` emits its deck. With no wire load OpenSTA 3.1.0 places the cell of every load pin of a net itself, joined by 0.1 mOhm. The bench's bind step ties each load cell's side inputs so that it switches with the net, except where the load cell is also a gate of the path, which keeps the path's side inputs and its path input before the path's edge. Every output of a load cell carries the summed pin capacitance, in the file being timed, of the pins its net drives. That load only sets how fast the load cell's own output swings. Placing those cells from the kit's netlist instead moved no path by more than 0.8 percent at ``typ_1p20V_25C`` and took the bench from 64 to 162 s on 2 cores. The capturing register is placed at the endpoint with its clock low and its clear inactive. Each gate of the path is tied to the condition of the arc that OpenSTA timed it by, the launching register's clear is tied inactive, the pin resistors are raised to 10 mOhm and the clock ramps at the STA transition over the slew thresholds (rows 64 to 67 of the design review). The deck is then bound and run as a path deck of the slice is, through the pool and cache, and its error is OpenSTA against ngspice over the whole path.
 - At a shipped corner the kit's own file times the same pins of the same netlist, and its errors against the same runs stand beside ours. The kit's file is not timed at an unseen corner.
-- ``designpaths-5.1`` runs the bench on the path through the 32-pin select net at ``typ_1p20V_25C`` and a deck of the same path written by hand (``tests/cases/fanout_select_path.sp``). The two agree within 1 percent (1003.8 and 1003.9 ps when it was written).
+- ``designpaths-5.1`` runs the bench at ``typ_1p20V_25C`` on ``tests/cases/fanout_select.v``, the 32-pin select net of the design alone, and a deck of the same path written by hand (``tests/cases/fanout_select_path.sp``, with a lumped load on each mux output). The two agree within 1 percent (1003.9 ps both when it was written).
 
 The figures below come from ``bin/olpadpath libcheck -check paths -corner NAME -report reports`` on the committed files (``reports/liberty_paths_typ_1p20V_25C.txt`` and ``reports/liberty_paths_u_1p40V_60C.txt``, which give every stage). The five worst paths share their first 18 of 20 stages and give the same figures, so one row stands for them.
 
@@ -1499,31 +1499,31 @@ The figures below come from ``bin/olpadpath libcheck -check paths -corner NAME -
      - Kit's file, ``typ_1p20V_25C``
      - Our file, ``u_1p40V_60C``
    * - five worst, 20 stages
-     - -1.77 %
-     - -0.02 %
-     - +1.60 %
+     - -1.42 %
+     - +0.34 %
+     - +2.04 %
    * - through ``en_n`` (16 pins)
-     - -1.23 %
-     - +3.26 %
-     - +1.77 %
+     - -0.44 %
+     - +4.09 %
+     - +2.70 %
    * - through ``en_strong`` (32 pins)
-     - -1.41 %
-     - +6.45 %
-     - -0.65 %
+     - -1.17 %
+     - +6.70 %
+     - -0.42 %
    * - through ``sel_q`` (32 pins)
      - -2.24 %
      - +1.34 %
      - -1.91 %
    * - through ``shift_q[1]`` (23 pins)
-     - +4.40 %
-     - +4.07 %
-     - +6.76 %
+     - +4.92 %
+     - +4.59 %
+     - +7.27 %
    * - through ``shift_q[2]`` (24 pins)
-     - +1.54 %
-     - +1.60 %
-     - +4.01 %
+     - +2.25 %
+     - +2.32 %
+     - +4.73 %
 
-The worst path of our files is the one through ``shift_q[1]``, 4.40 and 6.76 percent slow, within the 10 percent of the specification at both corners, so no cell is left out. Before pin capacitance was taken during the ramp it was 10.37 and 10.58 percent slow, on an earlier form of the bench. Single stages miss by far more than whole paths. On that path the ``sg13g2_a21oi_1`` B1 stage ``_645_`` is 30.0 percent slow on our file and 24.5 percent slow on the kit's, and the ``sg13g2_nor2_1`` that the heavy net drives (``_640_``) 11.0 percent fast. The pin capacitance study below traced ``_645_`` to its input waveform: on the study's copies OpenSTA gave ``_644_``, the nor2 before it, an output slew of 80 ps where ngspice gave 35 ps.
+The worst path of our files is the one through ``shift_q[1]``, 4.92 and 7.27 percent slow, within the 10 percent of the specification at both corners, so no cell is left out. Before pin capacitance was taken during the ramp it was 10.37 and 10.58 percent slow, on an earlier form of the bench that tied every load cell to switch, gates of the path included, and loaded its outputs with the kit's pin capacitances. Single stages miss by far more than whole paths. On that path the ``sg13g2_a21oi_1`` B1 stage ``_645_`` is 30.2 percent slow on our file and 24.7 percent slow on the kit's, and the ``sg13g2_nor2_1`` that the heavy net drives (``_640_``) 9.1 percent fast. The pin capacitance study below traced ``_645_`` to its input waveform: on the study's copies OpenSTA gave ``_644_``, the nor2 before it, an output slew of 80 ps where ngspice gave 35 ps.
 
 Pin capacitance of the combinational inputs
 -------------------------------------------
@@ -1737,7 +1737,7 @@ What it leaves:
 - The flip-flop's pins were not measured with the new window. Its ``D`` input drives the open master latch with the clock low, so its charge may also run past the edge.
 - signoff's own capacitance items (charge over swing, within a factor of 1.35) were not run on the copies.
 
-The characteriser takes ``ramp_4fF`` since the landing that added the whole-path bench (``lib/olpadpath/charlib/capacitance.tcl``), for the flip-flop's pins as well, whose still state draws no charge after its edge. The study ran before two changes to that bench, after which a load cell that is also a gate of the path keeps the path's side inputs, and each load cell's outputs drive the cells of their own nets instead of the kit's pin capacitances. It also ran before the slice's SDC gave the clock its transition. Its figures are therefore those of the earlier bench and SDC. The files written with the method give 4.40 and 6.76 percent on the paths bench and 4.63 and 4.95 percent on the stages bench at ``typ_1p20V_25C`` and ``u_1p40V_60C`` (Whole paths on the written files, and the Liberty step above).
+The characteriser takes ``ramp_4fF`` since the landing that added the whole-path bench (``lib/olpadpath/charlib/capacitance.tcl``), for the flip-flop's pins as well, whose still state draws no charge after its edge. The study ran before two changes to that bench, after which a load cell that is also a gate of the path keeps the path's side inputs, and each load cell's outputs carry the pin capacitances of their nets in the file being timed instead of the kit's. It also ran before the slice's SDC gave the clock its transition. Its figures are therefore those of the earlier bench and SDC. The files written with the method give 4.92 and 7.27 percent on the paths bench and 4.63 and 4.95 percent on the stages bench at ``typ_1p20V_25C`` and ``u_1p40V_60C`` (Whole paths on the written files, and the Liberty step above).
 
 Runs, cache and stops
 ---------------------

@@ -30,19 +30,25 @@ test designpaths-1.3 {a heavy net has at least the given load pins and a cell fo
         [lmap item [olpadpath::designpaths::heavy_nets $pairNetlist 1] {lindex $item 0}]
 } -result {{{q launch/Q 3}} {} {q x0 x1 x2}}
 
-test designpaths-1.4 {an output drives the cells of its net, each with its other inputs low and its outputs open; an open output drives none} -body {
-    set facts {}
-    foreach cell {sg13g2_dfrbp_1 sg13g2_inv_1} {
-        dict set facts $cell [olpadpath::cellfacts::read $kit $cell $kitLiberty]
-    }
+test designpaths-1.4 {an output carries the pin capacitance of its net in the file being timed; an open output carries none} -body {
+    set table {sg13g2_dfrbp_1 {D 0.0015} sg13g2_inv_1 {A 0.003}}
     set olpadpath::designpaths::fanoutCount 4
     list [olpadpath::designpaths::output_loads $pairNetlist pick1 X] [olpadpath::designpaths::output_loads $pairNetlist sink Y] \
         [olpadpath::designpaths::output_loads $pairNetlist capture Q] \
-        [olpadpath::designpaths::fanout_lines pick1/X {{spare D} {sink A}} $pairNetlist $facts 1.2] \
-        [catch {olpadpath::designpaths::fanout_lines gate/Y {{pick0 S}} $pairNetlist $facts 1.2} message] $message
-} -result {{{spare D}} {} {} {{xfan5 fan5/Q fan5/Q_N fan5/CLK pick1/X fan5/RESET_B fan5/VDD fan5/VSS sg13g2_dfrbp_1} {vfan5_1 fan5/CLK 0 0.000} {vfan5_2 fan5/RESET_B 0 0.000} {vfan5_3 fan5/VDD 0 1.200} {vfan5_4 fan5/VSS 0 0.000} {xfan6 fan6/Y pick1/X fan6/VDD fan6/VSS sg13g2_inv_1} {vfan6_1 fan6/VDD 0 1.200} {vfan6_2 fan6/VSS 0 0.000}} 1 {libcheck: load cell sg13g2_mux2_1 of pick0 has no facts}}
+        [olpadpath::designpaths::fanout_lines pick1/X {{spare D} {sink A}} $pairNetlist $table] \
+        [olpadpath::designpaths::fanout_lines sink/Y {} $pairNetlist $table] \
+        [catch {olpadpath::designpaths::fanout_lines gate/Y {{pick0 S}} $pairNetlist $table} message] $message
+} -result {{{spare D}} {} {} {{cfan5 pick1/X 0 4.5e-15}} {} 1 {libcheck: pin S of sg13g2_mux2_1 has no capacitance in the file being timed}}
 
 # LIBRARY
+
+test designpaths-2.1 {a pin's capacitance is the largest of the three given, whichever edge holds it, and one without any fails} -body {
+    set pins {one {A {direction input capacitance 0.002 rise_capacitance 0.003 fall_capacitance 0.001} Y {direction output}}
+        two {A {direction input capacitance 0.002 rise_capacitance 0.001 fall_capacitance 0.003}}
+        three {A {direction input capacitance 0.004}}}
+    list [olpadpath::designpaths::pin_capacitances $pins] \
+        [catch {olpadpath::designpaths::pin_capacitances {four {A {direction input}}}} message] $message
+} -result {{one {A 0.003} two {A 0.003} three {A 0.004}} 1 {libcheck: pin A of four has no capacitance}}
 
 test designpaths-2.2 {the transition range is the largest first and least last index_1 of the cells' tables} -body {
     set dir [scratch designpaths-range]
@@ -118,6 +124,7 @@ set pairFacts {}
 foreach cell {sg13g2_dfrbp_1 sg13g2_mux2_1 sg13g2_nand2_1 sg13g2_inv_1} {
     dict set pairFacts $cell [olpadpath::cellfacts::read $kit $cell $kitLiberty]
 }
+set pairCaps {sg13g2_dfrbp_1 {D 0.0015 CLK 0.002 RESET_B 0.002} sg13g2_mux2_1 {A0 0.002 A1 0.002 S 0.004} sg13g2_nand2_1 {A 0.003 B 0.003} sg13g2_inv_1 {A 0.003}}
 set pairStages [list \
     [dict create stage 1 instance launch cell sg13g2_dfrbp_1 from_pin CLK to_pin Q in_edge rise out_edge rise sta_delay_ns 0.2 \
         sta_in_slew_ns 0.05 in_slew_lower 0.2 in_slew_upper 0.8 in_supply_v 1.2] \
@@ -139,28 +146,28 @@ test designpaths-4.2 {the state of the arc that OpenSTA timed is taken, and one 
         [catch {olpadpath::designpaths::gate_levels $lines $pairStages {pick0 {A0 0 A1 1}} $pairFacts} message] $message
 } -result {{pick0 {A0 1 A1 0}} 1 {libcheck: the arc that OpenSTA timed pick0 (sg13g2_mux2_1) by, when A0 0 A1 1, does not take S rise to X fall}}
 
-test designpaths-4.3 {the bound deck: load cells switch with the net and drive the cells of their own nets, the capturing register is placed, the clear is inactive and the wires are 10 mOhm} -body {
+test designpaths-4.3 {the bound deck: load cells switch with the net and carry the pin capacitance of their own nets, the capturing register is placed, the clear is inactive and the wires are 10 mOhm} -body {
     set deck [olpadpath::designpaths::bind_loads [read_text [file join $casesDir designpaths_emitted.sp]] $pairStages {} \
-        {capture sg13g2_dfrbp_1 D} $pairNetlist $pairFacts 1.2]
+        {capture sg13g2_dfrbp_1 D} $pairNetlist $pairFacts $pairCaps 1.2]
     set lines [split $deck \n]
     set picked {}
     foreach pattern {{^v2 launch/RESET_B } {^v[12] pick0/A[01] } {^xpick1 } {pick1/(A0|A1|X) } {^xgate } {gate/(B|Y) } {^R. launch/Q pick0/S } {^xcapture } {capture/(CLK|RESET_B|Q) 0 } {^R1 clk }} {
         lappend picked [lsearch -all -inline -regexp $lines $pattern]
     }
     set picked
-} -result {{{v2 launch/RESET_B 0 1.200}} {{v1 pick0/A0 0 1.200} {v2 pick0/A1 0 0.000}} {{xpick1 pick1/X pick1/A0 pick1/A1 pick1/S pick1/VDD pick1/VSS sg13g2_mux2_1}} {{xpick1 pick1/X pick1/A0 pick1/A1 pick1/S pick1/VDD pick1/VSS sg13g2_mux2_1} {xfan1 fan1/Q fan1/Q_N fan1/CLK pick1/X fan1/RESET_B fan1/VDD fan1/VSS sg13g2_dfrbp_1} {vbpick1_2 pick1/A0 0 0.000} {vbpick1_3 pick1/A1 0 1.200}} {{xgate gate/Y gate/A gate/B gate/VDD gate/VSS sg13g2_nand2_1}} {{xgate gate/Y gate/A gate/B gate/VDD gate/VSS sg13g2_nand2_1} {xfan2 fan2/Y gate/Y fan2/VDD fan2/VSS sg13g2_inv_1} {vbgate_2 gate/B 0 1.200}} {{R1 launch/Q pick0/S 0.01}} {{xcapture capture/Q capture/Q_N capture/CLK capture/D capture/RESET_B capture/VDD capture/VSS sg13g2_dfrbp_1}} {{vbcapture_3 capture/CLK 0 0.000} {vbcapture_4 capture/RESET_B 0 1.200}} {{R1 clk capture/CLK 0.01}}}
+} -result {{{v2 launch/RESET_B 0 1.200}} {{v1 pick0/A0 0 1.200} {v2 pick0/A1 0 0.000}} {{xpick1 pick1/X pick1/A0 pick1/A1 pick1/S pick1/VDD pick1/VSS sg13g2_mux2_1}} {{xpick1 pick1/X pick1/A0 pick1/A1 pick1/S pick1/VDD pick1/VSS sg13g2_mux2_1} {cfan1 pick1/X 0 1.5e-15} {vbpick1_2 pick1/A0 0 0.000} {vbpick1_3 pick1/A1 0 1.200}} {{xgate gate/Y gate/A gate/B gate/VDD gate/VSS sg13g2_nand2_1}} {{xgate gate/Y gate/A gate/B gate/VDD gate/VSS sg13g2_nand2_1} {cfan2 gate/Y 0 3e-15} {vbgate_2 gate/B 0 1.200}} {{R1 launch/Q pick0/S 0.01}} {{xcapture capture/Q capture/Q_N capture/CLK capture/D capture/RESET_B capture/VDD capture/VSS sg13g2_dfrbp_1}} {{vbcapture_3 capture/CLK 0 0.000} {vbcapture_4 capture/RESET_B 0 1.200}} {{R1 clk capture/CLK 0.01}}}
 
 test designpaths-4.3.1 {a load cell that is also a gate of the path keeps the path's side inputs and its path input before the edge} -body {
     set group [dict create instance pick1 cell sg13g2_mux2_1 tied {A0 A1}]
-    set lines [olpadpath::designpaths::load_lines $group {pick1 {A0 1 A1 0 B 1}} $pairFacts $pairNetlist 1.2]
-    set alone [olpadpath::designpaths::load_lines $group {} $pairFacts $pairNetlist 1.2]
+    set lines [olpadpath::designpaths::load_lines $group {pick1 {A0 1 A1 0 B 1}} $pairFacts $pairNetlist $pairCaps 1.2]
+    set alone [olpadpath::designpaths::load_lines $group {} $pairFacts $pairNetlist $pairCaps 1.2]
     list [lsearch -all -inline -regexp $lines {^vbpick1_[23] }] [lsearch -all -inline -regexp $alone {^vbpick1_[23] }] \
-        [catch {olpadpath::designpaths::load_lines [dict replace $group tied A0] {} $pairFacts $pairNetlist 1.2} message] $message
+        [catch {olpadpath::designpaths::load_lines [dict replace $group tied A0] {} $pairFacts $pairNetlist $pairCaps 1.2} message] $message
 } -result {{{vbpick1_2 pick1/A0 0 1.200} {vbpick1_3 pick1/A1 0 0.000}} {{vbpick1_2 pick1/A0 0 0.000} {vbpick1_3 pick1/A1 0 1.200}} 1 {libcheck: load pick1 has 2 inputs without a source in the emitted deck (A1, S), where one is on the net}}
 
 test designpaths-4.4 {the clock ramps at the STA transition over the slew thresholds, about the same half-swing times} -body {
     set deck [olpadpath::designpaths::bind_loads [read_text [file join $casesDir designpaths_emitted.sp]] $pairStages {} \
-        {capture sg13g2_dfrbp_1 D} $pairNetlist $pairFacts 1.2]
+        {capture sg13g2_dfrbp_1 D} $pairNetlist $pairFacts $pairCaps 1.2]
     lassign [olpadpath::bind::split_deck $deck] source
     set points [olpadpath::bind::pwl_points $source]
     set ramps {}
@@ -178,16 +185,17 @@ test designpaths-4.5 {a deck whose load pins sit behind controlled sources, or t
     set noClock [regsub {v1 clk 0 pwl\(.*?\+\)\n} $text ""]
     set noStage [regsub -all {\.ends} $text "* end"]
     lmap deck [list $controlled $noClock $noStage] {
-        list [catch {olpadpath::designpaths::bind_loads $deck $pairStages {} {capture sg13g2_dfrbp_1 D} $pairNetlist $pairFacts 1.2} message] $message
+        list [catch {olpadpath::designpaths::bind_loads $deck $pairStages {} {capture sg13g2_dfrbp_1 D} $pairNetlist $pairFacts $pairCaps 1.2} message] $message
     }
 } -result {{1 {libcheck: the emitted deck models a load pin by a controlled source ('E3 el3 0 launch/Q 0 1.0'), as write_path_spice does where a wire load gives the nets parasitics; the bench times with no wire load}} {1 {libcheck: the emitted deck has no clock source}} {1 {libcheck: the emitted deck has no stage subcircuit}}}
 
 # BENCH
 
-test designpaths-5.1 {the bench's run of the path through the 32-pin select net agrees with a deck of the same path written by hand} -body {
+test designpaths-5.1 {the bench's run of the path through the 32-pin select net, alone in a design of its own, agrees with a deck of the same path written by hand} -body {
     set dir [scratch designpaths-bench]
     set output [exec tclsh [file join $topDir bin olpadpath] libcheck -check paths -corner typ_1p20V_25C -lib $ourLiberty \
-        -worst 1 -heavy 32 -out $dir -report $dir -cache [file join $dir cache] -workers 2 2>@1]
+        -design [file join $casesDir fanout_select.v] -top select -worst 1 -heavy 32 -out $dir -report $dir \
+        -cache [file join $dir cache] -workers 2 2>@1]
     set report [read_text [file join $dir liberty_paths_typ_1p20V_25C.txt]]
     if {![regexp -line {^(\S+) .* ngspice\s+(\S+) ps .* through sel_q \(32 pins\)$} $report -> run bench]} {
         error "no path through sel_q in the report:\n$report"

@@ -1,4 +1,4 @@
-* Select path of tests/cases/fanout.v written by hand: a register on the selects of 32 muxes, one of which feeds a capturing register
+* Select path of tests/cases/fanout.v and tests/cases/fanout_select.v written by hand: a register on the selects of 32 muxes, one of which feeds a capturing register
 * The kit's model sections and stdcell netlist take the places of @MODELS@ and @NETLIST@.
 @MODELS@
 .include @NETLIST@
