@@ -118,6 +118,12 @@ test designpaths-3.5 {a delay that no arc of the stage's edges gives, an unparse
     }
 } -result {{1 {libcheck: no arc of u1 (sg13g2_a21oi_1) gives the 0.105002 ns that OpenSTA timed}} {1 {libcheck: u1: unparsed arc line 'arc A1 v ^ 1e-10'}} {1 {libcheck: OpenSTA printed no arc of u1 (sg13g2_a21oi_1)}}}
 
+test designpaths-3.6 {the worst path error is the largest magnitude, a negative one included, in either order; none fails} -body {
+    list [olpadpath::designpaths::worst_magnitude {4.9 -7.3 2.0}] [olpadpath::designpaths::worst_magnitude {2.0 -7.3 4.9}] \
+        [olpadpath::designpaths::worst_magnitude {-1.5 6.8}] [olpadpath::designpaths::worst_magnitude {6.8 -1.5}] \
+        [catch {olpadpath::designpaths::worst_magnitude {}} message] $message
+} -result {7.3 7.3 6.8 6.8 1 {libcheck: no path error to take the worst of}}
+
 # BINDING
 
 set pairFacts {}

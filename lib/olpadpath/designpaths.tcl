@@ -747,6 +747,14 @@ proc olpadpath::designpaths::clock_ramps {lines first} {
 
 # BENCH
 
+# Largest magnitude of a list of signed errors; a list without one fails
+proc olpadpath::designpaths::worst_magnitude {errors} {
+    if {[llength $errors] == 0} {
+        error "libcheck: no path error to take the worst of"
+    }
+    return [tcl::mathfunc::max {*}[lmap error $errors {expr {abs($error)}}]]
+}
+
 # The bench's options and library checked before any run: the transitions lie within every
 # table of the file, the counts are whole, and the file is the corner's and defines no default wire
 # load; the file's time unit in ns
@@ -883,8 +891,8 @@ proc olpadpath::designpaths::bench {kit corner lib options dir} {
         lappend lines "# not run: [dict get $loop run] ends on the register it starts from"
     }
     lappend lines ""
-    set worst 0.0
-    set kitWorst 0.0
+    set errors {}
+    set kitErrors {}
     set loads [dict create {*}[concat {*}[lmap item $heavy {list [lindex $item 0] [lindex $item 2]}]]]
     foreach path $paths job $jobs {
         set run [dict get $path run]
@@ -903,7 +911,7 @@ proc olpadpath::designpaths::bench {kit corner lib options dir} {
             set kitSta [tcl::mathop::+ 0.0 {*}[lmap stage $kitStages {dict get $stage sta_delay_ns}]]
             set kitError [expr {100.0 * ($kitSta - $spice) / $spice}]
             append heading [format "  kit %8.1f ps  error %+6.2f%%" [expr {1000 * $kitSta}] $kitError]
-            set kitWorst [expr {max($kitWorst, abs($kitError))}]
+            lappend kitErrors $kitError
             puts [format "kit_path_error_pct_%s = %.4f" $run $kitError]
         }
         if {$net ne ""} {
@@ -924,12 +932,12 @@ proc olpadpath::designpaths::bench {kit corner lib options dir} {
         }
         lappend lines ""
         puts [format "liberty_path_error_pct_%s = %.4f" $run $error]
-        set worst [expr {max($worst, abs($error))}]
+        lappend errors $error
     }
     puts [join $lines \n]
     if {$shipped ne ""} {
-        puts [format "kit_path_error_worst_pct = %.4f" $kitWorst]
+        puts [format "kit_path_error_worst_pct = %.4f" [worst_magnitude $kitErrors]]
     }
-    puts [format "liberty_path_error_worst_pct = %.4f" $worst]
+    puts [format "liberty_path_error_worst_pct = %.4f" [worst_magnitude $errors]]
     return $lines
 }
