@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, rows 40 to 42 while timing the slice at the slow and fast corners, rows 43 to 45 while adding the per-process configurations and derate at ss and ff, rows 46 to 48 while measuring the pool against xargs, rows 49 to 51 while building the stdcell part of the Liberty step, rows 52 to 60 by running every command with 73 inputs, most of them bad, as a new user would type them, rows 61 to 63 while making room in the CI run for the pad cells, and rows 64 to 68 while building the whole-path bench of the written stdcell Liberty. Rows 61 and 62 are rows 20 and 21 of the review of the CI sample in the design review of the plan, and row 64 is row 24 of its first table. Rows 40, 43 and 44 are rows 17, 15 and 18 of the review of the slow and fast processes in the design review of the plan. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
+The rows below are the failing cases found in the plan, with the fix taken and the test or run that covers each. Rows 1 to 13 come from the first review of the plan and from measuring its first link. Rows 14 to 17 come from a second reading of the plan, each checked by the shortest ngspice run that shows it. Rows 18 and 19 were found during those runs, row 20 while timing CI on two cores, rows 21 to 26 while building the paths step, and row 27 while adding the hv class. Rows 28 to 31 were found by a later reading of the correlate gates and the fit, each shown by a run, rows 32 to 36 by running the commands as a user types them, rows 37 to 39 while building the derate step, rows 40 to 42 while timing the slice at the slow and fast corners, rows 43 to 45 while adding the per-process configurations and derate at ss and ff, rows 46 to 48 while measuring the pool against xargs, rows 49 to 51 while building the stdcell part of the Liberty step, rows 52 to 60 by running every command with 73 inputs, most of them bad, as a new user would type them, rows 61 to 63 while making room in the CI run for the pad cells, rows 64 to 68 while building the whole-path bench of the written stdcell Liberty, and row 69 by running the chain on a netlist of other pads and stdcells, as an integrator would. Rows 61 and 62 are rows 20 and 21 of the review of the CI sample in the design review of the plan, and row 64 is row 24 of its first table. Rows 40, 43 and 44 are rows 17, 15 and 18 of the review of the slow and fast processes in the design review of the plan. Where the covering step is not built yet, the row says so and the rule stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -352,3 +352,8 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - high
      - Pin capacitance is the charge during the pin's own ramp, with 4 fF on every output, written per edge. The method was chosen among seven by both benches at both corners.
      - ``tests/studies/pin_capacitance.tcl`` (method notes, Pin capacitance of the combinational inputs); ``libcheck -check paths`` and ``-check stages`` at both CI corners on the committed files.
+   * - 69
+     - ``derate`` found the path list only beside ``-netlist`` under the same name, with the project's slice as the default, so on another netlist it said "path io16_out is not in the path list" without naming the list, and in both cases it had already written the derate SDC.
+     - medium
+     - ``paths`` keeps the netlist and path list it timed (``slice.v``, ``slice.paths``) beside ``slice.sdc`` in each corner's folder, and ``derate`` and ``libcheck -check stages`` read them there; ``derate`` has no ``-netlist``. A missing one is listed with the other missing inputs, a path that the list lacks is refused naming the list, and the SDC is written under a name of its own that takes its place only when the run has held.
+     - ``paths-3.4.1``, ``derate-6.1.1``, ``derate-7.5.1``.

@@ -235,7 +235,7 @@ proc derate_setup {name} {
     puts $channel "paths:in/fall      listed\npaths:io30_in/fall listed"
     close $channel
     return [dict create -kit ihp-sg13g2 -corner typ -base typ_1p20V_25C -paths $paths -tables [file join $dir devices] \
-        -fits [file join $dir fits] -padtable [file join $dir padtable] -netlist [file join $casesDir padslice.v] \
+        -fits [file join $dir fits] -padtable [file join $dir padtable] \
         -sdc [file join $casesDir padslice.sdc] -leave_out {in_fall io30_in_fall} -pending $pending \
         -out [file join $dir derate.sdc] -report [file join $dir reports] -compare none -cache [file join $dir cache] -workers 1]
 }
@@ -247,6 +247,16 @@ test derate-6.1 {OpenSTA gives every path the delay its written ratios give, wit
     list [dict size [dict get $result derated]] [dict get $result base] \
         [llength [regexp -all -inline -line {^set_timing_derate} $text]] [regexp -line {^# io30o_reg: output rise} $text]
 } -result {6 typ_1p20V_25C 24 1}
+
+test derate-6.1.1 {a run that fails after its SDC is staged leaves no SDC and the last good one in place} -body {
+    set options [dict merge [derate_setup derate-staged] [dict create -vdd 1.40 -temp 60]]
+    olpadpath::derate::run $options
+    set good [read_text [dict get $options -out]]
+    set folder [file join [dict get $options -paths] typ_1p20V_25C]
+    write_text [file join $folder slice.paths] "out16 {get_ports pad_out16}\n"
+    set code [catch {olpadpath::derate::run [dict merge $options [dict create -vdd 1.35]]} message]
+    list $code [string map [list $folder FOLDER] $message] [string equal [read_text [dict get $options -out]] $good] [file exists [dict get $options -out].new]
+} -result {1 {derate: path in of the runs in FOLDER is not in FOLDER/slice.paths, the path list they were timed with (out16)} 1 0}
 
 test derate-6.2 {the pad stage takes the table's ratio and k, a stdcell stage CV/Ideff and k} -body {
     set options [derate_setup derate-ratios]
@@ -421,7 +431,7 @@ test derate-7.4 {at slow with nothing built, one error lists every missing input
     write_text [file join $dir pending] "paths:in/fall      listed\npaths:io30_in/fall listed\n"
     set options [dict create -kit ihp-sg13g2 -corner slow -vdd 1.20 -temp 60 -base "" -paths [file join $dir paths] \
         -tables [file join $dir devices] -fits [file join $dir fits] -padtable [file join $dir padtable] \
-        -netlist [file join $casesDir padslice.v] -sdc "" -leave_out {in_fall io30_in_fall} -pending [file join $dir pending] \
+        -sdc "" -leave_out {in_fall io30_in_fall} -pending [file join $dir pending] \
         -out [file join $dir derate.sdc] -report [file join $dir reports] -compare direct -cache [file join $dir cache] -workers 1]
     lassign [derate_stubbed $options] code message calls
     list $code [string map [list $dir DIR] $message] $calls [lsort [lmap path [glob -directory $dir *] {file tail $path}]]
@@ -455,6 +465,15 @@ test derate-7.5 {only the corners that can be the base are asked for, and with -
 1 {{  DIR/none.sdc, the SDC given with -sdc} {  DIR/paths/typ_1p50V_25C, the path runs of typ_1p50V_25C (bin/olpadpath paths -corner typ)} {  DIR/paths/typ_1p20V_25C/k.csv, the correlation factors of typ_1p20V_25C (bin/olpadpath correlate -corner typ)} {  DIR/padtable/typ.csv, the pad stage table of typ (bin/olpadpath padtable -corner typ)}} {}
 0}
 
+
+test derate-7.5.1 {the netlist and path list that paths keeps in the base corner's folder are inputs, listed when missing} -body {
+    set options [derate_setup derate-sources]
+    set dir [file dirname [dict get $options -fits]]
+    set folder [file join [dict get $options -paths] typ_1p20V_25C]
+    file delete [file join $folder slice.v] [file join $folder slice.paths]
+    lassign [derate_stubbed [dict merge $options [dict create -base typ_1p20V_25C -sdc "" -vdd 1.35 -temp 25 -compare none]]] code message calls
+    list $code [lrange [split [string map [list $dir DIR] $message] \n] 1 end] $calls [file exists [dict get $options -out]]
+} -result {1 {{  DIR/paths/typ_1p20V_25C/slice.v, the netlist that the path runs of typ_1p20V_25C were timed with (bin/olpadpath paths -corner typ)} {  DIR/paths/typ_1p20V_25C/slice.paths, the path list that the path runs of typ_1p20V_25C were timed with (bin/olpadpath paths -corner typ)}} {} 0}
 test derate-7.6 {a pad stage table that is there but garbled still fails where it is read, with its own message} -body {
     set options [derate_setup derate-garbled-table]
     write_text [file join [dict get $options -padtable] typ.csv] "path,edge\n"

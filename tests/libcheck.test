@@ -146,7 +146,7 @@ test libcheck-4.4 {at an unseen corner the derate's missing inputs fail before O
     file mkdir [file join $paths typ_1p50V_25C]
     write_text [file join $paths typ_1p50V_25C slice.sdc] ""
     set options [dict create -kit ihp-sg13g2 -check stages -corner u_1p40V_60C \
-        -lib [file join $topDir liberty olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib] -netlist [file join $casesDir padslice.v] \
+        -lib [file join $topDir liberty olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib] \
         -runs {out16_rise out16_fall} -paths $paths -tables [file join $dir devices] -fits [file join $dir fits] \
         -padtable [file join $dir padtable] -pending [file join $topDir signoff pending] -out [file join $dir out] \
         -report [file join $dir reports] -cache [file join $dir cache] -workers 1]

@@ -116,6 +116,25 @@ test paths-3.4 {the slice times at typ_1p20V_25C with no warning and no violatio
     list [llength $runs] [dict get [lindex $stages end] sta_delay_ns] [file exists [file join $out typ_1p20V_25C out16_rise emitted.sp]]
 } -result {8 1.902929 1}
 
+test paths-3.4.1 {the corner's folder keeps the netlist and path list it was timed with beside its SDC, and a folder without them fails} -body {
+    set dir [scratch paths-sources]
+    file copy [file join $casesDir padslice.v] [file join $dir other.v]
+    set list [file join $dir out16.paths]
+    write_text $list "out16 {get_ports pad_out16}\n"
+    olpadpath::paths::run [dict create -kit ihp-sg13g2 -netlist [file join $dir other.v] \
+        -sdc [file join $casesDir padslice.sdc] -paths $list -corner typ_1p20V_25C -out [file join $dir out]]
+    set folder [file join $dir out typ_1p20V_25C]
+    lassign [olpadpath::paths::run_sources $folder] netlist listPath
+    set results [list [file tail $netlist] [file tail $listPath] [string equal [read_text $netlist] [read_text [file join $casesDir padslice.v]]] \
+        [read_text $listPath]]
+    foreach name {slice.paths slice.v} {
+        file delete [file join $folder $name]
+        lappend results [catch {olpadpath::paths::run_sources $folder} message] [string map [list $dir DIR] $message]
+    }
+    set results
+} -result {slice.v slice.paths 1 {out16 {get_ports pad_out16}
+} 1 {paths: DIR/out/typ_1p20V_25C holds no slice.paths, the path list its path runs were timed with; run paths again} 1 {paths: DIR/out/typ_1p20V_25C holds no slice.v, the netlist its path runs were timed with; run paths again}}
+
 test paths-3.5 {inside sta the same script runs in the session and gives the same stage table} -body {
     set out [scratch paths-session]
     set script [file join $out session.tcl]

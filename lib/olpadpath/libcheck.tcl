@@ -133,7 +133,7 @@ proc olpadpath::libcheck::read_text {path} {
 # STAGES
 
 # The slice's paths timed in OpenSTA on the written stdcell file and the kit's I/O file of a base
-# corner: the stages of each path and edge
+# corner: the stages of each path and edge, on a netlist with its path list beside it under the same name
 proc olpadpath::libcheck::sta_stages {lib ioLib netlist sdc names dir} {
     lassign [olpadpath::paths::netlist_cells $netlist] top cells
     set endpoints [olpadpath::paths::read_paths [file rootname $netlist].paths]
@@ -297,14 +297,15 @@ proc olpadpath::libcheck::stages {kit corner lib options dir} {
     set names [dict get $options -runs]
     set derateOptions [dict create -kit [dict get $options -kit] -vdd $vdd -temp $temp -corner $shippedProcess \
         -base "" -paths [dict get $options -paths] -tables [dict get $options -tables] -fits [dict get $options -fits] \
-        -padtable [dict get $options -padtable] -netlist [dict get $options -netlist] -sdc "" \
+        -padtable [dict get $options -padtable] -sdc "" \
         -leave_out {in_fall io30_in_fall} -pending [dict get $options -pending] -out [file join $dir derate.sdc] \
         -report $dir -compare none -cache [dict get $options -cache] -workers [dict get $options -workers]]
     if {$unseen} {
         # the derate's own inputs are looked for before any run of this check
         olpadpath::derate::check_inputs $derateOptions
     }
-    set staStages [sta_stages $lib [dict get $baseInfo io] [dict get $options -netlist] $sdc $names $dir]
+    lassign [olpadpath::paths::run_sources $folder] netlist
+    set staStages [sta_stages $lib [dict get $baseInfo io] $netlist $sdc $names $dir]
     set direct [olpadpath::direct::measure $kit $base $vdd $temp [dict create -paths [dict get $options -paths] \
         -sdc "" -cache [dict get $options -cache] -workers [dict get $options -workers]]]
     set derated {}

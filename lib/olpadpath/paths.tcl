@@ -88,6 +88,19 @@ proc olpadpath::paths::run_sdc {folder given} {
     return $path
 }
 
+# Netlist and path list that a corner's path runs were timed with, which paths keeps beside its SDC
+proc olpadpath::paths::run_sources {folder} {
+    set sources {}
+    foreach {name what} {slice.v netlist slice.paths "path list"} {
+        set path [file join $folder $name]
+        if {![file readable $path]} {
+            error "paths: $folder holds no $name, the $what its path runs were timed with; run paths again"
+        }
+        lappend sources $path
+    }
+    return $sources
+}
+
 # Instance and cell whose pad pin a port connects to
 proc olpadpath::paths::pad_of_port {netlist port} {
     set channel [open $netlist r]
@@ -472,6 +485,8 @@ proc olpadpath::paths::time_corner {cornerName corner netlist top sdc listPath s
     set log [run_sta $script [file join $work sta.log]]
     check_violators [section $log violators]
     file copy -force $sdc [file join $work slice.sdc]
+    file copy -force $netlist [file join $work slice.v]
+    file copy -force $listPath [file join $work slice.paths]
 
     set runs {}
     dict for {name endpoint} $paths {
