@@ -310,7 +310,7 @@ The ``in`` and ``io30_in`` paths with a falling endpoint start on a rising pad. 
 Pad drive
 ---------
 
-The drive check ties the pad netlist to its rating. At ``typ_1p20V_25C`` (tt, 1.2 V core, 3.3 V iovdd, 25 C) the sink current is taken with c2p low and the pad held at iovdd, and the source current with c2p high and the pad held at 0 V, with ``c2p_en`` at the core supply. The Liberty gives no bias for ``drive_current``, and the opposite rail is the bias that gives the rating. The bound is 5 percent. The figures below come from ``bin/olpadpath drive`` (signoff bench ``drive``).
+The drive check ties the pad netlist to its rating. At ``typ_1p20V_25C`` (tt, 1.2 V core, 3.3 V iovdd, 25 C) the sink current is taken with c2p low and the pad held at iovdd, and the source current with c2p high and the pad held at 0 V, with ``c2p_en`` at the core supply. The Liberty gives no bias for ``drive_current``, and the opposite rail is the bias that gives the rating. The bound is 5 percent. Every output pad cell of the I/O library is checked (the 4, 16 and 30 mA cells of ``IOPadOut``, ``IOPadTriOut`` and ``IOPadInOut``), or the cells that ``-cells`` names. The figures below come from ``bin/olpadpath drive`` (signoff bench ``drive``), with the current to two decimals as the bench prints it.
 
 .. list-table::
    :header-rows: 1
@@ -319,16 +319,44 @@ The drive check ties the pad netlist to its rating. At ``typ_1p20V_25C`` (tt, 1.
      - Sink (mA)
      - Source (mA)
      - ``drive_current``
+   * - ``sg13g2_IOPadOut4mA``
+     - 4.00
+     - 4.00
+     - 4
    * - ``sg13g2_IOPadOut16mA``
-     - 16.009
-     - 15.984
+     - 16.01
+     - 15.98
+     - 16
+   * - ``sg13g2_IOPadOut30mA``
+     - 30.02
+     - 29.97
+     - 30
+   * - ``sg13g2_IOPadTriOut4mA``
+     - 4.00
+     - 4.00
+     - 4
+   * - ``sg13g2_IOPadTriOut16mA``
+     - 16.01
+     - 15.98
+     - 16
+   * - ``sg13g2_IOPadTriOut30mA``
+     - 30.02
+     - 29.97
+     - 30
+   * - ``sg13g2_IOPadInOut4mA``
+     - 4.00
+     - 4.00
+     - 4
+   * - ``sg13g2_IOPadInOut16mA``
+     - 16.01
+     - 15.98
      - 16
    * - ``sg13g2_IOPadInOut30mA``
-     - 30.016
-     - 29.970
+     - 30.02
+     - 29.97
      - 30
 
-The worst error is 0.10 percent. With the output-stage NMOS length doubled in a copy of the pad netlist, the sink current of ``sg13g2_IOPadOut16mA`` falls to 9.60 mA, 40 percent low.
+The worst error is 0.10 percent, and a cell of each kind gives the same currents as the others of its rating. With the output-stage NMOS length doubled in a copy of the pad netlist, the sink current of ``sg13g2_IOPadOut16mA`` falls to 9.60 mA, 40 percent low.
 
 Convergence over the supported range
 ------------------------------------

@@ -162,7 +162,15 @@ pad_drive_error_worst_pct = *
 
 test drive-6.2 {a failing run stops the bench before any figure} -body {
     olpadpath::drive::run [dict create -kit ihp-sg13g2 -corner typ_1p20V_25C \
-        -netlist [file join $casesDir drive_broken.spi] -dir [scratch drive-broken] -workers 2]
+        -cells {sg13g2_IOPadOut16mA sg13g2_IOPadInOut30mA} -netlist [file join $casesDir drive_broken.spi] -dir [scratch drive-broken] -workers 2]
 } -output {} -returnCodes error -match glob -result {drive: 4 of 4 runs failed*}
+
+test drive-7.1 {every output pad cell of the I/O library is checked by default, and -cells naming one twice fails} -body {
+    set rows [olpadpath::drive::run [dict create -kit ihp-sg13g2 -corner typ_1p20V_25C -cells "" -netlist "" -dir [scratch drive-all] -workers 2]]
+    set cells [lsort -unique [lmap row $rows {dict get $row cell}]]
+    list [llength $rows] $cells [expr {[tcl::mathfunc::max {*}[lmap row $rows {expr {abs([dict get $row error_pct])}}]] < 5}] \
+        [catch {olpadpath::drive::run [dict create -kit ihp-sg13g2 -corner typ_1p20V_25C -cells {sg13g2_IOPadOut4mA sg13g2_IOPadOut4mA} \
+            -netlist "" -dir [scratch drive-twice] -workers 2]} message] $message
+} -result {18 {sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA sg13g2_IOPadInOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut30mA sg13g2_IOPadTriOut4mA} 1 1 {drive: -cells names a cell twice: sg13g2_IOPadOut4mA sg13g2_IOPadOut4mA}}
 
 cleanupTests

@@ -1,5 +1,6 @@
 namespace eval olpadpath::drive {
-    variable cells {sg13g2_IOPadOut16mA sg13g2_IOPadInOut30mA}
+    # every output pad cell of the I/O library
+    variable cells {sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut30mA sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA}
     variable directions {sink source}
 
     # Net of each pad cell port; c2p_en at vdd keeps the driver on
@@ -147,14 +148,21 @@ proc olpadpath::drive::run {options} {
     set netlist [file normalize [expr {$netlist eq "" ? [dict get $kit netlists io] : $netlist}]]
 
     # ratings before any run
+    set chosen $cells
+    if {[dict exists $options -cells] && [dict get $options -cells] ne ""} {
+        set chosen [dict get $options -cells]
+    }
+    if {[llength [lsort -unique $chosen]] != [llength $chosen]} {
+        error "drive: -cells names a cell twice: $chosen"
+    }
     set ratings {}
-    foreach cell $cells {
+    foreach cell $chosen {
         dict set ratings $cell [rating [dict get $corner io] $cell]
     }
 
     # runs
     set jobs {}
-    foreach cell $cells {
+    foreach cell $chosen {
         foreach direction $directions {
             set name ${cell}_$direction
             set runDir [file join $dir drive $name]

@@ -131,6 +131,7 @@ namespace eval olpadpath {
             options {
                 -kit ihp-sg13g2 "kit name"
                 -corner typ_1p20V_25C "shipped Liberty corner of the check, whatever the signoff corner"
+                -cells "" "output pad cells checked (default: the 4, 16 and 30 mA cells of IOPadOut, IOPadTriOut and IOPadInOut)"
                 -netlist "" "pad cell netlist (default: the kit's io netlist)"
                 -dir "" "run folder (default: SIGNOFF_DIR)"
                 -workers "" "parallel ngspice runs (default: number of cores)"

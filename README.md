@@ -40,7 +40,7 @@ Reports go to `build/reports/` unless `-report` names another folder. The report
 | `playback` | the fits and tables, a model header deck | figures on standard output; run by signoff as a bench |
 | `paths` | the slice netlist, the SDC and path list of the corner's process (`tests/cases/padslice.sdc` at tt, `padslice_ss.sdc` and `padslice_ff.sdc`, and `padslice_ss.paths` without `io30_out`), the kit's Liberty | `build/paths/<corner>/` (OpenSTA log, report, stage table and emitted deck per path and edge, `slice.sdc`, the SDC it timed with, whose loads `correlate`, `direct`, `padtable` and `derate` take, and `slice.v` and `slice.paths`, the netlist and path list it timed, which `derate` and `libcheck -check stages` read there and never from the project's own slice), replaced only when the corner succeeds; a failed run is left in `build/paths/<corner>.failed/` |
 | `correlate` | the path runs, `signoff/pending` | bound decks under each path run, `build/paths/<corner>/k.csv`, `build/reports/correlate_<corner>.txt`; every run left out must stand on the pending list |
-| `drive` | the kit's pad netlist and Liberty | pad sink and source currents against `drive_current`; run by signoff as a bench |
+| `drive` | the kit's pad netlist and Liberty | the sink and source currents of every output pad cell (the 4, 16 and 30 mA cells of `IOPadOut`, `IOPadTriOut` and `IOPadInOut`, or `-cells`) against its `drive_current`; run by signoff as a bench |
 | `direct` | the path runs of a shipped corner | the same decks run at another core supply (within the lv sweep grid) and temperature, the measured side of the derate step; `build/reports/direct_<target>.txt` |
 | `padtable` | the path runs of a shipped corner | `build/padtable/<process>.csv`, the pad stage delay of every kept path run on a grid of core supply and temperature (by default the decks of the process's corner of lowest supply, at 1.05 to 1.65 V with its shipped supplies added, and -40, 25 and 125 C), each row with the stop of the deck that gave it and a stamp of that deck; with `-check FILE`, no run, but every row of a committed table held to the stamp of the deck written now |
 | `derate` | the device tables and fits, `k.csv`, the path runs of the base corner with the netlist, path list and SDC that `paths` kept beside them, the pad stage table, `signoff/pending`; every missing input is listed at once, with the command that writes it, before any run | `build/derate/derate_<process>_<vdd>_<temp>.sdc` and `build/reports/derate_<process>_<vdd>V_<temp>C.txt`; with `-compare direct`, the errors against direct ngspice runs (a signoff bench). The SDC takes its place only when OpenSTA has given the delays it was written for and every direct run has been read, so a failed run writes none and the last good one stays |
