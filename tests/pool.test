@@ -484,7 +484,7 @@ foreach {number signal status} {5.1 TERM 143 5.2 INT 130} {
             after 20
         }
         list [llength $ids] [lindex [dict get $options -errorcode] end] [string trim $output] $alive
-    } -result [list 2 $status "drive: stopped by SIG$signal; the 2 runs under way were ended, and 0 of 4 runs had finished" {}]
+    } -result [list 2 $status "drive: stopped by SIG$signal; the 2 runs under way were ended, and 0 of 18 runs had finished" {}]
 }
 
 test pool-5.3 {a job taken off the queue after a stop is never started} -body {
