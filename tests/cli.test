@@ -135,4 +135,21 @@ test cli-3.9 {every report folder defaults to build/reports, so an ordinary run 
     }]]
 } -result {{(default: build/reports)}}
 
+# STAGED OUTPUT
+
+test cli-4.1 {write_files puts every file in place, replacing the old text} -body {
+    set dir [scratch cli-write]
+    write_text [file join $dir a.txt] old
+    olpadpath::write_files [dict create [file join $dir a.txt] new [file join $dir sub b.txt] second]
+    list [read_text [file join $dir a.txt]] [read_text [file join $dir sub b.txt]] [glob -nocomplain -directory $dir *.new]
+} -result [list "new\n" "second\n" {}]
+
+test cli-4.2 {write_files that cannot write one file writes none, and the last good file stays} -body {
+    set dir [scratch cli-write-failed]
+    write_text [file join $dir a.txt] old
+    write_text [file join $dir blocked] "a file where a folder must stand"
+    set code [catch {olpadpath::write_files [dict create [file join $dir a.txt] new [file join $dir blocked b.txt] second]}]
+    list $code [read_text [file join $dir a.txt]] [glob -nocomplain -directory $dir *.new]
+} -result {1 old {}}
+
 cleanupTests

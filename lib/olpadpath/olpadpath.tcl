@@ -238,6 +238,32 @@ proc olpadpath::extrapolation_note {temps} {
     return "extrapolated: [join [lmap temp $outside {string cat $temp " C"}] { and }] $verb outside the $low to $high C of the shipped corners"
 }
 
+# Files of one command's output, written whole: a dict of path and text. Each text goes to its path
+# with .new appended, and only when all of them are on disk are they renamed into place, so that a
+# command that fails on the way writes none of them and the last good files stay.
+proc olpadpath::write_files {files} {
+    set staged {}
+    if {[catch {
+        dict for {path text} $files {
+            file mkdir [file dirname $path]
+            set channel [open $path.new w]
+            lappend staged $path.new
+            puts $channel $text
+            close $channel
+        }
+    } message returnOptions]} {
+        catch {close $channel}
+        foreach path $staged {
+            file delete $path
+        }
+        return -options $returnOptions $message
+    }
+    dict for {path text} $files {
+        file rename -force $path.new $path
+    }
+    return [dict keys $files]
+}
+
 # Comma-separated rows under a header of known columns, as dicts; a row of another length fails
 proc olpadpath::csv_rows {what lines columns} {
     set rows {}
