@@ -357,3 +357,13 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - medium
      - ``paths`` keeps the netlist and path list it timed (``slice.v``, ``slice.paths``) beside ``slice.sdc`` in each corner's folder, and ``derate`` and ``libcheck -check stages`` read them there; ``derate`` has no ``-netlist``. A missing one is listed with the other missing inputs, a path that the list lacks is refused naming the list, and the SDC is written under a name of its own that takes its place only when the run has held.
      - ``paths-3.4.1``, ``derate-6.1.1``, ``derate-7.5.1``.
+   * - 70
+     - The runs that a stage ratio cannot carry were named by the project's own path names (``-leave_out`` and ``-skip`` of ``in_fall io30_in_fall``). On another slice ``correlate`` kept a rising-pad input run in k (0.19) with a worst path error of 80.93 percent and no warning, ``padtable`` refused the project's names and with ``-skip ""`` failed only after 60 runs, and ``derate`` found no factor for the run. The run was a rising endpoint, not the falling one the help described.
+     - high
+     - The runs are found by their arc: a pad-to-core arc on a rising pad edge whose kit delay table moves by no more than 5 percent over its input transitions, or whose ngspice stage delay is negative. They are the default of ``correlate -leave_out``, ``padtable -skip`` and ``derate -leave_out`` (the word ``arc``), each is reported on a line of its own, and each must stand on the pending list that the command reads, checked before any run where the kit's tables decide it.
+     - ``correlate-5.1`` to ``correlate-5.8`` (a rising and a falling endpoint, a falling pad edge and an output run not caught, a table just inside and just past 5 percent), ``padtable-5.6``, ``derate-6.5.1``.
+   * - 71
+     - ``correlate`` wrote the report and ``k.csv`` of each corner as it finished, and ``direct`` and ``padtable`` opened their file before writing it, so a run that failed at its second corner, or part way through a write, left new files beside the last good ones of the other corner.
+     - medium
+     - Each command collects its output files and writes them through one step that puts every file under a name of its own and renames them into place only when all are written.
+     - ``cli-4.1``, ``cli-4.2``, ``padtable-5.7``.

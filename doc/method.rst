@@ -252,7 +252,7 @@ The slice (``tests/cases/padslice.v``) holds four short paths, each through its 
 
 Every run from an input port checks its stimulus against the driven pin's own library, read again from the Liberty at the time of the check, never against the stage table that sized it. The pin's supply comes from the corner's ``voltage_map`` through its ``related_power_pin`` (the operating-conditions voltage for a stdcell pin), and its slew thresholds from its own library header. The deck measures the stimulus at those levels, and the run fails unless the stimulus spans 0 V to that supply within 1 percent and its time between the thresholds is within 1 percent of the STA slew at the pin. A pad stage sized at 1.2 V with the stdcell's 20 and 80 percent thresholds, which once gave k = 2.7359 where 0.5495 is right, now fails (``correlate-2.7`` and ``correlate-2.8`` tests).
 
-A path run named in ``-leave_out`` is kept out of k, of the worst path error and of the stage median, and must stand on ``signoff/pending`` as ``paths:NAME/EDGE``. A worst or median over no run fails rather than giving 0. The figures below come from ``bin/olpadpath correlate -corner typ`` (``reports/correlate_typ_1p20V_25C.txt`` and ``reports/correlate_typ_1p50V_25C.txt``).
+A path run named in ``-leave_out`` is kept out of k, of the worst path error and of the stage median, and must stand on ``signoff/pending`` as ``paths:NAME/EDGE``. A worst or median over no run fails rather than giving 0. By default (``-leave_out arc``) the runs left out are found by their arc rather than by name. A run is caught when it holds a pad-to-core arc on a rising pad edge whose kit delay table moves by no more than 5 percent over its input transitions, or whose ngspice stage delay is negative. The kit's rising pad-input tables move by 0.01 percent at typ and ff and by 2.5 to 3.0 percent at ss, and its falling ones by 72 to 88 percent, so ``in_fall`` and ``io30_in_fall`` are caught at every shipped corner. The report gives each caught run on a line of its own with its reason, and a caught run that the pending list lacks fails the step. ``padtable -skip`` and ``derate -leave_out`` take the same default at their base corner, from the kit's tables and the stage delays of the base's correlate runs, before any run of their own (``correlate-5.1`` to ``correlate-5.8``, ``padtable-5.6``, ``derate-6.5.1``). The figures below come from ``bin/olpadpath correlate -corner typ`` (``reports/correlate_typ_1p20V_25C.txt`` and ``reports/correlate_typ_1p50V_25C.txt``).
 
 .. list-table:: Whole paths, ngspice against the kit's tables
    :header-rows: 1
@@ -574,7 +574,7 @@ Derate
 - A pad stage takes r from the pad stage table of ``bin/olpadpath padtable -corner PROCESS``: the pad stage's own ngspice delay in the path decks of the process's shipped corner of lowest supply (``typ_1p20V_25C``, ``slow_1p08V_125C``, ``fast_1p32V_m40C``) at 1.05, 1.08, 1.12, 1.16, 1.20, 1.35, 1.50 and 1.65 V, with the supplies of the process's shipped corners added (1.32 V at ff), and at -40, 25 and 125 C, interpolated in the same way on the delay itself. The grid holds every shipped corner of the process, so r is exactly 1 at either base, and no unseen signoff supply or temperature (``playback-5.1``).
 - OpenSTA keys ``-rise`` and ``-fall`` on the input edge, so an inverting arc takes its output-fall factor under ``-rise``. The register's two output edges share the clock's rising key and take the mean of their factors, with both printed.
 
-A core supply outside the pad stage table (1.05 to 1.65 V) is refused, never extrapolated, and so is any factor above 2.0, where OpenSTA warns. A temperature outside -40 to 125 C is marked as extrapolated in the SDC. The runs listed on ``signoff/pending`` (``in_fall`` and ``io30_in_fall``) are left out of the SDC. OpenSTA then reads the base corner's Liberty, the slice, its SDC and the derate file with no error or warning, and the step fails unless every path's derated delay equals the one its written factors give to 0.1 percent, which catches a factor under the wrong key.
+A core supply outside the pad stage table (1.05 to 1.65 V) is refused, never extrapolated, and so is any factor above 2.0, where OpenSTA warns. A temperature outside -40 to 125 C is marked as extrapolated in the SDC. The runs caught by their arc at the base corner (``in_fall`` and ``io30_in_fall``), each listed on ``signoff/pending``, are left out of the SDC. OpenSTA then reads the base corner's Liberty, the slice, its SDC and the derate file with no error or warning, and the step fails unless every path's derated delay equals the one its written factors give to 0.1 percent, which catches a factor under the wrong key.
 
 With ``-compare direct`` the step runs the same path decks in ngspice at the target (``direct``) and prints the error of every derated path against them. A shipped target is then derated from the other shipped corner, because its own corner would be no evidence. This is the ``derate`` bench of signoff, held to 10 percent at all six signoff corners.
 
@@ -780,7 +780,7 @@ The slice is timed at the two shipped corners of ss and of ff (``bin/olpadpath p
 
 At both slow corners the kit's own table gives the pad pin of ``sg13g2_IOPadInOut30mA`` a falling slew of 1.25 and 1.30 ns at no external load, above its 1.20 ns ``max_transition``, so ``io30_out`` is not timed at ss and stands on ``signoff/pending``.
 
-The figures below come from ``bin/olpadpath correlate -corner slow`` and ``-corner fast`` (3 workers). Signoff now runs the same correlation at the four corners in ``signoff/olpadpath_ss.toml`` and ``olpadpath_ff.toml``, with the falling-endpoint input paths left out at ff only, where they fail the 25 percent bound. Every deck converged. The output pad arcs show the same offset against the kit's tables as at typ (-7.0 to -12.4 percent). The rising pad input arcs behave as at typ, and at ff the falling-endpoint input paths come out negative, so they stay left out (``paths:in/fall``, ``paths:io30_in/fall``). With them left out the stage median is 4.29 and 3.70 percent at ss and 5.51 and 5.09 percent at ff, and the worst path error 8.69, 9.45, 8.00 and 8.61 percent.
+The figures below come from ``bin/olpadpath correlate -corner slow`` and ``-corner fast`` (3 workers). Signoff runs the same correlation at the four corners in ``signoff/olpadpath_ss.toml`` and ``olpadpath_ff.toml``. Every deck converged. The output pad arcs show the same offset against the kit's tables as at typ (-7.0 to -12.4 percent). The rising pad input arcs behave as at typ, and at ff the falling-endpoint input paths come out negative. Both are caught by their arc at ss and ff, as at typ, and stay left out (``paths:in/fall``, ``paths:io30_in/fall``). With them left out, ``bin/olpadpath correlate -corner slow`` and ``-corner fast`` (4 workers, on the landing that found them by their arc) give a stage median of 4.93 and 3.99 percent at ss and 5.51 and 5.10 percent at ff, and a worst path error of 9.05, 9.86, 8.47 and 8.95 percent.
 
 .. list-table:: Whole paths at the slow and fast corners, ngspice against the kit's tables
    :header-rows: 1
@@ -967,7 +967,7 @@ Derate at ss and ff
 
 ``bin/olpadpath derate -corner slow`` and ``-corner fast`` work as at typ, from the two shipped corners of the process, with k from ``correlate`` there and the pad stage table of the process (``bin/olpadpath padtable -corner slow -out padtable`` and ``-corner fast``, from the ``slow_1p08V_125C`` and ``fast_1p32V_m40C`` decks). These two tables are built outside CI and committed as ``padtable/slow.csv`` and ``padtable/fast.csv``, which the ss and ff derate benches read.
 
-Every row of a pad stage table carries the stop of the deck that gave it and a stamp built as the pool builds its cache key: the deck text with the kit's root and ``$PDK_ROOT`` written as tokens (a bound deck names every file by its absolute path, so a plain digest would differ on every clone at another path), the digest of every file the deck includes with the OSDI binaries that the ``.spiceinit`` loads, the ngspice version, and the digest of the Tcl files that read the run (``bind.tcl``, ``correlate.tcl`` and ``padtable.tcl``). ``.ci/run`` writes the ss and ff decks again with ``padtable -check``, runs none of them, and fails, naming the table, when a run of the grid has no row, a row has no run, or a stamp differs, so a change to a deck, the kit, ngspice or the reader forces a rebuild and a new commit wherever the clone lies (``padtable-6.1`` to ``padtable-6.4``, ``pool-7.1`` to ``pool-7.3``; a copied model file with one byte changed, a reader with one line changed, and the same decks under two roots). The direct ngspice runs of the ss and ff derate benches still run at their corners on every landing, so the committed tables are judged there. iovdd stays at the base corner's, 3.0 V at ss and 3.6 V at ff. Both ss corners sit at 125 C and both ff corners at -40 C, so a cold ss target or a hot ff target is derated across up to 125 or 140 C. The SDC's first line and the report give that distance with its sign. ``fits/`` holds no ``sg13_lv_nmos`` record at ff, so at ff the falling stdcell stages take Idlow from the interpolated table, at the target and at the base, and the SDC says so for each point. The falling-endpoint input paths stay out of the pad stage tables and of derate at every process, as their pending rows say. At ss they stay in the correlation figures, where they are within the 25 percent bound. ``io30_out`` is not timed at ss at all.
+Every row of a pad stage table carries the stop of the deck that gave it and a stamp built as the pool builds its cache key: the deck text with the kit's root and ``$PDK_ROOT`` written as tokens (a bound deck names every file by its absolute path, so a plain digest would differ on every clone at another path), the digest of every file the deck includes with the OSDI binaries that the ``.spiceinit`` loads, the ngspice version, and the digest of the Tcl files that read the run (``bind.tcl``, ``correlate.tcl`` and ``padtable.tcl``). ``.ci/run`` writes the ss and ff decks again with ``padtable -check``, runs none of them, and fails, naming the table, when a run of the grid has no row, a row has no run, or a stamp differs, so a change to a deck, the kit, ngspice or the reader forces a rebuild and a new commit wherever the clone lies (``padtable-6.1`` to ``padtable-6.4``, ``pool-7.1`` to ``pool-7.3``; a copied model file with one byte changed, a reader with one line changed, and the same decks under two roots). The direct ngspice runs of the ss and ff derate benches still run at their corners on every landing, so the committed tables are judged there. iovdd stays at the base corner's, 3.0 V at ss and 3.6 V at ff. Both ss corners sit at 125 C and both ff corners at -40 C, so a cold ss target or a hot ff target is derated across up to 125 or 140 C. The SDC's first line and the report give that distance with its sign. ``fits/`` holds no ``sg13_lv_nmos`` record at ff, so at ff the falling stdcell stages take Idlow from the interpolated table, at the target and at the base, and the SDC says so for each point. The falling-endpoint input paths are caught by their arc at every process and stay out of the correlation figures, the pad stage tables and derate, as their pending rows say. ``io30_out`` is not timed at ss at all.
 
 The ``derate`` bench of ``signoff/olpadpath_ss.toml`` and ``olpadpath_ff.toml`` holds ``derated_error_worst_pct`` to 10 percent at all four corners of each process. A shipped corner is derated from the other one. The figures below come from the ``derate`` bench of ``signoff run signoff/olpadpath_ss.toml`` and ``olpadpath_ff.toml`` in the same CI run (36 min 42 s on 2 cores), and the same command run by hand at the eight corners gave the same figures. The worst error is 1.15 percent at ss (``out16`` fall at ``u_ss_1p25V_0C``, 125 C below its base) and 1.30 percent at ff (``out16`` fall at ``u_ff_1p45V_100C``, 140 C above its base).
 
@@ -1475,7 +1475,7 @@ What is left is an offset of the table against the path deck, and the extrapolat
 
 The kit's file agrees with the deck at a transition of 0 (-0.92 and -2.48 percent) only because OpenSTA reads its table there, 18.6 ps below its first index. At the deck's 24.0 ps it is 5.90 and 3.62 percent slow.
 
-The slice's SDC therefore gives the clock the deck's launch transition: ``set_clock_transition 0.024`` follows ``create_clock`` in ``tests/cases/padslice.sdc``, and ``tests/cases/padslice_sdc.tcl`` writes it into the ss and ff files. ``write_path_spice`` takes no slew from ``set_clock_transition`` on the ideal clock, and with the line ``bin/olpadpath paths`` wrote all 44 emitted decks of the six shipped corners the same byte for byte. The STA path delay of each register path grows by 11.6 to 11.7 ps at ``typ_1p20V_25C``. A bound deck stops at the launch plus twice its STA path delay plus 1 ns, and the register decks stop 23 ps later with no ngspice figure moved. ``bin/olpadpath correlate -corner typ -leave_out "in_fall io30_in_fall"`` and ``bin/olpadpath libcheck -check stages -corner typ_1p20V_25C`` gave these figures with and without the line:
+The slice's SDC therefore gives the clock the deck's launch transition: ``set_clock_transition 0.024`` follows ``create_clock`` in ``tests/cases/padslice.sdc``, and ``tests/cases/padslice_sdc.tcl`` writes it into the ss and ff files. ``write_path_spice`` takes no slew from ``set_clock_transition`` on the ideal clock, and with the line ``bin/olpadpath paths`` wrote all 44 emitted decks of the six shipped corners the same byte for byte. The STA path delay of each register path grows by 11.6 to 11.7 ps at ``typ_1p20V_25C``. A bound deck stops at the launch plus twice its STA path delay plus 1 ns, and the register decks stop 23 ps later with no ngspice figure moved. ``bin/olpadpath correlate -corner typ -leave_out "in_fall io30_in_fall"`` (the names that ``-leave_out arc`` now finds) and ``bin/olpadpath libcheck -check stages -corner typ_1p20V_25C`` gave these figures with and without the line:
 
 .. list-table:: The stage check and correlate, with the slice's SDC as committed and with a 24 ps clock transition
    :header-rows: 1

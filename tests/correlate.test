@@ -278,4 +278,95 @@ test correlate-4.3 {-corner signoff takes a shipped corner by its I/O file's nam
     }
 } -match glob -output {*u_1p25V_0C is not a shipped corner*} -result {0 1 {correlate: */slow_1p35V_125C does not exist; run paths -corner slow_1p35V_125C first}}
 
+# RUNS CAUGHT BY THEIR ARC
+
+set arcCorner [dict create io [file join $casesDir arc_tables.lib] stdcell [file join $casesDir liberty_cells.lib]]
+
+# A corner folder of path runs from {run {{cell from to in out} ...} ...}, each stage 0.1 ns in STA
+proc arc_folder {name runs} {
+    set folder [scratch $name]
+    foreach {run stages} $runs {
+        file mkdir [file join $folder $run]
+        set lines [list [join $olpadpath::paths::stageColumns ,]]
+        set k 0
+        foreach stage $stages {
+            lassign $stage cell from to in out
+            set library [expr {[string match pad_* $cell] ? "io" : "stdcell"}]
+            lappend lines [join [list [incr k] i$k $cell $library $from $to $in $out 0.1 0.05 0.05 1.2 1.2 0.5 0.5 0.2 0.8 0.2 0.8] ,]
+        }
+        write_text [file join $folder $run stages.csv] [join $lines \n]\n
+    }
+    return $folder
+}
+
+# Results of correlate with one stage delay of a run in ns
+proc arc_results {run delay} {
+    return [dict create $run [dict create rows [list [dict create stage 1 ngspice_delay_ns $delay]]]]
+}
+
+test correlate-5.1 {a rising and a falling endpoint behind a rising pad input on a flat table are caught; a falling pad edge and an output run are not} -body {
+    set folder [arc_folder correlate-caught {
+        in_fall {{pad_first_column pad p2c rise rise} {sg13g2_inv_1 A Y rise fall}}
+        io4_in_rise {{pad_second_column pad p2c rise rise} {sg13g2_buf_1 A X rise rise}}
+        in_rise {{pad_first_column pad p2c fall fall} {sg13g2_inv_1 A Y fall rise}}
+        out16_rise {{sg13g2_buf_1 A X rise rise}}
+    }]
+    set caught [olpadpath::correlate::caught $arcCorner $folder none]
+    list [lsort [dict keys $caught]] [dict get $caught io4_in_rise]
+} -result {{in_fall io4_in_rise} {i1 pad_second_column pad->p2c on a rising pad edge: the kit's cell_rise table is flat in input transition (4.900 % over its index)}}
+
+test correlate-5.2 {a table that moves 4.9 % over its input transitions is flat and one that moves 5.1 % is not, in either column} -body {
+    lmap {cell edge} {pad_first_column rise pad_first_column fall pad_second_column rise pad_second_column fall} {
+        set stage [dict create cell $cell from_pin pad to_pin p2c out_edge $edge]
+        expr {[olpadpath::correlate::table_spread $arcCorner $stage] <= $olpadpath::correlate::flatShare}
+    }
+} -result {1 0 1 0}
+
+test correlate-5.3 {on a table that is not flat, a negative ngspice stage delay catches the run and a positive one does not} -body {
+    set folder [arc_folder correlate-negative {
+        in_fall {{pad_first_column pad p2c rise fall} {sg13g2_inv_1 A Y fall rise}}
+    }]
+    list [dict keys [olpadpath::correlate::caught $arcCorner $folder none]] \
+        [dict get [olpadpath::correlate::caught $arcCorner $folder [arc_results in_fall -0.0012]] in_fall] \
+        [dict keys [olpadpath::correlate::caught $arcCorner $folder [arc_results in_fall 0.0012]]]
+} -result {{} {i1 pad_first_column pad->p2c on a rising pad edge: ngspice gives the stage -1.2 ps} {}}
+
+test correlate-5.4 {the stage delay is read from the log of the corner's correlate run where no result is given; a garbled log fails} -body {
+    set folder [arc_folder correlate-log {
+        in_fall {{pad_first_column pad p2c rise fall} {sg13g2_inv_1 A Y fall rise}}
+    }]
+    file mkdir [file join $folder in_fall run]
+    write_text [file join $folder in_fall run ngspice.log] "delay_1 = -3.90e-11\ndelay_2 = 5.0e-11\n"
+    set negative [dict keys [olpadpath::correlate::caught $arcCorner $folder]]
+    write_text [file join $folder in_fall run ngspice.log] "delay_1 = failed\n"
+    list $negative [catch {olpadpath::correlate::caught $arcCorner $folder} message] $message
+} -match glob -result {in_fall 1 {bind: measure delay_1 is missing or failed in */in_fall/run/ngspice.log}}
+
+test correlate-5.5 {the kit's rising pad-input table of sg13g2_IOPadIn is flat at typ and its falling one is not} -body {
+    lmap edge {rise fall} {
+        set stage [dict create cell sg13g2_IOPadIn from_pin pad to_pin p2c out_edge $edge]
+        expr {[olpadpath::correlate::table_spread $typ $stage] <= $olpadpath::correlate::flatShare}
+    }
+} -result {1 0}
+
+test correlate-5.6 {a table indexed by load first, a row of another length and a missing table fail} -body {
+    lmap {cell edge} {pad_load_first rise pad_short_row rise pad_load_first fall} {
+        catch {olpadpath::correlate::table_spread $arcCorner [dict create cell $cell from_pin pad to_pin p2c out_edge $edge]} message
+        regsub {^.*arc_tables.lib:? } $message {}
+    }
+} -result {{has total_output_net_capacitance as its first index, not input_net_transition} {cell pad_short_row pin p2c cell_rise of pad at line 81 has values of another shape than its indices} {cell pad_load_first pin p2c has no cell_fall table related to pad}}
+
+test correlate-5.7 {the word arc takes the caught runs in its place, once each, beside the runs named} -body {
+    set caught [dict create in_fall a io4_in_rise b]
+    list [olpadpath::correlate::expand arc $caught] [olpadpath::correlate::expand {out16_rise arc in_fall} $caught] \
+        [olpadpath::correlate::expand {} $caught] [olpadpath::correlate::expand arc {}]
+} -result {{in_fall io4_in_rise} {out16_rise in_fall io4_in_rise} {} {}}
+
+test correlate-5.8 {a caught run left out stands on its own line and must be on the pending list; one kept is said so} -body {
+    set pending [pending_file correlate-caught-pending [list "paths:in/fall   measured -45 %"]]
+    set caught [dict create in_fall "flat" io4_in_rise "negative"]
+    list [olpadpath::correlate::caught_lines correlate -leave_out $caught in_fall $pending] \
+        [catch {olpadpath::correlate::caught_lines correlate -leave_out $caught {in_fall io4_in_rise} $pending} message] $message
+} -match glob -result {{{correlate: in_fall left out by its arc: flat} {correlate: io4_in_rise is caught by its arc but kept, as -leave_out names it not: negative}} 1 {correlate: io4_in_rise is caught by its arc (negative), so * must hold paths:io4_in/rise with its measured error before -leave_out leaves it out}}
+
 cleanupTests

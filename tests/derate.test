@@ -291,6 +291,15 @@ test derate-6.5 {a run left out that the pending list does not hold fails} -body
     olpadpath::derate::run [dict merge $options [dict create -vdd 1.35 -temp 25 -leave_out {in_fall io30_in_fall out16_rise}]]
 } -returnCodes error -match glob -result {correlate: -leave_out names out16_rise, but * has no row paths:out16/rise}
 
+test derate-6.5.1 {by default the runs caught by their arc at the base are left out on lines of their own, and one the pending list lacks fails} -body {
+    set options [dict merge [derate_setup derate-arc] [dict create -vdd 1.35 -temp 25 -leave_out arc]]
+    set result [olpadpath::derate::run $options]
+    set report [read_text [file join [dict get $options -report] derate_tt_1.35V_25C.txt]]
+    write_text [dict get $options -pending] "paths:in/fall      listed\n"
+    list [lsort [dict keys [dict get $result derated]]] [regexp -all -line {^(in|io30_in)_fall left out by its arc: } $report] \
+        [catch {olpadpath::derate::run $options} message] [regsub { \(.*\), so } $message { (...), so }]
+} -match glob -output {*derate: in_fall left out by its arc: *} -result {{in_rise io30_in_rise io30_out_fall io30_out_rise out16_fall out16_rise} 2 1 {derate: io30_in_fall is caught by its arc (...), so */pending must hold paths:io30_in/fall with its measured error before -leave_out leaves it out}}
+
 test derate-6.6 {the base is the least scaling of the shipped corners, and never the target itself in a direct check} -body {
     set models [lv_test_models]
     set kit [olpadpath::kit::resolve ihp-sg13g2]

@@ -221,7 +221,10 @@ proc stand_in_pool {} {
     proc olpadpath::pool::run {jobs args} {
         foreach job $jobs {
             lappend ::poolJobs [dict get $job name]
-            set factor [expr {1.2 / [dict get $job vdd] * (1 + 0.001 * ([dict get $job temp] - 25))}]
+            # a correlate job runs at its corner, taken here as 1.2 V and 25 C
+            set vdd [expr {[dict exists $job vdd] ? [dict get $job vdd] : 1.2}]
+            set temp [expr {[dict exists $job temp] ? [dict get $job temp] : 25}]
+            set factor [expr {1.2 / $vdd * (1 + 0.001 * ($temp - 25))}]
             set lines {}
             set total 0.0
             foreach stage [dict get $job stages] {
@@ -322,6 +325,43 @@ test padtable-5.5 {a skipped run that the pending list does not hold, or a garbl
 } -cleanup {
     restore_pool
 } -match glob -result {0 {padtable: -skip names out16_rise, but * has no row paths:out16/rise} {padtable: -skip names 'in-fall', which is not NAME_rise or NAME_fall}}
+
+test padtable-5.6 {by default the runs caught by their arc at the base are skipped, and one the pending list lacks fails before any run} -setup {
+    set out [scratch padtable-arc]
+    stand_in_pool
+} -body {
+    set pending [file join $out pending]
+    write_text $pending "paths:in/fall      listed\n"
+    catch {olpadpath::main [build_options $out -vdd {1.20 1.50} -pending $pending]} message
+    list [llength $::poolJobs] $message
+} -cleanup {
+    restore_pool
+} -match glob -result {0 {padtable: io30_in_fall is caught by its arc (io30i_pad sg13g2_IOPadInOut30mA pad->p2c on a rising pad edge: the kit's cell_rise table is flat in input transition (0.007 % over its index)), so */pending must hold paths:io30_in/fall with its measured error before -skip leaves it out}}
+
+test padtable-5.7 {correlate that fails at its second corner writes no report and no k.csv of the first, and keeps the last good ones} -setup {
+    set out [scratch padtable-correlate-staged]
+    stand_in_pool
+} -body {
+    set paths [base_paths]
+    file delete -force [file join $paths typ_1p50V_25C]
+    set options [dict create -kit ihp-sg13g2 -corner typ_1p20V_25C -paths $paths -sdc "" -report $out \
+        -cache [file join $out cache] -leave_out arc -pending [file join $topDir signoff pending] -workers 1]
+    olpadpath::correlate::run $options
+    set report [file join $out correlate_typ_1p20V_25C.txt]
+    set kPath [file join $paths typ_1p20V_25C k.csv]
+    set good [list [read_text $report] [read_text $kPath]]
+    write_text $report "last good report\n"
+    write_text $kPath "last good k\n"
+    file mkdir [file join $paths typ_1p50V_25C out16_rise]
+    file copy [file join $paths typ_1p20V_25C out16_rise stages.csv] [file join $paths typ_1p50V_25C out16_rise]
+    set code [catch {olpadpath::correlate::run [dict replace $options -corner typ]} message]
+    file delete -force [file join $paths typ_1p50V_25C]
+    list [regexp {in_fall left out by its arc} [lindex $good 0]] [llength [split [string trim [lindex $good 1]] \n]] \
+        $code [regexp {holds no slice.sdc} $message] [llength $::poolJobs] [read_text $report] [read_text $kPath] \
+        [glob -nocomplain -directory $out *.new] [glob -nocomplain -directory [file join $paths typ_1p20V_25C] *.new]
+} -cleanup {
+    restore_pool
+} -match glob -output * -result [list 1 8 1 1 16 "last good report\n" "last good k\n" {} {}]
 
 # STAMPS
 

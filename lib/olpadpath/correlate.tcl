@@ -1,9 +1,196 @@
-namespace eval olpadpath::correlate {}
+namespace eval olpadpath::correlate {
+    # A kit delay table that moves by no more than this share over its input transitions is flat.
+    # The kit's rising pad-input tables move by 0.01 % at typ and ff and 2.5 to 3.0 % at ss, its
+    # falling ones by 72 to 88 % over the same index.
+    variable flatShare 0.05
+}
 
 # Pad-to-core arcs on a rising pad trip long before the pad's 1.65 V threshold, because the
 # sg13g2_LevelDown inverter runs from the core supply, so their delay is near zero or negative.
 proc olpadpath::correlate::own_line {stage} {
     return [expr {[dict get $stage library] eq "io" && [dict get $stage from_pin] eq "pad" && [dict get $stage in_edge] eq "rise"}]
+}
+
+# RUNS CAUGHT BY THEIR ARC
+
+# Index variables, indices and values of one timing table of a pin, for one related pin; an index
+# the table does not give is its template's
+proc olpadpath::correlate::arc_table {path cell pin relatedPin name} {
+    lassign [olpadpath::liberty::cell_text $path $cell] first text
+    set group [lindex [olpadpath::liberty::parse $path $text $first 0] 0]
+    foreach statement [dict get $group body] {
+        if {[dict get $statement kind] ne "group" || [dict get $statement name] ne "pin" || $pin ni [dict get $statement values]} {
+            continue
+        }
+        set found [olpadpath::liberty::index [dict get $statement body]]
+        foreach timing [expr {[dict exists $found timing] ? [dict get $found timing] : {}}] {
+            set inside [olpadpath::liberty::index [dict get $timing body]]
+            if {[olpadpath::liberty::simple $path "" $inside related_pin] ne $relatedPin || ![dict exists $inside $name]} {
+                continue
+            }
+            set table [lindex [dict get $inside $name] 0]
+            set where "cell $cell pin $pin $name of $relatedPin at line [dict get $table line]"
+            set result [template $path [lindex [dict get $table values] 0]]
+            set body [olpadpath::liberty::index [dict get $table body]]
+            foreach field {index_1 index_2 values} {
+                if {[dict exists $body $field]} {
+                    dict set result $field [number_rows $path $where $field [dict get [lindex [dict get $body $field] 0] values]]
+                } elseif {$field eq "values" || ![dict exists $result $field]} {
+                    error "liberty: $path: $where has no $field, nor has its template"
+                }
+            }
+            foreach field {index_1 index_2} {
+                dict set result $field [lindex [dict get $result $field] 0]
+            }
+            set rows [dict get $result values]
+            if {[llength $rows] != [llength [dict get $result index_1]] ||
+                    [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1 ||
+                    [llength [lindex $rows 0]] != [llength [dict get $result index_2]]} {
+                error "liberty: $path: $where has values of another shape than its indices"
+            }
+            return $result
+        }
+    }
+    error "liberty: $path: cell $cell pin $pin has no $name table related to $relatedPin"
+}
+
+# Quoted lists of numbers, as rows
+proc olpadpath::correlate::number_rows {path where field texts} {
+    set rows [lmap text $texts {split [string map {" " ""} $text] ,}]
+    foreach row $rows {
+        foreach value $row {
+            olpadpath::liberty::number $path "$where: " $field $value
+        }
+    }
+    return $rows
+}
+
+# Variables and indices of a lu_table_template of a library, read from its header
+proc olpadpath::correlate::template {path name} {
+    set statements [olpadpath::liberty::parse $path [olpadpath::liberty::header_text $path] 1 1]
+    set library [lindex $statements 0]
+    foreach statement [dict get $library body] {
+        if {[dict get $statement kind] ne "group" || [dict get $statement name] ne "lu_table_template" || [dict get $statement values] ne [list $name]} {
+            continue
+        }
+        set body [olpadpath::liberty::index [dict get $statement body]]
+        set where "lu_table_template $name at line [dict get $statement line]: "
+        set result {}
+        foreach number {1 2} {
+            dict set result variable_$number [olpadpath::liberty::required $path $where $body variable_$number]
+            if {[dict exists $body index_$number]} {
+                dict set result index_$number [number_rows $path $where index_$number [dict get [lindex [dict get $body index_$number] 0] values]]
+            }
+        }
+        return $result
+    }
+    error "liberty: $path has no lu_table_template $name"
+}
+
+# Largest share by which the kit's delay table of a stage's arc moves over its input transitions,
+# taken load by load
+proc olpadpath::correlate::table_spread {corner stage} {
+    set cell [dict get $stage cell]
+    set path [dict get $corner [olpadpath::paths::library_of $corner $cell]]
+    set table [arc_table $path $cell [dict get $stage to_pin] [dict get $stage from_pin] cell_[dict get $stage out_edge]]
+    if {[dict get $table variable_1] ne "input_net_transition"} {
+        error "correlate: the cell_[dict get $stage out_edge] table of $cell [dict get $stage from_pin]->[dict get $stage to_pin] in $path has [dict get $table variable_1] as its first index, not input_net_transition"
+    }
+    set rows [dict get $table values]
+    set spread 0.0
+    for {set column 0} {$column < [llength [lindex $rows 0]]} {incr column} {
+        set values [lmap row $rows {lindex $row $column}]
+        set low [tcl::mathfunc::min {*}$values]
+        set high [tcl::mathfunc::max {*}$values]
+        set scale [expr {max(abs($low), abs($high))}]
+        if {$scale > 0} {
+            set spread [expr {max($spread, ($high - $low) / $scale)}]
+        }
+    }
+    return $spread
+}
+
+# Stage delay in ns of a corner's bound run, from correlate's results where given, else from the
+# run's log where correlate has left one; "" where neither holds it
+proc olpadpath::correlate::bound_delay {pathDir stage results} {
+    set run [file tail $pathDir]
+    if {[dict exists $results $run]} {
+        foreach row [dict get $results $run rows] {
+            if {[dict get $row stage] == [dict get $stage stage]} {
+                return [dict get $row ngspice_delay_ns]
+            }
+        }
+        return ""
+    }
+    set log [file join $pathDir run ngspice.log]
+    if {![file readable $log]} {
+        return ""
+    }
+    set name delay_[dict get $stage stage]
+    return [expr {[dict get [olpadpath::bind::read_measures $log [list $name]] $name] * 1e9}]
+}
+
+# Runs of a corner that a stage ratio cannot carry: a pad-to-core arc on a rising pad edge whose
+# kit table is flat in input transition, or whose ngspice stage delay is negative. A dict of run
+# and reason; with results "none" only the kit's tables are read.
+proc olpadpath::correlate::caught {corner folder {results {}}} {
+    variable flatShare
+    set caught {}
+    foreach pathDir [lsort [glob -nocomplain -directory $folder -type d *_rise *_fall]] {
+        foreach stage [olpadpath::paths::read_stages [file join $pathDir stages.csv]] {
+            if {![own_line $stage]} {
+                continue
+            }
+            set reasons {}
+            set spread [table_spread $corner $stage]
+            if {$spread <= $flatShare} {
+                lappend reasons [format "the kit's cell_%s table is flat in input transition (%.3f %% over its index)" \
+                    [dict get $stage out_edge] [expr {100 * $spread}]]
+            }
+            set delay [expr {$results eq "none" ? "" : [bound_delay $pathDir $stage $results]}]
+            if {$delay ne "" && $delay < 0} {
+                lappend reasons [format "ngspice gives the stage %.1f ps" [expr {1000 * $delay}]]
+            }
+            if {[llength $reasons] > 0} {
+                dict set caught [file tail $pathDir] [format "%s %s %s->%s on a rising pad edge: %s" [dict get $stage instance] \
+                    [dict get $stage cell] [dict get $stage from_pin] [dict get $stage to_pin] [join $reasons ", and "]]
+                break
+            }
+        }
+    }
+    return $caught
+}
+
+# A -leave_out or -skip list with its word arc replaced by the runs caught by their arc
+proc olpadpath::correlate::expand {given caught} {
+    set runs {}
+    foreach word $given {
+        foreach run [expr {$word eq "arc" ? [dict keys $caught] : [list $word]}] {
+            if {$run ni $runs} {
+                lappend runs $run
+            }
+        }
+    }
+    return $runs
+}
+
+# Lines of the caught runs, each with its reason and whether it is left out; a caught run left out
+# must stand on the pending list
+proc olpadpath::correlate::caught_lines {label option caught runs pendingPath} {
+    set keys [lmap row [olpadpath::pending::read_list $pendingPath] {lindex $row 0}]
+    set lines {}
+    dict for {run reason} $caught {
+        regexp {^(.+)_(rise|fall)$} $run -> name edge
+        if {$run ni $runs} {
+            lappend lines "$label: $run is caught by its arc but kept, as $option names it not: $reason"
+            continue
+        }
+        if {"paths:$name/$edge" ni $keys} {
+            error "$label: $run is caught by its arc ($reason), so $pendingPath must hold paths:$name/$edge with its measured error before $option leaves it out"
+        }
+        lappend lines "$label: $run left out by its arc: $reason"
+    }
+    return $lines
 }
 
 proc olpadpath::correlate::median {values} {
@@ -153,7 +340,7 @@ proc olpadpath::correlate::corner {kit cornerName corner options} {
     return $results
 }
 
-proc olpadpath::correlate::report {cornerName results leaveOut} {
+proc olpadpath::correlate::report {cornerName results leaveOut {caughtLines {}}} {
     set lines [list "# generated by bin/olpadpath correlate: ngspice on the kit's schematic netlists against OpenSTA on the kit's Liberty, $cornerName" ""]
     set stageErrors {}
     set ownLines {}
@@ -194,6 +381,12 @@ proc olpadpath::correlate::report {cornerName results leaveOut} {
     lappend lines "Rising pad-input arcs, reported on their own lines and kept out of the stage median:"
     foreach line $ownLines {
         lappend lines "  $line"
+    }
+    if {[llength $caughtLines] > 0} {
+        lappend lines "" "Runs caught by their arc, which a stage ratio cannot carry:"
+        foreach line $caughtLines {
+            lappend lines "  [regsub {^correlate: } $line {}]"
+        }
     }
     return [list [join $lines \n] $stageErrors]
 }
@@ -236,43 +429,56 @@ proc olpadpath::correlate::run {options} {
             return 0
         }
     }
-    set leaveOut [dict get $options -leave_out]
-    check_leave_out $leaveOut [dict get $options -pending]
-    set written {}
-    dict for {cornerName corner} [olpadpath::paths::corners_of $kit $name] {
+    set given [dict get $options -leave_out]
+    set pendingPath [dict get $options -pending]
+    check_leave_out [lsearch -all -inline -not -exact $given arc] $pendingPath
+    set corners [olpadpath::paths::corners_of $kit $name]
+
+    # runs caught by the kit's tables alone are checked before any run
+    dict for {cornerName corner} $corners {
+        set folder [file normalize [file join [dict get $options -paths] $cornerName]]
+        if {[file isdirectory $folder]} {
+            set caught [caught $corner $folder none]
+            caught_lines correlate -leave_out $caught [expand $given $caught] $pendingPath
+        }
+    }
+
+    set files {}
+    set figureLines {}
+    dict for {cornerName corner} $corners {
         set results [corner $kit $cornerName $corner $options]
+        set caught [caught $corner [file normalize [file join [dict get $options -paths] $cornerName]] $results]
+        set leaveOut [expand $given $caught]
+        set caughtLines [caught_lines correlate -leave_out $caught $leaveOut $pendingPath]
         foreach run $leaveOut {
             if {![dict exists $results $run]} {
                 error "correlate: -leave_out names $run, which is no path and edge of $cornerName"
             }
         }
-        lassign [report $cornerName $results $leaveOut] text stageErrors
+        lassign [report $cornerName $results $leaveOut $caughtLines] text stageErrors
         set figures [gate_figures $results $stageErrors $leaveOut]
-        file mkdir [dict get $options -report]
-        set reportPath [file join [dict get $options -report] correlate_$cornerName.txt]
-        set channel [open $reportPath w]
-        puts $channel $text
-        close $channel
         puts $text
+        dict set files [file join [dict get $options -report] correlate_$cornerName.txt] $text
 
-        set kPath [file join [dict get $options -paths] $cornerName k.csv]
-        set channel [open $kPath w]
-        puts $channel "# generated by bin/olpadpath correlate: correlation factor k = ngspice path delay / STA path delay"
-        puts $channel "path,edge,sta_ns,ngspice_ns,k"
+        set lines [list "# generated by bin/olpadpath correlate: correlation factor k = ngspice path delay / STA path delay" \
+            "path,edge,sta_ns,ngspice_ns,k"]
         foreach run [dict get $figures kept] {
             set result [dict get $results $run]
-            puts $channel [format "%s,%s,%.6f,%.6f,%.6f" [dict get $result path] [dict get $result edge] \
+            lappend lines [format "%s,%s,%.6f,%.6f,%.6f" [dict get $result path] [dict get $result edge] \
                 [dict get $result sta_path_ns] [dict get $result ngspice_path_ns] [dict get $result k]]
         }
-        close $channel
-        lappend written $reportPath $kPath
+        dict set files [file join [dict get $options -paths] $cornerName k.csv] [join $lines \n]
 
         dict for {run result} $results {
-            puts [format "path_error_pct_%s = %.4f" $run [expr {100 * [dict get $result path_error]}]]
+            lappend figureLines [format "path_error_pct_%s = %.4f" $run [expr {100 * [dict get $result path_error]}]]
         }
-        puts [format "stage_median_error_pct = %.4f" [dict get $figures stage_median_error_pct]]
-        puts [format "path_kit_error_worst_pct = %.4f" [dict get $figures path_kit_error_worst_pct]]
+        lappend figureLines [format "stage_median_error_pct = %.4f" [dict get $figures stage_median_error_pct]] \
+            [format "path_kit_error_worst_pct = %.4f" [dict get $figures path_kit_error_worst_pct]]
     }
+
+    # every corner's report and k.csv, written only once each corner has given its figures
+    set written [olpadpath::write_files $files]
+    puts [join $figureLines \n]
     olpadpath::report::done correlate $written $start
     return 1
 }

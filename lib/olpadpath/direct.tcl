@@ -139,10 +139,7 @@ proc olpadpath::direct::run {options} {
 
     set corner [dict get $kit liberty_corners $base]
     set path [file join [dict get $options -report] [format "direct_%s_%sV_%sC.txt" [dict get $corner process] $vdd $temp]]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
+    olpadpath::write_files [dict create $path $text]
     olpadpath::report::done direct [list $path] $start
     return $results
 }

@@ -298,7 +298,7 @@ proc olpadpath::libcheck::stages {kit corner lib options dir} {
     set derateOptions [dict create -kit [dict get $options -kit] -vdd $vdd -temp $temp -corner $shippedProcess \
         -base "" -paths [dict get $options -paths] -tables [dict get $options -tables] -fits [dict get $options -fits] \
         -padtable [dict get $options -padtable] -sdc "" \
-        -leave_out {in_fall io30_in_fall} -pending [dict get $options -pending] -out [file join $dir derate.sdc] \
+        -leave_out arc -pending [dict get $options -pending] -out [file join $dir derate.sdc] \
         -report $dir -compare none -cache [dict get $options -cache] -workers [dict get $options -workers]]
     if {$unseen} {
         # the derate's own inputs are looked for before any run of this check

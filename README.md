@@ -5,7 +5,7 @@ olpadpath is a Tcl kit for integrators of the SG13G2 I/O library. It tells how a
 This release holds the device step on `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` and `sg13_hv_pmos` (the sweep at any of the five process corners, the fit of Idlow/Idsat = f(X), and the held-out playback that signoff judges at tt), the paths step at the two shipped typical corners (OpenSTA on the kit's Liberty, the path decks bound for ngspice, their correlation with the kit's tables, and the pad drive check), the derate step of the tt, ss and ff processes (stdcell stages scaled by CV/Ideff from the device tables, pad stages by a table of their own ngspice delays, written as `set_timing_derate` lines that OpenSTA reads on the nearest shipped corner), and the stdcell part of the Liberty step (the seven stdcells of the slice characterised in ngspice at any signoff corner and written as a Liberty file that OpenSTA and Yosys read). `liberty/olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib` is a sample of that file, written by the command named at its head. `signoff/pending` lists every part of the specification that is still open, and every model that misses with its measured error.
 
 ```
-apt-get install -y tcl tcllib tclx8.4 && bin/olpadpath sweep -kit ihp-sg13g2 -corner tt && bin/olpadpath fit -devices all -corner tt -out fits/ && bin/olpadpath paths && bin/olpadpath correlate -leave_out "in_fall io30_in_fall" && bin/olpadpath padtable && bin/olpadpath derate -vdd 1.40 -temp 60 -compare direct
+apt-get install -y tcl tcllib tclx8.4 && bin/olpadpath sweep -kit ihp-sg13g2 -corner tt && bin/olpadpath fit -devices all -corner tt -out fits/ && bin/olpadpath paths && bin/olpadpath correlate && bin/olpadpath padtable && bin/olpadpath derate -vdd 1.40 -temp 60 -compare direct
 tclsh tests/all.tcl
 ```
 
@@ -39,11 +39,11 @@ Reports go to `build/reports/` unless `-report` names another folder. The report
 | `fit` | the device tables, `signoff/pending` | `fits/<device>.<corner>.json`, `fits/screening.csv`, `build/reports/fit_<corner>.txt`; a device and process listed as a miss goes to `build/fits_listed/` instead |
 | `playback` | the fits and tables, a model header deck | figures on standard output; run by signoff as a bench |
 | `paths` | the slice netlist, the SDC and path list of the corner's process (`tests/cases/padslice.sdc` at tt, `padslice_ss.sdc` and `padslice_ff.sdc`, and `padslice_ss.paths` without `io30_out`), the kit's Liberty | `build/paths/<corner>/` (OpenSTA log, report, stage table and emitted deck per path and edge, `slice.sdc`, the SDC it timed with, whose loads `correlate`, `direct`, `padtable` and `derate` take, and `slice.v` and `slice.paths`, the netlist and path list it timed, which `derate` and `libcheck -check stages` read there and never from the project's own slice), replaced only when the corner succeeds; a failed run is left in `build/paths/<corner>.failed/` |
-| `correlate` | the path runs, `signoff/pending` | bound decks under each path run, `build/paths/<corner>/k.csv`, `build/reports/correlate_<corner>.txt`; every run left out must stand on the pending list |
+| `correlate` | the path runs, `signoff/pending` | bound decks under each path run, `build/paths/<corner>/k.csv`, `build/reports/correlate_<corner>.txt`, written for every corner only once all have given their figures. By default (`-leave_out arc`) it leaves out the runs caught by their arc, a pad-to-core arc on a rising pad edge whose kit table is flat in input transition or whose ngspice stage delay is negative, and reports them on lines of their own; every run left out must stand on the pending list |
 | `drive` | the kit's pad netlist and Liberty | the sink and source currents of every output pad cell (the 4, 16 and 30 mA cells of `IOPadOut`, `IOPadTriOut` and `IOPadInOut`, or `-cells`) against its `drive_current`; run by signoff as a bench |
 | `direct` | the path runs of a shipped corner | the same decks run at another core supply (within the lv sweep grid) and temperature, the measured side of the derate step; `build/reports/direct_<target>.txt` |
-| `padtable` | the path runs of a shipped corner | `build/padtable/<process>.csv`, the pad stage delay of every kept path run on a grid of core supply and temperature (by default the decks of the process's corner of lowest supply, at 1.05 to 1.65 V with its shipped supplies added, and -40, 25 and 125 C), each row with the stop of the deck that gave it and a stamp of that deck; with `-check FILE`, no run, but every row of a committed table held to the stamp of the deck written now |
-| `derate` | the device tables and fits, `k.csv`, the path runs of the base corner with the netlist, path list and SDC that `paths` kept beside them, the pad stage table, `signoff/pending`; every missing input is listed at once, with the command that writes it, before any run | `build/derate/derate_<process>_<vdd>_<temp>.sdc` and `build/reports/derate_<process>_<vdd>V_<temp>C.txt`; with `-compare direct`, the errors against direct ngspice runs (a signoff bench). The SDC takes its place only when OpenSTA has given the delays it was written for and every direct run has been read, so a failed run writes none and the last good one stays |
+| `padtable` | the path runs of a shipped corner | `build/padtable/<process>.csv`, the pad stage delay of every kept path run on a grid of core supply and temperature (by default the decks of the process's corner of lowest supply, at 1.05 to 1.65 V with its shipped supplies added, and -40, 25 and 125 C), each row with the stop of the deck that gave it and a stamp of that deck, and by default (`-skip arc`) without the base's runs caught by their arc, as correlate finds them; with `-check FILE`, no run, but every row of a committed table held to the stamp of the deck written now |
+| `derate` | the device tables and fits, `k.csv`, the path runs of the base corner with the netlist, path list and SDC that `paths` kept beside them, the pad stage table, `signoff/pending` (which must hold the base's runs caught by their arc, left out by default); every missing input is listed at once, with the command that writes it, before any run | `build/derate/derate_<process>_<vdd>_<temp>.sdc` and `build/reports/derate_<process>_<vdd>V_<temp>C.txt`; with `-compare direct`, the errors against direct ngspice runs (a signoff bench). The SDC takes its place only when OpenSTA has given the delays it was written for and every direct run has been read, so a failed run writes none and the last good one stays |
 | `liberty` | the kit's stdcell netlist, and the pin names, functions and areas of its Liberty, Verilog and LEF | `build/liberty/olpadpath_sg13g2_stdcell_<corner>.lib`, its runs under `build/liberty/runs/<corner>/`, and `build/reports/liberty_<corner>.txt` (each cell's grids, error between grid points, max_capacitance and constraints, and each constraint table's direct runs between its points against its written values); a cell that fails is left out and must stand on the pending list. With `-check FILE` it runs nothing, holds a committed file to the stamp of its command's inputs and puts it in `-out` where it holds. A run never loses a cell of the corner's file: a run that leaves out a cell the file holds is refused before any run, and a run in which such a cell fails leaves the file in place and puts its own output beside it with `.failed` appended |
 | `libcheck` | a written stdcell Liberty | `-check map`: Yosys maps `tests/cases/libmap.v` on it alone; `-check stages`: OpenSTA times the slice's `out16` stdcell stages on it against direct ngspice runs, with the derated stages beside them at an unseen corner (`build/reports/liberty_stages_<corner>.txt`); `-check paths`: Yosys maps `tests/cases/fanout.v` (or `-design`, with its `-clock` port) on it alone, OpenSTA times it with no wire load and with clock and input transitions inside the file's tables, and its worst paths and the worst path through each net of 16 or more pins run in ngspice at the corner with the kit's netlist of every load cell and of the capturing register (`build/reports/liberty_paths_<corner>.txt`, with the kit's own file beside it at a shipped corner); all three run by signoff as benches |
 | `pending` | `signoff/pending` | a check that every row parses and that no accuracy gate stands on it |
