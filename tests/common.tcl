@@ -33,3 +33,16 @@ proc write_text {path text} {
     close $channel
     return $path
 }
+
+# Files under a folder left by a write that never finished: .new, .tmp and .part names
+proc leftovers {dir} {
+    set found {}
+    foreach path [glob -nocomplain -directory $dir *] {
+        if {[file isdirectory $path]} {
+            lappend found {*}[leftovers $path]
+        } elseif {[regexp {\.(new|tmp|part)$} $path]} {
+            lappend found $path
+        }
+    }
+    return $found
+}

@@ -317,6 +317,74 @@ test sweep-8.2 {a garbled or missing temperature fails before any run} -body {
     }
 } -output {*} -match glob -result {{{sweep: temperature '1O0' is not a number} {}} {{sweep: -temp gives no temperature} {}} {{sweep: temperature 'nan' is not a number} {}}}
 
+# A FAILED RUN
+
+# A sweep with the pool and the run reader replaced by stubs: every run gives the figures of one
+# point times ::sweepScale, and the runs of the device in ::sweepRefused are refused. Returns
+# {code message}.
+proc sweep_stubbed {options} {
+    rename olpadpath::pool::run pool_run_saved
+    rename olpadpath::sweep::read_run read_run_saved
+    proc olpadpath::pool::run {jobs args} {
+        # the benchmark divides by the wall time, which must not round to 0 ms
+        after 5
+        foreach job $jobs {
+            {*}[dict get $args -done] $job
+        }
+    }
+    proc olpadpath::sweep::read_run {dir width length supplies} {
+        if {[string match *$::sweepRefused* [file tail $dir]]} {
+            error "sweep reader: garbled idlow '1O0' at supply 0.600 in [file join $dir ngspice.log]"
+        }
+        lmap vdd $supplies {
+            dict create vdd_v $vdd idsat_ua_um [expr {500.0 * $::sweepScale}] idhigh_ua_um [expr {400.0 * $::sweepScale}] \
+                idlow_ua_um [expr {150.0 * $::sweepScale}] ideff_ua_um [expr {275.0 * $::sweepScale}] vtsat_v 0.35
+        }
+    }
+    try {
+        set code [catch {olpadpath::sweep::run $options} message]
+    } finally {
+        rename olpadpath::pool::run {}
+        rename olpadpath::sweep::read_run {}
+        rename pool_run_saved olpadpath::pool::run
+        rename read_run_saved olpadpath::sweep::read_run
+    }
+    return [list $code $message]
+}
+
+proc sweep_outputs {dir} {
+    lmap name {tt/sg13_lv_nmos.csv tt/sg13_lv_pmos.csv benchmark.txt} {read_text [file join $dir $name]}
+}
+
+test sweep-9.1 {a run whose second device is refused by the reader writes no table and no benchmark, and the last good ones stay} -body {
+    set dir [scratch sweep-refused]
+    set options [dict create -kit ihp-sg13g2 -devices {sg13_lv_nmos sg13_lv_pmos} -corner tt -lengths 0.13 -vdd "" \
+        -temp 25 -workers 1 -out $dir -cache "" -benchmark [file join $dir benchmark.txt]]
+    set ::sweepScale 1.0
+    set ::sweepRefused none
+    set good [sweep_stubbed $options]
+    set before [sweep_outputs $dir]
+    set ::sweepScale 2.0
+    set ::sweepRefused sg13_lv_pmos
+    lassign [sweep_stubbed $options] code message
+    list [lindex $good 0] [llength [olpadpath::sweep::read_table [file join $dir tt sg13_lv_nmos.csv]]] \
+        $code [string match "sweep reader: garbled idlow *" $message] [expr {[sweep_outputs $dir] eq $before}] [leftovers $dir]
+} -output {*} -match glob -result {0 8 1 1 1 {}}
+
+test sweep-9.2 {a benchmark that cannot be written after the tables are made leaves every table as it was} -body {
+    set dir [scratch sweep-no-benchmark]
+    set options [dict create -kit ihp-sg13g2 -devices {sg13_lv_nmos sg13_lv_pmos} -corner tt -lengths 0.13 -vdd "" \
+        -temp 25 -workers 1 -out $dir -cache "" -benchmark [file join $dir benchmark.txt]]
+    set ::sweepScale 1.0
+    set ::sweepRefused none
+    sweep_stubbed $options
+    set before [sweep_outputs $dir]
+    write_text [file join $dir blocked] "a file where a folder must stand"
+    set ::sweepScale 2.0
+    lassign [sweep_stubbed [dict replace $options -benchmark [file join $dir blocked benchmark.txt]]] code
+    list $code [expr {[sweep_outputs $dir] eq $before}] [leftovers $dir]
+} -output {*} -match glob -result {1 1 {}}
+
 # THE CI SAMPLE, WHOLE
 
 # Digests of the CI sample's tables, from the committed list
