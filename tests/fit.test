@@ -245,4 +245,65 @@ test fit-6.3 {a table at 126 C marks the record, the report and the screening li
     set result
 } -result {none 0 {126 C is outside the -40 to 125 C of the shipped corners} 2}
 
+# A FAILED RUN
+
+# A fit run with Nelder-Mead replaced by a stub that gives alpha ::fitAlpha and a residual of 1 %
+# on every point, so that a run takes well under a second. Returns {code message}.
+proc fit_stubbed {options} {
+    rename olpadpath::fit::fit_points fit_points_saved
+    proc olpadpath::fit::fit_points {fitPoints} {
+        dict create a 3e-4 b 0.2 alpha $::fitAlpha coefficients {0.02 0.9 0.6 -0.5} worst 0.01 rms 0.01 \
+            residuals [lrepeat [llength $fitPoints] 0.01]
+    }
+    try {
+        set code [catch {olpadpath::fit::run $options} message]
+    } finally {
+        rename olpadpath::fit::fit_points {}
+        rename fit_points_saved olpadpath::fit::fit_points
+    }
+    return [list $code $message]
+}
+
+proc fit_outputs {dir} {
+    lmap name {fits/sg13_lv_nmos.ff.json fits/sg13_lv_nmos.tt.json fits/screening.csv reports/fit_ff.txt reports/fit_tt.txt reports/fit_summary.txt} {
+        read_text [file join $dir $name]
+    }
+}
+
+proc fit_options {dir} {
+    set pending [write_text [file join $dir pending] ""]
+    return [dict create -form cubic -devices all -corner all -tables [file join $dir tables] -out [file join $dir fits] \
+        -report [file join $dir reports] -pending $pending -listed [file join $dir listed]]
+}
+
+test fit-7.1 {a run whose later corner holds a garbled table writes no record or report, and the last good ones stay} -body {
+    set dir [scratch fit-garbled-later]
+    foreach corner {ff tt} {
+        synthetic_table [file join $dir tables] sg13_lv_nmos $corner
+    }
+    set ::fitAlpha 1.3
+    set good [fit_stubbed [fit_options $dir]]
+    set before [fit_outputs $dir]
+    synthetic_table [file join $dir tables] sg13_lv_nmos ff {-40 25 100}
+    file copy -force [file join $casesDir table_garbled.csv] [file join $dir tables tt sg13_lv_nmos.csv]
+    set ::fitAlpha 1.6
+    lassign [fit_stubbed [fit_options $dir]] code message
+    list [lindex $good 0] $code [string match "device table *tt/sg13_lv_nmos.csv row * not a number" $message] \
+        [expr {[fit_outputs $dir] eq $before}] [leftovers $dir]
+} -output {*} -match glob -result {0 1 1 1 {}}
+
+test fit-7.2 {a report folder that cannot be made after the records are fitted leaves every record as it was} -body {
+    set dir [scratch fit-blocked-report]
+    foreach corner {ff tt} {
+        synthetic_table [file join $dir tables] sg13_lv_nmos $corner
+    }
+    set ::fitAlpha 1.3
+    fit_stubbed [fit_options $dir]
+    set before [fit_outputs $dir]
+    set ::fitAlpha 1.6
+    write_text [file join $dir blocked] "a file where a folder must stand"
+    lassign [fit_stubbed [dict replace [fit_options $dir] -report [file join $dir blocked reports]]] code
+    list $code [expr {[fit_outputs $dir] eq $before}] [leftovers $dir]
+} -output {*} -match glob -result {1 1 {}}
+
 cleanupTests

@@ -202,7 +202,7 @@ proc olpadpath::fit::json_list {values} {
     return "\[[join $values {, }]\]"
 }
 
-proc olpadpath::fit::write_record {path record} {
+proc olpadpath::fit::record_text {record} {
     set lines {}
     lappend lines "\{\"generated_by\": \"bin/olpadpath fit from [dict get $record table]\","
     foreach key {device corner class form} {
@@ -220,10 +220,7 @@ proc olpadpath::fit::write_record {path record} {
     }
     lappend lines "  \"weak_inversion\": \"Vdd/2 - Vtsat < [dict get $record weak_rule]\""
     lappend lines "\}"
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    return [join $lines \n]
 }
 
 proc olpadpath::fit::read_record {path} {
@@ -372,7 +369,10 @@ proc olpadpath::fit::run {options} {
     }
     set results {}
     set everyRecord {}
-    set written {}
+
+    # records and reports are collected, and written together once every corner has been fitted
+    set files {}
+    set lines {}
     foreach corner $corners {
         set results {}
         set paths {}
@@ -399,8 +399,7 @@ proc olpadpath::fit::run {options} {
                 set recordPath [record_path $out $device $corner]
                 set mark ""
             }
-            write_record $recordPath $record
-            lappend written $recordPath
+            dict set files $recordPath [record_text $record]
             set note [olpadpath::extrapolation_note [dict get $record temperatures_c]]
             if {$note ne ""} {
                 puts "fit: $device $corner $note"
@@ -413,12 +412,19 @@ proc olpadpath::fit::run {options} {
             lappend everyRecord $result
         }
         set reportPath [file join [dict get $options -report] fit_$corner.txt]
-        olpadpath::report::write_fit_report $reportPath $corner $results
-        lappend written $reportPath
+        dict set files $reportPath [olpadpath::report::fit_report_text $corner $results]
+        lappend lines "fit: report $reportPath"
     }
-    olpadpath::report::write_screening [file join $out screening.csv] $everyRecord
-    olpadpath::report::write_fit_summary [file join [dict get $options -report] fit_summary.txt] $everyRecord
-    lappend written [file join $out screening.csv] [file join [dict get $options -report] fit_summary.txt]
-    olpadpath::report::done fit $written $start
+    set screeningPath [file join $out screening.csv]
+    set summaryPath [file join [dict get $options -report] fit_summary.txt]
+    dict set files $screeningPath [olpadpath::report::screening_text $everyRecord]
+    dict set files $summaryPath [olpadpath::report::fit_summary_text $everyRecord]
+    set count [tcl::mathop::+ 0 {*}[lmap result $everyRecord {llength [dict get $result screening]}]]
+    lappend lines "fit: $count screened points -> $screeningPath" "fit: summary $summaryPath"
+    olpadpath::write_files $files
+    foreach line $lines {
+        puts $line
+    }
+    olpadpath::report::done fit [dict keys $files] $start
     return [llength $everyRecord]
 }
