@@ -257,10 +257,7 @@ proc olpadpath::libcheck::run {options} {
 # A report of lines written in a folder; its path
 proc olpadpath::libcheck::write_report {folder name lines} {
     set path [file join $folder $name]
-    file mkdir $folder
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    olpadpath::write_files [dict create $path [join $lines \n]]
     return $path
 }
 
@@ -295,6 +292,8 @@ proc olpadpath::libcheck::stages {kit corner lib options dir} {
         error "libcheck: $sdc does not exist; run paths -corner $base first"
     }
     set names [dict get $options -runs]
+    # The derate's SDC and report go to the check's working folder with its scripts and logs; no
+    # later command reads them, so only the stage report is kept as this check's output.
     set derateOptions [dict create -kit [dict get $options -kit] -vdd $vdd -temp $temp -corner $shippedProcess \
         -base "" -paths [dict get $options -paths] -tables [dict get $options -tables] -fits [dict get $options -fits] \
         -padtable [dict get $options -padtable] -sdc "" \

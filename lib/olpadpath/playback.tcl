@@ -155,7 +155,8 @@ proc olpadpath::playback::run {options} {
     }
     set dir [file normalize [setting $options -dir SIGNOFF_DIR]]
     if {[dict get $options -header] eq "" && !$inSignoff} {
-        # outside signoff the header is the kit's corner libraries and the temperature
+        # outside signoff the header is the kit's corner libraries and the temperature, a working
+        # file of the runs beside their folders
         file mkdir $dir
         set header [file join $dir header.spice]
         set lines [list "* $corner $vdd V $temp C"]
