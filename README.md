@@ -29,7 +29,7 @@ Every ngspice run sets `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1` and gets a copy 
 
 ## Commands
 
-Commands run from `tclsh` as `bin/olpadpath COMMAND ?options?`, or inside `sta` as `olpadpath COMMAND ?options?` after `source bin/olpadpath.tcl`, with the kit's root as the working folder, because every default path is relative to it. `-help` on any command lists its options and defaults. Every option is checked before any run: an option given twice, a `-workers` that is not a whole number of at least 1, or a folder to be written that cannot be written fails at once. `-corner` takes a process in either spelling (`tt` or `typ`, `ss` or `slow`, `ff` or `fast`). Each long command ends with the files it wrote and its elapsed time. A temperature outside -40 to 125 C is accepted and marked as extrapolated on the screen and in every file it reaches.
+Commands run from `tclsh` as `bin/olpadpath COMMAND ?options?`, or inside `sta` as `olpadpath COMMAND ?options?` after `source bin/olpadpath.tcl`, with the kit's root as the working folder, because every default path is relative to it. `-help` on any command lists its options and defaults. Every option is checked before any run: an option given twice, a `-workers` that is not a whole number of at least 1, or a folder to be written that cannot be written fails at once. `-corner` takes a process in either spelling (`tt` or `typ`, `ss` or `slow`, `ff` or `fast`). Each long command ends with the files it wrote and its elapsed time. A command that fails writes none of its output files and leaves the last good ones in place. The raw ngspice runs, run folders and cache that it leaves on the way are working files, not outputs. A temperature outside -40 to 125 C is accepted and marked as extrapolated on the screen and in every file it reaches.
 
 Reports go to `build/reports/` unless `-report` names another folder. The reports under `reports/` are committed samples, and only an explicit `-report reports` writes them again.
 
