@@ -255,8 +255,9 @@ test derate-6.1.1 {a run that fails after its SDC is staged leaves no SDC and th
     set folder [file join [dict get $options -paths] typ_1p20V_25C]
     write_text [file join $folder slice.paths] "out16 {get_ports pad_out16}\n"
     set code [catch {olpadpath::derate::run [dict merge $options [dict create -vdd 1.35]]} message]
-    list $code [string map [list $folder FOLDER] $message] [string equal [read_text [dict get $options -out]] $good] [file exists [dict get $options -out].new]
-} -result {1 {derate: path in of the runs in FOLDER is not in FOLDER/slice.paths, the path list they were timed with (out16)} 1 0}
+    list $code [string map [list $folder FOLDER] $message] [string equal [read_text [dict get $options -out]] $good] [file exists [dict get $options -out].new] \
+        [glob -nocomplain -directory [dict get $options -report] *1.35V*]
+} -result {1 {derate: path in of the runs in FOLDER is not in FOLDER/slice.paths, the path list they were timed with (out16)} 1 0 {}}
 
 test derate-6.2 {the pad stage takes the table's ratio and k, a stdcell stage CV/Ideff and k} -body {
     set options [derate_setup derate-ratios]

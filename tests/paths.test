@@ -193,6 +193,30 @@ test paths-3.8 {a failed run leaves the earlier run of the corner as it was and 
         [file exists [file join $out typ_1p20V_25C.failed sta.log]] [string match "*typ_1p20V_25C.failed*" $message]
 } -result {1 1 0 1 1}
 
+test paths-3.8.1 {a run of two corners that fails at the second replaces neither folder} -setup {
+    rename olpadpath::paths::time_corner olpadpath::paths::saved_time_corner
+    proc olpadpath::paths::time_corner {cornerName args} {
+        if {$cornerName eq "typ_1p50V_25C" && $::failSecond} {
+            error "paths: stand-in failure at $cornerName"
+        }
+        return [saved_time_corner $cornerName {*}$args]
+    }
+} -body {
+    set out [scratch paths-failed-second]
+    set options [dict create -kit ihp-sg13g2 -netlist [file join $casesDir padslice.v] -sdc [file join $casesDir padslice.sdc] \
+        -paths [write_text [file join $out good.paths] "out16 {get_ports pad_out16}\n"] -corner typ -out $out]
+    set ::failSecond 0
+    olpadpath::paths::run $options
+    write_text [file join $out typ_1p20V_25C k.csv] "last good k\n"
+    set ::failSecond 1
+    set failed [catch {olpadpath::paths::run $options} message]
+    list $failed [read_text [file join $out typ_1p20V_25C k.csv]] [file exists [file join $out typ_1p20V_25C.new]] \
+        [file exists [file join $out typ_1p50V_25C.failed]] [file exists [file join $out typ_1p50V_25C out16_rise stages.csv]]
+} -cleanup {
+    rename olpadpath::paths::time_corner {}
+    rename olpadpath::paths::saved_time_corner olpadpath::paths::time_corner
+} -match glob -output * -result [list 1 "last good k\n" 0 1 1]
+
 test paths-3.9 {a good run replaces the corner folder whole and its deck includes that folder's models} -body {
     set out [scratch paths-replace]
     set options [dict create -kit ihp-sg13g2 -netlist [file join $casesDir padslice.v] -sdc [file join $casesDir padslice.sdc] \

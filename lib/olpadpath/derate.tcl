@@ -545,6 +545,7 @@ proc olpadpath::derate::run {options} {
     # run has held, so a failed run leaves no SDC and the last good one stays.
     file mkdir [file dirname $out]
     set staged $out.new
+    set reportPath [file join [dict get $options -report] derate_${process}_${vdd}V_${temp}C.txt]
     set channel [open $staged w]
     puts $channel [join $lines \n]
     close $channel
@@ -604,17 +605,16 @@ proc olpadpath::derate::run {options} {
         }
         set text [join $report \n]
         puts $text
-        set reportPath [file join [dict get $options -report] derate_${process}_${vdd}V_${temp}C.txt]
         file mkdir [file dirname $reportPath]
         set channel [open $reportPath.new w]
         puts $channel $text
         close $channel
-        file rename -force $reportPath.new $reportPath
     } message returnOptions]} {
-        file delete $staged
+        file delete $staged $reportPath.new
         return -options $returnOptions $message
     }
     file rename -force $staged $out
+    file rename -force $reportPath.new $reportPath
     dict for {run error} $errors {
         puts [format "derated_error_pct_%s = %.4f" $run $error]
     }

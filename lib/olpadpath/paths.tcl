@@ -573,8 +573,9 @@ proc olpadpath::paths::run {options} {
     lassign [netlist_cells $netlist] top cells
     set stubText [stubs $kit $cells]
 
-    # Each corner is timed in <corner>.new and replaces <corner> whole once it has succeeded, so a
-    # failed run keeps the last good one. The correlate runs and k.csv of the old folder go with it.
+    # Every corner is timed in <corner>.new, and the corners replace their folders whole only once
+    # all have succeeded, so a failed run keeps the last good ones. The correlate runs and k.csv of
+    # an old folder go with it.
     set results {}
     set written {}
     dict for {cornerName corner} $corners {
@@ -586,14 +587,19 @@ proc olpadpath::paths::run {options} {
         puts "paths: $cornerName with [file tail $sdc] and [file tail $listPath]"
         puts [join [olpadpath::kit::corner_summary $kit $cornerName] \n]
         if {[catch {time_corner $cornerName $corner $netlist $top $sdc $listPath $stubText $work $dir} runs]} {
+            foreach done $written {
+                file delete -force $done.new
+            }
             file delete -force $dir.failed
             file rename $work $dir.failed
-            error "[string map [list $work $dir.failed] $runs]\npaths: $dir is left as it was, and the failed run is in $dir.failed"
+            error "[string map [list $work $dir.failed] $runs]\npaths: $dir and the other corners are left as they were, and the failed run is in $dir.failed"
         }
-        replace $work $dir
-        file delete -force $dir.failed
         lappend results {*}$runs
         lappend written $dir
+    }
+    foreach dir $written {
+        replace $dir.new $dir
+        file delete -force $dir.failed
     }
     olpadpath::report::done paths $written $start
     return $results

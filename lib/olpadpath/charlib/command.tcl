@@ -81,7 +81,8 @@ proc olpadpath::charlib::run {options} {
         check_stamp [dict get $options -check] $command [dict get $setting stamp]
         file mkdir $out
         if {[file normalize [dict get $options -check]] ne [file normalize $libPath]} {
-            file copy -force [dict get $options -check] $libPath
+            file copy -force [dict get $options -check] $libPath.new
+            file rename -force $libPath.new $libPath
         }
         olpadpath::report::done liberty [list $libPath] $start
         return $libPath
@@ -109,9 +110,8 @@ proc olpadpath::charlib::run {options} {
     dict for {cell reason} $failed {
         puts "liberty: $cell left out of [file tail $libPath]: $reason"
     }
-    set written [write_outputs $held [dict keys $kept] $failed $libPath $libText $reportPath $reportText]
 
-    # a cell left out must stand on the pending list
+    # a cell left out must stand on the pending list, or the run replaces nothing
     set keys [lmap row $pendingRows {lindex $row 0}]
     set missing {}
     foreach cell [dict keys $failed] {
@@ -120,10 +120,13 @@ proc olpadpath::charlib::run {options} {
             lappend missing $key
         }
     }
-    olpadpath::report::done liberty $written $start
     if {[llength $missing] > 0} {
-        error "liberty: [llength $missing] cells were left out and are not on [dict get $options -pending]: [join $missing {, }]"
+        file mkdir [file dirname $reportPath]
+        write_whole $reportPath.failed $reportText
+        error "liberty: [llength $missing] cells were left out and are not on [dict get $options -pending]: [join $missing {, }]; $libPath is left as it was, and the run's report went to $reportPath.failed"
     }
+    set written [write_outputs $held [dict keys $kept] $failed $libPath $libText $reportPath $reportText]
+    olpadpath::report::done liberty $written $start
     return $libPath
 }
 
@@ -222,16 +225,27 @@ proc olpadpath::charlib::write_outputs {held kept failed libPath libText reportP
         error "liberty: [join $names {, }] failed in this run, so $libPath is left as it was; the run's output went to [join $saved { and }], and the report gives each reason under 'left out'"
     }
 
-    # File replaced
-    set written {}
+    # File and report replaced together, once both are written whole
+    set texts {}
     if {[llength $kept] > 0} {
-        write_whole $libPath $libText
-        lappend written $libPath
+        dict set texts $libPath $libText
     }
-    write_whole $reportPath $reportText
-    lappend written $reportPath
+    dict set texts $reportPath $reportText
+    if {[catch {
+        dict for {path text} $texts {
+            write_whole $path.new $text
+        }
+    } message options]} {
+        dict for {path text} $texts {
+            file delete $path.new
+        }
+        return -options $options $message
+    }
+    dict for {path text} $texts {
+        file rename -force $path.new $path
+    }
     file delete $libPath.failed $reportPath.failed
-    return $written
+    return [dict keys $texts]
 }
 
 # Write a file under a temporary name in its own folder and rename it into place, so that an
