@@ -776,7 +776,7 @@ Between grid points, the pad stage table was measured against direct runs at the
 Slow and fast processes
 -----------------------
 
-The slice is timed at the two shipped corners of ss and of ff (``bin/olpadpath paths -corner slow`` and ``-corner fast``), each I/O Liberty paired with the stdcell Liberty of the same process, supply and temperature and with the model sections the kit pairs with the process. iovdd comes from the I/O header, 3.0 V at ss and 3.6 V at ff. Each process has its own SDC (``tests/cases/padslice_ss.sdc`` and ``padslice_ff.sdc``, written by ``tests/cases/padslice_sdc.tcl``), whose pad port load is the pin's ``max_capacitance`` at the corner with the least room, less the capacitance OpenSTA adds for the pin itself, rounded down to 10 fF. That is 2.06 and 0.06 pF at ss and 6.49 and 9.63 pF at ff on ``pad_out16`` and ``pad_io30_out``. The typical SDC keeps 4 pF, within the room of 4.21 and 4.33 pF there. ``paths`` copies the SDC it timed with into the corner folder, and the later steps read the port loads from that copy.
+The slice is timed at the two shipped corners of ss and of ff (``bin/olpadpath paths -corner slow`` and ``-corner fast``), each I/O Liberty paired with the stdcell Liberty of the same process, supply and temperature and with the model sections the kit pairs with the process. iovdd comes from the I/O header, 3.0 V at ss and 3.6 V at ff. Each process has its own SDC (``tests/cases/padslice_ss.sdc`` and ``padslice_ff.sdc``, written by ``tests/cases/padslice_sdc.tcl``), whose pad port load is the one that ``bin/olpadpath loads`` gives (see Pad loads below): the largest load within both the pin's ``max_capacitance``, less the capacitance OpenSTA adds for the pin itself, and its ``max_transition``, at the corner with the least room, rounded down to 10 fF. That is 2.06 and 0.06 pF at ss and 6.49 and 9.63 pF at ff on ``pad_out16`` and ``pad_io30_out``. The typical SDC keeps 4 pF, within the 4.21 and 4.32 pF that ``loads`` gives at typ. ``paths`` copies the SDC it timed with into the corner folder, and the later steps read the port loads from that copy.
 
 At both slow corners the kit's own table gives the pad pin of ``sg13g2_IOPadInOut30mA`` a falling slew of 1.25 and 1.30 ns at no external load, above its 1.20 ns ``max_transition``, so ``io30_out`` is not timed at ss and stands on ``signoff/pending``.
 
@@ -961,6 +961,78 @@ The device fits of every process are played back by signoff in configurations of
      - 0.79
      - 6.38
      - 5.35
+
+Pad loads
+---------
+
+``bin/olpadpath loads`` gives the largest port load that each pad output pin of a netlist can carry at every shipped corner of a process, and writes no file. A pad output pin is the ``pad`` pin of an ``IOPadOut``, ``IOPadTriOut`` or ``IOPadInOut`` instance whose pad net is an output or inout port of the module. A bidirectional pad on a module input is a pad input and gets no load.
+
+Two limits hold the load. The capacitance room is the pin's ``max_capacitance`` less the greatest capacitance of its own that OpenSTA adds to the port load. The transition room is the port load at which the pin's slew reaches its ``max_transition``, the pin's own or else the library's ``default_max_transition`` (1.2 ns in the kit's I/O files). The lesser room at the tightest corner of the process is rounded down to 10 fF.
+
+The transition room is solved on the pin's ``rise_transition`` and ``fall_transition`` tables of every arc that OpenSTA times into the pin with the netlist's SDC:
+
+- An arc cut by ``set_disable_timing`` is not timed. A three-state arc whose enable is held by ``set_case_analysis`` still is, because OpenSTA gives the pad pin its slew at a zero input slew.
+- The input slew of each arc is the slew OpenSTA gives its related pin (``c2p``) when it times the netlist at the corner. It does not depend on the pad load.
+- Each output edge takes its input edge as OpenSTA builds the arc: a combinational arc by its sense, a three-state arc from the rising (``positive_unate``) or falling (``negative_unate``) edge of its enable.
+- The table is looked up as OpenSTA does, bilinear between its points and linear along the first or last interval of an axis outside them, with a negative slew clipped to zero. At a fixed input slew the slew is then linear in load on each piece between the inner load points, and the crossing is solved piece by piece. The kit's first load point of 1 pF lies above the ``max_capacitance`` of some pins (0.45 pF on the 30 mA bidirectional pad at ``slow_1p35V_125C``), so the extrapolation below it is needed.
+- The pin's own capacitance on each edge is the upper end of that edge's range, else its edge capacitance, else ``capacitance``, as OpenSTA takes it in a max analysis.
+
+The slews that the tables give at the SDC's own port load must match OpenSTA's pad pin slews within 10 fs, or the run fails. The check holds the arc selection and the input edges as well as the lookup.
+
+.. list-table:: Pad loads of the slice (``bin/olpadpath loads -netlist tests/cases/padslice.v``, in pF)
+   :header-rows: 1
+
+   * - Process
+     - Port
+     - Tightest corner
+     - Capacitance room
+     - Transition room
+     - Limit
+     - Load
+   * - typ
+     - ``pad_out16``
+     - ``typ_1p20V_25C``
+     - 4.213050
+     - 4.210723
+     - ``max_transition``
+     - 4.21
+   * - typ
+     - ``pad_io30_out``
+     - ``typ_1p50V_25C``
+     - 4.328373
+     - 4.347075
+     - ``max_capacitance``
+     - 4.32
+   * - slow
+     - ``pad_out16``
+     - ``slow_1p35V_125C``
+     - 2.064640
+     - 2.063655
+     - ``max_transition``
+     - 2.06
+   * - slow
+     - ``pad_io30_out``
+     - ``slow_1p35V_125C``
+     - 0.067542
+     - none (arc cut)
+     - ``max_capacitance``
+     - 0.06
+   * - fast
+     - ``pad_out16``
+     - ``fast_1p32V_m40C``
+     - 6.495520
+     - 6.493032
+     - ``max_transition``
+     - 6.49
+   * - fast
+     - ``pad_io30_out``
+     - ``fast_1p32V_m40C``
+     - 9.636523
+     - 9.730942
+     - ``max_capacitance``
+     - 9.63
+
+``max_transition`` is the tighter limit on ``pad_out16`` at every process, by 1.0 to 2.5 fF, which the rounding to 10 fF absorbs, so the ss and ff SDCs keep the loads they had under ``max_capacitance`` alone. The c2p to pad arc of ``io30o_pad`` is cut at ss, so ``max_capacitance`` alone holds that pad there. ``tests/loads.test`` holds both limits to OpenSTA's ``report_check_types``. The load that ``loads`` gives is accepted and 10 fF more is refused, by ``max_slew`` on ``out16_pad/pad`` at ``typ_1p20V_25C`` with its ``max_capacitance`` raised to 5 pF in a copy of the I/O file, and by ``max_capacitance`` on ``io30o_pad/pad`` at ``typ_1p50V_25C``.
 
 Derate at ss and ff
 -------------------

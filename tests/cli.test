@@ -3,10 +3,10 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set entry [file join $topDir bin olpadpath]
 
 test cli-1.1 {every command answers -help from tclsh} -body {
-    lmap command {sweep fit playback pending} {
+    lmap command {sweep fit playback pending loads} {
         regexp "usage: olpadpath $command" [exec tclsh $entry $command -help]
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 test cli-1.2 {an unknown option fails and names itself} -body {
     exec tclsh $entry fit -colour blue
@@ -134,6 +134,11 @@ test cli-3.9 {every report folder defaults to build/reports, so an ordinary run 
         expr {$line eq "" ? [continue] : [regexp -inline {\(default: [^)]*\)} $line]}
     }]]
 } -result {{(default: build/reports)}}
+
+test cli-3.10 {loads takes the process in either spelling and names nothing it writes} -body {
+    list [dict get [olpadpath::parse loads {-corner ss}] -corner] [dict get [olpadpath::parse loads {-corner fast}] -corner] \
+        [dict get $olpadpath::written loads]
+} -result {slow fast {}}
 
 # STAGED OUTPUT
 

@@ -57,6 +57,15 @@ namespace eval olpadpath {
                 -out build/paths "folder of the path runs"
             }
         }
+        loads {
+            summary "the largest port load of each pad output pin within its max_capacitance and max_transition at every shipped corner of a process"
+            options {
+                -kit ihp-sg13g2 "kit name"
+                -netlist tests/cases/padslice.v "Verilog netlist with the pad cells"
+                -sdc "" "constraints that OpenSTA times the c2p slews with (default: the netlist's name with _PROCESS.sdc, or with .sdc at tt)"
+                -corner typ "process whose shipped corners are all held, in either spelling (typ or tt, slow or ss, fast or ff)"
+            }
+        }
         correlate {
             summary "run the path decks in ngspice and compare them with OpenSTA on the kit's Liberty"
             options {
@@ -196,6 +205,7 @@ namespace eval olpadpath {
         fit {typ tt slow ss fast ff}
         playback {typ tt slow ss fast ff}
         paths {tt typ ss slow ff fast}
+        loads {tt typ ss slow ff fast}
         correlate {tt typ ss slow ff fast}
         direct {tt typ ss slow ff fast}
         derate {tt typ ss slow ff fast}
@@ -208,6 +218,7 @@ namespace eval olpadpath {
         fit {-out folder -report folder -listed folder}
         playback {-dir folder}
         paths {-out folder}
+        loads {}
         correlate {-report folder -cache folder}
         direct {-report folder -cache folder}
         derate {-out file -report folder -cache folder}
@@ -281,7 +292,7 @@ proc olpadpath::csv_rows {what lines columns} {
     return $rows
 }
 
-foreach part {kit pool vtsat sweep fit report playback pending liberty paths bind correlate shim drive interp derate direct padtable stagemap cellfacts
+foreach part {kit pool vtsat sweep fit report playback pending liberty paths loads bind correlate shim drive interp derate direct padtable stagemap cellfacts
         charlib/decks charlib/runs charlib/arcs charlib/constraints charlib/capacitance charlib/power charlib/grids charlib/states
         charlib/characterise charlib/command libwrite designpaths libcheck} {
     source [file join [file dirname [info script]] $part.tcl]
@@ -443,6 +454,7 @@ proc olpadpath::main {arguments} {
             olpadpath::paths::run $options
             return
         }
+        loads {return [olpadpath::loads::run $options]}
         correlate {return [olpadpath::correlate::run $options]}
         drive {return [olpadpath::drive::run $options]}
         direct {

@@ -39,6 +39,7 @@ Reports go to `build/reports/` unless `-report` names another folder. The report
 | `fit` | the device tables, `signoff/pending` | `fits/<device>.<corner>.json`, `fits/screening.csv`, `build/reports/fit_<corner>.txt`; a device and process listed as a miss goes to `build/fits_listed/` instead |
 | `playback` | the fits and tables, a model header deck | figures on standard output; run by signoff as a bench |
 | `paths` | the slice netlist, the SDC and path list of the corner's process (`tests/cases/padslice.sdc` at tt, `padslice_ss.sdc` and `padslice_ff.sdc`, and `padslice_ss.paths` without `io30_out`), the kit's Liberty | `build/paths/<corner>/` (OpenSTA log, report, stage table and emitted deck per path and edge, `slice.sdc`, the SDC it timed with, whose loads `correlate`, `direct`, `padtable` and `derate` take, and `slice.v` and `slice.paths`, the netlist and path list it timed, which `derate` and `libcheck -check stages` read there and never from the project's own slice), replaced only when the corner succeeds; a failed run is left in `build/paths/<corner>.failed/` |
+| `loads` | a netlist with its pad cells (by default the slice), the SDC that `paths` would take for the process or `-sdc`, the kit's Liberty of every shipped corner of the process | nothing; prints, for every pad output pin, the largest port load that keeps it within its `max_capacitance` and its `max_transition` at the tightest corner (the c2p slews timed by OpenSTA, the pad's transition tables looked up as OpenSTA does), rounded down to 10 fF, and one `load_pf_PORT = VALUE` line per port; `tests/cases/padslice_sdc.tcl` writes the ss and ff SDCs from it |
 | `correlate` | the path runs, `signoff/pending` | bound decks under each path run, `build/paths/<corner>/k.csv`, `build/reports/correlate_<corner>.txt`; every run left out must stand on the pending list |
 | `drive` | the kit's pad netlist and Liberty | the sink and source currents of every output pad cell (the 4, 16 and 30 mA cells of `IOPadOut`, `IOPadTriOut` and `IOPadInOut`, or `-cells`) against its `drive_current`; run by signoff as a bench |
 | `direct` | the path runs of a shipped corner | the same decks run at another core supply (within the lv sweep grid) and temperature, the measured side of the derate step; `build/reports/direct_<target>.txt` |
