@@ -354,7 +354,7 @@ test correlate-5.6 {a table indexed by load first, a row of another length and a
         catch {olpadpath::correlate::table_spread $arcCorner [dict create cell $cell from_pin pad to_pin p2c out_edge $edge]} message
         regsub {^.*arc_tables.lib:? } $message {}
     }
-} -result {{has total_output_net_capacitance as its first index, not input_net_transition} {cell pad_short_row pin p2c cell_rise of pad at line 81 has values of another shape than its indices} {cell pad_load_first pin p2c has no cell_fall table related to pad}}
+} -result {{has total_output_net_capacitance as its first index, not input_net_transition} {cell pad_short_row pin p2c: cell_rise of the timing group from pad at line 95 (line 98): values row 2 has 1 values for the 2 points of index_2} {cell pad_load_first pin p2c: cell_fall of the timing group from pad at line 79 is missing}}
 
 test correlate-5.7 {the word arc takes the caught runs in its place, once each, beside the runs named} -body {
     set caught [dict create in_fall a io4_in_rise b]

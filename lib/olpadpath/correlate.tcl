@@ -13,86 +13,12 @@ proc olpadpath::correlate::own_line {stage} {
 
 # RUNS CAUGHT BY THEIR ARC
 
-# Index variables, indices and values of one timing table of a pin, for one related pin; an index
-# the table does not give is its template's
-proc olpadpath::correlate::arc_table {path cell pin relatedPin name} {
-    lassign [olpadpath::liberty::cell_text $path $cell] first text
-    set group [lindex [olpadpath::liberty::parse $path $text $first 0] 0]
-    foreach statement [dict get $group body] {
-        if {[dict get $statement kind] ne "group" || [dict get $statement name] ne "pin" || $pin ni [dict get $statement values]} {
-            continue
-        }
-        set found [olpadpath::liberty::index [dict get $statement body]]
-        foreach timing [expr {[dict exists $found timing] ? [dict get $found timing] : {}}] {
-            set inside [olpadpath::liberty::index [dict get $timing body]]
-            if {[olpadpath::liberty::simple $path "" $inside related_pin] ne $relatedPin || ![dict exists $inside $name]} {
-                continue
-            }
-            set table [lindex [dict get $inside $name] 0]
-            set where "cell $cell pin $pin $name of $relatedPin at line [dict get $table line]"
-            set result [template $path [lindex [dict get $table values] 0]]
-            set body [olpadpath::liberty::index [dict get $table body]]
-            foreach field {index_1 index_2 values} {
-                if {[dict exists $body $field]} {
-                    dict set result $field [number_rows $path $where $field [dict get [lindex [dict get $body $field] 0] values]]
-                } elseif {$field eq "values" || ![dict exists $result $field]} {
-                    error "liberty: $path: $where has no $field, nor has its template"
-                }
-            }
-            foreach field {index_1 index_2} {
-                dict set result $field [lindex [dict get $result $field] 0]
-            }
-            set rows [dict get $result values]
-            if {[llength $rows] != [llength [dict get $result index_1]] ||
-                    [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1 ||
-                    [llength [lindex $rows 0]] != [llength [dict get $result index_2]]} {
-                error "liberty: $path: $where has values of another shape than its indices"
-            }
-            return $result
-        }
-    }
-    error "liberty: $path: cell $cell pin $pin has no $name table related to $relatedPin"
-}
-
-# Quoted lists of numbers, as rows
-proc olpadpath::correlate::number_rows {path where field texts} {
-    set rows [lmap text $texts {split [string map {" " ""} $text] ,}]
-    foreach row $rows {
-        foreach value $row {
-            olpadpath::liberty::number $path "$where: " $field $value
-        }
-    }
-    return $rows
-}
-
-# Variables and indices of a lu_table_template of a library, read from its header
-proc olpadpath::correlate::template {path name} {
-    set statements [olpadpath::liberty::parse $path [olpadpath::liberty::header_text $path] 1 1]
-    set library [lindex $statements 0]
-    foreach statement [dict get $library body] {
-        if {[dict get $statement kind] ne "group" || [dict get $statement name] ne "lu_table_template" || [dict get $statement values] ne [list $name]} {
-            continue
-        }
-        set body [olpadpath::liberty::index [dict get $statement body]]
-        set where "lu_table_template $name at line [dict get $statement line]: "
-        set result {}
-        foreach number {1 2} {
-            dict set result variable_$number [olpadpath::liberty::required $path $where $body variable_$number]
-            if {[dict exists $body index_$number]} {
-                dict set result index_$number [number_rows $path $where index_$number [dict get [lindex [dict get $body index_$number] 0] values]]
-            }
-        }
-        return $result
-    }
-    error "liberty: $path has no lu_table_template $name"
-}
-
 # Largest share by which the kit's delay table of a stage's arc moves over its input transitions,
 # taken load by load
 proc olpadpath::correlate::table_spread {corner stage} {
     set cell [dict get $stage cell]
     set path [dict get $corner [olpadpath::paths::library_of $corner $cell]]
-    set table [arc_table $path $cell [dict get $stage to_pin] [dict get $stage from_pin] cell_[dict get $stage out_edge]]
+    set table [olpadpath::loads::table $path $cell [dict get $stage to_pin] [dict get $stage from_pin] cell_[dict get $stage out_edge]]
     if {[dict get $table variable_1] ne "input_net_transition"} {
         error "correlate: the cell_[dict get $stage out_edge] table of $cell [dict get $stage from_pin]->[dict get $stage to_pin] in $path has [dict get $table variable_1] as its first index, not input_net_transition"
     }

@@ -1,7 +1,24 @@
 /* Pad-to-core timing tables of made-up pad cells, for the flatness check of correlate */
 library (arc_tables) {
+  delay_model : table_lookup;
   time_unit : "1ns";
+  voltage_unit : "1V";
   capacitive_load_unit (1, pf);
+  nom_voltage : 1.2;
+  nom_temperature : 25;
+  default_max_transition : 1.2;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 10;
+  slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_upper_threshold_pct_fall : 90;
+  operating_conditions (corner) {
+    temperature : 25;
+    voltage : 1.2;
+  }
   lu_table_template (slew_by_load) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
