@@ -340,6 +340,18 @@ test paths-4.15 {the ss path list leaves io30_out out} -body {
     dict keys [olpadpath::paths::read_paths [file join $casesDir padslice_ss.paths]]
 } -result {out16 in io30_in}
 
+test paths-4.16 {the committed SDCs of padslice2 are what their generator writes, and its ss path list leaves tri30 out} -body {
+    set dir [scratch paths-sdc2-generator]
+    exec [info nameofexecutable] [file join $casesDir padslice2_sdc.tcl] $dir
+    list {*}[lmap name {padslice2.sdc padslice2_ss.sdc} {
+        expr {[read_text [file join $dir $name]] eq [read_text [file join $casesDir $name]]}
+    }] [dict keys [olpadpath::paths::read_paths [file join $casesDir padslice2_ss.paths]]]
+} -result {1 1 {out4 io16_out io4_in}}
+
+test paths-4.17 {the loads of padslice2: max_capacitance less the pin's own, or less where the table transition reaches 1.20 ns first} -body {
+    lmap name {padslice2.sdc padslice2_ss.sdc} {olpadpath::paths::sdc_loads [file join $casesDir $name] 1}
+} -result {{pad_out4 1.11 pad_tri30 4.33 pad_io16_out 3.91} {pad_out4 0.63 pad_tri30 0.02 pad_io16_out 1.82}}
+
 # SLOW AND FAST CORNERS IN OPENSTA
 
 # paths of the slice at one or more corners into a scratch folder, quietly; sdc and list "" take the process's own
@@ -408,6 +420,17 @@ test paths-5.6 {a corner folder without the SDC of its paths run fails; a given 
     set dir [scratch paths-run-sdc]
     list [catch {olpadpath::paths::run_sdc $dir ""} message] $message [olpadpath::paths::run_sdc $dir given.sdc]
 } -match glob -result {1 {paths: * holds no slice.sdc, the SDC its path runs were timed with; run paths again} given.sdc}
+
+test paths-5.8 {padslice2 is timed with no violator at both typical and both slow corners, tri30 left out at ss} -body {
+    set out [scratch paths-slice2]
+    set runs [olpadpath::paths::run [dict create -kit ihp-sg13g2 -netlist [file join $casesDir padslice2.v] \
+        -sdc "" -paths "" -corner typ -out $out]]
+    lappend runs {*}[olpadpath::paths::run [dict create -kit ihp-sg13g2 -netlist [file join $casesDir padslice2.v] \
+        -sdc "" -paths "" -corner slow -out $out]]
+    lmap corner {typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C} {
+        lsort [lmap run $runs {expr {[lindex $run 0] eq $corner ? [join [lrange $run 1 2] _] : [continue]}}]
+    }
+} -match glob -output {*padslice2_ss.sdc and padslice2_ss.paths*} -result {{io16_out_fall io16_out_rise io4_in_fall io4_in_rise out4_fall out4_rise tri30_fall tri30_rise} {io16_out_fall io16_out_rise io4_in_fall io4_in_rise out4_fall out4_rise tri30_fall tri30_rise} {io16_out_fall io16_out_rise io4_in_fall io4_in_rise out4_fall out4_rise} {io16_out_fall io16_out_rise io4_in_fall io4_in_rise out4_fall out4_rise}}
 
 test paths-5.7 {a shipped corner is named by its I/O file's name as well} -body {
     dict keys [olpadpath::paths::corners_of $kit slow_1p35V_3p0V_125C]

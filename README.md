@@ -9,7 +9,7 @@ apt-get install -y tcl tcllib tclx8.4 && bin/olpadpath sweep -kit ihp-sg13g2 -co
 tclsh tests/all.tcl
 ```
 
-The first command sweeps the four devices at tt with the default grids and fits them, times the pad slice at both typical corners and correlates it with ngspice, tabulates the pad stage delays over core supply and temperature, and derates the slice to 1.40 V and 60 C, with the direct ngspice runs beside it. The second runs the unit tests. `bash .ci/run` does both, sweeps and fits all five process corners, times and correlates the slice at the slow and fast corners too, holds the committed pad stage tables of ss and ff (`padtable/slow.csv` and `padtable/fast.csv`, built outside CI by the command on their first line) to the stamps of the decks it writes again, characterises the stdcells at `typ_1p20V_25C`, holds the committed file of `u_1p40V_60C` to the stamp of its inputs (`liberty -check`), then runs signoff on each configuration under `signoff/` on what it has just built and prints the pending list. The three device models that miss at ff, fs and sf are listed on `signoff/pending` and kept out of `fits/`.
+The first command sweeps the four devices at tt with the default grids and fits them, times the pad slice at both typical corners and correlates it with ngspice, tabulates the pad stage delays over core supply and temperature, and derates the slice to 1.40 V and 60 C, with the direct ngspice runs beside it. The second runs the unit tests. `bash .ci/run` does both, sweeps and fits all five process corners, times and correlates the slice at the slow and fast corners too, times and correlates a second slice of other pad and stdcell kinds (`tests/cases/padslice2.v`, its SDC written by `tests/cases/padslice2_sdc.tcl`) at the typical corners under `build/slice2/`, holds the committed pad stage tables of ss and ff (`padtable/slow.csv` and `padtable/fast.csv`, built outside CI by the command on their first line) to the stamps of the decks it writes again, characterises the stdcells at `typ_1p20V_25C`, holds the committed file of `u_1p40V_60C` to the stamp of its inputs (`liberty -check`), then runs signoff on each configuration under `signoff/` on what it has just built and prints the pending list. The three device models that miss at ff, fs and sf are listed on `signoff/pending` and kept out of `fits/`.
 
 ## Tools
 
