@@ -13,8 +13,9 @@ set kit [olpadpath::kit::resolve ihp-sg13g2]
 set base {
 # Clock and side inputs
 create_clock -name clk -period 20 [get_ports clk]
-# write_path_spice ramps each clock edge of a register deck over the kit's least input transition of
-# CLK, whatever this transition is; it is set to the same 24 ps as in padslice.sdc.
+# write_path_spice does not take this transition. It ramps each clock edge over the kit's least input
+# transition of CLK, 18.6 ps for these three flip-flops as for sg13g2_dfrbp_1, so the launch edge is
+# the 24 ps between 20 and 80 percent of padslice.sdc.
 set_clock_transition 0.024 [get_clocks clk]
 set_case_analysis 1 [get_ports {rst_n side_high en_high}]
 set_case_analysis 0 [get_ports {side_low en_low c2p_low}]
