@@ -367,3 +367,13 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - medium
      - Each command collects its output files and writes them through one step that puts every file under a name of its own and renames them into place only when all are written.
      - ``cli-4.1``, ``cli-4.2``, ``padtable-5.7``.
+   * - 72
+     - Pad loads came from the project's 4 pF, or from the room left under ``max_capacitance`` alone. On another slice 4 pF broke ``max_capacitance`` on ``sg13g2_IOPadOut4mA`` (1.11 pF allowed), ``sg13g2_IOPadTriOut16mA`` and ``sg13g2_IOPadInOut16mA``, and the room rule still broke ``max_transition`` on ``sg13g2_IOPadTriOut16mA`` at typ, so legal loads were found by trial.
+     - medium
+     - ``loads -netlist FILE -corner PROCESS`` prints for every pad output pin the largest port load inside ``max_capacitance`` less the pin's own capacitance and inside ``max_transition``, the pad's transition tables looked up as OpenSTA does at the c2p slews that OpenSTA gives, at the tightest corner of the process, and the SDC writers of ``tests/cases/`` take their loads from it. At the SDC's own load the looked-up slews must equal OpenSTA's.
+     - ``tests/loads.test`` (the printed load passes OpenSTA's ``report_check_types`` and 10 fF more fails it, a hand calculation on the kit's ss table, a made-up table off its grid in both axes and past its last points).
+   * - 73
+     - ``drive`` checked only ``sg13g2_IOPadOut16mA`` and ``sg13g2_IOPadInOut30mA``, and no option selected another pad.
+     - medium
+     - ``drive`` checks every output pad cell of the I/O library, the 4, 16 and 30 mA cells of ``IOPadOut``, ``IOPadTriOut`` and ``IOPadInOut``, or the cells that ``-cells`` names, and signoff's drive row judges all nine at the nominal corner.
+     - ``drive-7.1``; the ``drive`` bench of ``signoff/olpadpath.toml`` (``bin/olpadpath drive -workers 4``, run by hand on the landing of this row, gave a worst error of 0.10 percent over the nine cells at ``typ_1p20V_25C``).
