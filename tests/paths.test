@@ -372,9 +372,9 @@ test paths-4.16 {the committed SDCs of padslice2 are what their generator writes
     }] [dict keys [olpadpath::paths::read_paths [file join $casesDir padslice2_ss.paths]]]
 } -result {1 1 {out4 io16_out io4_in}}
 
-test paths-4.17 {the loads of padslice2: max_capacitance less the pin's own, or less where the table transition reaches 1.20 ns first} -body {
+test paths-4.17 {the loads of padslice2: the room that loads finds under max_capacitance less the pin's own and under max_transition} -body {
     lmap name {padslice2.sdc padslice2_ss.sdc} {olpadpath::paths::sdc_loads [file join $casesDir $name] 1}
-} -result {{pad_out4 1.11 pad_tri30 4.33 pad_io16_out 3.91} {pad_out4 0.63 pad_tri30 0.02 pad_io16_out 1.82}}
+} -result {{pad_out4 1.11 pad_tri30 4.38 pad_io16_out 3.91} {pad_out4 0.63 pad_tri30 0.02 pad_io16_out 1.82}}
 
 # SLOW AND FAST CORNERS IN OPENSTA
 

@@ -708,6 +708,22 @@ proc olpadpath::loads::pad_loads {corners netlist sdc} {
 
 # COMMAND
 
+# Comment line of an SDC that takes a port's load from pad_loads
+proc olpadpath::loads::sdc_note {port room} {
+    set note [format "# %s: %s/pad of %s at %s allows %.6f pF and holds %.6f pF itself, which leaves %.6f pF" \
+        $port [dict get $room instance] [dict get $room cell] [dict get $room corner] \
+        [dict get $room max_capacitance_pf] [dict get $room own_pf] [dict get $room capacitance_room_pf]]
+    if {[dict get $room transition_room_pf] eq ""} {
+        append note "; no arc into the pad pin is timed, so max_transition sets no load"
+    } else {
+        set arc [dict get $room arc]
+        append note [format "; its %s slew from %s at %s ns reaches the %s ns max_transition at %.6f pF" \
+            [dict get $arc output] [dict get $arc related] [dict get $arc input_slew_ns] \
+            [dict get $room max_transition_ns] [dict get $room transition_room_pf]]
+    }
+    return [append note [format "; %s pF is %.6f pF rounded down to 10 fF" [dict get $room load_pf] [dict get $room room_pf]]]
+}
+
 proc olpadpath::loads::run {options} {
     variable processes
     set kit [olpadpath::kit::resolve [dict get $options -kit]]
