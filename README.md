@@ -2,7 +2,7 @@
 
 olpadpath is a Tcl kit for integrators of the SG13G2 I/O library. It tells how a short core-to-pad or pad-to-core path times at a core supply and temperature that the shipped corners do not cover. The answer will be an OpenSTA path report on the kit's Liberty, correlated against ngspice runs of the same path, and scaled to the target corner through a device-current model built on the Idlow correlation of "On Idlow with Emphasis on Speculative SPICE Modeling" (Sections 2 and 3).
 
-This release holds the device step on `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` and `sg13_hv_pmos` (the sweep at any of the five process corners, the fit of Idlow/Idsat = f(X), and the held-out playback that signoff judges at tt), the paths step at the two shipped typical corners (OpenSTA on the kit's Liberty, the path decks bound for ngspice, their correlation with the kit's tables, and the pad drive check), the derate step of the tt, ss and ff processes (stdcell stages scaled by CV/Ideff from the device tables, pad stages by a table of their own ngspice delays, written as `set_timing_derate` lines that OpenSTA reads on the nearest shipped corner), and the stdcell part of the Liberty step (the seven stdcells of the slice characterised in ngspice at any signoff corner and written as a Liberty file that OpenSTA and Yosys read). `liberty/olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib` is a sample of that file, written by the command named at its head. `signoff/pending` lists every part of the specification that is still open, and every model that misses with its measured error.
+This release holds the device step on `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` and `sg13_hv_pmos` (the sweep at any of the five process corners, the fit of Idlow/Idsat = f(X), and the held-out playback that signoff judges at tt), the paths step at the two shipped typical corners (OpenSTA on the kit's Liberty, the path decks bound for ngspice, their correlation with the kit's tables, the largest legal pad loads of a netlist, and the pad drive check), the derate step of the tt, ss and ff processes (stdcell stages scaled by CV/Ideff from the device tables, pad stages by a table of their own ngspice delays, written as `set_timing_derate` lines that OpenSTA reads on the nearest shipped corner), and the stdcell part of the Liberty step (the seven stdcells of the slice characterised in ngspice at any signoff corner and written as a Liberty file that OpenSTA and Yosys read). `liberty/olpadpath_sg13g2_stdcell_typ_1p20V_25C.lib` is a sample of that file, written by the command named at its head. `signoff/pending` lists every part of the specification that is still open, and every model that misses with its measured error.
 
 ```
 apt-get install -y tcl tcllib tclx8.4 && bin/olpadpath sweep -kit ihp-sg13g2 -corner tt && bin/olpadpath fit -devices all -corner tt -out fits/ && bin/olpadpath paths && bin/olpadpath correlate && bin/olpadpath padtable && bin/olpadpath derate -vdd 1.40 -temp 60 -compare direct
