@@ -1254,6 +1254,70 @@ The fault ``pad_ratio_base_temperature`` of the ss configuration reads the pad s
      - 1621.3
      - +0.27 %
 
+Second slice
+------------
+
+``tests/cases/padslice2.v`` is a second slice of our own, on pad and stdcell kinds that the first slice does not use. Every cell went through ``write_path_spice`` and the bind step with no change to the code.
+
+.. list-table:: Paths of the second slice
+   :header-rows: 1
+
+   * - Path
+     - Chain
+   * - ``out4``
+     - ``sg13g2_dfrbp_2``, ``nand3_1``, ``o21ai_1``, ``buf_2``, ``sg13g2_IOPadOut4mA``
+   * - ``tri30``
+     - ``sg13g2_dfrbpq_1``, ``nor3_1``, ``inv_2``, ``sg13g2_IOPadTriOut30mA`` with its enable held high
+   * - ``io16_out``
+     - ``sg13g2_dfrbpq_2``, ``a22oi_1``, ``xnor2_1``, ``and2_2``, ``sg13g2_IOPadInOut16mA`` with its driver on
+   * - ``io4_in``
+     - ``sg13g2_IOPadInOut4mA`` with its driver off, ``or2_1``, ``nand2_1``, ``xor2_1``, ``sg13g2_dfrbpq_1``
+
+Its SDCs are written by ``tests/cases/padslice2_sdc.tcl`` from the rooms that ``loads`` finds (1.11, 4.38 and 3.91 pF on ``pad_out4``, ``pad_tri30`` and ``pad_io16_out`` at tt, 0.63, 0.02 and 1.82 pF at ss). At both slow corners the kit's table gives ``sg13g2_IOPadTriOut30mA`` a falling pad slew of 1.27 and 1.31 ns with no external load, above its 1.20 ns ``max_transition``, so ``tri30`` is not timed at ss and stands on ``signoff/pending``, as ``io30_out`` of the first slice does. ``io4_in`` falling is caught by its arc at every corner (``paths:io4_in/fall``, -34.88 and -44.39 percent at the typical corners).
+
+CI times and correlates the slice at the typical corners, and the ``correlate_slice2`` bench of ``signoff/olpadpath.toml`` holds its stage median and worst path error to the bounds of the first slice. The figures below come from ``bin/olpadpath correlate -corner typ`` and ``-corner slow`` with ``-paths build/slice2/paths`` (5 workers, on the landing that added the slice). The output pads show the same offset against the kit's tables as in the first slice.
+
+.. list-table:: Second slice, ngspice against the kit's tables
+   :header-rows: 1
+
+   * - Corner
+     - Stage median
+     - Worst path
+   * - ``typ_1p20V_25C``
+     - 6.71 %
+     - 11.36 % (``out4`` fall)
+   * - ``typ_1p50V_25C``
+     - 5.85 %
+     - 12.94 % (``out4`` fall)
+   * - ``slow_1p08V_125C``
+     - 5.88 %
+     - 12.17 % (``out4`` fall)
+   * - ``slow_1p35V_125C``
+     - 6.75 %
+     - 14.77 % (``out4`` fall)
+
+The pad stage tables of the slice were built outside CI with ``bin/olpadpath padtable -corner typ -paths build/slice2/paths`` and ``-corner slow`` (168 runs in 172 s and 120 runs in 113 s on 5 workers), and the slice was derated with ``-compare direct`` at the four unseen pairs of tt and the two of ss, with the ss fits of the CI sample. Every derated path came within 1.11 percent of direct ngspice:
+
+.. list-table:: Worst derated path error of the second slice against direct ngspice
+   :header-rows: 1
+
+   * - Target
+     - Worst error
+   * - tt, 1.10 V, 0 C
+     - 0.76 % (``io4_in`` rise)
+   * - tt, 1.40 V, 60 C
+     - 0.60 % (``out4`` rise)
+   * - tt, 1.45 V, 100 C
+     - 0.34 % (``io16_out`` rise, ``out4`` rise)
+   * - tt, 1.25 V, -20 C
+     - 0.54 % (``out4`` fall)
+   * - ss, 1.25 V, 0 C
+     - 1.11 % (``out4`` rise)
+   * - ss, 1.40 V, 100 C
+     - 0.29 % (``out4`` rise)
+
+The ff corners of the slice were not run. In the derate reports one or two stdcell stages per path miss their direct stage delay by more than 10 percent (the ``a22oi_1`` stage is -14.7 percent in the correlation), because k is taken per path and each stage keeps its own table error. No bound applies to single stages there.
+
 Liberty step
 ------------
 
