@@ -708,6 +708,16 @@ proc olpadpath::loads::pad_loads {corners netlist sdc} {
 
 # COMMAND
 
+# pad_loads on an SDC given as text, which OpenSTA reads from a file of its own
+proc olpadpath::loads::pad_loads_of_text {corners netlist text} {
+    set channel [file tempfile path loads.sdc]
+    puts $channel $text
+    close $channel
+    catch {pad_loads $corners $netlist $path} result options
+    file delete $path
+    return -options $options $result
+}
+
 # Comment line of an SDC that takes a port's load from pad_loads
 proc olpadpath::loads::sdc_note {port room} {
     set note [format "# %s: %s/pad of %s at %s allows %.6f pF and holds %.6f pF itself, which leaves %.6f pF" \

@@ -55,14 +55,7 @@ foreach process {tt ss} {
     set common [string trim $base \n]
 
     # OpenSTA times the c2p slews with the process's own lines, which the slews at c2p do not depend on
-    set timingChannel [file tempfile timing padslice2_$process.sdc]
-    puts $timingChannel [join [list $common {*}[dict get $own $process]] \n]
-    close $timingChannel
-    set failed [catch {olpadpath::loads::pad_loads $corners $netlist $timing} found]
-    file delete $timing
-    if {$failed} {
-        error $found
-    }
+    set found [olpadpath::loads::pad_loads_of_text $corners $netlist [join [list $common {*}[dict get $own $process]] \n]]
 
     set loads {}
     set notes {}

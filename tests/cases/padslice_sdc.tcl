@@ -30,14 +30,7 @@ foreach process {ss ff} {
 
     # OpenSTA times the c2p slews with the process's own lines and the typical loads, which the
     # slews at c2p do not depend on
-    set timingChannel [file tempfile timing padslice_$process.sdc]
-    puts $timingChannel [join [list $base {*}[dict get $own $process]] \n]
-    close $timingChannel
-    set failed [catch {olpadpath::loads::pad_loads $corners $netlist $timing} found]
-    file delete $timing
-    if {$failed} {
-        error $found
-    }
+    set found [olpadpath::loads::pad_loads_of_text $corners $netlist [join [list $base {*}[dict get $own $process]] \n]]
 
     set loads {}
     set notes {}
