@@ -1,4 +1,4 @@
-* gate curves with the drain at each I/O supply and its half
+* gate curves with the drain at each voltage given
 foreach vds @DRAINS@
   let vdrain = @SIGN@ * $vds
   let vgmax = @SIGN@ * @GATE_MAX@

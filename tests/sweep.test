@@ -242,6 +242,41 @@ test sweep-6.6 {a curve on the gate step that stops below a supply fails} -body 
     olpadpath::sweep::read_cross $dir 2.0 {0.90 1.35} {1.50}
 } -returnCodes error -match glob -result {sweep reader: the cross-domain curve for 1.50 V in * has no point at gate 1.35 V}
 
+# A curve on the core-drain step: gates 0 to 1.20 V by 0.05 V, -k uA at the k-th row
+proc core_curve {drain} {
+    set lines [list " v-sweep  v(drain)  i(vd)"]
+    for {set k 0} {$k <= 24} {incr k} {
+        lappend lines [format " %.10e  %.10e  %.10e" [expr {$k * 0.05}] $drain [expr {-$k * 1e-6}]]
+    }
+    return $lines
+}
+
+test sweep-6.7 {core drains and added gates follow the rows of the I/O drains at the grid supplies, which stand as before} -body {
+    set dir [scratch sweep-cross-core]
+    stepped_cross $dir 0
+    set text [read_text [file join $dir cross.txt]]
+    write_text [file join $dir cross.txt] "$text[join [core_curve 0.45] \n]\n"
+    lmap record [olpadpath::sweep::read_cross $dir 2.0 {0.90 1.20} {1.50} {0.45} {0.30 0.95}] {
+        list [dict get $record vgs_v] [dict get $record vds_v] [format %.3f [dict get $record id_ua_um]]
+    }
+} -result {{0.90 1.50 90.000} {1.20 1.50 120.000} {0.30 1.50 30.000} {0.95 1.50 95.000} {0.30 0.45 3.000} {0.90 0.45 9.000} {0.95 0.45 9.500} {1.20 0.45 12.000}}
+
+test sweep-6.8 {a core-drain curve that stops below an added gate fails} -body {
+    set dir [scratch sweep-cross-core-short]
+    write_text [file join $dir cross.txt] "[join [core_curve 0.45] \n]\n"
+    olpadpath::sweep::read_cross $dir 1.0 {0.90} {} {0.45} {1.25}
+} -returnCodes error -match glob -result {sweep reader: the cross-domain curve for 0.45 V in * has no point at gate 1.25 V}
+
+test sweep-6.9 {each class's deck sweeps its core drains on their own gate step after the I/O drains} -body {
+    set kit [olpadpath::kit::resolve ihp-sg13g2]
+    lmap device {sg13_lv_nmos sg13_hv_pmos} {
+        set job [lindex [olpadpath::sweep::plan $kit $device tt 0.45 "" 25 [scratch sweep-plan-core]] 0]
+        list [regexp -all -line {^foreach vds (.*)$} [dict get $job deck]] \
+            [lmap {all drains} [regexp -all -inline -line {^foreach vds (.*)$} [dict get $job deck]] {set drains}] \
+            [regexp -all -line {let vstep = -?1 \* 0\.05$} [dict get $job deck]] [dict get $job outputs]
+    }
+} -result {{1 {{0.45 0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65}} 1 {curves.txt cross.txt}} {2 {{1.50 1.65 1.80 3.00 3.30 3.60} {0.45 0.60 0.75 0.90}} 1 {curves.txt cross.txt}}}
+
 test sweep-5.1 {length_plan nominal+adjacent for lv} -body {
     olpadpath::sweep::length_plan lv nominal+adjacent
 } -result {{0.13 0.15 0.17} {0.14 0.16}}
@@ -420,6 +455,6 @@ test sweep-7.1 {the CI sample's tables are byte for byte the ones written before
     set cached [table_digests [file join $out devices tt]]
     set want [sample_digests]
     list [dict size $want] [expr {$fresh eq $want}] [expr {$cached eq $want}]
-} -match glob -errorOutput {*sweep: 54 of 54 runs from the cache*} -result {6 1 1}
+} -match glob -errorOutput {*sweep: 54 of 54 runs from the cache*} -result {8 1 1}
 
 cleanupTests

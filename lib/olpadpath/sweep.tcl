@@ -1,16 +1,26 @@
 namespace eval olpadpath::sweep {
     # Default grids per device class; held-out lengths are swept but never fitted. The hv class
-    # also gets gate curves with the drain at each I/O supply and its half, for the level shifters.
+    # also gets gate curves with the drain at each I/O supply and its half (io), for the level
+    # shifters, and at half the core supplies (core), for the hv inverter on vdd behind the pad.
+    # The lv class gets them at the core supplies and their halves, for the p2c inverter that
+    # follows it. Gates of these curves are read at every grid supply and at the added gates,
+    # which hold the trip points of those stages.
     variable grids {
         lv {lengths {0.13 0.15 0.17} heldout {0.14 0.16}
-            supplies {0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65} io {}}
+            supplies {0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65} io {}
+            core {0.45 0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65}
+            gates {0.30 0.35 0.40 0.45 0.50 0.55 0.65 0.70 0.80 0.85 0.95 1.00 1.10 1.15}}
         hv {lengths {0.45 0.55 0.60} heldout {0.50}
-            supplies {0.90 1.20 1.50 1.80 2.10 2.40 2.70 3.00 3.30 3.60} io {1.50 1.65 1.80 3.00 3.30 3.60}}
+            supplies {0.90 1.20 1.50 1.80 2.10 2.40 2.70 3.00 3.30 3.60} io {1.50 1.65 1.80 3.00 3.30 3.60}
+            core {0.45 0.60 0.75 0.90}
+            gates {0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.95 1.00 1.05 1.10 1.15}}
     }
     # I/O supplies that every hv grid holds, whatever -vdd gives
     variable ioSupplies {3.00 3.30 3.60}
     variable width 1.0
     variable gateStep 0.005
+    # gate step of the core-supply drain curves; every gate they are read at lies on it
+    variable coreStep 0.05
     # rows of each finished run of a sweep, by run folder
     variable readings
     variable columns {device corner length_um length_role temp_c vdd_v idsat_ua_um idhigh_ua_um idlow_ua_um ideff_ua_um vtsat_v}
@@ -134,6 +144,7 @@ proc olpadpath::sweep::job_name {device length temp} {
 proc olpadpath::sweep::plan {kit devices corners lengthOption vddOption temps out} {
     variable width
     variable gateStep
+    variable coreStep
     set supplyGrid [supply_grid $vddOption]
     set jobs {}
     foreach device $devices {
@@ -149,21 +160,32 @@ proc olpadpath::sweep::plan {kit devices corners lengthOption vddOption temps ou
                     set name [job_name $device $length $temp]
                     set dir [file join $out $corner raw $name]
                     set drains [dict get $olpadpath::sweep::grids $class io]
+                    set coreDrains [dict get $olpadpath::sweep::grids $class core]
+                    set gates [dict get $olpadpath::sweep::grids $class gates]
+                    set gateMax [tcl::mathfunc::max {*}[dict get $supplyGrid $class]]
                     set outputs {curves.txt}
-                    set cross "* no cross-domain drains for the $class class"
+                    set cross {}
                     if {[llength $drains] > 0} {
-                        set cross [fill [file join $olpadpath::sweep::templates sweep_cross.sp] [list \
-                            @SIGN@ $sign @STEP@ $gateStep @DRAINS@ $drains \
-                            @GATE_MAX@ [tcl::mathfunc::max {*}[dict get $supplyGrid $class]]]]
-                        lappend outputs cross.txt
+                        lappend cross [fill [file join $olpadpath::sweep::templates sweep_cross.sp] [list \
+                            @SIGN@ $sign @STEP@ $gateStep @DRAINS@ $drains @GATE_MAX@ $gateMax]]
                     }
+                    if {[llength $coreDrains] > 0} {
+                        lappend cross [fill [file join $olpadpath::sweep::templates sweep_cross.sp] [list \
+                            @SIGN@ $sign @STEP@ $coreStep @DRAINS@ $coreDrains @GATE_MAX@ $gateMax]]
+                    }
+                    if {[llength $cross] > 0} {
+                        lappend outputs cross.txt
+                    } else {
+                        lappend cross "* no cross-domain drains for the $class class"
+                    }
+                    set cross [join $cross \n]
                     set deck [fill [file join $olpadpath::sweep::templates sweep.sp] [list \
                         @DEVICE@ $device @WIDTH@ $width @LENGTH@ $length @CORNER@ $corner \
                         @TEMP@ $temp @LIBRARY@ $library @SECTION@ $section @SIGN@ $sign \
                         @STEP@ $gateStep @SUPPLIES@ [dict get $supplyGrid $class] @CROSS@ $cross]]
                     lappend jobs [dict create name $name dir $dir deck $deck outputs $outputs \
                         device $device corner $corner length $length role $role temp $temp \
-                        supplies [dict get $supplyGrid $class] drains $drains]
+                        supplies [dict get $supplyGrid $class] drains $drains core_drains $coreDrains gates $gates]
                 }
             }
         }
@@ -283,38 +305,56 @@ proc olpadpath::sweep::read_run {dir width length supplies} {
     return $records
 }
 
-# Cross-domain currents in uA/um: drain at each I/O supply or its half, gate at each grid supply
-proc olpadpath::sweep::read_cross {dir width supplies drains} {
+# Cross-domain currents in uA/um: drain at each I/O supply or its half, gate at each grid supply.
+# The rows of the added gates and core-supply drains follow those of the grid supplies and I/O
+# drains, so that every row those alone give stands as it did before they were added.
+proc olpadpath::sweep::read_cross {dir width supplies drains {coreDrains {}} {gates {}}} {
     variable gateStep
     set blocks [read_curves [file join $dir cross.txt]]
-    if {[llength $blocks] != [llength $drains]} {
-        error "sweep reader: $dir has [llength $blocks] cross-domain curves for [llength $drains] drains"
+    set allDrains [concat $drains $coreDrains]
+    if {[llength $blocks] != [llength $allDrains]} {
+        error "sweep reader: $dir has [llength $blocks] cross-domain curves for [llength $allDrains] drains"
     }
-    set records {}
-    foreach vds $drains block $blocks {
+    set points {}
+    foreach vds $drains {
+        foreach vgs $supplies {
+            lappend points $vds $vgs
+        }
+    }
+    set coreGates [lsort -real [concat $supplies $gates]]
+    foreach vds $allDrains {
+        foreach vgs [expr {$vds in $coreDrains ? $coreGates : $gates}] {
+            lappend points $vds $vgs
+        }
+    }
+    set curves {}
+    foreach vds $allDrains block $blocks {
         if {abs(abs([lindex $block 0 1]) - $vds) > 1e-6} {
             error "sweep reader: the cross-domain curve for $vds V in $dir has its drain at [lindex $block 0 1] V"
         }
-        foreach vgs $supplies {
-            # the gate steps from 0 by gateStep, so a grid supply's row is first looked for at its
-            # index; a curve that is off that step is searched row by row
-            set current ""
-            set row [lindex $block [expr {round($vgs / $gateStep)}]]
-            if {[llength $row] == 3 && abs(abs([lindex $row 0]) - $vgs) < 1e-6} {
-                set current [expr {abs([lindex $row 2]) * 1e6 / $width}]
-            } else {
-                foreach row $block {
-                    if {abs(abs([lindex $row 0]) - $vgs) < 1e-6} {
-                        set current [expr {abs([lindex $row 2]) * 1e6 / $width}]
-                        break
-                    }
+        dict set curves $vds $block
+    }
+    set records {}
+    foreach {vds vgs} $points {
+        set block [dict get $curves $vds]
+        # the gate steps from 0 by gateStep, so a grid supply's row is first looked for at its
+        # index; a curve that is off that step is searched row by row
+        set current ""
+        set row [lindex $block [expr {round($vgs / $gateStep)}]]
+        if {[llength $row] == 3 && abs(abs([lindex $row 0]) - $vgs) < 1e-6} {
+            set current [expr {abs([lindex $row 2]) * 1e6 / $width}]
+        } else {
+            foreach row $block {
+                if {abs(abs([lindex $row 0]) - $vgs) < 1e-6} {
+                    set current [expr {abs([lindex $row 2]) * 1e6 / $width}]
+                    break
                 }
             }
-            if {$current eq ""} {
-                error "sweep reader: the cross-domain curve for $vds V in $dir has no point at gate $vgs V"
-            }
-            lappend records [dict create vgs_v $vgs vds_v $vds id_ua_um $current]
         }
+        if {$current eq ""} {
+            error "sweep reader: the cross-domain curve for $vds V in $dir has no point at gate $vgs V"
+        }
+        lappend records [dict create vgs_v $vgs vds_v $vds id_ua_um $current]
     }
     return $records
 }
@@ -431,8 +471,9 @@ proc olpadpath::sweep::read_job {job} {
         dict merge $common $record
     }]
     set crossRows {}
-    if {[llength [dict get $job drains]] > 0} {
-        set crossRows [lmap record [read_cross [dict get $job dir] $width [dict get $job supplies] [dict get $job drains]] {
+    if {[llength [dict get $job drains]] + [llength [dict get $job core_drains]] > 0} {
+        set crossRows [lmap record [read_cross [dict get $job dir] $width [dict get $job supplies] [dict get $job drains] \
+            [dict get $job core_drains] [dict get $job gates]] {
             dict merge $common $record
         }]
     }
