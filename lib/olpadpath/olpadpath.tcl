@@ -294,7 +294,7 @@ proc olpadpath::csv_rows {what lines columns} {
 
 foreach part {kit pool vtsat sweep fit report playback pending liberty paths loads bind correlate shim drive interp derate direct padtable stagemap cellfacts
         charlib/decks charlib/runs charlib/arcs charlib/constraints charlib/capacitance charlib/power charlib/grids charlib/states
-        charlib/characterise charlib/command libwrite designpaths libcheck} {
+        charlib/characterise charlib/command libwrite designpaths libcheck padmodel} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
