@@ -341,7 +341,7 @@ test sweep-8.1 {a small sweep at 150 C prints its grids and the mark first, mark
 sweep: lv grid 0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65 V
 sweep: extrapolated: 150 C is outside the -40 to 125 C of the shipped corners
 sweep: 2 jobs on 2 workers
-*sweep: wrote 2 device tables and 1 cross-domain table in */sweep-small in * s
+*sweep: wrote 2 device tables and 2 cross-domain tables in */sweep-small in * s
 } -result {{{# extrapolated: 150 C*}} {{# extrapolated: 150 C*}} 10}
 
 test sweep-8.2 {a garbled or missing temperature fails before any run} -body {
@@ -354,12 +354,18 @@ test sweep-8.2 {a garbled or missing temperature fails before any run} -body {
 
 # A FAILED RUN
 
-# A sweep with the pool and the run reader replaced by stubs: every run gives the figures of one
-# point times ::sweepScale, and the runs of the device in ::sweepRefused are refused. Returns
-# {code message}.
+# A sweep with the pool and the run readers replaced by stubs: every run gives the figures of one
+# point times ::sweepScale, and one cross-domain current per drain, and the runs of the device in
+# ::sweepRefused are refused. Returns {code message}.
 proc sweep_stubbed {options} {
     rename olpadpath::pool::run pool_run_saved
     rename olpadpath::sweep::read_run read_run_saved
+    rename olpadpath::sweep::read_cross read_cross_saved
+    proc olpadpath::sweep::read_cross {dir width supplies drains {coreDrains {}} {gates {}}} {
+        lmap vds [concat $drains $coreDrains] {
+            dict create vgs_v 1.20 vds_v $vds id_ua_um [expr {100.0 * $::sweepScale}]
+        }
+    }
     proc olpadpath::pool::run {jobs args} {
         # the benchmark divides by the wall time, which must not round to 0 ms
         after 5
@@ -381,14 +387,18 @@ proc sweep_stubbed {options} {
     } finally {
         rename olpadpath::pool::run {}
         rename olpadpath::sweep::read_run {}
+        rename olpadpath::sweep::read_cross {}
         rename pool_run_saved olpadpath::pool::run
         rename read_run_saved olpadpath::sweep::read_run
+        rename read_cross_saved olpadpath::sweep::read_cross
     }
     return [list $code $message]
 }
 
 proc sweep_outputs {dir} {
-    lmap name {tt/sg13_lv_nmos.csv tt/sg13_lv_pmos.csv benchmark.txt} {read_text [file join $dir $name]}
+    lmap name {tt/sg13_lv_nmos.csv tt/sg13_lv_pmos.csv tt/sg13_lv_nmos.cross.csv tt/sg13_lv_pmos.cross.csv benchmark.txt} {
+        read_text [file join $dir $name]
+    }
 }
 
 test sweep-9.1 {a run whose second device is refused by the reader writes no table and no benchmark, and the last good ones stay} -body {
