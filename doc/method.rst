@@ -565,6 +565,103 @@ At the four unseen corners ``direct`` gives the path delays below, the measured 
 
 The base is ``typ_1p20V_25C`` for 1.10 and 1.25 V and ``typ_1p50V_25C`` for 1.40 and 1.45 V. The falling-endpoint input paths are left out, as in the correlation.
 
+Pad stages through the device-current model
+-------------------------------------------
+
+The plain CV/Ideff ratio misses the pad sub-stages (previous section), so we gave each class of pad sub-stage a current of its own, taken from the device tables and the cross-domain tables alone, and judged the result over the whole grid of the pad stage tables. ``lib/olpadpath/padmodel.tcl`` holds the model and ``tests/padmodel.test`` its tests. Each class's current is compared once with a plain ngspice ``.op`` of the same device at the same bias and temperature.
+
+.. list-table:: Classes of pad sub-stage and their currents
+   :header-rows: 1
+
+   * - Class
+     - Current
+   * - lv gates, hv inverters, latch pull-ups, drivers on iovdd
+     - W times Ideff at the output supply. The delay is a ramp part and a step part, the ramp share from the alpha-power law with Vtsat and alpha read from the table (Idsat at V and at V - 0.15 V).
+   * - ratioed level-shifter pull-down
+     - The hv NMOS at its gate voltage, averaged over its drain at iovdd and iovdd/2, less the pull-up at Vgs = iovdd and Vds = iovdd/2, integrated over the linear input ramp until the base corner's charge is reached.
+   * - ``sg13g2_LevelDown`` input inverter
+     - The hv PMOS from vdd at vdd - V(pad) against the hv NMOS at V(pad), integrated from the trip point over the pad ramp, which gives the ramp-crossing term.
+   * - ``p2c`` inverter after it
+     - The same ramp integration on the lv tables.
+   * - protection resistor
+     - Passive, held at its base delay.
+
+A sub-stage's input slew at a point is its base input slew times the slew ratio of the sub-stage that drives it, so the part of a delay that follows its input slew is carried with the driving stage. The model reads biases that the sweep did not give before, so the cross-domain sweep gained drains at the core supplies and their halves (hv and lv) and gates from 0.30 to 1.15 V. Every earlier row of the tables is unchanged, and the CI sample's sweep of the five processes took about 5 s more on 2 workers.
+
+``tests/studies/pad_stage_split.tcl`` runs every kept pad stage of the slice with a measure at each internal node, at every point of the tt pad stage table (1.05 to 1.65 V, -40, 25 and 125 C, 144 runs from the ``typ_1p20V_25C`` decks) and at the ss and ff base corners. Its stage delays equal the pad stage tables within 0.001 ps, and its sub-stage delays sum to the stage delay within 0.001 ps. ``tests/studies/pad_stage_model.tcl`` sets the model against that split and against the pad stage tables of tt, ss and ff. The figures below come from these two scripts on the CI sample's tables of the landing that added them, with the tt pad table built by ``bin/olpadpath padtable -corner typ`` and the committed ss and ff tables.
+
+.. list-table:: Sub-stage error at every point of the tt grid, plain CV/Ideff and the device-current model (percent)
+   :header-rows: 1
+
+   * - Sub-stage
+     - Plain CV/Ideff
+     - Model
+     - Worst point of the model
+   * - lv gates
+     - -6.49 to +6.84
+     - -18.44 to +7.86
+     - ``io30_out`` rise, ``i_n``, 1.65 V, 125 C
+   * - ratioed level shifters
+     - -43.26 to +756.76
+     - -21.74 to +94.54
+     - ``out16`` fall, ``lvld_n``, 1.05 V, 125 C
+   * - hv inverters after a ratioed fall
+     - -11.98 to +43.50
+     - -6.10 to +118.18
+     - ``out16`` fall, ``ngate``, 1.05 V, 125 C
+   * - latch pull-ups
+     - -28.25 to +12.47
+     - -11.04 to +6.04
+     - ``out16`` rise, ``lvld_n``, 1.08 V, 125 C
+   * - drivers and hv inverters on iovdd
+     - -5.71 to +6.07
+     - -5.65 to +3.81
+     - ``io30_out`` fall, ``pad``, 1.65 V, -40 C
+   * - ``sg13g2_LevelDown`` hv inverter
+     - -41.66 to +46.94
+     - -0.48 to +1.01
+     - ``io30_in`` rise, 1.05 V, -40 C
+   * - ``p2c`` inverter
+     - -31.76 to +72.16
+     - -3.22 to +24.85
+     - ``io30_in`` rise, 1.65 V, 125 C
+   * - protection resistors
+     - -5.04 to +5.95
+     - -5.04 to +5.95
+     - ``in`` rise, 1.65 V, -40 C
+
+.. list-table:: Summed model against the whole pad stage of the pad stage tables, worst point (percent)
+   :header-rows: 1
+
+   * - Pad stage
+     - tt
+     - ss
+     - ff
+   * - ``in`` rise, ``io30_in`` rise
+     - +1.49 (1.65 V, 125 C)
+     - +1.87 (1.05 V, -40 C)
+     - +1.79 (1.65 V, 125 C)
+   * - ``out16`` rise
+     - -3.20 (1.65 V, 125 C)
+     - +9.44 (1.35 V, -40 C)
+     - -2.91 (1.65 V, 125 C)
+   * - ``io30_out`` rise
+     - -2.91 (1.65 V, 125 C)
+     - not timed at ss
+     - -2.51 (1.65 V, 125 C)
+   * - ``out16`` fall
+     - +62.03 (1.05 V, 125 C)
+     - +19.01 (1.05 V, 125 C)
+     - +78.61 (1.05 V, 125 C)
+   * - ``io30_out`` fall
+     - +57.16 (1.05 V, 125 C)
+     - not timed at ss
+     - +72.86 (1.05 V, 125 C)
+
+The ramp-crossing term carries the pad input stage, and the stages on a rising pad hold within 3.2 percent at tt and ff. The falling output stages do not. Their ratioed level shifter is predicted 2.8 times its base delay at 1.05 V and 125 C (a net current of 10.1 uA against 56.5 uA at the base), where ngspice gives 1024 ps against 366 ps. The fight between the pull-down and the latch's pull-up ends part way through the swing, once the other side of the latch turns and shuts the pull-up off. That is a transient of two coupled nodes, which no current of a single device in the tables describes, and no fixed reading of the pull-up's bias holds both ends of the grid (a drain of 0.9 or 0.6 V in place of iovdd/2 repairs the low supplies and misses by +10 to +20 percent from 1.35 V up). The inflated slew of the shifter is then carried into the hv inverter after it, and the lv gates lose accuracy to the carried slew (-18.44 percent against -6.49 percent with each gate on its own).
+
+No process holds every pad stage within 5 percent at every grid point (2 of 6 stages miss at tt, 2 of 4 at ss, 2 of 6 at ff), so derate keeps the pad stage table as the route at every process, and ``derate:pad_cv_model`` stays on ``signoff/pending`` with these figures. A model of the shifter would need a characterisation of the half-latch itself, a run beyond the device tables.
+
 Derate
 ------
 

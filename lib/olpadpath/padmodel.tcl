@@ -1,5 +1,5 @@
 namespace eval olpadpath::padmodel {
-    # Devices read for the pad sub-stages; the cross-domain tables exist for the hv class only
+    # Devices read for the pad sub-stages
     variable devices {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
 
     # Supply step below the stage's own at which Idsat is read for the alpha-power exponent

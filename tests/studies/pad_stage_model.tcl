@@ -7,7 +7,7 @@ package require csv
 namespace eval pad_stage_model {
     variable defaults {
         -kit ihp-sg13g2
-        -split /work/runs/pad_stage_split
+        -split build/studies/pad_stage_split
         -processes {typ slow fast}
         -tables build/devices
         -fits fits

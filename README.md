@@ -49,4 +49,4 @@ Reports go to `build/reports/` unless `-report` names another folder. The report
 | `libcheck` | a written stdcell Liberty | `-check map`: Yosys maps `tests/cases/libmap.v` on it alone; `-check stages`: OpenSTA times the slice's `out16` stdcell stages on it against direct ngspice runs, with the derated stages beside them at an unseen corner (`build/reports/liberty_stages_<corner>.txt`); `-check paths`: Yosys maps `tests/cases/fanout.v` (or `-design`, with its `-clock` port) on it alone, OpenSTA times it with no wire load and with clock and input transitions inside the file's tables, and its worst paths and the worst path through each net of 16 or more pins run in ngspice at the corner with the kit's netlist of every load cell and of the capturing register (`build/reports/liberty_paths_<corner>.txt`, with the kit's own file beside it at a shipped corner); all three run by signoff as benches |
 | `pending` | `signoff/pending` | a check that every row parses and that no accuracy gate stands on it |
 
-The method, its figures and the runs that made them are in `doc/method.rst`. The studies that are run outside CI (convergence over the supported range, the grids between their points, the CV/Ideff check of the pad sub-stages, the derate benchmark, the sweep against xargs, the settling before a path's launch edge, the timing of one pad cell's timing group, the clock transition of the register stage, the pin capacitance methods) are scripts in `tests/studies/`, each named there beside its figures. The design review table is in `doc/design_review.rst`.
+The method, its figures and the runs that made them are in `doc/method.rst`. The studies that are run outside CI (convergence over the supported range, the grids between their points, the CV/Ideff check of the pad sub-stages, their split over the pad stage table's grid and the device-current model set against it, the derate benchmark, the sweep against xargs, the settling before a path's launch edge, the timing of one pad cell's timing group, the clock transition of the register stage, the pin capacitance methods) are scripts in `tests/studies/`, each named there beside its figures. The design review table is in `doc/design_review.rst`.
