@@ -9,7 +9,7 @@ set ::olpadpathTests(top) [file dirname $::olpadpathTests(here)]
 # Test files that take most of the run, with their seconds on one busy core pair; the others
 # count 2 s each. A whole run splits the files by these into two runs of this script side by
 # side, each in its own process with its own scratch folders.
-set ::olpadpathTests(weights) {fit 70 designpaths 32 correlate 23 direct 21 sweep 18 charlib 16 paths 9 derate 9 loads 8 padtable 6 pool 5 drive 4}
+set ::olpadpathTests(weights) {fit 70 designpaths 32 correlate 23 direct 21 sweep 18 charlib 16 padmodel 14 paths 9 derate 9 loads 8 padtable 6 pool 5 drive 4}
 set ::olpadpathTests(parts) 2
 
 # Totals, failed test names and file errors of one run's printed text
