@@ -16,7 +16,7 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - The level-shifter stage of ``sg13g2_LevelUpInv`` classed by its output supply gets r = 1, while its hv NMOS is gated from the core net and the pad fall delay drops about 0.33 ns from 1.2 to 1.5 V core.
      - high
      - Stage map with gate-drive and output domains, generalised Ideff, ratioed-stage current.
-     - ``stagemap-*`` tests on ``sg13g2_LevelUpInv``, ``sg13g2_LevelUp``, ``sg13g2_LevelDown`` and ``sg13g2_a21oi_1``; the check between the typical corners, sub-stage by sub-stage (``tests/studies/pad_cv_check.tcl``, method notes). The CV/Ideff pad model misses there and is listed (``derate:pad_cv_model``), so ``derate`` scales the pad stages by their own tabulated ngspice delays (row 37).
+     - ``stagemap-*`` tests on ``sg13g2_LevelUpInv``, ``sg13g2_LevelUp``, ``sg13g2_LevelDown`` and ``sg13g2_a21oi_1``; the check between the typical corners, sub-stage by sub-stage (``tests/studies/pad_cv_check.tcl``, method notes). The CV/Ideff pad model misses there and is listed (``derate:pad_cv_model``), so ``derate`` scales the pad stages by their own tabulated ngspice delays (row 37). The device-current model of the pad stages (``lib/olpadpath/padmodel.tcl``, ``tests/padmodel.test``) was then judged over the whole tt grid and against the pad stage tables of tt, ss and ff (``tests/studies/pad_stage_split.tcl`` and ``tests/studies/pad_stage_model.tcl``, method notes, Pad stages through the device-current model). It misses the falling output stages by up to +62 to +79 percent at 1.05 V, 125 C, so the table stays the route.
    * - 2
      - Path decks ramp pad inputs to the stdcell supply with stdcell slew thresholds, so the pad never crosses 1.65 V.
      - high
@@ -76,7 +76,7 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - The difference of the N and P Ideff values of the level shifter goes negative at 1.2 V although the stage switches in 365 ps.
      - high
      - Pull-down current averaged over the output swing less the pull-up's saturation current.
-     - The check between the typical corners measured the ratioed stages at 0.372 to 0.485 against 0.310 from this rule (``tests/studies/pad_cv_check.tcl``), so the rule is not used and is listed (``derate:pad_cv_model``); see rows 14 and 37.
+     - The check between the typical corners measured the ratioed stages at 0.372 to 0.485 against 0.310 from this rule (``tests/studies/pad_cv_check.tcl``), so the rule is not used and is listed (``derate:pad_cv_model``); see rows 14 and 37. The device-current model integrates the net current over the input ramp and carries each sub-stage's input slew from the stage that drives it. It holds the shifters within -21.74 to +23.2 percent from 1.12 V up and misses them by up to +94.54 percent below, because the fight ends when the latch's other side turns (``tests/studies/pad_stage_model.tcl``, ``padmodel-2.4``, ``padmodel-3.4``).
    * - 14
      - ``derate -vdd 0.9 -temp 25``: the ratioed net current of ``sg13g2_LevelUpInv`` is negative (-36.2 uA with the pull-up's saturation current, -4.7 uA with its swing-averaged current), while the cell still switches, in 20.7 ns from ``i_n`` to ``lvld_n`` and 21.3 to 44.2 ns from ``i`` to ``o``. From 1.2 to 1.5 V the measured stage ratio is 0.376; the saturation rule gives 0.290 and the swing-averaged pull-up 0.412, so the plan's 0.350 was not reproduced.
      - high
