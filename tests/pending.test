@@ -17,6 +17,12 @@ test pending-1.2 {a spec row is an accuracy gate and fails} -body {
     olpadpath::pending::check [pending_file spec "olpadpath:spec:idlow_heldout_worst_pct_sg13_lv_nmos   6.1 % at u_1p25V_m20C\n"]
 } -returnCodes error -match glob -result {*accuracy gates*idlow_heldout_worst_pct_sg13_lv_nmos*}
 
+test pending-1.2.1 {a row of held-out Idlow between the grid supplies is an accuracy gate, under any check name} -body {
+    lmap key {olpadpath:spec:idlow_between_worst_pct_sg13_lv_nmos olpadpath_ss:idlow_between_worst_pct_sg13_hv_pmos devices:sg13_lv_nmos/tt_between} {
+        olpadpath::pending::is_accuracy $key
+    }
+} -result {1 1 0}
+
 test pending-1.3 {a whole spec check, a reference median and a blanket row fail} -body {
     lmap key {olpadpath:spec olpadpath:reference:typ olpadpath:* paths:derated_error_worst_pct steps:derate} {
         olpadpath::pending::is_accuracy $key

@@ -58,16 +58,57 @@ test playback-3.4 {points at a fitted supply but an off-grid temperature keep th
 
 test playback-3.5 {hv points add the off-grid hv supplies on every length, even at a fitted corner} -body {
     set record [dict create class hv lengths_um {0.45 0.55 0.60} heldout_lengths_um {0.50} \
-        supplies_v {0.90 1.20 1.50 1.80 2.10 2.40 2.70 3.00 3.30 3.60} temperatures_c {-40 25 125}]
+        supplies_v {0.90 1.20 1.50 1.65 1.80 2.10 2.40 2.70 3.00 3.30 3.60} temperatures_c {-40 25 125}]
     set plan [olpadpath::playback::points $record 1.20 25]
     list [dict get $plan 0.45] [dict get $plan 0.50]
-} -result {{1.95 2.55 3.15 3.45} {0.90 1.20 1.50 1.80 1.95 2.10 2.40 2.55 2.70 3.00 3.15 3.30 3.45 3.60}}
+} -result {{1.95 2.55 3.15 3.45} {0.90 1.20 1.50 1.65 1.80 1.95 2.10 2.40 2.55 2.70 3.00 3.15 3.30 3.45 3.60}}
 
 test playback-3.6 {hv points at an off-grid corner add the corner's own supply too} -body {
     set record [dict create class hv lengths_um {0.45 0.55 0.60} heldout_lengths_um {0.50} \
-        supplies_v {0.90 1.20 1.50 1.80 2.10 2.40 2.70 3.00 3.30 3.60} temperatures_c {-40 25 125}]
+        supplies_v {0.90 1.20 1.50 1.65 1.80 2.10 2.40 2.70 3.00 3.30 3.60} temperatures_c {-40 25 125}]
     dict get [olpadpath::playback::points $record 1.10 0] 0.60
 } -result {1.10 1.95 2.55 3.15 3.45}
+
+# SUPPLIES BETWEEN THE GRID SUPPLIES
+
+test playback-3.7 {between on the lv grid: every 50 mV step off the grid, from the lowest grid supply to the highest} -body {
+    olpadpath::playback::between {0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65}
+} -result {0.65 0.70 0.80 0.85 0.95 1.00 1.10 1.15 1.25 1.30 1.40 1.45 1.55 1.60}
+
+test playback-3.8 {between on an uneven hv grid leaves out a grid supply that lies on a step and keeps the steps beside it} -body {
+    set raster [olpadpath::playback::between {0.90 1.20 1.50 1.65 1.80 2.10}]
+    list [lrange $raster 0 2] [lsearch -inline -all -regexp $raster {^1\.[5-7]}] [llength $raster]
+} -result {{0.95 1.00 1.05} {1.55 1.60 1.70 1.75} 19}
+
+test playback-3.9 {between on a grid whose ends lie off the 50 mV steps starts and ends inside the grid} -body {
+    olpadpath::playback::between {0.92 1.00 1.13}
+} -result {0.95 1.05 1.10}
+
+test playback-3.10 {between on a grid given in another order gives the same steps} -body {
+    olpadpath::playback::between {1.65 0.60 1.20 0.90}
+} -result [olpadpath::playback::between {0.60 0.90 1.20 1.65}]
+
+test playback-3.11 {between on a grid of one supply fails} -body {
+    olpadpath::playback::between {1.20}
+} -returnCodes error -result {playback: a supply grid of 1 points has nothing between its points}
+
+test playback-3.12 {a supply counts as held-out, between or both, and one in neither list fails} -body {
+    set heldout {0.60 1.10 1.20}
+    set between {0.65 1.10}
+    list [olpadpath::playback::point_kinds 0.60 $heldout $between] [olpadpath::playback::point_kinds 0.65 $heldout $between] \
+        [olpadpath::playback::point_kinds 1.10 $heldout $between] [catch {olpadpath::playback::point_kinds 1.25 $heldout $between} message] $message
+} -result {held-out between {held-out between} 1 {playback: supply 1.25 V is neither a held-out nor a between point}}
+
+test playback-3.13 {worst_entry takes the greatest magnitude, whichever sign and order} -body {
+    set entries {{0.031 a} {-0.052 b} {0.047 c}}
+    list [lindex [olpadpath::playback::worst_entry $entries] 1] [lindex [olpadpath::playback::worst_entry [lreverse $entries]] 1] \
+        [lindex [olpadpath::playback::worst_entry {{0.052 d} {-0.031 e}}] 1] [lindex [olpadpath::playback::worst_entry {{-0.031 e} {0.052 d}}] 1]
+} -result {b b d d}
+
+test playback-3.14 {worst_entry of equal magnitudes keeps the first, and of no entry fails} -body {
+    list [lindex [olpadpath::playback::worst_entry {{0.05 first} {-0.05 second}}] 1] \
+        [catch {olpadpath::playback::worst_entry {}} message] $message
+} -result {first 1 {playback: no point to take the worst of}}
 
 # A CONFIGURATION WITH ONE RECORD ABSENT
 

@@ -2,7 +2,7 @@ namespace eval olpadpath::pending {
     # Keys of accuracy gates, which may never stand on the pending list
     variable accuracy {
         *:spec *:spec:* *:reference *:reference:* *:arcs *:arcs:* *:goals:*
-        *idlow_heldout* *kit_median* *stage_median* *path_kit_error* *derated_error* *pad_drive_error*
+        *idlow_heldout* *idlow_between* *kit_median* *stage_median* *path_kit_error* *derated_error* *pad_drive_error*
     }
 }
 

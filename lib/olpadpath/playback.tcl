@@ -2,6 +2,8 @@ namespace eval olpadpath::playback {
     # Supplies off every grid, played back on every length of a class at the corner's temperature,
     # because the core supplies of the signoff corners leave nearly every hv point in weak inversion
     variable offgrid {lv {} hv {1.95 2.55 3.15 3.45}}
+    # Step in mV of the supplies played back between the grid supplies of a class, on every length
+    variable betweenStep 50
 }
 
 proc olpadpath::playback::setting {options name variable} {
@@ -62,6 +64,41 @@ proc olpadpath::playback::points {record vdd temp} {
     return $plan
 }
 
+# Supplies between the grid supplies: every multiple of betweenStep from the lowest grid supply to
+# the highest that lies off the grid. Those below the weak-inversion edge come back flagged, so
+# the unflagged ones start at the lowest unflagged supply of each length and temperature.
+proc olpadpath::playback::between {supplies} {
+    variable betweenStep
+    if {[llength $supplies] < 2} {
+        error "playback: a supply grid of [llength $supplies] points has nothing between its points"
+    }
+    set low [expr {round(1000 * [tcl::mathfunc::min {*}$supplies])}]
+    set high [expr {round(1000 * [tcl::mathfunc::max {*}$supplies])}]
+    set result {}
+    for {set mv [expr {$betweenStep * int(ceil(double($low) / $betweenStep))}]} {$mv < $high} {incr mv $betweenStep} {
+        set supply [format %.2f [expr {$mv / 1000.0}]]
+        if {![on_grid $supply $supplies]} {
+            lappend result $supply
+        }
+    }
+    return $result
+}
+
+# Figures a played supply counts in: held-out, between, or both
+proc olpadpath::playback::point_kinds {supply heldout between} {
+    set kinds {}
+    if {[on_grid $supply $heldout]} {
+        lappend kinds held-out
+    }
+    if {[on_grid $supply $between]} {
+        lappend kinds between
+    }
+    if {[llength $kinds] == 0} {
+        error "playback: supply $supply V is neither a held-out nor a between point"
+    }
+    return $kinds
+}
+
 proc olpadpath::playback::on_grid {value grid} {
     foreach point $grid {
         if {abs($point - $value) < 1e-9} {
@@ -69,6 +106,20 @@ proc olpadpath::playback::on_grid {value grid} {
         }
     }
     return 0
+}
+
+# Entry {error label ...} of the greatest |error|; of equal ones the first
+proc olpadpath::playback::worst_entry {entries} {
+    if {[llength $entries] == 0} {
+        error "playback: no point to take the worst of"
+    }
+    set worst ""
+    foreach entry $entries {
+        if {$worst eq "" || abs([lindex $entry 0]) > abs([lindex $worst 0])} {
+            set worst $entry
+        }
+    }
+    return $worst
 }
 
 # Relative Idlow error of f(X) at one played-back point, or "flagged"
@@ -187,7 +238,11 @@ proc olpadpath::playback::run {options} {
         set record [olpadpath::fit::read_record [olpadpath::fit::record_path [dict get $options -fits] $device $corner]]
         dict set records $device $record
         set sign [expr {[dict get $kit devices $device polarity] eq "p" ? -1 : 1}]
-        dict for {length supplies} [points $record $vdd $temp] {
+        set heldout [points $record $vdd $temp]
+        set raster [between [dict get $record supplies_v]]
+        foreach length [lsort -real [concat [dict get $record lengths_um] [dict get $record heldout_lengths_um]]] {
+            set own [expr {[dict exists $heldout $length] ? [dict get $heldout $length] : {}}]
+            set supplies [lsort -real -unique [concat $own $raster]]
             set name ${device}_l$length
             set runDir [file join $dir $name]
             set deck [olpadpath::sweep::fill [file join $olpadpath::sweep::templates playback.sp] [list \
@@ -195,13 +250,17 @@ proc olpadpath::playback::run {options} {
                 @STEP@ $gateStep @SUPPLIES@ $supplies]]
             olpadpath::pool::prepare $runDir $deck [dict get $kit spiceinit]
             lappend jobs [dict create name $name dir $runDir outputs {playback.txt} device $device \
-                length $length supplies $supplies]
+                length $length supplies $supplies heldout $own between $raster]
         }
     }
     olpadpath::pool::run $jobs -workers [dict get $options -workers] -label playback
 
+    # held-out points (held-out lengths, the corner's supply and the hv supplies off the grid) and
+    # points between the grid supplies are judged apart; a point may be both
     set errors {}
     set flagged {}
+    set betweenErrors {}
+    set betweenFlagged {}
     foreach job $jobs {
         set device [dict get $job device]
         set blocks [olpadpath::sweep::read_curves [file join [dict get $job dir] playback.txt]]
@@ -211,14 +270,27 @@ proc olpadpath::playback::run {options} {
         foreach supply [dict get $job supplies] block $blocks {
             lassign [point_error [dict get $records $device] $temp $supply $block $width [dict get $job length]] error vtsat
             set label [format "%s l=%s um %.3f V %s C" $device [dict get $job length] $supply $temp]
+            set kinds [point_kinds $supply [dict get $job heldout] [dict get $job between]]
+            set isHeldout [expr {"held-out" in $kinds}]
+            set isBetween [expr {"between" in $kinds}]
             if {$error eq "flagged"} {
-                dict lappend flagged $device $label
-                puts [format "  %-40s Vtsat %.4f V  flagged (weak inversion)" $label $vtsat]
-            } else {
+                if {$isHeldout} {
+                    dict lappend flagged $device $label
+                }
+                if {$isBetween} {
+                    dict lappend betweenFlagged $device $label
+                }
+                puts [format "  %-40s Vtsat %.4f V  flagged (weak inversion)  %s" $label $vtsat [join $kinds ", "]]
+                continue
+            }
+            if {$isHeldout} {
                 dict lappend errors $device [list $error $label [expr {abs($supply - $vdd) < 1e-9}] \
                     [expr {![on_grid $supply [dict get $records $device supplies_v]]}]]
-                puts [format "  %-40s Vtsat %.4f V  Idlow error %+.3f %%" $label $vtsat [expr {100 * $error}]]
             }
+            if {$isBetween} {
+                dict lappend betweenErrors $device [list $error $label]
+            }
+            puts [format "  %-40s Vtsat %.4f V  Idlow error %+.3f %%  %s" $label $vtsat [expr {100 * $error}] [join $kinds ", "]]
         }
     }
 
@@ -227,15 +299,28 @@ proc olpadpath::playback::run {options} {
         if {[llength $entries] == 0} {
             error "playback: $device has no unflagged point at $vdd V, $temp C, so its Idlow error is undecided"
         }
-        set worst [lindex [lsort -real -decreasing -index 0 [lmap e $entries {list [expr {abs([lindex $e 0])}] [lindex $e 1]}]] 0]
+        set worst [worst_entry $entries]
         set own [llength [lsearch -all -index 2 $entries 1]]
         puts [format "  %s worst at %s" $device [lindex $worst 1]]
         puts [olpadpath::report::histogram "$device Idlow error" [lmap e $entries {expr {100 * [lindex $e 0]}}]]
-        puts [format "idlow_heldout_worst_pct_%s = %.4f" $device [expr {100 * [lindex $worst 0]}]]
+        puts [format "idlow_heldout_worst_pct_%s = %.4f" $device [expr {100 * abs([lindex $worst 0])}]]
         puts [format "idlow_heldout_points_%s = %d" $device [llength $entries]]
         puts [format "idlow_corner_supply_points_%s = %d" $device $own]
         puts [format "idlow_offgrid_supply_points_%s = %d" $device [llength [lsearch -all -index 3 $entries 1]]]
         puts [format "idlow_flagged_points_%s = %d" $device [expr {[dict exists $flagged $device] ? [llength [dict get $flagged $device]] : 0}]]
+
+        # between the grid supplies: no unflagged point leaves the worst undecided, so no figure
+        set between [expr {[dict exists $betweenErrors $device] ? [dict get $betweenErrors $device] : {}}]
+        if {[llength $between] > 0} {
+            set worst [worst_entry $between]
+            puts [format "  %s worst between the grid supplies at %s" $device [lindex $worst 1]]
+            puts [olpadpath::report::histogram "$device Idlow error between the grid supplies" [lmap e $between {expr {100 * [lindex $e 0]}}]]
+            puts [format "idlow_between_worst_pct_%s = %.4f" $device [expr {100 * abs([lindex $worst 0])}]]
+        } else {
+            puts "  $device has no unflagged point between the grid supplies at $vdd V, $temp C; its worst is undecided"
+        }
+        puts [format "idlow_between_points_%s = %d" $device [llength $between]]
+        puts [format "idlow_between_flagged_points_%s = %d" $device [expr {[dict exists $betweenFlagged $device] ? [llength [dict get $betweenFlagged $device]] : 0}]]
 
         lassign [idsat_ratio $kit $device $corner [dict get $options -tables] $vdd $temp $dir] ratio length gridVdd gridTemp tableIdsat opIdsat
         puts [format "  %s Idsat at %s um, %s V, %s C: table %.6g, operating point %.6g uA/um" \
