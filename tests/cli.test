@@ -62,7 +62,7 @@ test cli-2.1 {-workers names the number of cores once as its default} -body {
 
 test cli-2.2 {sweep -vdd prints the built-in lv and hv grids, with the I/O supplies of hv named} -body {
     regexp -inline {\(default: .*\)$} [lsearch -inline -regexp [split [exec tclsh $entry sweep -help] \n] {^  -vdd }]
-} -result {{(default: lv grid 0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65 V, hv grid 0.90 1.20 1.50 1.80 2.10 2.40 2.70 V plus the I/O supplies 3.00 3.30 3.60 V)}}
+} -result {{(default: lv grid 0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65 V, hv grid 0.90 1.20 1.30 1.50 1.65 1.80 2.10 2.40 2.70 V plus the I/O supplies 3.00 3.30 3.60 V)}}
 
 test cli-2.3 {no option of any command prints more than one default} -body {
     set doubled {}

@@ -154,11 +154,11 @@ test sweep-3.4 {read_table on a row with a non-number fails} -body {
 
 test sweep-4.1 {supply_grid gives the default grids} -body {
     olpadpath::sweep::supply_grid ""
-} -result {lv {0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65} hv {0.90 1.20 1.50 1.80 2.10 2.40 2.70 3.00 3.30 3.60}}
+} -result {lv {0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65} hv {0.90 1.20 1.30 1.50 1.65 1.80 2.10 2.40 2.70 3.00 3.30 3.60}}
 
 test sweep-4.2 {a bare supply list applies to the lv class only} -body {
     olpadpath::sweep::supply_grid {1.1 0.9}
-} -result {lv {0.900 1.100} hv {0.90 1.20 1.50 1.80 2.10 2.40 2.70 3.00 3.30 3.60}}
+} -result {lv {0.900 1.100} hv {0.90 1.20 1.30 1.50 1.65 1.80 2.10 2.40 2.70 3.00 3.30 3.60}}
 
 test sweep-4.3 {a per-class dict sets its own class, and the hv grid keeps the I/O supplies} -body {
     olpadpath::sweep::supply_grid {hv {3.3 1.8}}
@@ -287,7 +287,7 @@ test sweep-5.2 {length_plan with a given list fits all of it} -body {
 
 test sweep-4.10 {the default grids print per class, the I/O supplies of hv named as such} -body {
     olpadpath::sweep::grid_lines [olpadpath::sweep::supply_grid ""] {lv hv}
-} -result {{lv grid 0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65 V} {hv grid 0.90 1.20 1.50 1.80 2.10 2.40 2.70 V plus the I/O supplies 3.00 3.30 3.60 V}}
+} -result {{lv grid 0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65 V} {hv grid 0.90 1.20 1.30 1.50 1.65 1.80 2.10 2.40 2.70 V plus the I/O supplies 3.00 3.30 3.60 V}}
 
 test sweep-4.11 {the I/O supplies that join a given hv grid are named, and only classes swept print} -body {
     set grid [olpadpath::sweep::supply_grid {hv {1.0 1.8}}]
@@ -337,12 +337,12 @@ test sweep-8.1 {a small sweep at 150 C prints its grids and the mark first, mark
         -lengths 0.45 -vdd "" -temp 150 -workers 2 -out $out -cache [file join $out cache] -benchmark ""]
     list [marks [file join $out tt sg13_lv_nmos.csv]] [marks [file join $out tt sg13_hv_nmos.cross.csv]] \
         [llength [olpadpath::sweep::read_table [file join $out tt sg13_hv_nmos.csv]]]
-} -match glob -output {*sweep: hv grid 0.90 1.20 1.50 1.80 2.10 2.40 2.70 V plus the I/O supplies 3.00 3.30 3.60 V
+} -match glob -output {*sweep: hv grid 0.90 1.20 1.30 1.50 1.65 1.80 2.10 2.40 2.70 V plus the I/O supplies 3.00 3.30 3.60 V
 sweep: lv grid 0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65 V
 sweep: extrapolated: 150 C is outside the -40 to 125 C of the shipped corners
 sweep: 2 jobs on 2 workers
 *sweep: wrote 2 device tables and 2 cross-domain tables in */sweep-small in * s
-} -result {{{# extrapolated: 150 C*}} {{# extrapolated: 150 C*}} 10}
+} -result {{{# extrapolated: 150 C*}} {{# extrapolated: 150 C*}} 12}
 
 test sweep-8.2 {a garbled or missing temperature fails before any run} -body {
     lmap temps {{25 1O0} {} {25 nan}} {
@@ -455,7 +455,7 @@ proc table_digests {dir} {
     return $digests
 }
 
-test sweep-7.1 {the CI sample's tables are byte for byte the ones written before runs were read as they finished, from fresh runs and from the cache} -body {
+test sweep-7.1 {the CI sample's tables are byte for byte the committed ones, from fresh runs and from the cache} -body {
     set out [scratch sweep-sample]
     set options [list sweep -corner tt -out [file join $out devices] -cache [file join $out cache] -workers [olpadpath::pool::cores]]
     olpadpath::main $options

@@ -4,14 +4,15 @@ namespace eval olpadpath::sweep {
     # shifters, and at half the core supplies (core), for the hv inverter on vdd behind the pad.
     # The lv class gets them at the core supplies and their halves, for the p2c inverter that
     # follows it. Gates of these curves are read at every grid supply and at the added gates,
-    # which hold the trip points of those stages.
+    # which hold the trip points of those stages. The hv grid holds 1.30 and 1.65 V beside its 0.30 V
+    # steps, where the playback between the grid supplies needed fitted points (Held-out playback).
     variable grids {
         lv {lengths {0.13 0.15 0.17} heldout {0.14 0.16}
             supplies {0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65} io {}
             core {0.45 0.60 0.75 0.90 1.05 1.20 1.35 1.50 1.65}
             gates {0.30 0.35 0.40 0.45 0.50 0.55 0.65 0.70 0.80 0.85 0.95 1.00 1.10 1.15}}
         hv {lengths {0.45 0.55 0.60} heldout {0.50}
-            supplies {0.90 1.20 1.50 1.80 2.10 2.40 2.70 3.00 3.30 3.60} io {1.50 1.65 1.80 3.00 3.30 3.60}
+            supplies {0.90 1.20 1.30 1.50 1.65 1.80 2.10 2.40 2.70 3.00 3.30 3.60} io {1.50 1.65 1.80 3.00 3.30 3.60}
             core {0.45 0.60 0.75 0.90}
             gates {0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.95 1.00 1.05 1.10 1.15}}
     }
