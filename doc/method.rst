@@ -40,9 +40,9 @@ PMOS runs use negative biases, and the tables hold magnitudes. The deck prints c
    * - hv
      - 0.45, 0.55, 0.60
      - 0.50
-     - 0.90 to 3.60 in 0.30 steps
+     - 0.90 to 3.60 in 0.30 steps, and 1.30 and 1.65
 
-Both classes use -40, 25 and 125 C. ``-vdd`` takes a per-class dictionary, and a bare list is the lv grid. The hv grid always holds 3.0, 3.3 and 3.6 V, and ``sweep`` stops when the grid of a class it sweeps does not reach the core supply of every shipped Liberty corner (1.08 to 1.65 V).
+Both classes use -40, 25 and 125 C. The hv grid holds 1.30 and 1.65 V because f(X) missed between the hv grid supplies without them (Held-out playback). ``-vdd`` takes a per-class dictionary, and a bare list is the lv grid. The hv grid always holds 3.0, 3.3 and 3.6 V, and ``sweep`` stops when the grid of a class it sweeps does not reach the core supply of every shipped Liberty corner (1.08 to 1.65 V).
 
 The full sweep is 270 jobs (four devices, five process corners, three temperatures). One run on this machine took 18.4 s of wall time on 6 workers and 100.5 s of ngspice CPU time, a pool efficiency of 0.91 (``bin/olpadpath sweep -workers 6 -benchmark reports/sweep_benchmark.txt``), against 27.7 s and 0.64 before the pool change below. The CI sample is the four devices at tt, 54 jobs.
 
@@ -109,32 +109,32 @@ The figures below come from ``bin/olpadpath fit -devices all -corner tt -out fit
      - 39
      - 55
    * - ``sg13_hv_nmos``
-     - 1.280
-     - -1.33e-3
-     - 0.161
-     - 7.81 %
-     - 4.28 %
-     - 70
-     - 26
+     - 1.442
+     - -1.50e-3
+     - 0.200
+     - 7.86 %
+     - 4.39 %
+     - 79
+     - 38
    * - ``sg13_hv_pmos``
-     - 1.002
-     - -3.67e-4
-     - -0.049
-     - 7.90 %
-     - 3.99 %
-     - 66
-     - 32
+     - 1.000
+     - -3.28e-5
+     - 0.043
+     - 8.16 %
+     - 3.10 %
+     - 73
+     - 46
 
-The paper gives A on the order of 1e-4 per K and B below 1. The lv devices land at about three times that A, the hv NMOS at thirteen times, all with a negative sign, and every B is well below 1. ``reports/fit_all_corners.txt`` gives the same comparison for all four devices at all five process corners (``bin/olpadpath fit -devices all -corner all`` on the full sweep): A lies between 0.4 and 13 times 1e-4 per K, and B between -0.09 and 0.26 per V. These are compared, never used as pass marks. Note that the fit cannot tell the sign convention of A, because a flipped temperature term is absorbed by an A of the other sign, so the sign of the term is checked by a hand calculation of X at 125 C and -40 C from a fixed record (``tests/cases/``).
+The paper gives A on the order of 1e-4 per K and B below 1. The lv devices land at about three times that A, the hv NMOS at fifteen times and the hv PMOS at a third, all with a negative sign, and every B is well below 1. ``reports/fit_all_corners.txt`` gives the same comparison for all four devices at all five process corners (``bin/olpadpath fit -devices all -corner all`` on the full sweep): the magnitude of A lies between 0.23 and 15 times 1e-4 per K, and B between -0.10 and 0.27 per V. The hv PMOS at ff is the one device with a positive A (2.5e-5 per K). These are compared, never used as pass marks. Note that the fit cannot tell the sign convention of A, because a flipped temperature term is absorbed by an A of the other sign, so the sign of the term is checked by a hand calculation of X at 125 C and -40 C from a fixed record (``tests/cases/``).
 
-alpha ends at or within 0.002 of its lower bound of 1 for three of the four devices. The fit report also gives the spread about f(X) per fitted length, which checks the paper's claim of one tight curve across lengths. For the lv NMOS the worst residual reaches 5.6 percent at both 0.13 and 0.17 um while the mean residual of each length stays within 0.7 percent, so the points scatter about one curve rather than shift with length. The hv NMOS does shift with length: its mean residual is -4.3 percent at 0.45 um and +3.1 percent at 0.60 um. The tight curve therefore holds within about 2 percent for ``sg13_lv_pmos``, 5.6 percent for ``sg13_lv_nmos`` and 8 percent for the hv devices.
+alpha ends at its lower bound of 1 for three of the four devices. The fit report also gives the spread about f(X) per fitted length, which checks the paper's claim of one tight curve across lengths. For the lv NMOS the worst residual reaches 5.6 percent at both 0.13 and 0.17 um while the mean residual of each length stays within 0.7 percent, so the points scatter about one curve rather than shift with length. The hv NMOS does shift with length: its mean residual is -4.4 percent at 0.45 um and +3.0 percent at 0.60 um. The tight curve therefore holds within about 2 percent for ``sg13_lv_pmos``, 5.6 percent for ``sg13_lv_nmos`` and 8 percent for the hv devices.
 
 Study of the form of f(X)
 -------------------------
 
-The hv devices miss 5 percent on their own fitted points, so the form of f was varied with everything else held. Each form was fitted with ``bin/olpadpath fit -devices all -corner tt -form FORM`` on the full sweep's tt tables and played back with ``bin/olpadpath playback -fits <folder> -corner tt`` at the supply and temperature of the six signoff corners. The log forms fit ln(Idlow/Idsat) as a polynomial in ln X.
+The hv devices miss 5 percent on their own fitted points, so the form of f was varied with everything else held. Each form was fitted with ``bin/olpadpath fit -devices all -corner tt -form FORM`` on the full sweep's tt tables and played back with ``bin/olpadpath playback -fits <folder> -corner tt`` at the supply and temperature of the six signoff corners, on the grids of the Sweep section. The log forms fit ln(Idlow/Idsat) as a polynomial in ln X.
 
-.. list-table:: Worst fitted error / worst held-out playback error over the six settings (percent)
+.. list-table:: Worst fitted error / worst held-out error / worst error between the grid supplies, over the six settings (percent)
    :header-rows: 1
 
    * - Form
@@ -143,41 +143,48 @@ The hv devices miss 5 percent on their own fitted points, so the form of f was v
      - ``sg13_hv_nmos``
      - ``sg13_hv_pmos``
    * - quadratic
-     - 5.63 / 4.79
-     - 2.24 / 2.17
-     - 7.96 / 7.74
-     - 7.94 / 7.65
+     - 5.63 / 4.79 / 6.21
+     - 2.24 / 2.17 / 2.13
+     - 7.96 / 7.61 / 7.83
+     - 7.45 / 6.40 / 6.46
    * - cubic
-     - 5.61 / 4.77
-     - 2.17 / 2.39
-     - 7.81 / 8.07
-     - 7.90 / 6.82
+     - 5.61 / 4.77 / 6.30
+     - 2.17 / 2.39 / 2.39
+     - 7.86 / 8.11 / 8.14
+     - 8.15 / 7.40 / 7.42
    * - quartic
-     - 5.85 / 4.44
-     - 2.17 / 2.26
-     - 7.48 / 7.53
-     - 7.48 / 6.47
+     - 5.85 / 4.44 / 6.01
+     - 2.17 / 2.26 / 2.22
+     - 7.73 / 7.80 / 7.86
+     - 7.70 / 6.64 / 6.64
    * - log-quadratic
-     - 6.00 / 4.40
-     - 2.20 / 2.12
-     - 8.09 / 7.80
-     - 8.01 / 7.74
+     - 6.00 / 4.40 / 6.70
+     - 2.20 / 2.12 / 2.13
+     - 8.19 / 7.53 / 7.73
+     - 7.53 / 6.66 / 6.82
    * - log-cubic
-     - 5.74 / 4.43
-     - 2.16 / 2.22
-     - 7.88 / 8.10
-     - 7.81 / 6.72
+     - 5.74 / 4.43 / 6.13
+     - 2.16 / 2.22 / 2.22
+     - 7.95 / 8.16 / 8.16
+     - 8.02 / 7.26 / 7.28
 
-No form brings an hv device within 5 percent, and the best form gains about half a percent over the cubic. The scatter is in X itself, which does not collapse the hv points of different lengths and temperatures onto one curve, so a different f cannot remove it. We keep the cubic, and the hv class is held to one bound of 10 percent, twice the specification's bound, with this measurement as its reason.
+No form brings an hv device within 5 percent on its fitted points, and no form holds the lv NMOS within 5 percent between its grid supplies. The best form gains under a point over the cubic. The scatter is in X itself, which does not collapse the points of different lengths and temperatures onto one curve, so a different f cannot remove it. We keep the cubic, and the hv class is held to one bound of 10 percent, twice the specification's bound, with this measurement as its reason.
 
 Held-out playback
 -----------------
 
-The device model is read by neither OpenSTA nor Yosys, so signoff judges it through the ``playback`` bench. At each signoff corner the bench runs a deck that shares no template with the sweep, on the corner's own model header and temperature. It plays back the held-out lengths at every grid supply and at the corner's own supply, and the fitted lengths at the corner's own supply where that supply or temperature lies off the fitted grid. The hv class adds 1.95, 2.55, 3.15 and 3.45 V on every length, because at the core supplies of the signoff corners nearly every hv point is in weak inversion, and a row requires at least one unflagged hv point off the grid. From each gate curve the bench takes Idsat, Idlow and Vtsat (the same constant-current routine as the sweep), predicts Idlow from f(X) and prints the worst relative error per device over the unflagged points. The same bench compares the sweep table's Idsat at the grid point nearest the corner with a plain ``.op`` run, and counts the table points that break Idlow < Idhigh < Idsat.
+The device model is read by neither OpenSTA nor Yosys, so signoff judges it through the ``playback`` bench. At each signoff corner the bench runs a deck that shares no template with the sweep, on the corner's own model header and temperature, and plays two sets of points:
 
-The figures below come from ``signoff run signoff/olpadpath.toml`` on the fits above (bench ``playback``, worst over the unflagged points at each corner).
+- Held-out points: the held-out lengths at every grid supply and at the corner's own supply, and the fitted lengths at the corner's own supply where that supply or temperature lies off the fitted grid. The hv class adds 1.95, 2.55, 3.15 and 3.45 V on every length, because at the core supplies of the signoff corners nearly every hv point is in weak inversion, and a row requires at least one unflagged hv point off the grid.
+- Points between the grid supplies: every length at each 50 mV step from the lowest grid supply of its class to the highest, off the grid. The steps below the weak-inversion flag come back flagged, so the judged points start at the lowest unflagged supply of each length.
 
-.. list-table::
+From each gate curve the bench takes Idsat, Idlow and Vtsat (the same constant-current routine as the sweep), predicts Idlow from f(X) and prints the worst relative error per device over the unflagged points of each set. Both figures are held to the same bound. The same bench compares the sweep table's Idsat at the grid point nearest the corner with a plain ``.op`` run, and counts the table points that break Idlow < Idhigh < Idsat.
+
+The points between the grid supplies are where f(X) missed first. Where the last flagged grid supply and the first unflagged one lie 0.30 V apart, the fit held no point near the flag, and the cubic of the hv PMOS ran below its lowest fitted X, to -50 percent at 1.65 V, -20 C. The hv grid therefore holds 1.65 V, and 1.30 V for the same fault of the hv PMOS at ff. The lv NMOS still misses at tt, by 5.8 to 6.3 percent at points within 2 percent above the flag (0.98 to 1.10 V). No lv grid that we tried and no form of f held it there without taking one of its held-out points past 5 percent, so it has no row between the grid supplies at tt and stands on ``signoff/pending`` with these figures. Its record stays in ``fits/``, because its held-out rows need it and still hold.
+
+The figures below come from ``tests/studies/playback_all_corners.sh`` on the fits above (its tt rows are the supplies and temperatures of the six tt signoff corners).
+
+.. list-table:: Worst held-out error / worst error between the grid supplies (percent)
    :header-rows: 1
 
    * - Corner
@@ -186,39 +193,39 @@ The figures below come from ``signoff run signoff/olpadpath.toml`` on the fits a
      - ``sg13_hv_nmos`` (bound 10)
      - ``sg13_hv_pmos`` (bound 10)
    * - ``typ_1p20V_25C``
-     - 3.92 %
-     - 1.29 %
-     - 8.04 %
-     - 5.83 %
+     - 3.92 / 5.87
+     - 1.29 / 1.90
+     - 8.06 / 8.06
+     - 4.36 / 5.27
    * - ``typ_1p50V_25C``
-     - 3.92 %
-     - 1.29 %
-     - 8.04 %
-     - 5.83 %
+     - 3.92 / 5.87
+     - 1.29 / 1.90
+     - 8.06 / 8.06
+     - 4.36 / 5.27
    * - ``u_1p10V_0C``
-     - 4.58 %
-     - 2.39 %
-     - 8.07 %
-     - 6.38 %
+     - 4.58 / 4.94
+     - 2.39 / 2.39
+     - 8.11 / 8.14
+     - 5.56 / 5.82
    * - ``u_1p40V_60C``
-     - 4.28 %
-     - 1.51 %
-     - 6.33 %
-     - 5.06 %
+     - 4.28 / 6.30
+     - 1.51 / 1.93
+     - 6.27 / 6.29
+     - 2.75 / 7.42
    * - ``u_1p45V_100C``
-     - 3.77 %
-     - 2.02 %
-     - 5.07 %
-     - 5.85 %
+     - 3.77 / 5.93
+     - 2.02 / 2.11
+     - 5.66 / 5.66
+     - 7.40 / 6.79
    * - ``u_1p25V_m20C``
-     - 4.77 %
-     - 1.19 %
-     - 7.25 %
-     - 6.82 %
+     - 4.77 / 5.77
+     - 1.19 / 1.62
+     - 7.29 / 7.34
+     - 6.57 / 6.88
 
-The two shipped corners give the same figures because they play back the same points at 25 C. The lv NMOS passes with 0.23 percent to spare at ``u_1p25V_m20C``, so it is the first device to watch when the grid or the models change. The table Idsat over the ``.op`` Idsat lies between 0.999996 and 1.000002 at every corner.
+The two shipped corners give the same figures because they play back the same points at 25 C. The lv NMOS passes its held-out rows with 0.23 percent to spare at ``u_1p25V_m20C``, so it is the first device to watch when the grid or the models change. The table Idsat over the ``.op`` Idsat lies between 0.999996 and 1.000003 at every corner.
 
-The same playback was run outside CI on the fits of the full sweep at every process corner, at the supplies and temperatures of the six signoff corners (``reports/playback_all_corners.txt``). Three device models miss there and stand on ``signoff/pending``: ``sg13_lv_nmos`` at ff (6.86 percent) and fs (5.63 percent), and ``sg13_hv_pmos`` at sf (10.26 percent). The others stay within their bounds, the hv NMOS at ss reaching 9.44 percent.
+The same script plays the fits of the full sweep at every process corner, at the same six settings (``reports/playback_all_corners.txt``). Its signoff configurations play ss at four corners and ff at four, and sf and fs at one each. Six device models miss somewhere in that report and stand on ``signoff/pending``: the lv NMOS at ff (6.86 percent held-out, 7.53 percent between), at fs (5.63 and 6.37 percent) and, between the grid supplies only, at tt (6.30 percent) and sf (5.81 percent at 1.10 V, 100 C), and the hv PMOS at sf (10.62 percent) and, between the grid supplies at 1.70 V, -20 C only, at fs (10.99 percent). Three of them, the lv NMOS at ff and fs and the hv PMOS at sf, are left out of ``fits/``, and the configuration of that process does not play them. The lv NMOS at tt and sf and the hv PMOS at fs keep their records, because the included limits files of those configurations hold held-out rows for them, which still hold and need a record. The others stay within their bounds, the hv NMOS at ss reaching 9.38 percent held-out and 9.47 percent between.
 
 Pad paths
 ---------
