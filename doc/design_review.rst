@@ -16,7 +16,7 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - The level-shifter stage of ``sg13g2_LevelUpInv`` classed by its output supply gets r = 1, while its hv NMOS is gated from the core net and the pad fall delay drops about 0.33 ns from 1.2 to 1.5 V core.
      - high
      - Stage map with gate-drive and output domains, generalised Ideff, ratioed-stage current.
-     - ``stagemap-*`` tests on ``sg13g2_LevelUpInv``, ``sg13g2_LevelUp``, ``sg13g2_LevelDown`` and ``sg13g2_a21oi_1``; the check between the typical corners, sub-stage by sub-stage (``tests/studies/pad_cv_check.tcl``, method notes). The CV/Ideff pad model misses there and is listed (``derate:pad_cv_model``), so ``derate`` scales the pad stages by their own tabulated ngspice delays (row 37). The device-current model of the pad stages (``lib/olpadpath/padmodel.tcl``, ``tests/padmodel.test``) was then judged over the whole tt grid and against the pad stage tables of tt, ss and ff (``tests/studies/pad_stage_split.tcl`` and ``tests/studies/pad_stage_model.tcl``, method notes, Pad stages through the device-current model). It misses the falling output stages by up to +62 to +79 percent at 1.05 V, 125 C, so the table stays the route.
+     - ``stagemap-*`` tests on ``sg13g2_LevelUpInv``, ``sg13g2_LevelUp``, ``sg13g2_LevelDown`` and ``sg13g2_a21oi_1``; the check between the typical corners, sub-stage by sub-stage (``tests/studies/pad_cv_check.tcl``, method notes). The CV/Ideff pad model misses there and is listed (``derate:pad_cv_model``), so ``derate`` scales the pad stages by their own tabulated ngspice delays (row 37). The device-current model of the pad stages (``lib/olpadpath/padmodel.tcl``, ``tests/padmodel.test``) was then judged over the whole tt grid and against the pad stage tables of tt, ss and ff (``tests/studies/pad_stage_split.tcl`` and ``tests/studies/pad_stage_model.tcl``, method notes, Pad stages through the device-current model). It misses the falling output stages by up to +62 to +80 percent at 1.05 V, 125 C, so the table stays the route.
    * - 2
      - Path decks ramp pad inputs to the stdcell supply with stdcell slew thresholds, so the pad never crosses 1.65 V.
      - high

@@ -595,7 +595,7 @@ The plain CV/Ideff ratio misses the pad sub-stages (previous section), so we gav
 
 A sub-stage's input slew at a point is its base input slew times the slew ratio of the sub-stage that drives it, so the part of a delay that follows its input slew is carried with the driving stage. The model reads biases that the sweep did not give before, so the cross-domain sweep gained drains at the core supplies and their halves (hv and lv) and gates from 0.30 to 1.15 V. Every earlier row of the tables is unchanged, and the CI sample's sweep of the five processes took about 5 s more on 2 workers.
 
-``tests/studies/pad_stage_split.tcl`` runs every kept pad stage of the slice with a measure at each internal node, at every point of the tt pad stage table (1.05 to 1.65 V, -40, 25 and 125 C, 144 runs from the ``typ_1p20V_25C`` decks) and at the ss and ff base corners. Its stage delays equal the pad stage tables within 0.001 ps, and its sub-stage delays sum to the stage delay within 0.001 ps. ``tests/studies/pad_stage_model.tcl`` sets the model against that split and against the pad stage tables of tt, ss and ff. The figures below come from these two scripts on the CI sample's tables of the landing that added them, with the tt pad table built by ``bin/olpadpath padtable -corner typ`` and the committed ss and ff tables.
+``tests/studies/pad_stage_split.tcl`` runs every kept pad stage of the slice with a measure at each internal node, at every point of the tt pad stage table (1.05 to 1.65 V, -40, 25 and 125 C, 144 runs from the ``typ_1p20V_25C`` decks) and at the ss and ff base corners. Its stage delays equal the pad stage tables within 0.001 ps, and its sub-stage delays sum to the stage delay within 0.001 ps. ``tests/studies/pad_stage_model.tcl`` sets the model against that split and against the pad stage tables of tt, ss and ff. The figures below come from these two scripts on the CI sample's tables and fits of the landing that gave the hv grid 1.30 and 1.65 V, with the tt pad table built by ``bin/olpadpath padtable -corner typ`` and the committed ss and ff tables.
 
 .. list-table:: Sub-stage error at every point of the tt grid, plain CV/Ideff and the device-current model (percent)
    :header-rows: 1
@@ -609,23 +609,23 @@ A sub-stage's input slew at a point is its base input slew times the slew ratio 
      - -18.44 to +7.86
      - ``io30_out`` rise, ``i_n``, 1.65 V, 125 C
    * - ratioed level shifters
-     - -43.26 to +756.76
-     - -21.74 to +94.54
+     - -43.09 to +756.76
+     - -21.68 to +94.54
      - ``out16`` fall, ``lvld_n``, 1.05 V, 125 C
    * - hv inverters after a ratioed fall
-     - -11.98 to +43.50
-     - -6.10 to +118.18
+     - -12.03 to +43.80
+     - -6.42 to +118.18
      - ``out16`` fall, ``ngate``, 1.05 V, 125 C
    * - latch pull-ups
-     - -28.25 to +12.47
-     - -11.04 to +6.04
+     - -28.38 to +12.70
+     - -11.04 to +5.98
      - ``out16`` rise, ``lvld_n``, 1.08 V, 125 C
    * - drivers and hv inverters on iovdd
-     - -5.71 to +6.07
+     - -5.65 to +6.06
      - -5.65 to +3.81
      - ``io30_out`` fall, ``pad``, 1.65 V, -40 C
    * - ``sg13g2_LevelDown`` hv inverter
-     - -41.66 to +46.94
+     - -42.43 to +48.28
      - -0.48 to +1.01
      - ``io30_in`` rise, 1.05 V, -40 C
    * - ``p2c`` inverter
@@ -645,27 +645,27 @@ A sub-stage's input slew at a point is its base input slew times the slew ratio 
      - ss
      - ff
    * - ``in`` rise, ``io30_in`` rise
-     - +1.49 (1.65 V, 125 C)
+     - +1.46 (1.65 V, 125 C)
      - +1.87 (1.05 V, -40 C)
-     - +1.79 (1.65 V, 125 C)
+     - +1.99 (1.65 V, 125 C)
    * - ``out16`` rise
      - -3.20 (1.65 V, 125 C)
-     - +9.44 (1.35 V, -40 C)
-     - -2.91 (1.65 V, 125 C)
+     - +9.40 (1.35 V, -40 C)
+     - -2.90 (1.65 V, 125 C)
    * - ``io30_out`` rise
-     - -2.91 (1.65 V, 125 C)
+     - -2.90 (1.65 V, 125 C)
      - not timed at ss
-     - -2.51 (1.65 V, 125 C)
+     - -2.49 (1.65 V, 125 C)
    * - ``out16`` fall
      - +62.03 (1.05 V, 125 C)
      - +19.01 (1.05 V, 125 C)
-     - +78.61 (1.05 V, 125 C)
+     - +80.28 (1.05 V, 125 C)
    * - ``io30_out`` fall
-     - +57.16 (1.05 V, 125 C)
+     - +57.15 (1.05 V, 125 C)
      - not timed at ss
-     - +72.86 (1.05 V, 125 C)
+     - +74.34 (1.05 V, 125 C)
 
-The ramp-crossing term carries the pad input stage, and the stages on a rising pad hold within 3.2 percent at tt and ff. The falling output stages do not. Their ratioed level shifter is predicted 2.8 times its base delay at 1.05 V and 125 C (a net current of 10.1 uA against 56.5 uA at the base), where ngspice gives 1024 ps against 366 ps. The fight between the pull-down and the latch's pull-up ends part way through the swing, once the other side of the latch turns and shuts the pull-up off. That is a transient of two coupled nodes, which no current of a single device in the tables describes, and no fixed reading of the pull-up's bias holds both ends of the grid (a drain of 0.9 or 0.6 V in place of iovdd/2 repairs the low supplies and misses by +10 to +20 percent from 1.35 V up). The inflated slew of the shifter is then carried into the hv inverter after it, and the lv gates lose accuracy to the carried slew (-18.44 percent against -6.49 percent with each gate on its own).
+The ramp-crossing term carries the pad input stage, and the stages on a rising pad hold within 3.2 percent at tt and ff. The falling output stages do not. Their ratioed level shifter is predicted at 5.4 times its base delay at 1.05 V and 125 C (1992 ps against 366 ps, from a net current of 10.1 uA against 56.5 uA at the base), where ngspice gives 1024 ps, 2.8 times. The fight between the pull-down and the latch's pull-up ends part way through the swing, once the other side of the latch turns and shuts the pull-up off. That is a transient of two coupled nodes, which no current of a single device in the tables describes, and no fixed reading of the pull-up's bias holds both ends of the grid (a drain of 0.9 or 0.6 V in place of iovdd/2 repairs the low supplies and misses by +10 to +20 percent from 1.35 V up). The inflated slew of the shifter is then carried into the hv inverter after it, and the lv gates lose accuracy to the carried slew (-18.44 percent against -6.49 percent with each gate on its own).
 
 No process holds every pad stage within 5 percent at every grid point (2 of 6 stages miss at tt, 2 of 4 at ss, 2 of 6 at ff), so derate keeps the pad stage table as the route at every process, and ``derate:pad_cv_model`` stays on ``signoff/pending`` with these figures. A model of the shifter would need a characterisation of the half-latch itself, a run beyond the device tables.
 
@@ -1035,9 +1035,9 @@ The figures below come from ``bin/olpadpath correlate -corner slow`` and ``-corn
      - -109.66 %
      - -0.0966
 
-The device fits of every process are played back by signoff in configurations of their own (``signoff/olpadpath_ss.toml``, ``olpadpath_ff.toml``, ``olpadpath_sf.toml`` and ``olpadpath_fs.toml``), beside the tt one. ss and ff each hold their two shipped corners and two unseen pairs off every grid, one at the far temperature (ss at 1.25 V, 0 C and 1.40 V, 100 C; ff at 1.45 V, 100 C and 1.25 V, -20 C). sf and fs, which ship no Liberty, hold one corner each at 1.40 V, 60 C. A device whose model misses at a process has no record in ``fits/`` and no row in that configuration, and ``bin/olpadpath pending`` fails if a configuration names it or a record of it is there. At ``slow_1p08V_3p0V_125C`` every lv PMOS point at the corner's own supply is in weak inversion, so the row that asks for such a point leaves that corner out, with the reason. The figures below come from ``signoff run`` on each configuration, on the CI sample's sweep and fits of all five processes.
+The device fits of every process are played back by signoff in configurations of their own (``signoff/olpadpath_ss.toml``, ``olpadpath_ff.toml``, ``olpadpath_sf.toml`` and ``olpadpath_fs.toml``), beside the tt one. ss and ff each hold their two shipped corners and two unseen pairs off every grid, one at the far temperature (ss at 1.25 V, 0 C and 1.40 V, 100 C; ff at 1.45 V, 100 C and 1.25 V, -20 C). sf and fs, which ship no Liberty, hold one corner each at 1.40 V, 60 C. A device listed as a miss at a process (``devices:DEVICE/PROCESS`` on ``signoff/pending``) has no record in ``fits/`` and no row in that configuration, and ``bin/olpadpath pending`` fails if a configuration names it or a record of it is there. A miss listed under a key of its own (``tt_between``, ``sf_between``, ``fs_between``) keeps its record (Held-out playback). At ``slow_1p08V_3p0V_125C`` every lv PMOS point at the corner's own supply is in weak inversion, so the row that asks for such a point leaves that corner out, with the reason. The figures below come from ``signoff run`` on each configuration, on the CI sample's sweep and fits of all five processes.
 
-.. list-table:: Worst held-out Idlow error per process (percent; bound 5 for lv, 10 for hv)
+.. list-table:: Worst held-out Idlow error / worst error between the grid supplies, per process (percent; bound 5 for lv, 10 for hv)
    :header-rows: 1
 
    * - Process
@@ -1046,25 +1046,25 @@ The device fits of every process are played back by signoff in configurations of
      - ``sg13_hv_nmos``
      - ``sg13_hv_pmos``
    * - ss (4 corners)
-     - 3.73
-     - 1.62
-     - 9.44
-     - 4.65
+     - 3.73 / 4.77
+     - 1.62 / 2.82
+     - 9.38 / 9.80
+     - 6.09 / 9.47
    * - ff (4 corners)
      - listed
-     - 2.94
-     - 7.20
-     - 8.21
+     - 2.94 / 3.97
+     - 7.23 / 7.34
+     - 7.81 / 9.47
    * - sf (1 corner)
-     - 4.30
-     - 2.31
-     - 5.62
+     - 4.30 / 4.81
+     - 2.31 / 2.99
+     - 6.97 / 6.97
      - listed
    * - fs (1 corner)
      - listed
-     - 0.79
-     - 6.38
-     - 5.35
+     - 0.79 / 1.54
+     - 6.32 / 6.32
+     - 5.46 / 5.44
 
 Pad loads
 ---------
