@@ -227,6 +227,8 @@ The two shipped corners give the same figures because they play back the same po
 
 The same script plays the fits of the full sweep at every process corner, at the same six settings (``reports/playback_all_corners.txt``). Its signoff configurations play ss at four corners and ff at four, and sf and fs at one each. Six device models miss somewhere in that report and stand on ``signoff/pending``: the lv NMOS at ff (6.86 percent held-out, 7.53 percent between), at fs (5.63 and 6.37 percent) and, between the grid supplies only, at tt (6.30 percent) and sf (5.81 percent at 1.10 V, 100 C), and the hv PMOS at sf (10.62 percent) and, between the grid supplies at 1.70 V, -20 C only, at fs (10.99 percent). Three of them, the lv NMOS at ff and fs and the hv PMOS at sf, are left out of ``fits/``, and the configuration of that process does not play them. The lv NMOS at tt and sf and the hv PMOS at fs keep their records, because the included limits files of those configurations hold held-out rows for them, which still hold and need a record. The others stay within their bounds, the hv NMOS at ss reaching 9.38 percent held-out and 9.47 percent between.
 
+A 10 mV step between the grid supplies (``tests/studies/playback_raster.tcl 10`` with the options of the bench, at every signoff corner) finds misses that the bench's 50 mV steps pass over, again just above the flag. The hv NMOS and PMOS miss at the slow corners (10.90 and 11.04 percent at 1.53 and 1.57 V, 125 C), the hv PMOS at ``u_ff_1p45V_100C`` (10.44 percent at 1.38 V), and the lv NMOS at ``u_sf_1p40V_60C`` (5.54 percent at 1.09 V) and at ``typ_1p20V_25C`` (6.37 percent at 0.98 V). They stand on ``signoff/pending`` and keep their records for the held-out rows.
+
 Pad paths
 ---------
 
@@ -1035,7 +1037,7 @@ The figures below come from ``bin/olpadpath correlate -corner slow`` and ``-corn
      - -109.66 %
      - -0.0966
 
-The device fits of every process are played back by signoff in configurations of their own (``signoff/olpadpath_ss.toml``, ``olpadpath_ff.toml``, ``olpadpath_sf.toml`` and ``olpadpath_fs.toml``), beside the tt one. ss and ff each hold their two shipped corners and two unseen pairs off every grid, one at the far temperature (ss at 1.25 V, 0 C and 1.40 V, 100 C; ff at 1.45 V, 100 C and 1.25 V, -20 C). sf and fs, which ship no Liberty, hold one corner each at 1.40 V, 60 C. A device listed as a miss at a process (``devices:DEVICE/PROCESS`` on ``signoff/pending``) has no record in ``fits/`` and no row in that configuration, and ``bin/olpadpath pending`` fails if a configuration names it or a record of it is there. A miss listed under a key of its own (``tt_between``, ``sf_between``, ``fs_between``) keeps its record (Held-out playback). At ``slow_1p08V_3p0V_125C`` every lv PMOS point at the corner's own supply is in weak inversion, so the row that asks for such a point leaves that corner out, with the reason. The figures below come from ``signoff run`` on each configuration, on the CI sample's sweep and fits of all five processes.
+The device fits of every process are played back by signoff in configurations of their own (``signoff/olpadpath_ss.toml``, ``olpadpath_ff.toml``, ``olpadpath_sf.toml`` and ``olpadpath_fs.toml``), beside the tt one. ss and ff each hold their two shipped corners and two unseen pairs off every grid, one at the far temperature (ss at 1.25 V, 0 C and 1.40 V, 100 C; ff at 1.45 V, 100 C and 1.25 V, -20 C). sf and fs, which ship no Liberty, hold one corner each at 1.40 V, 60 C. A device listed as a miss at a process (``devices:DEVICE/PROCESS`` on ``signoff/pending``) has no record in ``fits/`` and no row in that configuration, and ``bin/olpadpath pending`` fails if a configuration names it or a record of it is there. A miss listed under a key of its own (``devices:DEVICE/PROCESS_between``) keeps its record (Held-out playback). At ``slow_1p08V_3p0V_125C`` every lv PMOS point at the corner's own supply is in weak inversion, so the row that asks for such a point leaves that corner out, with the reason. The figures below come from ``signoff run`` on each configuration, on the CI sample's sweep and fits of all five processes.
 
 .. list-table:: Worst held-out Idlow error / worst error between the grid supplies, per process (percent; bound 5 for lv, 10 for hv)
    :header-rows: 1
