@@ -30,12 +30,12 @@ test playback-2.2 {current_at on a point missing from the curve fails} -body {
     olpadpath::playback::current_at {{0.0 1.2 -1e-9} {0.6 1.2 -2.5e-4} {1.2 1.2 -5e-4}} 0.3
 } -returnCodes error -result {playback: no sweep point at gate 0.3 V}
 
-test playback-3.1 {points off the grid: held-out lengths get every grid supply and the corner supply} -body {
+test playback-3.1 {points off the grid in supply and temperature: every length gets every grid supply and the corner supply} -body {
     set record [dict create class lv lengths_um {0.13 0.15 0.17} heldout_lengths_um {0.14 0.16} \
         supplies_v {0.60 0.75 0.90 1.05 1.20} temperatures_c {-40 25 125}]
     set plan [olpadpath::playback::points $record 1.10 0]
     lmap length {0.13 0.14 0.15 0.16 0.17} {dict get $plan $length}
-} -result {1.10 {0.60 0.75 0.90 1.05 1.10 1.20} 1.10 {0.60 0.75 0.90 1.05 1.10 1.20} 1.10}
+} -result {{0.60 0.75 0.90 1.05 1.10 1.20} {0.60 0.75 0.90 1.05 1.10 1.20} {0.60 0.75 0.90 1.05 1.10 1.20} {0.60 0.75 0.90 1.05 1.10 1.20} {0.60 0.75 0.90 1.05 1.10 1.20}}
 
 test playback-3.2 {points off the grid: every length is planned once} -body {
     set record [dict create class lv lengths_um {0.13 0.15 0.17} heldout_lengths_um {0.14 0.16} \
@@ -50,11 +50,26 @@ test playback-3.3 {points at a fitted supply and temperature leave the fitted le
     list [lsort -real [dict keys $plan]] [dict get $plan 0.14]
 } -result {{0.14 0.16} {0.60 0.75 0.90 1.05 1.20}}
 
-test playback-3.4 {points at a fitted supply but an off-grid temperature keep the fitted lengths} -body {
+test playback-3.4 {points at a fitted supply but an off-grid temperature give the fitted lengths every grid supply once} -body {
     set record [dict create class lv lengths_um {0.13 0.15 0.17} heldout_lengths_um {0.14 0.16} \
         supplies_v {0.60 0.75 0.90 1.05 1.20} temperatures_c {-40 25 125}]
-    lsort -real [dict keys [olpadpath::playback::points $record 1.20 26]]
-} -result {0.13 0.14 0.15 0.16 0.17}
+    set plan [olpadpath::playback::points $record 1.20 26]
+    list [lsort -real [dict keys $plan]] [dict get $plan 0.13] [dict get $plan 0.17]
+} -result {{0.13 0.14 0.15 0.16 0.17} {0.60 0.75 0.90 1.05 1.20} {0.60 0.75 0.90 1.05 1.20}}
+
+test playback-3.4.1 {points at a fitted temperature but an off-grid supply give the fitted lengths the corner supply only} -body {
+    set record [dict create class lv lengths_um {0.13 0.15 0.17} heldout_lengths_um {0.14 0.16} \
+        supplies_v {0.60 0.75 0.90 1.05 1.20} temperatures_c {-40 25 125}]
+    set plan [olpadpath::playback::points $record 1.10 -40]
+    list [dict get $plan 0.13] [dict get $plan 0.14]
+} -result {1.10 {0.60 0.75 0.90 1.05 1.10 1.20}}
+
+test playback-3.4.2 {marks: a fitted length at a grid supply counts as such, a held-out length or an off-grid supply does not} -body {
+    set record [dict create class lv lengths_um {0.13 0.15 0.17} heldout_lengths_um {0.14 0.16} \
+        supplies_v {0.60 0.75 0.90 1.05 1.20} temperatures_c {-40 25 125}]
+    list [olpadpath::playback::marks $record 0.13 0.90 1.10] [olpadpath::playback::marks $record 0.14 0.90 1.10] \
+        [olpadpath::playback::marks $record 0.13 1.10 1.10] [olpadpath::playback::marks $record 0.15 1.20 1.20]
+} -result {{0 0 1} {0 0 0} {1 1 0} {1 0 1}}
 
 test playback-3.5 {hv points add the off-grid hv supplies on every length, even at a fitted corner} -body {
     set record [dict create class hv lengths_um {0.45 0.55 0.60} heldout_lengths_um {0.50} \
@@ -63,11 +78,11 @@ test playback-3.5 {hv points add the off-grid hv supplies on every length, even 
     list [dict get $plan 0.45] [dict get $plan 0.50]
 } -result {{1.95 2.55 3.15 3.45} {0.90 1.20 1.50 1.65 1.80 1.95 2.10 2.40 2.55 2.70 3.00 3.15 3.30 3.45 3.60}}
 
-test playback-3.6 {hv points at an off-grid corner add the corner's own supply too} -body {
+test playback-3.6 {hv points at an off-grid corner give the fitted lengths every grid supply, the corner's own and the off-grid hv supplies} -body {
     set record [dict create class hv lengths_um {0.45 0.55 0.60} heldout_lengths_um {0.50} \
         supplies_v {0.90 1.20 1.50 1.65 1.80 2.10 2.40 2.70 3.00 3.30 3.60} temperatures_c {-40 25 125}]
     dict get [olpadpath::playback::points $record 1.10 0] 0.60
-} -result {1.10 1.95 2.55 3.15 3.45}
+} -result {0.90 1.10 1.20 1.50 1.65 1.80 1.95 2.10 2.40 2.55 2.70 3.00 3.15 3.30 3.45 3.60}
 
 # SUPPLIES BETWEEN THE GRID SUPPLIES
 

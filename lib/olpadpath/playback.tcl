@@ -41,12 +41,13 @@ proc olpadpath::playback::current_at {block gate} {
     error "playback: no sweep point at gate $gate V"
 }
 
-# Held-out lengths at every grid supply and the corner's own, and the fitted lengths at the
-# corner's own supply where that supply or temperature is off the fitted grid
+# Held-out lengths at every grid supply and the corner's own. The fitted lengths at every grid
+# supply and the corner's own where the temperature is off the fitted grid, for the fit saw no
+# point at that temperature, and at the corner's own supply where only that supply is off the grid.
 proc olpadpath::playback::points {record vdd temp} {
     variable offgrid
     set supplies [dict get $record supplies_v]
-    set onGrid [expr {[on_grid $vdd $supplies] && [on_grid $temp [dict get $record temperatures_c]]}]
+    set tempOnGrid [on_grid $temp [dict get $record temperatures_c]]
     set extra [expr {[dict exists $offgrid [dict get $record class]] ? [dict get $offgrid [dict get $record class]] : {}}]
     set plan {}
     foreach length [dict get $record heldout_lengths_um] {
@@ -54,7 +55,9 @@ proc olpadpath::playback::points {record vdd temp} {
     }
     foreach length [dict get $record lengths_um] {
         set own {}
-        if {!$onGrid} {
+        if {!$tempOnGrid} {
+            set own [concat $supplies [list [format %.2f $vdd]]]
+        } elseif {![on_grid $vdd $supplies]} {
             set own [list [format %.2f $vdd]]
         }
         if {[llength $own] + [llength $extra] > 0} {
@@ -106,6 +109,14 @@ proc olpadpath::playback::on_grid {value grid} {
         }
     }
     return 0
+}
+
+# What a held-out point counts for: {at the corner's own supply, at a supply off the grid, a fitted
+# length at a grid supply}; the last is played only where the temperature is off the fitted grid
+proc olpadpath::playback::marks {record length supply vdd} {
+    set onSupplyGrid [on_grid $supply [dict get $record supplies_v]]
+    return [list [expr {abs($supply - $vdd) < 1e-9}] [expr {!$onSupplyGrid}] \
+        [expr {$onSupplyGrid && [on_grid $length [dict get $record lengths_um]]}]]
 }
 
 # Entry {error label ...} of the greatest |error|; of equal ones the first
@@ -255,8 +266,9 @@ proc olpadpath::playback::run {options} {
     }
     olpadpath::pool::run $jobs -workers [dict get $options -workers] -label playback
 
-    # held-out points (held-out lengths, the corner's supply and the hv supplies off the grid) and
-    # points between the grid supplies are judged apart; a point may be both
+    # held-out points (held-out lengths, the corner's supply, the hv supplies off the grid and the
+    # fitted lengths at the grid supplies of a temperature off the fitted grid) and points between
+    # the grid supplies are judged apart; a point may be both
     set errors {}
     set flagged {}
     set betweenErrors {}
@@ -284,8 +296,8 @@ proc olpadpath::playback::run {options} {
                 continue
             }
             if {$isHeldout} {
-                dict lappend errors $device [list $error $label [expr {abs($supply - $vdd) < 1e-9}] \
-                    [expr {![on_grid $supply [dict get $records $device supplies_v]]}]]
+                dict lappend errors $device [concat [list $error $label] \
+                    [marks [dict get $records $device] [dict get $job length] $supply $vdd]]
             }
             if {$isBetween} {
                 dict lappend betweenErrors $device [list $error $label]
@@ -307,6 +319,7 @@ proc olpadpath::playback::run {options} {
         puts [format "idlow_heldout_points_%s = %d" $device [llength $entries]]
         puts [format "idlow_corner_supply_points_%s = %d" $device $own]
         puts [format "idlow_offgrid_supply_points_%s = %d" $device [llength [lsearch -all -index 3 $entries 1]]]
+        puts [format "idlow_offgrid_temp_points_%s = %d" $device [llength [lsearch -all -index 4 $entries 1]]]
         puts [format "idlow_flagged_points_%s = %d" $device [expr {[dict exists $flagged $device] ? [llength [dict get $flagged $device]] : 0}]]
 
         # between the grid supplies: no unflagged point leaves the worst undecided, so no figure
