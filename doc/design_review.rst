@@ -378,7 +378,7 @@ The rows below are the failing cases found in the plan, with the fix taken and t
      - ``drive`` checks every output pad cell of the I/O library, the 4, 16 and 30 mA cells of ``IOPadOut``, ``IOPadTriOut`` and ``IOPadInOut``, or the cells that ``-cells`` names, and signoff's drive row judges all nine at the nominal corner.
      - ``drive-7.1``; the ``drive`` bench of ``signoff/olpadpath.toml`` (``bin/olpadpath drive -workers 4``, run by hand on the landing of this row, gave a worst error of 0.10 percent over the nine cells at ``typ_1p20V_25C``).
    * - 74
-     - No supply just above the weak-inversion flag was fitted or played, so f(X) missed there (hv PMOS -50 percent).
+     - Playback skipped supplies between grid points, and fitted lengths at grid supplies off fitted temperatures, where f(X) missed (hv PMOS -50 percent).
      - high
-     - Playback between grid supplies; hv grid gains 1.30 and 1.65 V; lv NMOS listed.
-     - ``idlow_between_*`` rows; ``playback-3.7`` to ``3.14``.
+     - Both played; hv grid gains 1.30 and 1.65 V; missing models leave ``fits/``.
+     - ``playback-3.4`` to ``3.14``, ``pending-2.3.1``.

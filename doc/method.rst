@@ -79,7 +79,7 @@ A record whose device and process stand on ``signoff/pending`` as a miss (``devi
 
 A point is flagged as weak inversion where Vdd/2 - Vtsat < 4 n kT/q with n = 1.5 (0.154 V at 25 C, 0.206 V at 125 C). Flagged points are kept out of the fit and out of the playback figure. A fitted point whose residual exceeds three times the RMS residual, and any point where Idlow < Idhigh < Idsat does not hold, is written to ``fits/screening.csv`` beside the flagged ones, with its reason, and stays in the fit.
 
-The figures below come from ``bin/olpadpath fit -devices all -corner tt -out fits`` on the CI sample (``reports/fit_tt.txt``).
+The figures below come from ``bin/olpadpath fit -devices all -corner tt -out fits`` on the CI sample (``reports/fit_tt.txt``). The lv NMOS record goes to ``build/fits_listed/`` rather than ``fits/``, because that model misses (Held-out playback).
 
 .. list-table::
    :header-rows: 1
@@ -168,27 +168,27 @@ The hv devices miss 5 percent on their own fitted points, so the form of f was v
      - 7.95 / 8.16 / 8.16
      - 8.02 / 7.26 / 7.28
 
-No form brings an hv device within 5 percent on its fitted points, and no form holds the lv NMOS within 5 percent between its grid supplies. The best form gains under a point over the cubic. The scatter is in X itself, which does not collapse the points of different lengths and temperatures onto one curve, so a different f cannot remove it. We keep the cubic, and the hv class is held to one bound of 10 percent, twice the specification's bound, with this measurement as its reason.
+The held-out figures of this table come from the bench before it played the fitted lengths at the grid supplies of a temperature off the fitted grid; on today's bench the cubic gives the lv NMOS 5.42 percent and the hv PMOS 9.62 percent (Held-out playback). No form brings an hv device within 5 percent on its fitted points, and no form holds the lv NMOS within 5 percent between its grid supplies. The best form gains under a point over the cubic. The scatter is in X itself, which does not collapse the points of different lengths and temperatures onto one curve, so a different f cannot remove it. We keep the cubic, and the hv class is held to one bound of 10 percent, twice the specification's bound, with this measurement as its reason.
 
 Held-out playback
 -----------------
 
 The device model is read by neither OpenSTA nor Yosys, so signoff judges it through the ``playback`` bench. At each signoff corner the bench runs a deck that shares no template with the sweep, on the corner's own model header and temperature, and plays two sets of points:
 
-- Held-out points: the held-out lengths at every grid supply and at the corner's own supply, and the fitted lengths at the corner's own supply where that supply or temperature lies off the fitted grid. The hv class adds 1.95, 2.55, 3.15 and 3.45 V on every length, because at the core supplies of the signoff corners nearly every hv point is in weak inversion, and a row requires at least one unflagged hv point off the grid.
+- Held-out points: the held-out lengths at every grid supply and at the corner's own supply. The fitted lengths at every grid supply and at the corner's own where the corner's temperature lies off the fitted grid (-40, 25 and 125 C), because the fit saw none of those points, and at the corner's own supply where only that supply lies off the grid. The hv class adds 1.95, 2.55, 3.15 and 3.45 V on every length, because at the core supplies of the signoff corners nearly every hv point is in weak inversion, and a row requires at least one unflagged hv point off the grid. Another requires, at each corner off the fitted temperatures, at least one unflagged point of a fitted length at a grid supply (``idlow_offgrid_temp_points_*``).
 - Points between the grid supplies: every length at each 50 mV step from the lowest grid supply of its class to the highest, off the grid. The steps below the weak-inversion flag come back flagged, so the judged points start at the lowest unflagged supply of each length.
 
 From each gate curve the bench takes Idsat, Idlow and Vtsat (the same constant-current routine as the sweep), predicts Idlow from f(X) and prints the worst relative error per device over the unflagged points of each set. Both figures are held to the same bound. The same bench compares the sweep table's Idsat at the grid point nearest the corner with a plain ``.op`` run, and counts the table points that break Idlow < Idhigh < Idsat.
 
-The points between the grid supplies are where f(X) missed first. Where the last flagged grid supply and the first unflagged one lie 0.30 V apart, the fit held no point near the flag, and the cubic of the hv PMOS ran below its lowest fitted X, to -50 percent at 1.65 V, -20 C. The hv grid therefore holds 1.65 V, and 1.30 V for the same fault of the hv PMOS at ff. The lv NMOS still misses at tt, by 5.8 to 6.3 percent at points within 2 percent above the flag (0.98 to 1.10 V). No lv grid that we tried and no form of f held it there without taking one of its held-out points past 5 percent, so it has no row between the grid supplies at tt and stands on ``signoff/pending`` with these figures. Its record stays in ``fits/``, because its held-out rows need it and still hold.
+The points between the grid supplies are where f(X) missed first. Where the last flagged grid supply and the first unflagged one lie 0.30 V apart, the fit held no point near the flag, and the cubic of the hv PMOS ran below its lowest fitted X, to -50 percent at 1.65 V, -20 C. The hv grid therefore holds 1.65 V, and 1.30 V for the same fault of the hv PMOS at ff. The lv NMOS misses at tt: by 5.8 to 6.3 percent between the grid supplies at 1.00 and 1.10 V, by 5.42 percent on its fitted 0.17 um at 1.65 V, -20 C, a grid supply at a temperature that the fit did not see, and by up to 9.66 percent at 1.125 V, -40 C (Derate). No form of f holds it within 5 percent (Study of the form of f(X)), so it has no record in ``fits/`` at tt and stands on ``signoff/pending`` as ``devices:sg13_lv_nmos/tt`` with these figures, and derate takes its Idlow at tt from the interpolated table.
 
-The figures below come from ``tests/studies/playback_all_corners.sh`` on the fits above (its tt rows are the supplies and temperatures of the six tt signoff corners).
+The figures below come from ``tests/studies/playback_all_corners.sh`` on the fits above (its tt rows are the supplies and temperatures of the six tt signoff corners). It plays the records of listed misses too, so the lv NMOS has figures here, though it has no record in ``fits/``.
 
 .. list-table:: Worst held-out error / worst error between the grid supplies (percent)
    :header-rows: 1
 
    * - Corner
-     - ``sg13_lv_nmos`` (bound 5)
+     - ``sg13_lv_nmos`` (bound 5, listed)
      - ``sg13_lv_pmos`` (bound 5)
      - ``sg13_hv_nmos`` (bound 10)
      - ``sg13_hv_pmos`` (bound 10)
@@ -203,31 +203,31 @@ The figures below come from ``tests/studies/playback_all_corners.sh`` on the fit
      - 8.06 / 8.06
      - 4.36 / 5.27
    * - ``u_1p10V_0C``
-     - 4.58 / 4.94
+     - 4.88 / 4.94
      - 2.39 / 2.39
      - 8.11 / 8.14
-     - 5.56 / 5.82
+     - 5.94 / 5.82
    * - ``u_1p40V_60C``
      - 4.28 / 6.30
-     - 1.51 / 1.93
+     - 1.95 / 1.93
      - 6.27 / 6.29
-     - 2.75 / 7.42
+     - 3.43 / 7.42
    * - ``u_1p45V_100C``
-     - 3.77 / 5.93
-     - 2.02 / 2.11
+     - 4.50 / 5.93
+     - 2.55 / 2.11
      - 5.66 / 5.66
-     - 7.40 / 6.79
+     - 9.62 / 6.79
    * - ``u_1p25V_m20C``
-     - 4.77 / 5.77
-     - 1.19 / 1.62
+     - 5.42 / 5.77
+     - 1.82 / 1.62
      - 7.29 / 7.34
-     - 6.57 / 6.88
+     - 7.02 / 6.88
 
-The two shipped corners give the same figures because they play back the same points at 25 C. The lv NMOS passes its held-out rows with 0.23 percent to spare at ``u_1p25V_m20C``, so it is the first device to watch when the grid or the models change. The table Idsat over the ``.op`` Idsat lies between 0.999996 and 1.000003 at every corner.
+The two shipped corners give the same figures because they play back the same points at 25 C. Of the models in ``fits/``, the hv PMOS has the least room, 0.38 percent at ``u_1p45V_100C`` (9.62 percent on its fitted 0.60 um at 1.50 V, 100 C), so it is the first to watch when the grid or the models change. The table Idsat over the ``.op`` Idsat lies between 0.999996 and 1.000003 at every corner.
 
-The same script plays the fits of the full sweep at every process corner, at the same six settings (``reports/playback_all_corners.txt``). Its signoff configurations play ss at four corners and ff at four, and sf and fs at one each. Six device models miss somewhere in that report and stand on ``signoff/pending``: the lv NMOS at ff (6.86 percent held-out, 7.53 percent between), at fs (5.63 and 6.37 percent) and, between the grid supplies only, at tt (6.30 percent) and sf (5.81 percent at 1.10 V, 100 C), and the hv PMOS at sf (10.62 percent) and, between the grid supplies at 1.70 V, -20 C only, at fs (10.99 percent). Three of them, the lv NMOS at ff and fs and the hv PMOS at sf, are left out of ``fits/``, and the configuration of that process does not play them. The lv NMOS at tt and sf and the hv PMOS at fs keep their records, because the included limits files of those configurations hold held-out rows for them, which still hold and need a record. The others stay within their bounds, the hv NMOS at ss reaching 9.38 percent held-out and 9.47 percent between.
+The same script plays the fits of the full sweep at every process corner, at the same six settings (``reports/playback_all_corners.txt``). Its signoff configurations play ss at four corners and ff at four, and sf and fs at one each. Nine device models miss somewhere in that report, at a signoff corner or with the 10 mV step below, and each stands on ``signoff/pending`` with its worst figure and has no record in ``fits/``: the lv NMOS at tt (above), at ff (8.48 percent held-out, 7.53 percent between), at fs (7.03 and 6.37 percent) and at sf (5.81 percent between at 1.10 V, 100 C, 5.03 percent held-out at 1.65 V, 100 C), the hv NMOS at ss, and the hv PMOS at ss, ff, sf (10.62 percent held-out at 1.45 V, 100 C) and fs (10.99 percent between at 1.70 V, -20 C). The configuration of each process plays only the models that hold a record. Of those, the lv NMOS at ss comes nearest its bound, 4.77 percent between the grid supplies at the slow corners, and the hv NMOS at sf reaches 8.57 percent.
 
-A 10 mV step between the grid supplies (``tests/studies/playback_raster.tcl 10`` with the options of the bench, at every signoff corner) finds misses that the bench's 50 mV steps pass over, again just above the flag. The hv NMOS and PMOS miss at the slow corners (10.90 and 11.04 percent at 1.53 and 1.57 V, 125 C), the hv PMOS at ``u_ff_1p45V_100C`` (10.44 percent at 1.38 V), and the lv NMOS at ``u_sf_1p40V_60C`` (5.54 percent at 1.09 V) and at ``typ_1p20V_25C`` (6.37 percent at 0.98 V). They stand on ``signoff/pending`` and keep their records for the held-out rows.
+A 10 mV step between the grid supplies (``tests/studies/playback_raster.tcl 10`` with the options of the bench, at every signoff corner) finds misses that the bench's 50 mV steps pass over, again just above the flag. The hv NMOS and PMOS miss at the slow corners (10.90 and 11.04 percent at 1.53 and 1.57 V, 125 C), the hv PMOS at ``u_ff_1p45V_100C`` (10.44 percent at 1.38 V), and the lv NMOS at ``u_sf_1p40V_60C`` (5.54 percent at 1.09 V) and at ``typ_1p20V_25C`` (6.37 percent at 0.98 V). Those models stand on ``signoff/pending`` with these figures and are left out of ``fits/``.
 
 Pad paths
 ---------
@@ -676,7 +676,7 @@ Derate
 
 ``bin/olpadpath derate -vdd V -temp T`` writes ``set_timing_derate`` lines that carry the paths of a shipped corner of the tt, ss or ff process (``-corner typ``, ``slow`` or ``fast``) to the target core supply and temperature. The I/O supply stays at the base corner's. The base is the shipped corner whose lv CV/Ideff is closest to the target's (the geometric mean of the NMOS and PMOS ratios, ties to the lower supply). Each stage of a path gets k of its path and endpoint edge, from ``correlate`` at the base, times its own ratio r, so that at the base itself the derated path equals its ngspice run.
 
-- A stdcell stage takes r = (V_target / Ideff_target) / (V_base / Ideff_base) of ``sg13_lv_nmos`` for a falling output and ``sg13_lv_pmos`` for a rising one, at 0.13 um. Idsat, Idhigh and Vtsat are interpolated from the device tables (ln I by monotone cubic in Vdd at each table temperature, then quadratic in T), and Idlow comes from f(X) unless the target or the base is in weak inversion, or ``fits/`` holds no record of the device at that process because its fit misses (``sg13_lv_nmos`` at ff), where the table's Idlow is used and the SDC gives, for each point, the pending row (``devices:DEVICE/PROCESS``) and its measured error. A missing record whose device and process stand on no such row is an error. Before any run, ``derate`` looks for every input it reads (the slice and its path list, the lv device tables, the fits records, the path runs, ``slice.sdc`` and ``k.csv`` of each corner that can be the base, the pad stage table, and with ``-compare direct`` the path decks) and fails once, listing each missing one with the command that writes it.
+- A stdcell stage takes r = (V_target / Ideff_target) / (V_base / Ideff_base) of ``sg13_lv_nmos`` for a falling output and ``sg13_lv_pmos`` for a rising one, at 0.13 um. Idsat, Idhigh and Vtsat are interpolated from the device tables (ln I by monotone cubic in Vdd at each table temperature, then quadratic in T), and Idlow comes from f(X) unless the target or the base is in weak inversion, or ``fits/`` holds no record of the device at that process because its fit misses (``sg13_lv_nmos`` at tt and ff), where the table's Idlow is used and the SDC gives, for each point, the pending row (``devices:DEVICE/PROCESS``) and its measured error. A missing record whose device and process stand on no such row is an error. Before any run, ``derate`` looks for every input it reads (the slice and its path list, the lv device tables, the fits records, the path runs, ``slice.sdc`` and ``k.csv`` of each corner that can be the base, the pad stage table, and with ``-compare direct`` the path decks) and fails once, listing each missing one with the command that writes it.
 - A pad stage takes r from the pad stage table of ``bin/olpadpath padtable -corner PROCESS``: the pad stage's own ngspice delay in the path decks of the process's shipped corner of lowest supply (``typ_1p20V_25C``, ``slow_1p08V_125C``, ``fast_1p32V_m40C``) at 1.05, 1.08, 1.12, 1.16, 1.20, 1.35, 1.50 and 1.65 V, with the supplies of the process's shipped corners added (1.32 V at ff), and at -40, 25 and 125 C, interpolated in the same way on the delay itself. The grid holds every shipped corner of the process, so r is exactly 1 at either base, and no unseen signoff supply or temperature (``playback-5.1``).
 - OpenSTA keys ``-rise`` and ``-fall`` on the input edge, so an inverting arc takes its output-fall factor under ``-rise``. The register's two output edges share the clock's rising key and take the mean of their factors, with both printed.
 
@@ -875,7 +875,7 @@ The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/r
      - 2184.2
      - -0.34 %
 
-Between grid points, the pad stage table was measured against direct runs at the mid-points of every supply interval at -7.5 and 75 C and at the four unseen corners (``tests/studies/padtable_midpoints.tcl``). With the five supplies 1.05, 1.20, 1.35, 1.50 and 1.65 V the output pads came out 3.7 to 5.6 percent high below 1.20 V, above a quarter of the derate bound, so the grid gained 1.10 and 1.15 V, with a worst error of 1.31 percent (``out16`` rise at 1.075 V, -7.5 C). 1.10 V is the supply of the signoff corner ``u_1p10V_0C``, whose pad stages were then read at a grid supply, so those two points became 1.08, 1.12 and 1.16 V (1.08 V being the ss corner's own supply). On that grid the worst error is 0.63 percent at typ (``out16`` rise at 1.065 V, -7.5 C), 1.07 percent at ss (the same run) and 0.40 percent at ff (``io30_out`` rise at 1.065 V, -7.5 C), and at the unseen corners of each process 0.47, 0.59 and 0.30 percent (``tests/studies/padtable_midpoints.tcl`` with ``-table``, ``-base``, ``-sdc`` and ``-points`` of each process). The temperature axis needed no point (0.41 percent at most above 1.20 V on the first grid). The lv currents were measured in the same way against a direct sweep at the mid-points of the lv grid in both axes and at the unseen corners (``tests/studies/interp_midpoints.tcl``). The CV/Ideff ratio from ``typ_1p20V_25C`` is within 0.70 percent everywhere, and Ideff within 0.65 percent. Idlow from f(X) misses by up to 9.66 percent at 1.125 V and -40 C, below the X range that the fit saw at that temperature, which moves Ideff by 0.4 percent; that miss is listed as ``devices:sg13_lv_nmos/tt_cold``.
+Between grid points, the pad stage table was measured against direct runs at the mid-points of every supply interval at -7.5 and 75 C and at the four unseen corners (``tests/studies/padtable_midpoints.tcl``). With the five supplies 1.05, 1.20, 1.35, 1.50 and 1.65 V the output pads came out 3.7 to 5.6 percent high below 1.20 V, above a quarter of the derate bound, so the grid gained 1.10 and 1.15 V, with a worst error of 1.31 percent (``out16`` rise at 1.075 V, -7.5 C). 1.10 V is the supply of the signoff corner ``u_1p10V_0C``, whose pad stages were then read at a grid supply, so those two points became 1.08, 1.12 and 1.16 V (1.08 V being the ss corner's own supply). On that grid the worst error is 0.63 percent at typ (``out16`` rise at 1.065 V, -7.5 C), 1.07 percent at ss (the same run) and 0.40 percent at ff (``io30_out`` rise at 1.065 V, -7.5 C), and at the unseen corners of each process 0.47, 0.59 and 0.30 percent (``tests/studies/padtable_midpoints.tcl`` with ``-table``, ``-base``, ``-sdc`` and ``-points`` of each process). The temperature axis needed no point (0.41 percent at most above 1.20 V on the first grid). The lv currents were measured in the same way against a direct sweep at the mid-points of the lv grid in both axes and at the unseen corners (``tests/studies/interp_midpoints.tcl``). The CV/Ideff ratio from ``typ_1p20V_25C`` is within 0.70 percent everywhere, and Ideff within 0.65 percent. These figures were measured while derate took the lv NMOS Idlow from f(X). There f(X) misses by up to 9.66 percent at 1.125 V and -40 C, below the X range that the fit saw at that temperature, which moved Ideff by 0.4 percent. That figure stands in ``devices:sg13_lv_nmos/tt``, and derate now takes the lv NMOS Idlow at tt from the interpolated table, which moves the CV/Ideff ratio from ``typ_1p50V_25C`` to 1.40 V, 60 C from 1.1433 to 1.1441, and by 0.58 percent at most at eight other targets from 1.05 to 1.65 V and -40 to 125 C (``derate::stage_ratio`` on the tt tables with and without the record, outside CI).
 
 ``tests/studies/derate_benchmark.sh`` times ``derate`` at a new pair (1.30 V, 45 C) against the direct ngspice runs it stands in for. On 2 cores it took 0.7 s against 26.5 s, a ratio of 0.027 (``reports/derate_benchmark.txt``).
 
@@ -1037,7 +1037,7 @@ The figures below come from ``bin/olpadpath correlate -corner slow`` and ``-corn
      - -109.66 %
      - -0.0966
 
-The device fits of every process are played back by signoff in configurations of their own (``signoff/olpadpath_ss.toml``, ``olpadpath_ff.toml``, ``olpadpath_sf.toml`` and ``olpadpath_fs.toml``), beside the tt one. ss and ff each hold their two shipped corners and two unseen pairs off every grid, one at the far temperature (ss at 1.25 V, 0 C and 1.40 V, 100 C; ff at 1.45 V, 100 C and 1.25 V, -20 C). sf and fs, which ship no Liberty, hold one corner each at 1.40 V, 60 C. A device listed as a miss at a process (``devices:DEVICE/PROCESS`` on ``signoff/pending``) has no record in ``fits/`` and no row in that configuration, and ``bin/olpadpath pending`` fails if a configuration names it or a record of it is there. A miss listed under a key of its own (``devices:DEVICE/PROCESS_between``) keeps its record (Held-out playback). At ``slow_1p08V_3p0V_125C`` every lv PMOS point at the corner's own supply is in weak inversion, so the row that asks for such a point leaves that corner out, with the reason. The figures below come from ``signoff run`` on each configuration, on the CI sample's sweep and fits of all five processes.
+The device fits of every process are played back by signoff in configurations of their own (``signoff/olpadpath_ss.toml``, ``olpadpath_ff.toml``, ``olpadpath_sf.toml`` and ``olpadpath_fs.toml``), beside the tt one. ss and ff each hold their two shipped corners and two unseen pairs off every grid, one at the far temperature (ss at 1.25 V, 0 C and 1.40 V, 100 C; ff at 1.45 V, 100 C and 1.25 V, -20 C). sf and fs, which ship no Liberty, hold one corner each at 1.40 V, 60 C. A device listed as a miss at a process (``devices:DEVICE/PROCESS`` on ``signoff/pending``) has no record in ``fits/`` and no row in that configuration, and ``bin/olpadpath pending`` fails if a configuration names it or a record of it is there. The check takes the process from the first word of the row's item, so a row such as ``devices:DEVICE/tt_cold`` counts for tt as well. At ``slow_1p08V_3p0V_125C`` every lv PMOS point at the corner's own supply is in weak inversion, so the row that asks for such a point leaves that corner out, with the reason. The figures below come from ``signoff run`` on each configuration, on the CI sample's sweep and fits of all five processes.
 
 .. list-table:: Worst held-out Idlow error / worst error between the grid supplies, per process (percent; bound 5 for lv, 10 for hv)
    :header-rows: 1

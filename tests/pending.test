@@ -75,6 +75,27 @@ test pending-2.3 {a record of the listed device in the fits folder fails} -body 
     olpadpath::pending::check_configs $listedRows [list [config_file record $ffConfig]] $fits
 } -returnCodes error -match glob -result {pending: *sg13_lv_nmos.ff.json exists, but sg13_lv_nmos stands on the pending list as a miss at ff}
 
+test pending-2.3.1 {a record of a device listed under a suffixed item of its process fails too} -body {
+    set fits [scratch pending-fits-suffixed]
+    close [open [file join $fits sg13_lv_nmos.tt.json] w]
+    lmap key {devices:sg13_lv_nmos/tt_between devices:sg13_lv_nmos/tt_cold} {
+        catch {olpadpath::pending::check_configs [list [list $key "measured 6.30 %"]] [list [config_file suffixed $ffConfig]] $fits} message
+        set message
+    }
+} -match glob -result {{pending: *sg13_lv_nmos.tt.json exists, but sg13_lv_nmos stands on the pending list as a miss at tt} {pending: *sg13_lv_nmos.tt.json exists, but sg13_lv_nmos stands on the pending list as a miss at tt}}
+
+test pending-2.3.2 {a suffixed item of another process, or a record of another device, passes} -body {
+    set fits [scratch pending-fits-other-process]
+    close [open [file join $fits sg13_lv_nmos.tt.json] w]
+    close [open [file join $fits sg13_lv_pmos.sf.json] w]
+    olpadpath::pending::check_configs [list [list devices:sg13_lv_nmos/sf_between "measured 5.81 %"]] [list [config_file other-process $ffConfig]] $fits
+} -result 1
+
+test pending-2.3.3 {a device row whose item names no process fails, and device and process come in the list's order} -body {
+    list [catch {olpadpath::pending::listed_devices [list [list devices:sg13_lv_nmos/between "6.30 %"]]} message] $message \
+        [olpadpath::pending::listed_devices [list [list devices:sg13_hv_pmos/ss "11.04 %"] [list devices:npn13G2 "next"] [list devices:sg13_lv_nmos/tt_cold "9.66 %"]]]
+} -result {1 {pending: row devices:sg13_lv_nmos/between names no process (ff, fs, sf, ss, tt) as the first word of its item} {sg13_hv_pmos ss sg13_lv_nmos tt}}
+
 test pending-2.4 {a missing configuration fails} -body {
     olpadpath::pending::check_configs $listedRows [list [file join [scratch pending-config-none] olpadpath_ff.toml]] [scratch pending-fits-none]
 } -returnCodes error -match glob -result {pending: configuration * does not exist}

@@ -128,7 +128,7 @@ test playback-3.14 {worst_entry of equal magnitudes keeps the first, and of no e
 # A CONFIGURATION WITH ONE RECORD ABSENT
 
 # The ff devices of the committed configuration's playback bench, and a fits folder that holds
-# their records and none of sg13_lv_nmos, whose ff fit misses and is listed
+# their records and none of sg13_lv_nmos or sg13_hv_pmos, whose ff fits miss and are listed
 proc ff_setup {name} {
     global casesDir
     set dir [scratch $name]
@@ -159,7 +159,7 @@ test playback-4.1 {the ff configuration names no device without a record, and th
 } -cleanup {
     rename olpadpath::pool::run {}
     rename ::savedPoolRun olpadpath::pool::run
-} -result {{sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {sg13_hv_nmos sg13_hv_pmos sg13_lv_pmos} {stand-in pool: no run}}
+} -result {{sg13_lv_pmos sg13_hv_nmos} {sg13_hv_nmos sg13_lv_pmos} {stand-in pool: no run}}
 
 test playback-4.2 {naming the device whose record is absent fails before any run, with the record's path} -setup {
     lassign [ff_setup playback-ff-absent] devices arguments

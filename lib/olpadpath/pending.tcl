@@ -53,15 +53,28 @@ proc olpadpath::pending::check {path} {
     return $rows
 }
 
-# A device listed as a miss at a process has no record in the fits folder, and no configuration
-# of that process names it, so no bench ever reads a model that misses
-proc olpadpath::pending::check_configs {rows configs fits} {
+# Device and process of every devices:DEVICE/ITEM row, the process being the item's first word
+# (tt of tt, tt_between or tt_cold); an item whose first word is no process of a kit fails
+proc olpadpath::pending::listed_devices {rows} {
+    set processes [lsort -unique [concat {*}[lmap {name kit} $olpadpath::kit::kits {dict get $kit corners}]]]
     set listed {}
     foreach row $rows {
-        if {[regexp {^devices:([^/]+)/([^/]+)$} [lindex $row 0] -> device process]} {
+        set key [lindex $row 0]
+        if {[regexp {^devices:([^/]+)/([^/]+)$} $key -> device item]} {
+            set process [lindex [split $item _] 0]
+            if {$process ni $processes} {
+                error "pending: row $key names no process ([join $processes {, }]) as the first word of its item"
+            }
             lappend listed $device $process
         }
     }
+    return $listed
+}
+
+# A device listed as a miss at a process, under any item of that process, has no record in the
+# fits folder, and no configuration of that process names it, so no bench ever reads a model that misses
+proc olpadpath::pending::check_configs {rows configs fits} {
+    set listed [listed_devices $rows]
     foreach {device process} $listed {
         set record [olpadpath::fit::record_path $fits $device $process]
         if {[file exists $record]} {

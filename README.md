@@ -9,7 +9,7 @@ apt-get install -y tcl tcllib tclx8.4 && bin/olpadpath sweep -kit ihp-sg13g2 -co
 tclsh tests/all.tcl
 ```
 
-The first command sweeps the four devices at tt with the default grids and fits them, times the pad slice at both typical corners and correlates it with ngspice, tabulates the pad stage delays over core supply and temperature, and derates the slice to 1.40 V and 60 C, with the direct ngspice runs beside it. The second runs the unit tests. `bash .ci/run` does both, sweeps and fits all five process corners, times and correlates the slice at the slow and fast corners too, times and correlates a second slice of other pad and stdcell kinds (`tests/cases/padslice2.v`, its SDC written by `tests/cases/padslice2_sdc.tcl`) at the typical corners under `build/slice2/`, holds the committed pad stage tables of ss and ff (`padtable/slow.csv` and `padtable/fast.csv`, built outside CI by the command on their first line) to the stamps of the decks it writes again, characterises the stdcells at `typ_1p20V_25C`, holds the committed file of `u_1p40V_60C` to the stamp of its inputs (`liberty -check`), then runs signoff on each configuration under `signoff/` on what it has just built and prints the pending list. The three device models that miss at ff, fs and sf are listed on `signoff/pending` and kept out of `fits/`.
+The first command sweeps the four devices at tt with the default grids and fits them, times the pad slice at both typical corners and correlates it with ngspice, tabulates the pad stage delays over core supply and temperature, and derates the slice to 1.40 V and 60 C, with the direct ngspice runs beside it. The second runs the unit tests. `bash .ci/run` does both, sweeps and fits all five process corners, times and correlates the slice at the slow and fast corners too, times and correlates a second slice of other pad and stdcell kinds (`tests/cases/padslice2.v`, its SDC written by `tests/cases/padslice2_sdc.tcl`) at the typical corners under `build/slice2/`, holds the committed pad stage tables of ss and ff (`padtable/slow.csv` and `padtable/fast.csv`, built outside CI by the command on their first line) to the stamps of the decks it writes again, characterises the stdcells at `typ_1p20V_25C`, holds the committed file of `u_1p40V_60C` to the stamp of its inputs (`liberty -check`), then runs signoff on each configuration under `signoff/` on what it has just built and prints the pending list. The device models that miss their bound, `sg13_lv_nmos` at tt, ff, fs and sf, `sg13_hv_nmos` at ss and `sg13_hv_pmos` at ss, ff, fs and sf, are listed on `signoff/pending` and kept out of `fits/`, and derate then takes their Idlow from the device table.
 
 ## Tools
 
@@ -47,6 +47,6 @@ Reports go to `build/reports/` unless `-report` names another folder. The report
 | `derate` | the device tables and fits, `k.csv`, the path runs of the base corner with the netlist, path list and SDC that `paths` kept beside them, the pad stage table, `signoff/pending` (which must hold the base's runs caught by their arc, left out by default); every missing input is listed at once, with the command that writes it, before any run | `build/derate/derate_<process>_<vdd>_<temp>.sdc` and `build/reports/derate_<process>_<vdd>V_<temp>C.txt`; with `-compare direct`, the errors against direct ngspice runs (a signoff bench). The SDC takes its place only when OpenSTA has given the delays it was written for and every direct run has been read, so a failed run writes none and the last good one stays |
 | `liberty` | the kit's stdcell netlist, and the pin names, functions and areas of its Liberty, Verilog and LEF | `build/liberty/olpadpath_sg13g2_stdcell_<corner>.lib`, its runs under `build/liberty/runs/<corner>/`, and `build/reports/liberty_<corner>.txt` (each cell's grids, error between grid points, max_capacitance and constraints, and each constraint table's direct runs between its points against its written values); a cell that fails is left out and must stand on the pending list. With `-check FILE` it runs nothing, holds a committed file to the stamp of its command's inputs and puts it in `-out` where it holds. A run never loses a cell of the corner's file: a run that leaves out a cell the file holds is refused before any run, and a run in which such a cell fails leaves the file in place and puts its own output beside it with `.failed` appended |
 | `libcheck` | a written stdcell Liberty | `-check map`: Yosys maps `tests/cases/libmap.v` on it alone; `-check stages`: OpenSTA times the slice's `out16` stdcell stages on it against direct ngspice runs, with the derated stages beside them at an unseen corner (`build/reports/liberty_stages_<corner>.txt`); `-check paths`: Yosys maps `tests/cases/fanout.v` (or `-design`, with its `-clock` port) on it alone, OpenSTA times it with no wire load and with clock and input transitions inside the file's tables, and its worst paths and the worst path through each net of 16 or more pins run in ngspice at the corner with the kit's netlist of every load cell and of the capturing register (`build/reports/liberty_paths_<corner>.txt`, with the kit's own file beside it at a shipped corner); all three run by signoff as benches |
-| `pending` | `signoff/pending` | a check that every row parses and that no accuracy gate stands on it |
+| `pending` | `signoff/pending`, the signoff configurations, `fits/` | a check that every row parses, that no accuracy gate stands on it, and that no device listed as a miss at a process, under any item of that process (`devices:sg13_lv_nmos/tt` or `tt_cold`), has a record in `fits/` or is named by that process's configuration |
 
 The method, its figures and the runs that made them are in `doc/method.rst`. The studies that are run outside CI (convergence over the supported range, the grids between their points, the CV/Ideff check of the pad sub-stages, their split over the pad stage table's grid and the device-current model set against it, the derate benchmark, the sweep against xargs, the settling before a path's launch edge, the timing of one pad cell's timing group, the clock transition of the register stage, the pin capacitance methods) are scripts in `tests/studies/`, each named there beside its figures. The design review table is in `doc/design_review.rst`.
