@@ -4,7 +4,7 @@ package require olpadpath
 cd $home
 
 set defaults [dict create -kit ihp-sg13g2 -tables build/devices -direct build/studies/interp_midpoints/devices \
-    -fits fits -base typ_1p20V_25C -limit 2.5]
+    -fits fits -listed build/fits_listed -pending signoff/pending -base typ_1p20V_25C -limit 2.5]
 if {[catch {olpadpath::options interp_midpoints $defaults $argv} options]} {
     puts stderr $options
     exit 2
@@ -18,7 +18,20 @@ if {![dict exists $corners [dict get $options -base]]} {
 set baseCorner [dict get $corners [dict get $options -base]]
 set base [dict create vdd [dict get $baseCorner vdd] temp [dict get $baseCorner temp]]
 set process [dict get $baseCorner process]
-set models [olpadpath::derate::lv_models $kit $process [dict get $options -tables] [dict get $options -fits]]
+set listed [olpadpath::derate::listed_misses [olpadpath::pending::read_list [dict get $options -pending]] $process]
+set models [olpadpath::derate::lv_models $kit $process [dict get $options -tables] [dict get $options -fits] $listed]
+
+# The record that f(X) direct is measured on: the one derate reads, or for a listed miss, which
+# derate takes from the table, the one fit keeps in -listed; without either the column is empty
+set fitRecords {}
+foreach polarity {n p} {
+    set record [dict get $models $polarity record]
+    set path [olpadpath::fit::record_path [dict get $options -listed] [dict get $models $polarity device] $process]
+    if {$record eq "" && [file exists $path]} {
+        set record [olpadpath::fit::read_record $path]
+    }
+    dict set fitRecords $polarity $record
+}
 set length [dict get $models n length]
 
 # GRIDS
@@ -118,6 +131,7 @@ set labels {Idsat Idhigh "Idlow table" "Idlow derate" "f(X) direct" "Ideff derat
 puts ""
 puts "errors in percent, interpolated over direct minus one"
 puts "  off: the axes off the table grid; Idlow t: from the table; Idlow d: as derate takes it, f(X) or the table where marked w (weak inversion)"
+puts "    or where the device has no record in [dict get $options -fits] ([join [lmap p {n p} {expr {[dict get $models $p record] eq {} ? [dict get $models $p device] : [continue]}}] {, }])"
 puts "  f(X) d: f(X) on the direct Idsat and Vtsat, the fit's own error; ratio i and d: CV/Ideff from the base, interpolated and direct"
 puts [format "%-7s %6s %6s %-3s %8s %8s %8s %9s %8s %8s %9s %9s %8s" device V C off Idsat Idhigh "Idlow t" "Idlow d" "f(X) d" Ideff \
     "ratio i" "ratio d" ratio]
@@ -146,8 +160,8 @@ foreach polarity {n p} {
         set fitted [format %8s -]
         if {[dict get $here flagged]} {
             set mark w
-        } else {
-            set own [olpadpath::fit::predict_idlow [dict get $models $polarity record] $temp $vdd \
+        } elseif {[dict get $fitRecords $polarity] ne ""} {
+            set own [olpadpath::fit::predict_idlow [dict get $fitRecords $polarity] $temp $vdd \
                 [dict get $direct vtsat_v] [dict get $direct idsat_ua_um]]
             dict set errors fitted [expr {100 * ($own / [dict get $direct idlow_ua_um] - 1)}]
             set fitted [format %+8.3f [dict get $errors fitted]]
@@ -175,6 +189,10 @@ foreach polarity {n p} {
 puts ""
 puts [format "%-15s %9s %9s %9s %9s  %s" "worst error %" all "V only" "T only" "V and T" "at"]
 foreach column $columns label $labels {
+    if {![dict exists $worst $column all]} {
+        puts [format "%-15s %9s" $label -]
+        continue
+    }
     set line [format "%-15s %+9.3f" $label [lindex [dict get $worst $column all] 0]]
     foreach group {V T VT} {
         if {[dict exists $worst $column $group]} {
