@@ -684,7 +684,7 @@ A core supply outside the pad stage table (1.05 to 1.65 V) is refused, never ext
 
 With ``-compare direct`` the step runs the same path decks in ngspice at the target (``direct``) and prints the error of every derated path against them. A shipped target is then derated from the other shipped corner, because its own corner would be no evidence. This is the ``derate`` bench of signoff, held to 10 percent at all six signoff corners.
 
-The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/run``, 36 min 42 s, on the landing that added derate at ss and ff; the run before it, 21 min 14 s, on the earlier pad stage grid, gave errors within 0.04 percentage points of these). The worst error is 0.94 percent (``io30_in`` rise at ``u_1p10V_0C``), against the bound of 10 percent. The shipped corners derated from each other, the check between the typical corners, agree within 0.86 percent. Every derated delay equals the one its factors give, read back through OpenSTA.
+The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/run``, 34 min 54 s, on the landing that left the lv NMOS out of ``fits/`` at tt, where derate now takes its Idlow from the interpolated table; against the run before it, with Idlow from f(X), the derated delays moved by 2.6 ps at most and the errors by 0.13 percentage points at most). The worst error is 0.94 percent (``io30_in`` rise at ``u_1p10V_0C``), against the bound of 10 percent. The shipped corners derated from each other, the check between the typical corners, agree within 0.86 percent. Every derated delay equals the one its factors give, read back through OpenSTA.
 
 .. list-table:: Derated OpenSTA path delays against direct ngspice runs of the same decks (ps), ``derate`` bench of ``signoff run signoff/olpadpath.toml`` in CI
    :header-rows: 1
@@ -706,24 +706,24 @@ The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/r
      - -0.94 %
    * - ``u_1p10V_0C`` (``typ_1p20V_25C``)
      - ``io30_out`` fall
-     - 2488.8
+     - 2489.3
      - 2494.7
-     - -0.24 %
+     - -0.22 %
    * - ``u_1p10V_0C`` (``typ_1p20V_25C``)
      - ``io30_out`` rise
-     - 2491.4
+     - 2492.8
      - 2501.9
-     - -0.42 %
+     - -0.36 %
    * - ``u_1p10V_0C`` (``typ_1p20V_25C``)
      - ``out16`` fall
-     - 2250.5
+     - 2250.9
      - 2254.7
-     - -0.19 %
+     - -0.17 %
    * - ``u_1p10V_0C`` (``typ_1p20V_25C``)
      - ``out16`` rise
-     - 2292.2
+     - 2293.6
      - 2302.9
-     - -0.46 %
+     - -0.40 %
    * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
      - ``in`` rise
      - 788.3
@@ -736,24 +736,24 @@ The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/r
      - +0.28 %
    * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
      - ``io30_out`` fall
-     - 1867.2
+     - 1868.2
      - 1865.2
-     - +0.11 %
+     - +0.16 %
    * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
      - ``io30_out`` rise
-     - 2133.4
+     - 2133.5
      - 2133.0
      - +0.02 %
    * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
      - ``out16`` fall
-     - 1654.0
+     - 1655.0
      - 1652.0
-     - +0.12 %
+     - +0.18 %
    * - ``u_1p25V_m20C`` (``typ_1p20V_25C``)
      - ``out16`` rise
-     - 1948.7
+     - 1948.8
      - 1949.3
-     - -0.03 %
+     - -0.02 %
    * - ``u_1p40V_60C`` (``typ_1p50V_25C``)
      - ``in`` rise
      - 671.7
@@ -766,24 +766,24 @@ The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/r
      - -0.47 %
    * - ``u_1p40V_60C`` (``typ_1p50V_25C``)
      - ``io30_out`` fall
-     - 1908.5
+     - 1908.9
      - 1912.3
-     - -0.20 %
+     - -0.17 %
    * - ``u_1p40V_60C`` (``typ_1p50V_25C``)
      - ``io30_out`` rise
-     - 2344.6
+     - 2344.9
      - 2352.0
-     - -0.31 %
+     - -0.30 %
    * - ``u_1p40V_60C`` (``typ_1p50V_25C``)
      - ``out16`` fall
-     - 1677.6
+     - 1678.0
      - 1680.2
-     - -0.16 %
+     - -0.13 %
    * - ``u_1p40V_60C`` (``typ_1p50V_25C``)
      - ``out16`` rise
-     - 2161.3
+     - 2161.5
      - 2169.2
-     - -0.36 %
+     - -0.35 %
    * - ``u_1p45V_100C`` (``typ_1p50V_25C``)
      - ``in`` rise
      - 647.8
@@ -796,24 +796,24 @@ The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/r
      - -0.48 %
    * - ``u_1p45V_100C`` (``typ_1p50V_25C``)
      - ``io30_out`` fall
-     - 2008.0
+     - 2007.3
      - 2001.4
-     - +0.33 %
+     - +0.30 %
    * - ``u_1p45V_100C`` (``typ_1p50V_25C``)
      - ``io30_out`` rise
-     - 2503.5
+     - 2503.0
      - 2509.4
-     - -0.23 %
+     - -0.26 %
    * - ``u_1p45V_100C`` (``typ_1p50V_25C``)
      - ``out16`` fall
-     - 1763.8
+     - 1763.2
      - 1756.4
-     - +0.42 %
+     - +0.39 %
    * - ``u_1p45V_100C`` (``typ_1p50V_25C``)
      - ``out16`` rise
-     - 2315.8
+     - 2315.2
      - 2322.6
-     - -0.29 %
+     - -0.32 %
    * - ``typ_1p50V_25C`` (``typ_1p20V_25C``)
      - ``in`` rise
      - 625.3
@@ -826,24 +826,24 @@ The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/r
      - +0.63 %
    * - ``typ_1p50V_25C`` (``typ_1p20V_25C``)
      - ``io30_out`` fall
-     - 1697.0
+     - 1695.6
      - 1685.7
-     - +0.67 %
+     - +0.59 %
    * - ``typ_1p50V_25C`` (``typ_1p20V_25C``)
      - ``io30_out`` rise
-     - 2157.0
+     - 2154.4
      - 2152.2
-     - +0.22 %
+     - +0.11 %
    * - ``typ_1p50V_25C`` (``typ_1p20V_25C``)
      - ``out16`` fall
-     - 1482.2
+     - 1481.1
      - 1472.6
-     - +0.65 %
+     - +0.57 %
    * - ``typ_1p50V_25C`` (``typ_1p20V_25C``)
      - ``out16`` rise
-     - 1980.5
+     - 1977.9
      - 1976.9
-     - +0.18 %
+     - +0.05 %
    * - ``typ_1p20V_25C`` (``typ_1p50V_25C``)
      - ``in`` rise
      - 826.3
@@ -856,24 +856,24 @@ The figures below come from the ``derate`` bench in a CI run on 2 cores (``.ci/r
      - -0.84 %
    * - ``typ_1p20V_25C`` (``typ_1p50V_25C``)
      - ``io30_out`` fall
-     - 2154.7
+     - 2156.7
      - 2167.7
-     - -0.60 %
+     - -0.50 %
    * - ``typ_1p20V_25C`` (``typ_1p50V_25C``)
      - ``io30_out`` rise
-     - 2367.0
+     - 2369.5
      - 2375.3
-     - -0.35 %
+     - -0.24 %
    * - ``typ_1p20V_25C`` (``typ_1p50V_25C``)
      - ``out16`` fall
-     - 1924.0
+     - 1925.8
      - 1933.9
-     - -0.51 %
+     - -0.42 %
    * - ``typ_1p20V_25C`` (``typ_1p50V_25C``)
      - ``out16`` rise
-     - 2176.8
+     - 2179.2
      - 2184.2
-     - -0.34 %
+     - -0.23 %
 
 Between grid points, the pad stage table was measured against direct runs at the mid-points of every supply interval at -7.5 and 75 C and at the four unseen corners (``tests/studies/padtable_midpoints.tcl``). With the five supplies 1.05, 1.20, 1.35, 1.50 and 1.65 V the output pads came out 3.7 to 5.6 percent high below 1.20 V, above a quarter of the derate bound, so the grid gained 1.10 and 1.15 V, with a worst error of 1.31 percent (``out16`` rise at 1.075 V, -7.5 C). 1.10 V is the supply of the signoff corner ``u_1p10V_0C``, whose pad stages were then read at a grid supply, so those two points became 1.08, 1.12 and 1.16 V (1.08 V being the ss corner's own supply). On that grid the worst error is 0.63 percent at typ (``out16`` rise at 1.065 V, -7.5 C), 1.07 percent at ss (the same run) and 0.40 percent at ff (``io30_out`` rise at 1.065 V, -7.5 C), and at the unseen corners of each process 0.47, 0.59 and 0.30 percent (``tests/studies/padtable_midpoints.tcl`` with ``-table``, ``-base``, ``-sdc`` and ``-points`` of each process). The temperature axis needed no point (0.41 percent at most above 1.20 V on the first grid). The lv currents were measured in the same way against a direct sweep at the mid-points of the lv grid in both axes and at the unseen corners (``tests/studies/interp_midpoints.tcl``). The CV/Ideff ratio from ``typ_1p20V_25C`` is within 0.70 percent everywhere, and Ideff within 0.65 percent. These figures were measured while derate took the lv NMOS Idlow from f(X). There f(X) misses by up to 9.66 percent at 1.125 V and -40 C, below the X range that the fit saw at that temperature, which moved Ideff by 0.4 percent. That figure stands in ``devices:sg13_lv_nmos/tt``, and derate now takes the lv NMOS Idlow at tt from the interpolated table, which moves the CV/Ideff ratio from ``typ_1p50V_25C`` to 1.40 V, 60 C from 1.1433 to 1.1441, and by 0.58 percent at most at eight other targets from 1.05 to 1.65 V and -40 to 125 C (``derate::stage_ratio`` on the tt tables with and without the record, outside CI).
 
@@ -1037,7 +1037,7 @@ The figures below come from ``bin/olpadpath correlate -corner slow`` and ``-corn
      - -109.66 %
      - -0.0966
 
-The device fits of every process are played back by signoff in configurations of their own (``signoff/olpadpath_ss.toml``, ``olpadpath_ff.toml``, ``olpadpath_sf.toml`` and ``olpadpath_fs.toml``), beside the tt one. ss and ff each hold their two shipped corners and two unseen pairs off every grid, one at the far temperature (ss at 1.25 V, 0 C and 1.40 V, 100 C; ff at 1.45 V, 100 C and 1.25 V, -20 C). sf and fs, which ship no Liberty, hold one corner each at 1.40 V, 60 C. A device listed as a miss at a process (``devices:DEVICE/PROCESS`` on ``signoff/pending``) has no record in ``fits/`` and no row in that configuration, and ``bin/olpadpath pending`` fails if a configuration names it or a record of it is there. The check takes the process from the first word of the row's item, so a row such as ``devices:DEVICE/tt_cold`` counts for tt as well. At ``slow_1p08V_3p0V_125C`` every lv PMOS point at the corner's own supply is in weak inversion, so the row that asks for such a point leaves that corner out, with the reason. The figures below come from ``signoff run`` on each configuration, on the CI sample's sweep and fits of all five processes.
+The device fits of every process are played back by signoff in configurations of their own (``signoff/olpadpath_ss.toml``, ``olpadpath_ff.toml``, ``olpadpath_sf.toml`` and ``olpadpath_fs.toml``), beside the tt one. ss and ff each hold their two shipped corners and two unseen pairs off every grid, one at the far temperature (ss at 1.25 V, 0 C and 1.40 V, 100 C; ff at 1.45 V, 100 C and 1.25 V, -20 C). sf and fs, which ship no Liberty, hold one corner each at 1.40 V, 60 C. A device listed as a miss at a process (``devices:DEVICE/PROCESS`` on ``signoff/pending``) has no record in ``fits/`` and no row in that configuration, and ``bin/olpadpath pending`` fails if a configuration names it or a record of it is there. The check takes the process from the first word of the row's item, so a row such as ``devices:DEVICE/tt_cold`` counts for tt as well. At ``slow_1p08V_3p0V_125C`` every lv PMOS point at the corner's own supply is in weak inversion, so the row that asks for such a point leaves that corner out, with the reason. The figures below come from ``signoff run`` on each configuration, on the CI sample's sweep and fits of all five processes (the CI run of 34 min 54 s named in Derate).
 
 .. list-table:: Worst held-out Idlow error / worst error between the grid supplies, per process (percent; bound 5 for lv, 10 for hv)
    :header-rows: 1
@@ -1048,25 +1048,25 @@ The device fits of every process are played back by signoff in configurations of
      - ``sg13_hv_nmos``
      - ``sg13_hv_pmos``
    * - ss (4 corners)
-     - 3.73 / 4.77
-     - 1.62 / 2.82
-     - 9.38 / 9.80
-     - 6.09 / 9.47
+     - 3.89 / 4.77
+     - 2.16 / 2.82
+     - listed
+     - listed
    * - ff (4 corners)
      - listed
-     - 2.94 / 3.97
+     - 3.50 / 3.97
      - 7.23 / 7.34
-     - 7.81 / 9.47
+     - listed
    * - sf (1 corner)
-     - 4.30 / 4.81
-     - 2.31 / 2.99
+     - listed
+     - 2.80 / 2.99
      - 6.97 / 6.97
      - listed
    * - fs (1 corner)
      - listed
-     - 0.79 / 1.54
+     - 1.26 / 1.54
      - 6.32 / 6.32
-     - 5.46 / 5.44
+     - listed
 
 Pad loads
 ---------
@@ -1540,7 +1540,7 @@ The figures below come from ``bin/olpadpath liberty -corner typ_1p20V_25C -repor
 
 In the run before these two changes, the side states of ``B1`` of ``sg13g2_a21oi_1`` differed by up to 73 percent and those of ``A0`` and ``A1`` of ``sg13g2_mux2_1`` by up to 34 percent, so each kept a table. The four side states of the clear arcs of ``sg13g2_dfrbp_1`` fell into two tables, one per level of ``CLK``.
 
-On the written file OpenSTA gives the summed stdcell stages of ``out16`` 4.95 percent (rise) and 4.74 percent (fall) below the direct ngspice run at ``u_1p40V_60C``, and 4.59 and 4.63 percent below at ``typ_1p20V_25C`` (``bin/olpadpath libcheck -check stages -corner NAME -report reports``, on the committed files, ``reports/liberty_stages_u_1p40V_60C.txt`` and ``reports/liberty_stages_typ_1p20V_25C.txt``). The slice's SDC now gives the clock the deck's launch transition (see Clock transition of the register paths), and the register's stage is 2.6 and 3.1 percent fast at ``u_1p40V_60C``, where it was 8.6 to 8.9 percent fast without it. The derated stages sum to 7.00 and 8.29 percent below the same runs.
+On the written file OpenSTA gives the summed stdcell stages of ``out16`` 4.95 percent (rise) and 4.74 percent (fall) below the direct ngspice run at ``u_1p40V_60C``, and 4.59 and 4.63 percent below at ``typ_1p20V_25C`` (``bin/olpadpath libcheck -check stages -corner NAME -report reports``, on the committed files, ``reports/liberty_stages_u_1p40V_60C.txt`` and ``reports/liberty_stages_typ_1p20V_25C.txt``). The slice's SDC now gives the clock the deck's launch transition (see Clock transition of the register paths), and the register's stage is 2.6 and 3.1 percent fast at ``u_1p40V_60C``, where it was 8.6 to 8.9 percent fast without it. The derated stages sum to 6.99 and 8.23 percent below the same runs (CI run of 34 min 54 s named in Derate, with the lv NMOS Idlow at tt from the interpolated table).
 
 .. list-table:: Stdcell stages of ``out16`` at ``u_1p40V_60C`` (ps): OpenSTA on the written file, the direct ngspice run, and derate
    :header-rows: 1
@@ -1555,8 +1555,8 @@ On the written file OpenSTA gives the summed stdcell stages of ``out16`` 4.95 pe
      - 128.2
      - 131.6
      - -2.57 %
-     - 128.0
-     - -2.72 %
+     - 128.1
+     - -2.68 %
    * - rise, ``out16_nand`` A1->Y
      - 46.6
      - 50.4
@@ -1579,38 +1579,38 @@ On the written file OpenSTA gives the summed stdcell stages of ``out16`` 4.95 pe
      - 325.9
      - 342.9
      - -4.95 %
-     - 318.9
-     - -7.00 %
+     - 319.0
+     - -6.99 %
    * - fall, ``out16_reg`` CLK->Q
      - 141.3
      - 145.8
      - -3.08 %
-     - 139.7
-     - -4.19 %
+     - 139.8
+     - -4.15 %
    * - fall, ``out16_nand`` A1->Y
      - 38.5
      - 40.7
      - -5.22 %
-     - 35.9
-     - -11.61 %
+     - 36.0
+     - -11.55 %
    * - fall, ``out16_mux`` A0->X
      - 101.1
      - 108.6
      - -6.98 %
      - 92.1
-     - -15.25 %
+     - -15.19 %
    * - fall, ``out16_buf`` A->X
      - 64.3
      - 67.2
      - -4.41 %
      - 64.6
-     - -3.91 %
+     - -3.84 %
    * - fall, stdcell stages
      - 345.2
      - 362.4
      - -4.74 %
-     - 332.3
-     - -8.29 %
+     - 332.5
+     - -8.23 %
 
 The derated stages are those of the derated whole path, whose k was fitted on whole paths including the pad stage, so a single derated stage is not held to any bound.
 
